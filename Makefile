@@ -1,0 +1,38 @@
+COSIM_DIR := build/cosim
+COSIM_LIB := $(COSIM_DIR)/bhira_sar_cosim.so
+SAR_SOURCES := rtl/bhira_sar_cosim.v rtl/bhira_sar.sv
+
+.PHONY: all cosim clean
+
+all: cosim
+
+cosim: $(COSIM_LIB)
+
+# vlnggen writes its object folder into the current folder and names the
+# library after the first .v argument, so it is run inside the build folder
+$(COSIM_LIB): $(SAR_SOURCES)
+	mkdir -p $(COSIM_DIR)
+	rm -f $@
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module bhira_sar_cosim $(addprefix $(CURDIR)/,$(SAR_SOURCES))
+	test -f $@
+
+clean:
+	rm -rf $(COSIM_DIR)
+
+.PHONY: cal test pytest signoff
+
+# whole circuit at typical, phase before and after calibration
+cal: cosim
+	signoff sim signoff/bhira_phase.toml cal --corner tt --samples 0
+
+pytest:
+	python3 -m pytest -q tests
+
+# every configuration in signoff/, whole
+signoff: cosim
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config; \
+	done
+
+test: pytest signoff

@@ -1,0 +1,89 @@
+bhira_phase supply rejection at 1 MHz, at the code that gives 90 degrees in AC
+
+.include circuit/bhira_phase.spice
+
+.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
+.param signal_ac=1 supply_ac=0
+
+* supply, with its own AC drive
+vdd vdd 0 dc {vdd} ac {supply_ac}
+
+* signal source and common mode, each through 1 kOhm
+vsignal signal_src 0 dc 1.0 ac {signal_ac}
+rsignal signal_src vin 1k
+vcommon vcm_src 0 1.0
+rcommon vcm_src vcm 1k
+
+* reference current, 10 MOhm parallel 1 pF
+iref iref 0 5u
+riref iref 0 10meg
+ciref iref 0 1p
+
+* code from the bench; detector held off by en low and done high
+vcode0 code0 0 {vdd*bit0}
+vcode1 code1 0 {vdd*bit1}
+vcode2 code2 0 {vdd*bit2}
+vcode3 code3 0 {vdd*bit3}
+vcode4 code4 0 {vdd*bit4}
+vcode5 code5 0 {vdd*bit5}
+venable en 0 0
+vdone done 0 {vdd}
+vclock clk 0 {vdd}
+
+* loads
+cload vout 0 50f
+riout iout iout_src 10k
+viout iout_src 0 1.0
+
+xdut vdd 0 vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp bhira_phase
+
+.control
+* binary search for the last code at or below 90 degrees
+let code = 0
+let weight = 32
+while weight >= 1
+  let trial = code + weight
+  let b0 = floor(trial/1) - 2*floor(trial/2)
+  let b1 = floor(trial/2) - 2*floor(trial/4)
+  let b2 = floor(trial/4) - 2*floor(trial/8)
+  let b3 = floor(trial/8) - 2*floor(trial/16)
+  let b4 = floor(trial/16) - 2*floor(trial/32)
+  let b5 = floor(trial/32) - 2*floor(trial/64)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  alterparam bit3 = $&b3
+  alterparam bit4 = $&b4
+  alterparam bit5 = $&b5
+  reset
+  ac lin 1 2e6 2e6
+  let phase = ph(v(vout)/v(vin))*180/pi
+  if phase le 90
+    let code = trial
+  end
+  let weight = weight/2
+end
+
+* supply to output at the found code
+let b0 = floor(code/1) - 2*floor(code/2)
+let b1 = floor(code/2) - 2*floor(code/4)
+let b2 = floor(code/4) - 2*floor(code/8)
+let b3 = floor(code/8) - 2*floor(code/16)
+let b4 = floor(code/16) - 2*floor(code/32)
+let b5 = floor(code/32) - 2*floor(code/64)
+alterparam bit0 = $&b0
+alterparam bit1 = $&b1
+alterparam bit2 = $&b2
+alterparam bit3 = $&b3
+alterparam bit4 = $&b4
+alterparam bit5 = $&b5
+alterparam signal_ac = 0
+alterparam supply_ac = 1
+reset
+ac lin 1 1e6 1e6
+let psrr_db = -db(v(vout))
+echo "code = $&code"
+echo "psrr_db = $&psrr_db"
+.endc
+
+.end

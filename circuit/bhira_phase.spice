@@ -1,0 +1,20 @@
+* analog top; the leaf cells are supplied by the netlister or included beside this file
+
+.subckt bhira_phase vdd vss vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp
+
+* allpass and its bias
+xapf vin vcm vout vout iout ib vdd vss apf
+xdac iref ib code0 code1 code2 code3 code4 code5 vdd vss cal_dac
+
+* phase detector
+xenable en done run vdd vss cal_enable
+xsquare_in vin vcm run sq_in vdd vss squarer
+xsquare_out vout vcm run sq_out vdd vss squarer
+xxor sq_in sq_out duty run vdd vss phase_xor
+xfilter duty filt ref vdd vss phase_filter
+xcompare filt ref clk run cmp vdd vss strongarm
+
+* vcm decoupling, 2 pF, so squarer kickback stays off the pin
+xdecap vcm vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
+.ends bhira_phase

@@ -1,0 +1,56 @@
+`timescale 1ns / 1ps
+
+module bhira_sar_reset_tb;
+
+  logic       clk = 1'b0;
+  logic       en = 1'b1;
+  logic       cmp = 1'b0;
+  logic [5:0] code;
+  logic       done;
+  logic       cal_error;
+
+  int unknowns = 0;
+
+  bhira_sar dut (
+      .clk(clk),
+      .en(en),
+      .cmp(cmp),
+      .code(code),
+      .done(done),
+      .cal_error(cal_error)
+  );
+
+  always begin
+    #15us clk = 1'b1;
+    #1us clk = 1'b0;
+  end
+
+  task automatic count_unknowns();
+    logic [7:0] outputs;
+    outputs = {cal_error, done, code};
+    for (int i = 0; i < 8; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknowns++;
+  endtask
+
+  // registers are unknown until en falls
+  initial begin
+    #20us en = 1'b0;
+    #1 count_unknowns();
+
+    repeat (2) begin
+      @(posedge clk);
+      #1 count_unknowns();
+    end
+
+    // a whole search after reset, comparator alternating
+    en = 1'b1;
+    repeat (10) begin
+      @(negedge clk) cmp = ~cmp;
+      @(posedge clk);
+      #1 count_unknowns();
+    end
+
+    $display("reset_unknowns = %0d", unknowns);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,90 @@
+import math
+
+import numpy as np
+import pytest
+
+import cal_post
+from measure import MeasureError
+
+VDD = 1.8
+
+
+def step(time, at, high=VDD):
+    return np.where(time >= at, high, 0.0)
+
+
+def calibration_wave(code=25, lead_before=70.0, lead_after=90.5, done_at=144e-6, error=0):
+    time = np.arange(0, 155e-6, 2.5e-9)
+    omega = 2 * math.pi * 2e6
+    lead = np.where(time < 64e-6, lead_before, lead_after)
+    wave = {
+        "time": time,
+        "v(vin)": 1 + 0.15 * np.cos(omega * time),
+        "v(vout)": 1 + 0.15 * np.cos(omega * time + np.radians(lead)),
+        "v(vcm)": 1 + 50e-6 * np.sin(omega * time),
+        "i(vdd)": np.where(time >= 20e-6, -210e-6, -150e-6),
+        "v(en)": step(time, 20e-6),
+        "v(done)": step(time, done_at),
+        "v(cal_error)": step(time, done_at, VDD * error),
+    }
+    for bit in range(6):
+        wave[f"v(code{bit})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+    return wave
+
+
+def test_figures_of_a_calibration():
+    result = cal_post.figures(calibration_wave(), VDD)
+    assert result["phase_before_deg"] == pytest.approx(70.0, abs=0.05)
+    assert result["phase_deg"] == pytest.approx(90.5, abs=0.05)
+    assert result["gain_db"] == pytest.approx(0.0, abs=0.01)
+    assert result["thd_pct"] < 0.05
+    assert result["cal_time_us"] == pytest.approx(124.0, abs=0.01)
+    assert result["code"] == 25
+    assert result["cal_error"] == 0
+    assert result["idd_ua"] == pytest.approx(210.0, rel=1e-3)
+    assert result["vcm_ripple_mv"] == pytest.approx(0.1, rel=0.01)
+
+
+@pytest.mark.parametrize("code", [0, 1, 32, 63])
+def test_code_bits_are_read_in_order(code):
+    assert cal_post.figures(calibration_wave(code=code), VDD)["code"] == code
+
+
+def test_flag_is_read():
+    assert cal_post.figures(calibration_wave(code=63, error=1), VDD)["cal_error"] == 1
+
+
+def test_no_input_run_gives_no_phase():
+    wave = calibration_wave()
+    wave["v(vin)"] = np.full_like(wave["time"], 1.0)
+    result = cal_post.figures(wave, VDD, with_input=False)
+    assert "phase_deg" not in result
+    assert result["cal_time_us"] == pytest.approx(124.0, abs=0.01)
+
+
+def test_search_that_never_ends_fails():
+    with pytest.raises(MeasureError, match="no rising crossing"):
+        cal_post.figures(calibration_wave(done_at=1.0), VDD)
+
+
+def test_run_cut_short_after_done_fails():
+    wave = calibration_wave()
+    keep = wave["time"] < 148e-6
+    with pytest.raises(MeasureError, match="truncated"):
+        cal_post.figures({name: values[keep] for name, values in wave.items()}, VDD)
+
+
+def test_missing_vector_is_reported(tmp_path, monkeypatch, capsys):
+    (tmp_path / "cal_wave.txt").write_text("time v(vin)\n0 1\n1e-9 1\n2e-9 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr("sys.argv", ["cal_post.py"])
+    assert cal_post.main() == 1
+    assert "no vector" in capsys.readouterr().err
+
+
+def test_missing_supply_setting_is_reported(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    monkeypatch.setattr("sys.argv", ["cal_post.py"])
+    assert cal_post.main() == 2
+    assert "SIGNOFF_VDD" in capsys.readouterr().err
