@@ -78,7 +78,7 @@ alterparam bit5 = $&b5
 option sparse
 reset
 noise v(vout) vsignal dec 40 10k 10meg
-setplot noise2
+* the integrated noise plot is the current one after the analysis
 let vn_in_uvrms = inoise_total*1e6
 let vn_out_uvrms = onoise_total*1e6
 echo "code = $&code"

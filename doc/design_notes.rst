@@ -30,6 +30,37 @@ Cascode bias diode starved at slow_hot
    The PMOS cascode bias diode at W 1 um, L 3 um could not carry a quarter of I_B at slow_hot, so
    its gate fell to 0.1 V and the cascodes lost headroom. Fix: W 2 um, L 2 um.
 
+Phase detector
+--------------
+
+StrongARM offset depended on history
+   A NAND SR latch loaded the comparator's output nodes directly, and the gate about to switch
+   added Miller capacitance to one side only, which gave an offset of -17 mV with no mismatch.
+   Fix: two equal inverters buffer the outputs, and a NOR latch follows them.
+
+StrongARM regeneration resolved by the time step
+   The latch regenerated in about 1 ns on a few femtofarads, and a 0.5 to 1 ns step flipped the
+   decision with 20 mV at the inputs. Fix: 20 fF MIM loads on the outputs and a weaker tail, so
+   the decision holds with the default truncation control.
+
+StrongARM offset of 2.2 mV sigma
+   A 6 um2 input pair dominated the offset over eight mismatch samples. Fix: a 12 um2 pair and
+   W 2 um latch devices, 1.3 mV sigma at every corner.
+
+Unequal XOR output edges
+   A logic-sized output PMOS gave 700 Ohm up against 420 Ohm down, which moved the filter mean by
+   0.6 mV (0.06 degree). Fix: the output PMOS widened to W 8 um.
+
+Filter ripple against residue
+   With two real RC poles the ripple falls as 1/(tau1 tau2) while the residue after a code step
+   grows with tau, and res and cap high make the sections 27 % slower (5 % more at 125 C from the
+   resistor's temperature coefficient). Not fixed. Sections of 1.5 us leave 1.5 mV p-p of ripple
+   at tt and a residue of 0.9 % at slow_cold and 1.4 % at slow_hot, against 1 mV and 0.5 %.
+
+Second capacitor sized for too much gate
+   C2 was first sized for 60 fF of comparator input, but an idle StrongARM input is 20 fF, so the
+   second section came out fast. Fix: C2 of 0.72 pF with 10 fF of wire and 20 fF of gate.
+
 Search logic
 ------------
 
@@ -58,4 +89,15 @@ Trigonometry in degrees
 
 Comparison in a `let`
    `let x = a > 0.9` in a control block redirected output to a file named 0.9. Fix: levels are
-   divided by the supply in B sources and crossings are measured at 0.5.
+   divided by the supply in B sources and crossings are measured at 0.5, and comparisons use
+   `gt`.
+
+Vectors lost between analyses
+   Vectors made with `let` in a control block are attached to the current plot, and a result
+   kept across several transients read as missing. Fix: results carried from run to run are
+   kept in control variables (`set`).
+
+Floating copies of inner nodes
+   Controlled sources that copied inner nodes of the apf (xapf.tail1 on an element line) created
+   new floating nodes, and the operating point failed. Fix: the headroom bench reads inner node
+   voltages as vectors in the control block.

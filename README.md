@@ -58,7 +58,46 @@ The XOR of the two squared signals has a duty cycle of phase/180 degrees. The fi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/bhira_phase.toml` on the schematic (no layout is drawn yet), at the corners of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt.
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
+|---|---|---|---|---|---|---|
+| phase after calibration | 85 to 95 deg | 89.71 | 89.54 | 88.90 | 88.61 | cal |
+| phase, 8 mismatch samples | 85 to 95 deg | 88.75 to 89.75 | | | | cal |
+| phase before calibration (code 32) | recorded | 98.54 | 80.65 | 99.57 | 114.29 | cal |
+| gain at the calibrated code | -1 to 1 dB | 0.32 | 0.18 | 0.34 | 0.43 | cal |
+| gain, 8 mismatch samples | -1 to 1 dB | 0.24 to 0.46 | | | | cal |
+| THD at 150 mV | at most 3 % | 0.84 | 0.25 | 1.38 | 2.26 | cal |
+| calibration time from `en` | at most 150 us | 124.0 | 124.0 | 124.0 | 124.0 | cal |
+| supply current at 1.8 V | at most 350 uA | 171.9 | | | | cal |
+| PSRR at 1 MHz, no signal | at least 26 dB | 55.0 | 41.8 | 56.6 | 55.0 | psrr |
+| input-referred noise, 10 kHz to 10 MHz | at most 200 uVrms | 175.6 | | | | noise |
+| phase margin of the z-node loop | at least 60 deg | 92.4 | 93.5 | 92.7 | 91.9 | loop |
+| search logic, self-checking bench failures | 0 | 0 | | | | sar |
+| search logic, unknown outputs after reset | 0 | 0 | | | | sar |
+| PSRR at 1 MHz with the 150 mV signal present | at least 26 dB (own) | 36.7 | 37.8 | 35.3 | 32.5 | psrr_tran |
+| ripple on `vcm` after calibration | at most 0.2 mV (own) | 0.14 | 0.13 | 0.13 | 0.15 | cal |
+| StrongARM offset, sigma of 8 samples | at most 3 mV (own) | 1.31 | | | | sa_offset |
+| no input: `cal_error` raised | 1 (own) | 1 | | | | cal_noinput |
+
+The stretch rows are met on the schematic: the phase lies within 88 to 92 degrees at every corner, and PSRR without signal is above 40 dB at every corner. The model agreement and the flow rows are not built yet, and the rows that are still missed (THD budget, headroom, drift at a held code, filter residue) are listed with their figures in `signoff/pending`.
+
+### Tuning range
+
+The tuning bench searches at each corner, as the calibration does, for the last code whose transient phase at 150 mV stays at or below 90 degrees, and measures the phase at codes 2, 32 and 61. Every corner lands inside codes 2 to 61, and I_B = 5 uA x (1 + code/18).
+
+| corner | landing code | I_B | phase at code 2 | phase at code 32 | phase at code 61 |
+|---|---|---|---|---|---|
+| tt | 20 | 10.6 uA | 66.5 deg | 98.6 deg | 111.5 deg |
+| slow_hot | 53 | 19.7 uA | 54.0 deg | 80.7 deg | 92.6 deg |
+| slow_cold | 20 | 10.6 uA | 63.7 deg | 99.6 deg | 113.4 deg |
+| fast_cold | 7 | 6.9 uA | 78.9 deg | 114.3 deg | 126.8 deg |
+
+With the code held from 27 C the phase at tt reads 80.3 degrees at 125 C and 97.4 degrees at -40 C (tuning bench, schematic). The reference current is fixed over temperature, so the part must be recalibrated (by toggling `en`) after its temperature moves by more than about 40 K, which these two figures give at about -0.1 degree per kelvin.
+
+![calibration at tt](doc/cal_tt.png)
+
+The plot shows the calibration at tt on the schematic (cal bench, drawn from its waveform by `scripts/plot_cal.py`): the phase of each four-cycle window of `vout` against `vin`, and the code. The search moves 32, 16, 24, 20, 22, 21 and ends at code 20 with 89.7 degrees. One cal run took 3 minutes 30 seconds on one thread (ngspice 45, measured with `time` around `signoff sim signoff/bhira_phase.toml cal --corner tt --samples 0`).
 
 ## Building and testing
 
