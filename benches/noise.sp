@@ -2,7 +2,7 @@ bhira_phase input-referred noise, 10 kHz to 10 MHz, at the code that gives 90 de
 
 .include circuit/bhira_phase.spice
 
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0 bit5=0
+.param dac_code=0
 
 vdd vdd 0 {vdd}
 
@@ -18,12 +18,12 @@ riref iref 0 10meg
 ciref iref 0 1p
 
 * code from the bench; detector held off by en low and done high
-vcode0 code0 0 {vdd*bit0}
-vcode1 code1 0 {vdd*bit1}
-vcode2 code2 0 {vdd*bit2}
-vcode3 code3 0 {vdd*bit3}
-vcode4 code4 0 {vdd*bit4}
-vcode5 code5 0 {vdd*bit5}
+vcode0 code0 0 {vdd*(floor(dac_code/1) - 2*floor(dac_code/2))}
+vcode1 code1 0 {vdd*(floor(dac_code/2) - 2*floor(dac_code/4))}
+vcode2 code2 0 {vdd*(floor(dac_code/4) - 2*floor(dac_code/8))}
+vcode3 code3 0 {vdd*(floor(dac_code/8) - 2*floor(dac_code/16))}
+vcode4 code4 0 {vdd*(floor(dac_code/16) - 2*floor(dac_code/32))}
+vcode5 code5 0 {vdd*(floor(dac_code/32) - 2*floor(dac_code/64))}
 venable en 0 0
 vdone done 0 {vdd}
 vclock clk 0 {vdd}
@@ -41,18 +41,7 @@ let code = 0
 let weight = 32
 while weight >= 1
   let trial = code + weight
-  let b0 = floor(trial/1) - 2*floor(trial/2)
-  let b1 = floor(trial/2) - 2*floor(trial/4)
-  let b2 = floor(trial/4) - 2*floor(trial/8)
-  let b3 = floor(trial/8) - 2*floor(trial/16)
-  let b4 = floor(trial/16) - 2*floor(trial/32)
-  let b5 = floor(trial/32) - 2*floor(trial/64)
-  alterparam bit0 = $&b0
-  alterparam bit1 = $&b1
-  alterparam bit2 = $&b2
-  alterparam bit3 = $&b3
-  alterparam bit4 = $&b4
-  alterparam bit5 = $&b5
+  alterparam dac_code = $&trial
   reset
   ac lin 1 2e6 2e6
   let phase = ph(v(vout)/v(vin))*180/pi
@@ -63,18 +52,7 @@ while weight >= 1
 end
 
 * noise with the sparse solver, which KLU breaks
-let b0 = floor(code/1) - 2*floor(code/2)
-let b1 = floor(code/2) - 2*floor(code/4)
-let b2 = floor(code/4) - 2*floor(code/8)
-let b3 = floor(code/8) - 2*floor(code/16)
-let b4 = floor(code/16) - 2*floor(code/32)
-let b5 = floor(code/32) - 2*floor(code/64)
-alterparam bit0 = $&b0
-alterparam bit1 = $&b1
-alterparam bit2 = $&b2
-alterparam bit3 = $&b3
-alterparam bit4 = $&b4
-alterparam bit5 = $&b5
+alterparam dac_code = $&code
 option sparse
 reset
 noise v(vout) vsignal dec 40 10k 10meg

@@ -1,4 +1,4 @@
-* analog top; the leaf cells are supplied by the netlister or included beside this file
+* analog top; the leaf cells come from their own files in circuit/, and this file includes none of them
 
 .subckt bhira_phase vdd vss vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp
 
