@@ -58,7 +58,8 @@ row says otherwise. An open row also stands in ``signoff/pending``.
        transient search and a small-signal model misses the 2-degree agreement.
      - medium
      - The transient benches set the code at 150 mV; the AC benches print their own code. At tt
-       the AC search lands on code 16 and the transient search on code 20.
+       the AC search lands on code 16 (psrr bench) and the transient search on code 20 (tuning
+       bench).
      - ``tuning`` and ``psrr`` codes; model agreement row (model not built)
    * - 6
      - Gain. C* and G* only lower the gain, so gm1/gm2 of 0.9 leaves the gain near -1 dB.
@@ -79,7 +80,8 @@ row says otherwise. An open row also stands in ``signoff/pending``.
      - medium
      - ``ref`` comes through a ladder identical to that of ``filt`` from a divider whose
        Thevenin resistance equals the first resistor.
-     - ``sa_offset`` and ``detector`` benches; the supply-step cal run is not built (pending)
+     - own row ``strongarm_offset`` (``sa_offset``); ``detector`` bench, recorded rows
+       ``detector_zero`` and ``filter_ripple``; the supply-step cal run is not built (pending)
    * - 9
      - Filter settling. A second section that loads the first leaves a residue of several
        percent 15 us after a code change.

@@ -71,7 +71,7 @@ Every figure below comes from `signoff run signoff/bhira_phase.toml` on the sche
 | calibration time from `en` | at most 150 us | 124.0 | 124.0 | 124.0 | 124.0 | cal |
 | supply current at 1.8 V | at most 350 uA | 171.9 | | | | cal |
 | PSRR at 1 MHz, no signal | at least 26 dB | 55.0 | 41.8 | 56.6 | 55.0 | psrr |
-| input-referred noise, 10 kHz to 10 MHz | at most 200 uVrms | 175.6 | | | | noise |
+| input-referred noise, 10 kHz to 10 MHz, with the 1 kOhm source resistance | at most 200 uVrms | 175.6 | | | | noise |
 | phase margin of the z-node loop | at least 60 deg | 92.4 | 93.5 | 92.7 | 91.9 | loop |
 | search logic, self-checking bench failures | 0 | 0 | | | | sar |
 | search logic, unknown outputs after reset | 0 | 0 | | | | sar |
@@ -84,7 +84,7 @@ The stretch rows are met on the schematic: the phase lies within 88 to 92 degree
 
 ### Tuning range
 
-The tuning bench searches at each corner, as the calibration does, for the last code whose transient phase at 150 mV stays at or below 90 degrees, and measures the phase at codes 2, 32 and 61. Every corner lands inside codes 2 to 61, and I_B = 5 uA x (1 + code/18).
+The tuning bench searches at each corner, as the calibration does, for the last code whose transient phase at 150 mV stays at or below 90 degrees, and measures the phase at codes 2, 32 and 61. The codes and phases below are its figures in the same `signoff run` (rows landing_code, range_low_end, phase_code32 and range_high_end). Every corner lands inside codes 2 to 61. The I_B column is computed from the code as 5 uA x (1 + code/18), not measured.
 
 | corner | landing code | I_B | phase at code 2 | phase at code 32 | phase at code 61 |
 |---|---|---|---|---|---|
