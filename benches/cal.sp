@@ -13,8 +13,8 @@ rsignal signal_src vin 1k
 vcommon vcm_src 0 1.0
 rcommon vcm_src vcm 1k
 
-* reference current drawn out of iref, 10 MOhm parallel 1 pF
-iref iref 0 5u
+* reference current drawn out of iref, ptat, 10 MOhm parallel 1 pF
+biref iref 0 i = 5u*(temper+273.15)/300.15
 riref iref 0 10meg
 ciref iref 0 1p
 
@@ -46,6 +46,8 @@ adac [error_d done_d code5_d code4_d code3_d code2_d code1_d code0_d]
 
 .control
 tran 5n 155u 0 5n
+let iref_ua = 1e6*@biref[i]
+echo "iref_ua = $&iref_ua"
 set wr_singlescale
 set wr_vecnames
 wrdata cal_wave.txt v(vin) v(vout) v(vcm) i(vdd) v(en) v(done) v(cal_error) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)

@@ -24,7 +24,7 @@ vz z 0 1.0
 vxm xm 0 1.0
 rxp xp xpsrc 10k
 vxp xpsrc 0 1.0
-iiref iref 0 dc 5u
+biref iref 0 i = 5u*(temper+273.15)/300.15
 riref iref 0 10meg
 
 xdac iref ibdac bit0 bit1 bit2 bit3 bit4 bit5 vdd 0 cal_dac

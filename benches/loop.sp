@@ -24,7 +24,7 @@ rin sig vin 1k
 vcmsrc cmsrc 0 1.0
 rcm cmsrc vcm 1k
 ccm vcm 0 10p
-iiref iref 0 dc 5u
+biref iref 0 i = 5u*(temper+273.15)/300.15
 riref iref 0 10meg
 ciref iref 0 1p
 rxp xp xpsrc 10k

@@ -12,8 +12,8 @@ rsignal signal_src vin 1k
 vcommon vcm_src 0 1.0
 rcommon vcm_src vcm 1k
 
-* reference current, 10 MOhm parallel 1 pF
-iref iref 0 5u
+* reference current, ptat, 10 MOhm parallel 1 pF
+biref iref 0 i = 5u*(temper+273.15)/300.15
 riref iref 0 10meg
 ciref iref 0 1p
 
@@ -62,6 +62,8 @@ let vn_out_uvrms = onoise_total*1e6
 echo "code = $&code"
 echo "vn_in_uvrms = $&vn_in_uvrms"
 echo "vn_out_uvrms = $&vn_out_uvrms"
+let iref_ua = 1e6*@biref[i]
+echo "iref_ua = $&iref_ua"
 .endc
 
 .end

@@ -12,8 +12,8 @@ rsignal signal_src vin 1k
 vcommon vcm_src 0 1.0
 rcommon vcm_src vcm 1k
 
-* reference current, 10 MOhm parallel 1 pF
-iref iref 0 5u
+* reference current, ptat, 10 MOhm parallel 1 pF
+biref iref 0 i = 5u*(temper+273.15)/300.15
 riref iref 0 10meg
 ciref iref 0 1p
 
