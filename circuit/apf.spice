@@ -1,46 +1,54 @@
-* vdta allpass core, gm1 and gm2 folded pairs with the 4 pf mim capacitor
+* vdta allpass core, gm1 and gm2 as degenerated nfet_01v8_lvt pairs with the 4 pf mim capacitor
 .subckt apf vin vcm z xm xp ib vdd vss
 
 * bias from ib
-xbias_diode ib ib vss vss sky130_fd_pr__nfet_01v8 w=37.5 l=1 ad=10.88 as=10.88 pd=75.58 ps=75.58 $ i_b reference, wide so ib sits low for the dac
-xbias_pmos_sink pbias ib vss vss sky130_fd_pr__nfet_01v8 w=9.4 l=1 ad=2.73 as=2.73 pd=19.38 ps=19.38 $ 0.25 i_b into the pmos bias diode
-xbias_pmos_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12.5 l=1 ad=3.63 as=3.63 pd=25.58 ps=25.58 $ sources at 4.84x and 8.8x its width
-xbias_cascode_sink pcas ib vss vss sky130_fd_pr__nfet_01v8 w=9.4 l=1 ad=2.73 as=2.73 pd=19.38 ps=19.38 $ 0.25 i_b into the cascode bias diode
-xbias_cascode_diode pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow and long, leaves 0.2 to 0.3 v across the sources
+xbias_diode ib ib vss vss sky130_fd_pr__nfet_01v8 w=76 l=1 ad=22.04 as=22.04 pd=152.58 ps=152.58 $ i_b reference, wide so ib sits low for the dac
+xbias_source_sink pbias ib vss vss sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ 0.25 i_b into the source bias diode
+xbias_source_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6.8 l=4 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ sources at 5.09x and 4.62x its width
 
-* gm1 stage
-* the pairs carry no res_high_po degeneration. the resistor goes high with the capacitor at slow_hot
-* and has a positive tempco, so any degeneration that helped thd at fast_cold widened the calibrating
-* current spread beyond the dac's range
-xtail1 tail1 ib vss vss sky130_fd_pr__nfet_01v8 w=45.4 l=1 ad=13.17 as=13.17 pd=91.38 ps=91.38 $ 1.21 i_b, wide for low vdsat at slow_hot
-xin1 fold1a vin tail1 vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=2 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ w/l 1.1 of gm2's half, gm1/gm2 near 1.1; w/l near 1 trades thd at fast_cold for headroom at slow_hot
-xref1 fold1b vcm tail1 vss sky130_fd_pr__nfet_01v8_lvt w=2.2 l=2 ad=0.64 as=0.64 pd=4.98 ps=4.98 $ matches xin1
-xsource1a fold1a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60.5 l=1 ad=17.54 as=17.54 pd=121.58 ps=121.58 $ 1.21 i_b, one tail per leg so the fold never starves
-xsource1b fold1b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=60.5 l=1 ad=17.54 as=17.54 pd=121.58 ps=121.58 $ matches xsource1a
-xcascode1a z pcas fold1a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide for low vdsat at the z crest
-xcascode1b mirror1 pcas fold1b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches xcascode1a
-xmirror1_diode mirror1 mirror1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance and matching
-xmirror1_out z mirror1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode
+* gm1 stage, xin1 drains into z and xref1 into a mirror to z
+* the fold source feeds the mirror diode directly, with no cascode: its drain then moves with vdd
+* exactly as the z source's does, so supply ripple cancels at z
+* each source node has its own tail and the resistor joins them, so it carries no dc. it widens
+* the calibrating current spread by about 1.4, which the ptat reference leaves room for
+xtail1a source1a ib vss vss sky130_fd_pr__nfet_01v8 w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 $ 0.605 i_b, wide for 0.1 v above saturation at the vin trough
+xtail1b source1b ib vss vss sky130_fd_pr__nfet_01v8 w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 $ matches xtail1a
+xin1 z vin source1a vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ w/l 2.5 for gm1/gm2 near 1.1 and tt near code 22
+xref1 mirror1 vcm source1b vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xin1
+xdegen1 source1a source1b vss sky130_fd_pr__res_high_po w=1 l=32 $ 10.4 kohm, gm r/2 near 0.4 for thd near 2 % at fast_cold
+xsource1z z pbias vdd vdd sky130_fd_pr__pfet_01v8 w=34.6 l=4 ad=10.034 as=10.034 pd=69.78 ps=69.78 $ 1.27 i_b, 1.05 x the tail; long for low gm and flicker noise
+xsource1f mirror1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=34.6 l=4 ad=10.034 as=10.034 pd=69.78 ps=69.78 $ matches xsource1z, so z balances near vcm
+xmirror1_diode mirror1 mirror1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l 4 and w/l 1, the mirrors set most of the noise at z
+xmirror1_out z mirror1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode
 
-* gm2 stage
-xtail2 tail2 ib vss vss sky130_fd_pr__nfet_01v8 w=82.5 l=1 ad=23.92 as=23.92 pd=165.58 ps=165.58 $ 2.2 i_b, twice gm1's density share for the two outputs
-xin2 fold2a z tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the w/l of one output's share, the folds split in two
-xref2 fold2b vcm tail2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xin2
-xsource2a fold2a pbias vdd vdd sky130_fd_pr__pfet_01v8 w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58 $ 2.2 i_b per leg
-xsource2b fold2b pbias vdd vdd sky130_fd_pr__pfet_01v8 w=110 l=1 ad=31.9 as=31.9 pd=220.58 ps=220.58 $ matches xsource2a
-xcascode2am xm pcas fold2a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of leg a to x-
-xcascode2ap mirror2p pcas fold2a vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of leg a to the x+ mirror
-xcascode2bm mirror2m pcas fold2b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of leg b to the x- mirror
-xcascode2bp xp pcas fold2b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half of leg b to x+
-xmirror2m_diode mirror2m mirror2m vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance and matching
-xmirror2m_out xm mirror2m vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode
-xmirror2p_diode mirror2p mirror2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for output resistance and matching
-xmirror2p_out xp mirror2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode
+* gm2 stage to x-, the same cell with z as its input
+xtail2ma source2ma ib vss vss sky130_fd_pr__nfet_01v8 w=41.8 l=1 ad=12.122 as=12.122 pd=84.18 ps=84.18 $ 0.55 i_b
+xtail2mb source2mb ib vss vss sky130_fd_pr__nfet_01v8 w=41.8 l=1 ad=12.122 as=12.122 pd=84.18 ps=84.18 $ matches xtail2ma
+xin2m xm z source2ma vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ w/l 2.3
+xref2m mirror2m vcm source2mb vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ matches xin2m
+xdegen2m source2ma source2mb vss sky130_fd_pr__res_high_po w=1 l=35 $ 11.4 kohm, the same gm r/2 as gm1
+xsource2mz xm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38 $ 1.155 i_b, 1.05 x the tail
+xsource2mf mirror2m pbias vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38 $ matches xsource2mz
+xmirror2m_diode mirror2m mirror2m vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1_diode
+xmirror2m_out xm mirror2m vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode
 
-* allpass capacitor, bottom plate on vin
-xcap z vin sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ 4.00 pf at 2 ff/um2
+* gm2 stage to x+, a pair of its own with the mirror on the other side
+* it keeps the iout load and the noise of this copy off z
+xtail2pa source2pa ib vss vss sky130_fd_pr__nfet_01v8 w=41.8 l=1 ad=12.122 as=12.122 pd=84.18 ps=84.18 $ 0.55 i_b
+xtail2pb source2pb ib vss vss sky130_fd_pr__nfet_01v8 w=41.8 l=1 ad=12.122 as=12.122 pd=84.18 ps=84.18 $ matches xtail2pa
+xin2p mirror2p z source2pa vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ matches xin2m
+xref2p xp vcm source2pb vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ matches xin2m
+xdegen2p source2pa source2pb vss sky130_fd_pr__res_high_po w=1 l=35 $ as xdegen2m
+xsource2pz xp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38 $ as xsource2mz
+xsource2pf mirror2p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38 $ as xsource2mz
+xmirror2p_diode mirror2p mirror2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1_diode
+xmirror2p_out xp mirror2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode
 
-* wire estimate on z
-cz_wire z vss 20f
+* allpass capacitor, four equal units with the bottom plate on vin
+* the mim generator draws at most 30 x 30 um, so the schematic splits the 4 pf as the layout does
+xcap1 z vin sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pf each at 2 ff/um2
+xcap2 z vin sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcap3 z vin sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcap4 z vin sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 .ends apf
