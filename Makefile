@@ -4,7 +4,7 @@ SAR_SOURCES := rtl/bhira_sar_cosim.v rtl/bhira_sar.sv
 
 .PHONY: all cosim clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM_LIB)
 
@@ -36,3 +36,17 @@ signoff: cosim
 	done
 
 test: pytest signoff
+
+.PHONY: layout layout-png
+
+# apf drawn by its Magic script, rebuilt every time since it takes a second
+LAYOUT_DIR := build/layout
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -rf $(LAYOUT_DIR)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/apf.tcl < /dev/null
+	test -f $(LAYOUT_DIR)/apf.gds -a -f $(LAYOUT_DIR)/apf.mag
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_DIR)/apf.gds doc/apf_layout.png

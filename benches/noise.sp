@@ -55,8 +55,9 @@ end
 alterparam dac_code = $&code
 option sparse
 reset
-noise v(vout) vsignal dec 40 10k 10meg
-* the integrated noise plot is the current one after the analysis
+noise v(vout) vsignal dec 40 10k 10meg 1
+* the integrated noise plot is the current one after the analysis, with each device's share
+print all > noise_totals.txt
 let vn_in_uvrms = inoise_total*1e6
 let vn_out_uvrms = onoise_total*1e6
 echo "code = $&code"

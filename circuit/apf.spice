@@ -15,7 +15,7 @@ xtail1a source1a ib vss vss sky130_fd_pr__nfet_01v8 w=46 l=1 ad=13.34 as=13.34 p
 xtail1b source1b ib vss vss sky130_fd_pr__nfet_01v8 w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 $ matches xtail1a
 xin1 z vin source1a vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ w/l 2.5 for gm1/gm2 near 1.1 and tt near code 22
 xref1 mirror1 vcm source1b vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xin1
-xdegen1 source1a source1b vss sky130_fd_pr__res_high_po w=1 l=32 $ 10.4 kohm, gm r/2 near 0.4 for thd near 2 % at fast_cold
+xdegen1 source1a source1b vss sky130_fd_pr__res_high_po w=0.69 l=21.76 $ 10.8 kohm, a width the kit draws; gm r/2 near 0.4 for thd near 2 % at fast_cold
 xsource1z z pbias vdd vdd sky130_fd_pr__pfet_01v8 w=34.6 l=4 ad=10.034 as=10.034 pd=69.78 ps=69.78 $ 1.27 i_b, 1.05 x the tail; long for low gm and flicker noise
 xsource1f mirror1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=34.6 l=4 ad=10.034 as=10.034 pd=69.78 ps=69.78 $ matches xsource1z, so z balances near vcm
 xmirror1_diode mirror1 mirror1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l 4 and w/l 1, the mirrors set most of the noise at z
@@ -26,7 +26,7 @@ xtail2ma source2ma ib vss vss sky130_fd_pr__nfet_01v8 w=41.8 l=1 ad=12.122 as=12
 xtail2mb source2mb ib vss vss sky130_fd_pr__nfet_01v8 w=41.8 l=1 ad=12.122 as=12.122 pd=84.18 ps=84.18 $ matches xtail2ma
 xin2m xm z source2ma vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ w/l 2.3
 xref2m mirror2m vcm source2mb vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ matches xin2m
-xdegen2m source2ma source2mb vss sky130_fd_pr__res_high_po w=1 l=35 $ 11.4 kohm, the same gm r/2 as gm1
+xdegen2m source2ma source2mb vss sky130_fd_pr__res_high_po w=0.69 l=23.83 $ 11.7 kohm, the same gm r/2 as gm1
 xsource2mz xm pbias vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38 $ 1.155 i_b, 1.05 x the tail
 xsource2mf mirror2m pbias vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38 $ matches xsource2mz
 xmirror2m_diode mirror2m mirror2m vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1_diode
@@ -38,17 +38,19 @@ xtail2pa source2pa ib vss vss sky130_fd_pr__nfet_01v8 w=41.8 l=1 ad=12.122 as=12
 xtail2pb source2pb ib vss vss sky130_fd_pr__nfet_01v8 w=41.8 l=1 ad=12.122 as=12.122 pd=84.18 ps=84.18 $ matches xtail2pa
 xin2p mirror2p z source2pa vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ matches xin2m
 xref2p xp vcm source2pb vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ matches xin2m
-xdegen2p source2pa source2pb vss sky130_fd_pr__res_high_po w=1 l=35 $ as xdegen2m
+xdegen2p source2pa source2pb vss sky130_fd_pr__res_high_po w=0.69 l=23.83 $ as xdegen2m
 xsource2pz xp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38 $ as xsource2mz
 xsource2pf mirror2p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38 $ as xsource2mz
 xmirror2p_diode mirror2p mirror2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1_diode
 xmirror2p_out xp mirror2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode
 
 * allpass capacitor, four equal units with the bottom plate on vin
-* the mim generator draws at most 30 x 30 um, so the schematic splits the 4 pf as the layout does
-xcap1 z vin sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1.0 pf each at 2 ff/um2
-xcap2 z vin sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcap3 z vin sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcap4 z vin sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* the mim generator draws at most 30 x 30 um, so the schematic splits the 4 pf as the layout does.
+* the model leaves out the 44 ff of edge capacitance that extraction finds on each drawn unit,
+* so the units are drawn to 4.0 pf with it
+xcap1 z vin sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87 $ 0.96 pf each in the model, 1.0 pf extracted
+xcap2 z vin sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
+xcap3 z vin sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
+xcap4 z vin sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
 
 .ends apf
