@@ -45,12 +45,12 @@ xmirror2p_diode mirror2p mirror2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.1
 xmirror2p_out xp mirror2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode
 
 * allpass capacitor, four equal units with the bottom plate on vin
-* the mim generator draws at most 30 x 30 um, so the schematic splits the 4 pf as the layout does.
-* the model leaves out the 44 ff of edge capacitance that extraction finds on each drawn unit,
-* so the units are drawn to 4.0 pf with it
-xcap1 z vin sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87 $ 0.96 pf each in the model, 1.0 pf extracted
-xcap2 z vin sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
-xcap3 z vin sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
-xcap4 z vin sky130_fd_pr__cap_mim_m3_1 w=21.87 l=21.87
+* the mim generator draws at most 30 x 30 um, so the schematic splits the capacitor as the layout does.
+* the model leaves out the 44 ff of edge capacitance that extraction finds on each drawn unit, and
+* z carries about 60 ff of wiring, so the units are sized for 3.9 pf in all as drawn
+xcap1 z vin sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 $ 0.92 pf each in the model, 0.97 pf extracted
+xcap2 z vin sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+xcap3 z vin sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+xcap4 z vin sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
 
 .ends apf

@@ -50,7 +50,7 @@ set rows {
 }
 
 # allpass capacitor units and the nets of their plates
-set capacitor {w 21.87 l 21.87 nx 1 ny 4}
+set capacitor {w 21.3 l 21.3 nx 1 ny 4}
 set top_plate z
 set bottom_plate vin
 
