@@ -1,0 +1,179 @@
+Crossings
+=========
+
+The locked corners move process, supply, temperature and the passives together. The ranges of
+the specification also allow them to cross, so each block's shortest bench is run once more,
+outside CI, at the crossings below, and the whole circuit is calibrated once at fast and hot at
+low supply. ``make crossings`` runs every case through signoff with the configuration
+``crossings/crossings.toml``, which includes ``signoff/bhira_phase.toml`` unchanged and adds the
+three corners that the locked file lacks. Slow and cold is the locked corner slow_cold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - supply
+     - temperature
+     - res_high_po and cap_mim_m3_1
+   * - slow_cold
+     - ss
+     - 1.62 V
+     - -40 C
+     - high
+   * - fast_hot_low
+     - ff
+     - 1.62 V
+     - 125 C
+     - low
+   * - slow_passives_low
+     - ss
+     - 1.62 V
+     - 125 C
+     - low
+   * - fast_passives_high
+     - ff
+     - 1.98 V
+     - -40 C
+     - high
+
+Each case is one call of the form
+``signoff sim crossings/crossings.toml BENCH --corner CROSSING -j 2 --out build/crossings/BENCH_CROSSING``,
+and the calibration adds ``--samples 0``. The offset benches run their eight fixed-seed mismatch
+samples at the crossing itself. Every row of ``signoff/bhira_phase.toml`` is judged at the
+crossing as at any other corner. The target runs every case even after one fails, and fails at
+the end if any case missed a row or gave no result.
+
+Results
+-------
+
+The figures come from ``make crossings`` on the schematic, with the allpass core ``apf``
+simulated from its extracted layout (capacitance only). A limit marked recorded gates nothing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 12 12 12 12 12
+
+   * - bench
+     - figure
+     - limit
+     - slow_cold
+     - fast_hot_low
+     - slow_passives_low
+     - fast_passives_high
+   * - loop
+     - phase margin of the z-node loop
+     - at least 60 deg
+     - 92.2
+     - 91.0
+     - 90.9
+     - 92.3
+   * - loop
+     - code found by the bench's own search
+     - recorded
+     - 38
+     - 9
+     - 9
+     - 36
+   * - headroom
+     - gm1 tail, Vds - Vdsat
+     - at least 100 mV
+     - 176.8
+     - 263.7
+     - 225.8
+     - 215.8
+   * - headroom
+     - gm2 tail, Vds - Vdsat
+     - at least 100 mV
+     - 177.7
+     - 265.2
+     - 227.2
+     - 216.9
+   * - headroom
+     - current sources and mirror outputs, least Vds - Vdsat
+     - at least 100 mV
+     - 293.7
+     - 255.2
+     - 254.0
+     - 656.2
+   * - psrr
+     - PSRR at 1 MHz, whole circuit in AC
+     - at least 26 dB (stretch 40 dB)
+     - 46.1
+     - 44.7
+     - 44.9
+     - 47.8
+   * - psrr
+     - code that gives 90 degrees in AC
+     - recorded
+     - 33
+     - 7
+     - 7
+     - 31
+   * - detector
+     - lag at which ``filt`` equals ``ref``
+     - recorded
+     - 90.50 deg
+     - 90.50 deg
+     - 90.49 deg
+     - 90.55 deg
+   * - detector
+     - StrongARM decision at 88 and at 92 degrees
+     - 0 and 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+     - 0, 1
+   * - detector
+     - ripple on ``filt`` at 90 degrees
+     - recorded
+     - 0.98 mV
+     - 2.23 mV
+     - 2.32 mV
+     - 1.15 mV
+   * - filter_step
+     - ``phase_filter`` residue 14 us after a step
+     - at most 0.5 %
+     - 0.89
+     - 0.058
+     - 0.040
+     - 1.12
+   * - sa_offset
+     - StrongARM offset, sigma of 8 samples
+     - at most 3 mV
+     - 1.27
+     - 1.41
+     - 1.33
+     - 1.35
+   * - squarer_offset
+     - input squarer offset, sigma of 8 samples
+     - at most 2 mV
+     - 1.68
+     - 1.74
+     - 1.80
+     - 1.58
+   * - squarer_offset
+     - output squarer offset, sigma of 8 samples
+     - at most 2 mV
+     - 1.81
+     - 1.76
+     - 1.82
+     - 1.73
+
+The calibration at fast_hot_low ends at code 9 after 124.0 us, with the phase at 89.70 degrees
+(85 to 95), 104.79 degrees before calibration, a gain of 0.24 dB (-1 to 1), THD of 0.64 % (at
+most 3 %, budget 2 %), 188.9 uA of supply current and 0.197 mV of ripple on ``vcm`` (at most
+0.2 mV). The supply current row is stated at 1.8 V and typical only, and is shown for reference.
+
+What misses
+-----------
+
+The ``phase_filter`` residue misses 0.5 % at slow_cold (0.89 %, as at the locked corner) and at
+fast_passives_high (1.12 %), where res_high_po and cap_mim_m3_1 are both high. The slow_cold case
+is the open row ``filter_residue`` in ``signoff/pending``, which is judged at slow_cold only.
+fast_passives_high gives the slowest filter of all the corners and has no row of its own.
+
+Every other row is met. Two figures are near their limits. The ripple on ``vcm`` after
+calibration at fast_hot_low is 0.197 mV against 0.2 mV. At the two hot crossings with the
+passives low, the landing code is 9 and the AC code 7, which leaves fewer than the 8 codes of
+margin above code 2 that the tuning range asks for after mismatch.
