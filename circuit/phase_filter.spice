@@ -9,10 +9,11 @@ xr2 mid filt vss sky130_fd_pr__res_high_po w=0.35 l=2006.1
 xc2 filt vss sky130_fd_pr__cap_mim_m3_1 w=18.82 l=18.82
 
 * ref divider and ladder
-* two 400k halves: thevenin 200k equals r1, 2.25 uA at 1.8 v
+* 397.5k over 402.5k: thevenin 200k equals r1, 2.25 uA at 1.8 v
+* ratio 0.50311 trips 0.56 deg above 90, the mean over corners of half an lsb plus the harmonic bias, so the landing is centred
 * w=1 keeps the divider output within about 0.4 mv sigma under mismatch
-xrtop vdd half vss sky130_fd_pr__res_high_po w=1 l=1228.37
-xrbot half vss vss sky130_fd_pr__res_high_po w=1 l=1228.37
+xrtop vdd half vss sky130_fd_pr__res_high_po w=1 l=1220.77
+xrbot half vss vss sky130_fd_pr__res_high_po w=1 l=1236.07
 xc1ref half vss sky130_fd_pr__cap_mim_m3_1 w=61.09 l=61.09
 xr2ref half ref vss sky130_fd_pr__res_high_po w=0.35 l=2006.1
 xc2ref ref vss sky130_fd_pr__cap_mim_m3_1 w=18.82 l=18.82

@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while the design was built, with its cause and the fix that was kept.
-Figures are from the schematic.
+Figures are from the schematic unless an entry says extracted.
 
 Allpass core and DAC
 --------------------
@@ -29,6 +29,58 @@ Narrow tails collapsed at the signal troughs
 Cascode bias diode starved at slow_hot
    The PMOS cascode bias diode at W 1 um, L 3 um could not carry a quarter of I_B at slow_hot, so
    its gate fell to 0.1 V and the cascodes lost headroom. Fix: W 2 um, L 2 um.
+
+Phase drifted at a held code
+   With a fixed reference the phase at the code found at 27 C read 80.3 degrees at 125 C and 97.4
+   degrees at -40 C (tuning bench, schematic), because gm at a fixed current falls with mobility.
+   Fix: the reference is PTAT (5 uA x T / 300.15 K). The DAC then covers only the process and
+   capacitor spread, and the corners land on codes 13 to 44 on the extracted layout.
+
+Plain pairs could not meet THD and tail headroom together
+   This was the third attempt on the THD budget and the headroom rows, after resistor degeneration
+   and plain pairs at W/L near 1 in the first release. With the PTAT reference the DAC has codes to
+   spare, so some widening of the current spread can be paid for. Each transconductor now has a
+   tail on each source and a res_high_po resistor between the sources (gm R/2 near 0.4), which
+   carries no DC and lowers the overdrive that the pair needs. The spread in codes grew by about
+   1.4 times. The tails went from 50 mV to 119 mV above saturation at slow_hot (headroom, extracted)
+   and THD at fast_cold from 2.26 % to about 2 %. More resistance met 2 % but pushed slow_hot past
+   code 53, so the budget is held at the edge.
+
+Doubled tails doubled their current
+   The tails were widened for a lower Vdsat without widening the reference diode, so they carried
+   twice their share of I_B and the folds starved. Fix: the reference diode and the bias sinks are
+   widened with them.
+
+One-diode cascode bias bottomed out at slow_hot
+   A regular PMOS diode biasing regular PMOS cascodes pulled its gate to 0.11 V at slow_hot, and
+   the sources kept 35 mV at fast_cold. Fix, while cascodes were used: lvt cascodes under a
+   regular-threshold diode, whose threshold step of 0.4 to 0.5 V holds the sources above
+   saturation at every corner.
+
+Cascoded folds cost supply rejection
+   The source on z cannot be cascoded at the z crest at 1.62 V, while the fold source on the other
+   leg was. Supply ripple then reached z through the output conductance of one source only, and
+   PSRR fell to 34.9 dB at tt and 30.2 dB at slow_hot (psrr, schematic). Fix: no cascodes. Each
+   fold source drives its mirror diode directly, so both sources see vdd against a node near 1 V
+   and their ripple currents cancel at z. PSRR is 41 to 49 dB on the extracted layout. THD at
+   fast_cold rose by about 0.2 %, and the fold cascode headroom row went with the cascodes.
+
+Mirrors set the noise
+   With W 4 um, L 2 um mirrors the input-referred noise read 201.8 uVrms (noise, schematic), with
+   each mirror device near 79 uVrms, half of it flicker. Flicker current noise at a fixed current
+   goes as 1/L squared, and thermal noise as the square root of W/L. Fix: mirrors and PMOS sources
+   at L 4 um, mirrors at W/L 1, and the fold sources at 1.05 times the tail rather than 1.24. The
+   noise is 159 uVrms on the schematic and 163 uVrms extracted.
+
+Resistor width the kit cannot draw
+   res_high_po at w=1 has no device generator, and LVS compares resistor sizes. Fix: w 0.69 um with
+   the length that keeps the resistance.
+
+Edge capacitance of the capacitor units
+   Magic extracts 44 fF of edge capacitance on each capacitor unit, which the model leaves out, and
+   z carries about 60 fF of wiring. The drawn block needed 10 to 20 % more bias than the schematic,
+   and slow_hot landed near code 57. Fix: units of 21.3 um, which bring the extracted codes back to
+   those of the schematic.
 
 Phase detector
 --------------
@@ -60,6 +112,39 @@ Filter ripple against residue
 Second capacitor sized for too much gate
    C2 was first sized for 60 fF of comparator input, but an idle StrongARM input is 20 fF, so the
    second section came out fast. Fix: C2 of 0.72 pF with 10 fF of wire and 20 fF of gate.
+
+Squarer offset of 6.3 mV sigma
+   The 2 um2 lvt input pair (Avt near 5.5 mV um against 3.4 mV um for nfet_01v8) and an lvt second
+   stage behind a preamp gain of about 6 gave 7.5 mV sigma on the input squarer over eight
+   samples. Fix: a regular nfet_01v8 pair of 10.5 um2 and a regular second stage of 8 um2, about
+   1.5 mV sigma over 120 draws of a scratch bench.
+
+Squarer input capacitance grew with the pair
+   The larger pair loaded ``vout`` with its area and with Miller multiplication of its gate-drain
+   capacitance. Fix: cascodes with their gates at ``vdd`` above the pair, and 6 fF MIM
+   neutralization capacitors from each input to the opposite preamp output. The load on
+   ``vout`` is about 29 fF at 150 mV.
+
+Bulk tied to the sources moved vcm
+   A pair in its own p-well with the bulk on the sources took 6 fF off ``vout``, but the ``vcm``
+   gate then followed the tail through its gate-bulk capacitance, 0.266 mV of ripple at tt. The
+   kit's pw2dn diode also stopped the transient with a time step too small. Fix: the bulk stays
+   on ``vss``.
+
+Squarer output edges kicked its bias
+   Each output edge moved ``nbias`` by 25 mV, and the preamp tail passed it on to ``vcm``, 0.41 mV
+   of ripple. Fix: a 100 kOhm res_high_po and a 0.8 pF MOS capacitor filter the preamp tail
+   gate.
+
+Fixed-seed sigma moved with the netlist
+   Eight fixed-seed samples gave 1.19 to 2.29 mV sigma for one pair size as devices were added,
+   because each added device shifts the draws. The pair is sized from the population figure of
+   120 draws, and the eight-sample rows are what signoff judges.
+
+A filter on vcm for the allpass was not kept
+   A 20 kOhm and 4 pF filter between the ``vcm`` pin and the allpass was tried against the ripple
+   on ``vcm``. The pin ripple at fast_cold fell only from 0.227 to 0.216 mV, because the squarer
+   inputs inject most of it, and the filter resistor added 5 uVrms of noise. It was removed.
 
 Search logic
 ------------
@@ -101,3 +186,27 @@ Floating copies of inner nodes
    Controlled sources that copied inner nodes of the apf (xapf.tail1 on an element line) created
    new floating nodes, and the operating point failed. Fix: the headroom bench reads inner node
    voltages as vectors in the control block.
+
+Layout
+------
+
+Wires landed at twice their coordinates
+   Magic's ``box values`` reads bare numbers in units of 0.01 um but reports them in 0.005 um, so
+   the first drawing placed every wire at twice its coordinates. Fix: every coordinate is given in
+   internal units with the ``i`` suffix.
+
+Generated devices read at the wrong scale
+   The device cells that the generators save carry no ``magscale`` line, so their numbers are in
+   0.01 um, and reading them as 0.005 um stacked the devices on each other. Fix: the script reads
+   the ``magscale`` line of each saved cell.
+
+Instances placed inside a device
+   Loading a generated device to save it made it the edit cell, so later instances went into the
+   device and Magic reported a circular structure. Fix: devices are saved with ``writeall force``
+   without being loaded.
+
+Capacitor plates of the array left apart
+   The generator's array keeps each unit's bottom plate separate, and its own bottom-plate strap
+   runs on metal 4 beside the top-plate straps. Fix: ``bconnect 0``, metal 3 painted over the whole
+   array to join the bottom plates on ``vin``, and a metal 4 bar above the array joining the top
+   plates on ``z``.

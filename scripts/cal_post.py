@@ -8,6 +8,7 @@ import sys
 from measure import MeasureError, crossing, mean, peak_to_peak, read_wrdata, transfer
 
 FREQUENCY = 2e6
+TARGET_PHASE = 90.0
 BEFORE_START = 4e-6     # after en; the first decision comes 32 us after en at the earliest
 BEFORE_CYCLES = 16
 AFTER_SETTLE = 3e-6     # after done
@@ -38,6 +39,7 @@ def figures(wave, vdd, with_input=True):
         after = transfer(time, wave["v(vin)"], wave["v(vout)"], FREQUENCY, done + AFTER_SETTLE, AFTER_CYCLES)
         result["phase_before_deg"] = before["phase_deg"]
         result["phase_deg"] = after["phase_deg"]
+        result["phase_error_deg"] = after["phase_deg"] - TARGET_PHASE
         result["gain_db"] = after["gain_db"]
         result["thd_pct"] = after["thd_pct"]
         stop = done + AFTER_SETTLE + AFTER_CYCLES / FREQUENCY

@@ -45,6 +45,13 @@ def test_figures_of_a_calibration():
     assert result["vcm_ripple_mv"] == pytest.approx(0.1, rel=0.01)
 
 
+@pytest.mark.parametrize("lead, error", [(90.5, 0.5), (88.7, -1.3)])
+def test_phase_error_is_signed_distance_from_90(lead, error):
+    result = cal_post.figures(calibration_wave(lead_after=lead), VDD)
+    assert result["phase_error_deg"] == pytest.approx(error, abs=0.05)
+    assert result["phase_error_deg"] == pytest.approx(result["phase_deg"] - 90.0, abs=1e-9)
+
+
 @pytest.mark.parametrize("code", [0, 1, 32, 63])
 def test_code_bits_are_read_in_order(code):
     assert cal_post.figures(calibration_wave(code=code), VDD)["code"] == code
