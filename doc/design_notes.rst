@@ -146,6 +146,18 @@ A filter on vcm for the allpass was not kept
    on ``vcm``. The pin ripple at fast_cold fell only from 0.227 to 0.216 mV, because the squarer
    inputs inject most of it, and the filter resistor added 5 uVrms of noise. It was removed.
 
+One divider ratio cannot centre every corner
+   The LSB of phase at the landing code runs from 0.28 degree at slow_hot to 1.21 degrees at
+   fast_cold, and the harmonic bias from 0.01 to 0.47 degree (tuning, apf extracted), below the
+   0.4 to 0.9 degree that the review estimated. The divider is set to the mean over the corners,
+   0.56 degree above 90, so fast_cold lands 0.92 degree low. Centring fast_cold as well would put
+   its phase warmed to 125 C at a held code above 95 degrees.
+
+The landing moves with the squarer's load on vout
+   With an intermediate squarer, tt calibrated at code 21 to 89.79 degrees; with the next it read
+   90.13 degrees at the same code. The divider ratio is derived from the tuning and detector
+   benches, and must be derived again whenever the allpass or the squarer input changes.
+
 Search logic
 ------------
 
@@ -176,6 +188,11 @@ Comparison in a `let`
    `let x = a > 0.9` in a control block redirected output to a file named 0.9. Fix: levels are
    divided by the supply in B sources and crossings are measured at 0.5, and comparisons use
    `gt`.
+
+Held-code figures came out empty
+   A vector made with ``let`` after an analysis belongs to that analysis's plot, and after the
+   next ``tran`` or ``linearize`` it reads as missing. Fix: every vector carried across analyses
+   in the tuning bench is made before the first analysis, in the constant plot.
 
 Vectors lost between analyses
    Vectors made with `let` in a control block are attached to the current plot, and a result
