@@ -1,4 +1,4 @@
-* vdta allpass core, gm1 and gm2 as degenerated nfet_01v8_lvt pairs with the 4 pf mim capacitor
+* vdta allpass core, gm1 and gm2 as degenerated nfet_01v8_lvt pairs with the mim capacitor
 .subckt apf vin vcm z xm xp ib vdd vss
 
 * bias from ib
@@ -7,13 +7,13 @@ xbias_source_sink pbias ib vss vss sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5
 xbias_source_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6.8 l=4 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ sources at 5.09x and 4.62x its width
 
 * gm1 stage, xin1 drains into z and xref1 into a mirror to z
-* the fold source feeds the mirror diode directly, with no cascode: its drain then moves with vdd
-* exactly as the z source's does, so supply ripple cancels at z
+* the fold source feeds the mirror diode directly, with no cascode, so both pmos sources see vdd
+* against a node near 1 v and their supply ripple currents cancel at z
 * each source node has its own tail and the resistor joins them, so it carries no dc. it widens
 * the calibrating current spread by about 1.4, which the ptat reference leaves room for
 xtail1a source1a ib vss vss sky130_fd_pr__nfet_01v8 w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 $ 0.605 i_b, wide for 0.1 v above saturation at the vin trough
 xtail1b source1b ib vss vss sky130_fd_pr__nfet_01v8 w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58 $ matches xtail1a
-xin1 z vin source1a vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ w/l 2.5 for gm1/gm2 near 1.1 and tt near code 22
+xin1 z vin source1a vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ w/l 2.5 for gm1/gm2 near 1.1 and tt near code 21
 xref1 mirror1 vcm source1b vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches xin1
 xdegen1 source1a source1b vss sky130_fd_pr__res_high_po w=0.69 l=21.76 $ 10.8 kohm, a width the kit draws; gm r/2 near 0.4 for thd near 2 % at fast_cold
 xsource1z z pbias vdd vdd sky130_fd_pr__pfet_01v8 w=34.6 l=4 ad=10.034 as=10.034 pd=69.78 ps=69.78 $ 1.27 i_b, 1.05 x the tail; long for low gm and flicker noise
