@@ -1,4 +1,4 @@
-headroom of apf at the signal troughs and crests, at the code that gives 90 degrees at 150 mV
+headroom of apf at the signal troughs and crests, at the code that calibration lands on at 150 mV
 
 * one apf closes the allpass for the code search, a second has vin and z forced for the sweep.
 * vdsat is read from diode-connected bench replicas of the same size, each fed by a cccs with the
@@ -59,23 +59,23 @@ xrmirror2 rmirror2 rmirror2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 
 
 .control
 set num_threads=1
-let omega = 2*pi*2e6
-
-* last code whose phase at 150 mV is at or below 90 degrees, fitted over 6 cycles after 2 us
+* last code whose edge phase at 150 mV is at or below the detector's trip point, as the calibration
+* lands; the trip is 180 x 0.50311 degrees, the ratio of the phase_filter reference divider
+let trip = 180*0.50311
 let code = 0
 let weight = 32
 while weight >= 1
   let trial = code + weight
   alterparam dac_code = $&trial
   reset
-  save v(vin_search) v(z_search)
+  save v(vin_search) v(z_search) v(vcm_search)
   tran 2n 5u 0 2n
-  linearize v(vin_search) v(z_search)
-  let window = time ge 2u
-  let zin = mean(window*v(vin_search)*cos(omega*time)) - j(mean(window*v(vin_search)*sin(omega*time)))
-  let zout = mean(window*v(z_search)*cos(omega*time)) - j(mean(window*v(z_search)*sin(omega*time)))
-  let phase = ph(zout/zin)*180/pi
-  if phase le 90
+  meas tran in_rise when v(vin_search)=v(vcm_search) rise=1 td=4u
+  meas tran in_fall when v(vin_search)=v(vcm_search) fall=1 td=4u
+  meas tran out_rise when v(z_search)=v(vcm_search) rise=1 td=$&in_rise
+  meas tran out_fall when v(z_search)=v(vcm_search) fall=1 td=$&in_fall
+  let edges = 360 - 180*2e6*(out_rise - in_rise + out_fall - in_fall)
+  if edges le trip
     let code = trial
   end
   let weight = weight/2

@@ -1,8 +1,8 @@
-z-node loop gain of apf at the code that gives 90 degrees at 150 mV
+z-node loop gain of apf at the code that calibration lands on at 150 mV
 
 * two copies of apf, each with its own cal_dac on the same code. xclosed is the allpass with x-
-* tied to z and sets the code by the search that the cal run makes, the last code whose phase at
-* 150 mV is at or below 90 degrees. xopen is broken at x-: z is driven by the test source at its
+* tied to z and sets the code by the search that the cal run makes, the last code whose edge phase
+* at 150 mV is at or below the detector's trip point. xopen is broken at x-: z is driven by the test source at its
 * operating point, and x- feeds a replica of the load that z sees in the top (four 22.2 um mim
 * units to vin, 4.0 pf as the drawn capacitor extracts, vin's 1 kohm source, the 50 ff output load
 * and 30 ff for the squarer input and wiring), closed at dc through a large inductor.
@@ -63,23 +63,23 @@ czr zr 0 1
 
 .control
 set num_threads=1
-let omega = 2*pi*2e6
-
-* last code whose phase at 150 mV is at or below 90 degrees, fitted over 6 cycles after 2 us
+* last code whose edge phase at 150 mV is at or below the detector's trip point, as the calibration
+* lands; the trip is 180 x 0.50311 degrees, the ratio of the phase_filter reference divider
+let trip = 180*0.50311
 let code = 0
 let weight = 32
 while weight >= 1
   let trial = code + weight
   alterparam dac_code = $&trial
   reset
-  save v(vin) v(z)
+  save v(vin) v(z) v(vcm)
   tran 2n 5u 0 2n
-  linearize v(vin) v(z)
-  let window = time ge 2u
-  let zin = mean(window*v(vin)*cos(omega*time)) - j(mean(window*v(vin)*sin(omega*time)))
-  let zout = mean(window*v(z)*cos(omega*time)) - j(mean(window*v(z)*sin(omega*time)))
-  let phase = ph(zout/zin)*180/pi
-  if phase le 90
+  meas tran in_rise when v(vin)=v(vcm) rise=1 td=4u
+  meas tran in_fall when v(vin)=v(vcm) fall=1 td=4u
+  meas tran out_rise when v(z)=v(vcm) rise=1 td=$&in_rise
+  meas tran out_fall when v(z)=v(vcm) fall=1 td=$&in_fall
+  let edges = 360 - 180*2e6*(out_rise - in_rise + out_fall - in_fall)
+  if edges le trip
     let code = trial
   end
   let weight = weight/2

@@ -56,7 +56,10 @@ let phase_cold = 0
 let iref_cold = 0
 let far_temp = 125
 
-* the phase is the fundamental of vout over vin, projected on 6 whole cycles after 2 us
+* the search keeps the last code whose edge phase is at or below the detector's trip point, as the
+* calibration does, so the held-code runs hold the code that a cal run lands on. the trip is
+* 180 x 0.50311 degrees, the ratio of the phase_filter reference divider
+let trip = 180*0.50311
 let code = 0
 let weight = 32
 while weight >= 1
@@ -66,12 +69,12 @@ while weight >= 1
   tran 2n 5u 0 2n
   let corner_temp = v(die_temp)[0]
   let iref_ua = 1e6*@biref[i]
-  linearize v(vin) v(vout)
-  let window = time ge 2u
-  let zin = mean(window*v(vin)*cos(omega*time)) - j(mean(window*v(vin)*sin(omega*time)))
-  let zout = mean(window*v(vout)*cos(omega*time)) - j(mean(window*v(vout)*sin(omega*time)))
-  let phase = ph(zout/zin)*180/pi
-  if phase le 90
+  meas tran in_rise when v(vin)=v(vcm) rise=1 td=4u
+  meas tran in_fall when v(vin)=v(vcm) fall=1 td=4u
+  meas tran out_rise when v(vout)=v(vcm) rise=1 td=$&in_rise
+  meas tran out_fall when v(vout)=v(vcm) fall=1 td=$&in_fall
+  let edges = 360 - 180*2e6*(out_rise - in_rise + out_fall - in_fall)
+  if edges le trip
     let code = trial
   end
   let weight = weight/2

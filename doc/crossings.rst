@@ -177,3 +177,7 @@ Every other row is met. Two figures are near their limits. The ripple on ``vcm``
 calibration at fast_hot_low is 0.197 mV against 0.2 mV. At the two hot crossings with the
 passives low, the landing code is 9 and the AC code 7, which leaves fewer than the 8 codes of
 margin above code 2 that the tuning range asks for after mismatch.
+
+The loop and headroom figures above were taken while those benches searched for a fitted phase
+of 90 degrees. They now search for the detector's trip point, as a cal run lands, which can put
+them one or two codes higher at a crossing; ``make crossings`` gives the current figures.

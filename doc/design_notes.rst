@@ -34,7 +34,7 @@ Phase drifted at a held code
    With a fixed reference the phase at the code found at 27 C read 80.3 degrees at 125 C and 97.4
    degrees at -40 C (tuning bench, schematic), because gm at a fixed current falls with mobility.
    Fix: the reference is PTAT (5 uA x T / 300.15 K). The DAC then covers only the process and
-   capacitor spread, and the corners land on codes 13 to 44 on the extracted layout.
+   capacitor spread, and the corners land on codes 13 to 46 on the extracted layout.
 
 Plain pairs could not meet THD and tail headroom together
    This was the third attempt on the THD budget and the headroom rows, after resistor degeneration
@@ -42,7 +42,7 @@ Plain pairs could not meet THD and tail headroom together
    spare, so some widening of the current spread can be paid for. Each transconductor now has a
    tail on each source and a res_high_po resistor between the sources (gm R/2 near 0.4), which
    carries no DC and lowers the overdrive that the pair needs. The spread in codes grew by about
-   1.4 times. The tails went from 50 mV to 119 mV above saturation at slow_hot (headroom, extracted)
+   1.4 times. The tails went from 50 mV to 115 mV above saturation at slow_hot (headroom, extracted)
    and THD at fast_cold from 2.26 % to about 2 %. More resistance met 2 % but pushed slow_hot past
    code 53, so the budget is held at the edge.
 
@@ -188,6 +188,14 @@ Comparison in a `let`
    `let x = a > 0.9` in a control block redirected output to a file named 0.9. Fix: levels are
    divided by the supply in B sources and crossings are measured at 0.5, and comparisons use
    `gt`.
+
+Bench searches landed below the calibration
+   The tuning, loop and headroom benches kept the last code whose fitted phase was at or below 90
+   degrees, while the centred detector trips at an edge phase of 90.56 degrees, so they held a
+   code one or two below the one a cal run lands on (20, 44 and 38 against 21, 46 and 39 at tt,
+   slow_hot and slow_cold). The held-code rows then judged a code that calibration never sets.
+   Fix: the three searches compare the edge phase of ``vin`` and ``vout`` through ``vcm`` with
+   180 x 0.50311 degrees, and now land on the cal bench's codes.
 
 Held-code figures came out empty
    A vector made with ``let`` after an analysis belongs to that analysis's plot, and after the

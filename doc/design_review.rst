@@ -33,14 +33,14 @@ of the earlier rows are from the schematic of the first release where they were 
      - high
      - ``vcm`` at 1.0 V, nfet_01v8_lvt pairs, folded outputs so that no PMOS diode sits above a
        pair. In release 2 the pairs are degenerated, which lowers the overdrive that they need,
-       and the tails keep 119 mV at slow_hot (headroom, apf extracted).
+       and the tails keep 115 mV at slow_hot (headroom, apf extracted).
      - ``headroom`` bench, own rows at slow_cold and slow_hot
    * - 2
      - Tuning range. A strong-inversion pair spreads the calibrating current more than the
        4.5 times of the DAC, and a search that rails ends with ``done`` and no flag.
      - high
      - With the PTAT reference and the degenerated pairs of release 2 the corners land on codes
-       13 to 44 (tuning) and calibrate to codes 13 to 46 (cal), apf extracted.
+       13 to 46 (tuning and cal), apf extracted.
        ``cal_error`` rises with ``done`` at code 0 or 63. Source degeneration was tried and
        widened the spread (see the design notes).
      - ``tuning`` bench at all four corners; ``cal`` code; ``sar`` bench rail cases
@@ -62,7 +62,7 @@ of the earlier rows are from the schematic of the first release where they were 
        transient search and a small-signal model misses the 2-degree agreement.
      - medium
      - The transient benches set the code at 150 mV; the AC benches print their own code. At tt
-       the AC search lands on code 17 (psrr) and the transient search on code 20 (tuning), apf
+       the AC search lands on code 17 (psrr) and the transient search on code 21 (tuning), apf
        extracted.
      - ``tuning`` and ``psrr`` codes; model agreement row (model not built)
    * - 6
@@ -167,7 +167,7 @@ of the earlier rows are from the schematic of the first release where they were 
        the cascodes at the ``z`` crest at slow_hot.
      - medium
      - Fixed in release 2 by removing the cascodes: each fold source feeds its mirror diode, so
-       no cascode bias is needed. Sources and mirror outputs keep at least 155 mV at slow_hot
+       no cascode bias is needed. Sources and mirror outputs keep at least 151 mV at slow_hot
        (headroom, apf extracted). The cascode headroom row went with the cascodes.
      - own row ``source_headroom`` at slow_cold, slow_hot and fast_cold
    * - R6
@@ -177,7 +177,7 @@ of the earlier rows are from the schematic of the first release where they were 
        the tail margin to about 25 mV.
      - medium
      - Fixed in release 2 by resistor degeneration between two tails, which the PTAT reference
-       pays for with spare codes (see the design notes): tails 119 mV at slow_hot and THD 1.96 %
+       pays for with spare codes (see the design notes): tails 115 mV at slow_hot and THD 1.96 %
        at fast_cold (headroom and cal, apf extracted).
      - own rows ``thd_budget``, ``tail1_headroom``, ``tail2_headroom``
    * - R7
@@ -202,7 +202,7 @@ of the earlier rows are from the schematic of the first release where they were 
        leaves 90 +/- 5 within about 50 K.
      - high
      - ``iref`` is PTAT (5 uA x T / 300.15 K) on every bench, and drift at a held code is a term
-       of its own in the phase budget. With the code found at each corner's temperature held and the die at the far end of the range, the phase reads 89.28 degrees (tt at 125 C), 87.44 (tt at -40 C), 92.23 (slow_hot at -40 C), 87.99 (slow_cold at 125 C) and 93.85 (fast_cold at 125 C) (tuning, apf extracted).
+       of its own in the phase budget. With the code that calibration lands on held and the die at the far end of the range, the phase reads 89.86 degrees (tt at 125 C), 88.29 (tt at -40 C), 92.97 (slow_hot at -40 C), 88.31 (slow_cold at 125 C) and 93.85 (fast_cold at 125 C) (tuning, apf extracted).
      - own rows ``held_code_hot`` and ``held_code_cold`` at tt and ``held_code_far`` at every
        corner (``tuning``)
    * - R10
@@ -219,7 +219,7 @@ of the earlier rows are from the schematic of the first release where they were 
      - The pairs are degenerated, so at 150 mV the peak device current is about 80 % of its
        tail. Each fold source carries 1.05 times its stage's whole tail, and the folds have no
        cascodes: each feeds its mirror diode directly. Sources and mirror outputs keep at
-       least 155 mV and the tails 119 mV at slow_hot (headroom, extracted).
+       least 151 mV and the tails 115 mV at slow_hot (headroom, extracted).
      - own rows ``tail1_headroom``, ``tail2_headroom`` and ``source_headroom`` (``headroom``)
    * - R12
      - Noise budget. 175.6 uVrms was measured against a first budget of 60 uVrms thermal and
@@ -256,7 +256,7 @@ of the earlier rows are from the schematic of the first release where they were 
        inversion, so gm at a held code still falls with temperature; calibrated at slow_hot and
        cooled, or at slow_cold and heated, the estimate leaves 90 +/- 5.
      - high
-     - Measured, the hand estimate is pessimistic: slow_hot cooled to -40 C reads 92.23 degrees and slow_cold heated to 125 C reads 87.99 degrees (tuning, apf extracted). The tightest case is fast_cold warmed to 125 C, 93.85 degrees. Weak-inversion pairs are not needed for the rows; a tracking mode after ``done`` stays the remedy if the model's yield over 1000 draws misses.
+     - Measured, the hand estimate is pessimistic: slow_hot cooled to -40 C reads 92.97 degrees and slow_cold heated to 125 C reads 88.31 degrees (tuning, apf extracted). The tightest case is fast_cold warmed to 125 C, 93.85 degrees. Weak-inversion pairs are not needed for the rows; a tracking mode after ``done`` stays the remedy if the model's yield over 1000 draws misses.
      - own row ``held_code_far`` at every corner (``tuning``)
    * - R17
      - Code range on the extracted block. The edge capacitance of the capacitor units and the
@@ -264,14 +264,14 @@ of the earlier rows are from the schematic of the first release where they were 
        slow_hot at code 57 or beyond 63.
      - high
      - The capacitor units are sized so that the drawn capacitor with its edge capacitance and
-       the wiring of ``z`` lands the codes where the schematic did: 13 (fast_cold), 20 (tt), 38
-       (slow_cold) and 44 (slow_hot) on the extracted layout (loop and headroom searches).
+       the wiring of ``z`` lands the codes where the schematic did: 13 (fast_cold), 21 (tt), 39
+       (slow_cold) and 46 (slow_hot) on the extracted layout (cal, loop and headroom).
      - ``loop`` and ``headroom`` codes; range rows (``tuning``)
    * - R18
      - Tail headroom at the extracted bias. At the current that the estimate of R17 gives, the
        gm1 tail keeps 69 mV at slow_hot.
      - medium
-     - Fixed with R17: 119 mV at slow_hot on the extracted layout (headroom).
+     - Fixed with R17: 115 mV at slow_hot on the extracted layout (headroom).
      - own rows ``tail1_headroom`` and ``tail2_headroom``
    * - R19
      - Polarity of ``iref``. Read as a sink feeding the NMOS diode of ``apf``, the pin would pull

@@ -75,13 +75,13 @@ The reference current is PTAT, 5 uA x T / 300.15 K, from the chip's bandgap. At 
 | landing after centring (one LSB of quantization, harmonic bias of the fitted fundamental, detector offset) | -0.92 (fast_cold) to +0.36 (slow_hot) | cal, row landing_error |
 | mismatch of the whole loop, 3 sigma (squarers, StrongARM, divider, DAC units, pairs) | +/- 1.3 | cal, 8 samples at tt, sigma 0.43 |
 | 50 mV supply step 2 us before the last strobe | -0.05 | cal_supply_step at tt |
-| drift at a held code over -40 to 125 C | -2.0 (tt cooled) to +4.8 (fast_cold warmed) | tuning, held_code rows |
+| drift at a held code over -40 to 125 C | -1.9 (tt cooled) to +4.8 (fast_cold warmed) | tuning, held_code rows |
 
 The StrongARM reference divider is offset so that the detector trips 0.56 degree above 90, the mean over the corners of half an LSB of phase and the harmonic bias, because the search keeps the last code whose phase is at or below the trip point. One LSB of phase at the landing code runs from 0.28 degree (slow_hot) to 1.21 degrees (fast_cold), so fast_cold stays 0.92 degree low. Drift is the largest term and has one sign at each corner. The worst linear sum passes 5 degrees at one case, fast_cold warmed to 125 C (93.85 degrees in the tuning bench plus 1.3 degrees of mismatch), so the sum is to be judged as a yield over 1000 draws by the model of release 3, with a tracking mode after `done` as the remedy if that yield misses.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bhira_phase.toml` (SIGNOFF OPEN, 22 minutes on 8 cores), in which every bench simulates `apf` from its extracted layout (capacitance only) and the other cells from their schematics. The corners are those of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt. Rows marked (own) are the project's own; the rest are the specification's.
+Every figure below comes from `signoff run signoff/bhira_phase.toml` (SIGNOFF OPEN, 21 to 22 minutes on 8 cores), in which every bench simulates `apf` from its extracted layout (capacitance only) and the other cells from their schematics. The corners are those of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt. Rows marked (own) are the project's own; the rest are the specification's.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
@@ -101,12 +101,12 @@ Every figure below comes from `signoff run signoff/bhira_phase.toml` (SIGNOFF OP
 | PSRR at 1 MHz, no signal | at least 26 dB (stretch 40) | 47.1 | 41.2 | 46.1 | 47.9 | psrr |
 | PSRR at 1 MHz with the 150 mV signal present | at least 26 dB (own) | 38.7 | 41.1 | 37.8 | 31.4 | psrr_tran |
 | input-referred noise, 10 kHz to 10 MHz, with the 1 kOhm source resistance | at most 200 uVrms | 163.0 | | | | noise |
-| phase margin of the z-node loop | at least 60 deg | 91.6 | 92.7 | 92.2 | 91.1 | loop |
-| tails above saturation at the troughs | at least 100 mV (own) | | 119 | 177 | | headroom |
-| sources and mirror outputs above saturation | at least 100 mV (own) | | 155 | 294 | 694 | headroom |
-| phase at a held code, die at 125 C | 85 to 95 deg (own) | 89.28 | | | | tuning |
-| phase at a held code, die at -40 C | 85 to 95 deg (own) | 87.44 | | | | tuning |
-| phase at a held code, die at the far end of the range | 85 to 95 deg (own) | 89.28 | 92.23 | 87.99 | 93.85 | tuning |
+| phase margin of the z-node loop | at least 60 deg | 91.6 | 92.8 | 92.3 | 91.1 | loop |
+| tails above saturation at the troughs | at least 100 mV (own) | | 115 | 175 | | headroom |
+| sources and mirror outputs above saturation | at least 100 mV (own) | | 151 | 292 | 694 | headroom |
+| phase at a held code, die at 125 C | 85 to 95 deg (own) | 89.86 | | | | tuning |
+| phase at a held code, die at -40 C | 85 to 95 deg (own) | 88.29 | | | | tuning |
+| phase at a held code, die at the far end of the range | 85 to 95 deg (own) | 89.86 | 92.97 | 88.31 | 93.85 | tuning |
 | StrongARM offset, sigma of 8 samples | at most 3 mV (own) | 1.31 | | | | sa_offset |
 | squarer offset on `vin`, sigma of 8 samples | at most 2 mV (own) | 1.66 | | | | squarer_offset |
 | squarer offset on `vout`, sigma of 8 samples | at most 2 mV (own) | 1.74 | | | | squarer_offset |
@@ -118,13 +118,13 @@ Every row of the specification that has a bench is met at every corner, with gai
 
 ### Tuning range
 
-The tuning bench searches at each corner, as the calibration does, for the last code whose transient phase at 150 mV stays at or below 90 degrees (before the centring of the detector, so it can land a code below the cal bench), and measures the phase at codes 2, 32 and 61. Then it holds the code and moves the die to the other end of the temperature range, with `iref` following it. The figures below are its rows in the same `signoff run` (landing_code, range_low_end, phase_code32, range_high_end and the held-code rows). The I_B column is computed from the code as iref x (1 + code/18) at the corner's temperature, not measured.
+The tuning bench searches at each corner, as the calibration does, for the last code whose transient edge phase at 150 mV stays at or below the detector's trip point (180 x 0.50311 = 90.56 degrees), so it lands on the cal bench's code, and measures the phase at codes 2, 32 and 61. Then it holds the code and moves the die to the other end of the temperature range, with `iref` following it. The figures below are its rows in the same `signoff run` (landing_code, range_low_end, phase_code32, range_high_end and the held-code rows). The I_B column is computed from the code as iref x (1 + code/18) at the corner's temperature, not measured.
 
 | corner | landing code | I_B | phase at code 2 | phase at code 32 | phase at code 61 | held code, far end of the range |
 |---|---|---|---|---|---|---|
-| tt | 20 | 10.6 uA | 69.1 deg | 96.4 deg | 105.9 deg | 89.28 deg at 125 C, 87.44 deg at -40 C |
-| slow_hot | 44 | 22.8 uA | 64.5 deg | 85.9 deg | 93.9 deg | 92.23 deg at -40 C |
-| slow_cold | 38 | 12.1 uA | 56.8 deg | 86.8 deg | 97.5 deg | 87.99 deg at 125 C |
+| tt | 21 | 10.8 uA | 69.1 deg | 96.4 deg | 105.9 deg | 89.86 deg at 125 C, 88.29 deg at -40 C |
+| slow_hot | 46 | 23.6 uA | 64.5 deg | 85.9 deg | 93.9 deg | 92.97 deg at -40 C |
+| slow_cold | 39 | 12.3 uA | 56.8 deg | 86.8 deg | 97.5 deg | 88.31 deg at 125 C |
 | fast_cold | 13 | 6.7 uA | 71.2 deg | 105.2 deg | 116.4 deg | 93.85 deg at 125 C |
 
 Every corner lands between codes 13 and 46, at least 11 codes inside the ends of the DAC. The crossings of the ranges that are not among the four corners land on codes 9 to 38 (doc/crossings.rst).
