@@ -182,7 +182,7 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and one cal run, outside CI (doc/crossings.rst) |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items and runs `make` and `make test`. On a fresh clone with an empty HOME, on 8 cores, `.ci/run` took 20 minutes 47 seconds and ended with SIGNOFF PASS for `apf` and SIGNOFF OPEN for `bhira_phase`; the cal runs take most of it, about 4 to 6 minutes each on one thread.
+The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items and runs `make` and `make test`. On a fresh clone with an empty HOME, on 8 cores, `.ci/run` took 21 minutes 7 seconds and ended with SIGNOFF PASS for `apf` and SIGNOFF OPEN for `bhira_phase`; the cal runs take most of it, about 4 to 6 minutes each on one thread.
 
 ## Documents
 
