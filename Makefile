@@ -74,3 +74,24 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_DIR)/apf.gds doc/apf_layout.png
+
+.PHONY: datasheet
+
+# doc/datasheet.md and its figures, from the last signoff run of both configurations
+datasheet:
+	python3 scripts/datasheet.py --run build/signoff --out doc/datasheet.md
+
+.PHONY: flow
+
+# SAR logic through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	python3 flow/run_flow.py
+
+.PHONY: model
+
+# model of errors and noise at every corner, from its own block simulations
+MODEL_DIR := build/model
+MODEL_JOBS := 4
+
+model: layout
+	signoff sim signoff/bhira_phase.toml model -j $(MODEL_JOBS) --out $(MODEL_DIR)

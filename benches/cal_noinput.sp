@@ -31,11 +31,11 @@ cload vout 0 50f
 riout iout iout_src 10k
 viout iout_src 0 1.0
 
-xdut vdd 0 vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp bhira_phase
+xdut vdd 0 vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp sq_in sq_out bhira_phase
 
 * search logic; its outputs stand for the chip's CMOS drivers
-aadc [cmp en clk] [cmp_d en_d clk_d] sar_in
-asar [cmp_d en_d clk_d] [error_d done_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
+aadc [sq_out sq_in cmp en clk] [sq_out_d sq_in_d cmp_d en_d clk_d] sar_in
+asar [sq_out_d sq_in_d cmp_d en_d clk_d] [error_d done_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
 adac [error_d done_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [cal_error done code5 code4 code3 code2 code1 code0] sar_out
 .model sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5n fall_delay=5n
@@ -45,7 +45,7 @@ adac [error_d done_d code5_d code4_d code3_d code2_d code1_d code0_d]
 .save v(vin) v(vout) v(vcm) i(vdd) v(en) v(done) v(cal_error) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 
 .control
-tran 5n 150u 0 5n
+tran 5n 180u 0 5n
 let iref_ua = 1e6*@biref[i]
 echo "iref_ua = $&iref_ua"
 set wr_singlescale

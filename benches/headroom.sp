@@ -52,10 +52,17 @@ fsource1 rsource1 0 vmeas 1.272
 xrsource1 rsource1 rsource1 vdd vdd sky130_fd_pr__pfet_01v8 w=34.6 l=4 ad=10.034 as=10.034 pd=69.78 ps=69.78
 fsource2 rsource2 0 vmeas 1.154
 xrsource2 rsource2 rsource2 vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38
+fsource2p rsource2p 0 vmeas 1.154
+xrsource2p rsource2p rsource2p vdd vdd sky130_fd_pr__pfet_01v8 w=62.8 l=4 ad=18.212 as=18.212 pd=126.18 ps=126.18
 fmirror1 vdd rmirror1 vmeas 0.667
 xrmirror1 rmirror1 rmirror1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 fmirror2 vdd rmirror2 vmeas 0.604
 xrmirror2 rmirror2 rmirror2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+fmirror2p vdd rmirror2p vmeas 0.604
+xrmirror2p rmirror2p rmirror2p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the x+ pair's z-gated device drains into its mirror diode, so its own drain-source margin is read too
+fpair2p vdd rpair2p vmeas 0.55
+xrpair2p rpair2p rpair2p 0 0 sky130_fd_pr__nfet_01v8_lvt w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78
 
 .control
 set num_threads=1
@@ -87,7 +94,9 @@ alterparam dac_code = $&code
 reset
 save all @m.xrtail1.msky130_fd_pr__nfet_01v8[vdsat] @m.xrtail2.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xrsource1.msky130_fd_pr__pfet_01v8[vdsat] @m.xrsource2.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xrsource2p.msky130_fd_pr__pfet_01v8[vdsat] @m.xrmirror2p.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xrmirror1.msky130_fd_pr__nfet_01v8[vdsat] @m.xrmirror2.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xrpair2p.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 dc vin 0.85 1.15 0.025 vz 0.85 1.15 0.025
 
 let sat_tail1 = abs(@m.xrtail1.msky130_fd_pr__nfet_01v8[vdsat])
@@ -96,6 +105,9 @@ let sat_source1 = abs(@m.xrsource1.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_source2 = abs(@m.xrsource2.msky130_fd_pr__pfet_01v8[vdsat])
 let sat_mirror1 = abs(@m.xrmirror1.msky130_fd_pr__nfet_01v8[vdsat])
 let sat_mirror2 = abs(@m.xrmirror2.msky130_fd_pr__nfet_01v8[vdsat])
+let sat_source2p = abs(@m.xrsource2p.msky130_fd_pr__pfet_01v8[vdsat])
+let sat_mirror2p = abs(@m.xrmirror2p.msky130_fd_pr__nfet_01v8[vdsat])
+let sat_pair2p = abs(@m.xrpair2p.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 
 * tails
 let tail1 = min(vecmin(v(xapf.source1a) - sat_tail1), vecmin(v(xapf.source1b) - sat_tail1))
@@ -108,17 +120,22 @@ let sources = vecmin(v(vdd) - v(z) - sat_source1)
 let sources = min(sources, vecmin(v(vdd) - v(xapf.mirror1) - sat_source1))
 let sources = min(sources, vecmin(v(vdd) - v(xm) - sat_source2))
 let sources = min(sources, vecmin(v(vdd) - v(xapf.mirror2m) - sat_source2))
-let sources = min(sources, vecmin(v(vdd) - v(xp) - sat_source2))
-let sources = min(sources, vecmin(v(vdd) - v(xapf.mirror2p) - sat_source2))
+let sources = min(sources, vecmin(v(vdd) - v(xp) - sat_source2p))
+let sources = min(sources, vecmin(v(vdd) - v(xapf.mirror2p) - sat_source2p))
 let sources = min(sources, vecmin(v(z) - sat_mirror1))
 let sources = min(sources, vecmin(v(xm) - sat_mirror2))
-let sources = min(sources, vecmin(v(xp) - sat_mirror2))
+let sources = min(sources, vecmin(v(xp) - sat_mirror2p))
+
+* x+ pair, z-gated device
+let pair = vecmin(v(xapf.mirror2p) - v(xapf.source2pa) - sat_pair2p)
 
 let tail1_margin_mv = 1000 * tail1
 let tail2_margin_mv = 1000 * tail2
 let source_margin_mv = 1000 * sources
+let xp_pair_margin_mv = 1000 * pair
 echo "tail1_margin_mv = $&tail1_margin_mv"
 echo "tail2_margin_mv = $&tail2_margin_mv"
 echo "source_margin_mv = $&source_margin_mv"
+echo "xp_pair_margin_mv = $&xp_pair_margin_mv"
 .endc
 .end

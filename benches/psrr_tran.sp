@@ -37,7 +37,7 @@ viout iout_src 0 1.0
 
 .save v(vin) v(vout) v(vdd)
 
-xdut vdd 0 vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp bhira_phase
+xdut vdd 0 vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp sq_in sq_out bhira_phase
 
 .control
 * binary search for the last code at or below 90 degrees

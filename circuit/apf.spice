@@ -5,6 +5,8 @@
 xbias_diode ib ib vss vss sky130_fd_pr__nfet_01v8 w=76 l=1 ad=22.04 as=22.04 pd=152.58 ps=152.58 $ i_b reference, wide so ib sits low for the dac
 xbias_source_sink pbias ib vss vss sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ 0.25 i_b into the source bias diode
 xbias_source_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=6.8 l=4 ad=1.972 as=1.972 pd=14.18 ps=14.18 $ sources at 5.09x and 4.62x its width
+xbias2_sink pbias2 ib vss vss sky130_fd_pr__nfet_01v8 w=19 l=1 ad=5.51 as=5.51 pd=38.58 ps=38.58 $ 0.25 i_b into the x+ source bias diode
+xbias2_diode pbias2 pbias2 vdd vdd sky130_fd_pr__pfet_01v8 w=13.6 l=4 ad=3.944 as=3.944 pd=27.78 ps=27.78 $ twice the width of xbias_source_diode at the same current
 
 * gm1 stage, xin1 drains into z and xref1 into a mirror to z
 * the fold source feeds the mirror diode directly, with no cascode, so both pmos sources see vdd
@@ -39,10 +41,10 @@ xtail2pb source2pb ib vss vss sky130_fd_pr__nfet_01v8 w=41.8 l=1 ad=12.122 as=12
 xin2p mirror2p z source2pa vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ matches xin2m
 xref2p xp vcm source2pb vss sky130_fd_pr__nfet_01v8_lvt w=4.6 l=2 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ matches xin2m
 xdegen2p source2pa source2pb vss sky130_fd_pr__res_high_po w=0.69 l=23.83 $ as xdegen2m
-xsource2pz xp pbias vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38 $ as xsource2mz
-xsource2pf mirror2p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=31.4 l=4 ad=9.106 as=9.106 pd=63.38 ps=63.38 $ as xsource2mz
-xmirror2p_diode mirror2p mirror2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmirror1_diode
-xmirror2p_out xp mirror2p vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the diode
+xsource2pz xp pbias2 vdd vdd sky130_fd_pr__pfet_01v8 w=62.8 l=4 ad=18.212 as=18.212 pd=126.18 ps=126.18 $ the current of xsource2mz at 0.7 x its overdrive, which leaves room for the taller x+ mirror at slow_hot
+xsource2pf mirror2p pbias2 vdd vdd sky130_fd_pr__pfet_01v8 w=62.8 l=4 ad=18.212 as=18.212 pd=126.18 ps=126.18 $ matches xsource2pz
+xmirror2p_diode mirror2p mirror2p vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ w/l 1/2 lifts mirror2p, so xin2p stays saturated at the z crest at ff, 1.62 v and 125 c
+xmirror2p_out xp mirror2p vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
 
 * allpass capacitor, four equal units with the bottom plate on vin
 * the mim generator draws at most 30 x 30 um, so the schematic splits the capacitor as the layout does.

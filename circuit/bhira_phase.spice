@@ -1,6 +1,6 @@
 * analog top; the leaf cells come from their own files in circuit/, and this file includes none of them
 
-.subckt bhira_phase vdd vss vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp
+.subckt bhira_phase vdd vss vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp sq_in sq_out
 
 * allpass and its bias
 xapf vin vcm vout vout iout ib vdd vss apf

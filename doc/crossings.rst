@@ -170,8 +170,9 @@ What misses
 
 The ``phase_filter`` residue misses 0.5 % at slow_cold (0.89 %, as at the locked corner) and at
 fast_passives_high (1.12 %), where res_high_po and cap_mim_m3_1 are both high. The slow_cold case
-is the open row ``filter_residue`` in ``signoff/pending``, which is judged at slow_cold only.
-fast_passives_high gives the slowest filter of all the corners and has no row of its own.
+is the row ``filter_residue`` in ``signoff/pending``, now judged at every corner, where slow_hot
+is the worst (1.42 %). fast_passives_high gives a slower filter than slow_cold and has no row of
+its own.
 
 Every other row is met. Two figures are near their limits. The ripple on ``vcm`` after
 calibration at fast_hot_low is 0.197 mV against 0.2 mV. At the two hot crossings with the
@@ -181,3 +182,35 @@ margin above code 2 that the tuning range asks for after mismatch.
 The loop and headroom figures above were taken while those benches searched for a fitted phase
 of 90 degrees. They now search for the detector's trip point, as a cal run lands, which can put
 them one or two codes higher at a crossing; ``make crossings`` gives the current figures.
+
+Release 3
+---------
+
+After the x+ cell of ``apf`` changed and the model was built, the fast and hot case at low
+supply was run again on the extracted block, bench by bench, with the same command form
+(``--out build/crossings3/BENCH_fast_hot_low``). The other figures above are from the release 2
+design and were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - fast_hot_low
+   * - loop
+     - code, phase margin
+     - 9, 90.8 degrees
+   * - headroom
+     - tails, sources, x+ pair above saturation
+     - 264 mV, 255 mV, 68 mV
+   * - tuning
+     - phase at the landing code; held there, die at -40 C
+     - 89.45 degrees; 82.67 degrees
+   * - model
+     - codes of 1000 draws; held-code yield within 85 to 95 degrees
+     - 8 to 11; 2.2 %
+
+The x+ pair now stays in saturation at the ``z`` crest (it was 68 mV below). The held-code phase
+cooled from 125 C to -40 C misses the 85 degree limit on transistors and in the model, and stands
+in ``signoff/pending`` as ``crossing_held_code``; the landing code stands as
+``crossing_range_spare``.

@@ -72,6 +72,32 @@ Mirrors set the noise
    at L 4 um, mirrors at W/L 1, and the fold sources at 1.05 times the tail rather than 1.24. The
    noise is 159 uVrms on the schematic and 163 uVrms extracted.
 
+x+ copy out of saturation at fast and hot at low supply
+   At ff, 1.62 V and 125 C (a crossing, not a corner) the x+ pair's ``z``-gated device drains into
+   its mirror diode and left saturation at the ``z`` crest, 68 mV below. Three attempts, on the
+   schematic at the bias current that the extracted block needs for 90 degrees. A mirror of W/L
+   2/6 lifted the diode node and fixed the pair, but left the x+ fold source 57 mV above
+   saturation at slow_hot (the row asks 100). Regular-threshold x+ pair devices kept the pair
+   24 mV above saturation but pulled the x+ tails to 63 mV at slow_hot and 94 mV at slow_cold.
+   Kept: the x+ sources twice as wide (W/L 62.8/4) on a bias diode of their own, so they carry the
+   same current at 0.7 times the overdrive, with a mirror of W/L 2/4. The pair is 37 mV above
+   saturation at the crossing and the x+ sources 185 mV at slow_hot in the scratch decks (a mirror
+   of 2/6 with the wide sources left 27 mV at slow_hot, 2/5 left 97 mV). On the extracted block the
+   headroom bench reads the pair 68 mV above saturation at the crossing and 140 mV or more at the
+   four corners (own row ``xp_pair_headroom``), and every source at least 138 mV at slow_hot.
+
+Codes near the bottom at the hot crossings
+   At ff and at ss with res and cap low, both at 1.62 V and 125 C, the search lands on code 9, 7
+   codes above code 2, where the tuning range asks for 8 to spare after mismatch. The bias diode
+   that takes I_B sets where every corner lands, so three widths were run on the extracted block
+   (loop bench at the crossings, model bench at the corners). At 76 um (kept) the crossings land
+   on 9 and slow_hot's draws reach 53. At 81.2 um the crossings land on 11 and 12, but slow_hot
+   lands on 53 and its draws reach 56. At 78.56 um the crossings land on 10 and 11, with draws
+   down to 9 at fast and hot, and slow_hot's draws reach 55. The LSB at slow_hot is only 0.25
+   degree, so mismatch spreads its landing over eight codes, while the hot crossings need a third
+   less current than fast_cold. No width keeps 8 codes at both ends once mismatch is counted, and
+   76 um keeps them at the four corners.
+
 Resistor width the kit cannot draw
    res_high_po at w=1 has no device generator, and LVS compares resistor sizes. Fix: w 0.69 um with
    the length that keeps the resistance.
@@ -106,8 +132,13 @@ Unequal XOR output edges
 Filter ripple against residue
    With two real RC poles the ripple falls as 1/(tau1 tau2) while the residue after a code step
    grows with tau, and res and cap high make the sections 27 % slower (5 % more at 125 C from the
-   resistor's temperature coefficient). Not fixed. Sections of 1.5 us leave 1.5 mV p-p of ripple
-   at tt and a residue of 0.9 % at slow_cold and 1.4 % at slow_hot, against 1 mV and 0.5 %.
+   resistor's temperature coefficient). Three lengths were run (filter_step and detector benches,
+   schematic). Sections of 2.0 us leave a residue of 5.10 % at slow_hot and 3.64 % at slow_cold
+   with 0.95 mV p-p of ripple at tt. Sections of 1.5 us leave 1.42 % and 0.89 % with 1.6 mV.
+   Sections of 1.2 us meet the 0.5 % budget (0.39 % and 0.22 %) with 2.5 mV, but the
+   specification asks for sections of about 2 us. Kept: 1.5 us, so the residue row stays unmet.
+   The model prints what each costs in phase at every corner (``residue_deg`` and
+   ``ripple_deg``), and both stay below a few tenths of a degree.
 
 Second capacitor sized for too much gate
    C2 was first sized for 60 fF of comparator input, but an idle StrongARM input is 20 fF, so the
@@ -146,6 +177,15 @@ A filter on vcm for the allpass was not kept
    on ``vcm``. The pin ripple at fast_cold fell only from 0.227 to 0.216 mV, because the squarer
    inputs inject most of it, and the filter resistor added 5 uVrms of noise. It was removed.
 
+Ripple on vcm past its row after the x+ change
+   The wider x+ sources lengthened the wiring on ``z`` in the drawing, so every corner landed one
+   code higher, and at fast_cold (code 14) the ripple on ``vcm`` after calibration rose from 0.198
+   to 0.205 mV against 0.2 mV. With both squarers' ``inn`` held on an ideal source the ripple was
+   0.152 mV, so the squarers still injected a quarter of it. Fix: the neutralization capacitors of
+   the squarer from MIM units of 1.6 um to 2 um (about 6 to 9 fF), which gave 0.180 mV in a
+   scratch deck at fast_cold at the same code. Units of 1.8, 2.2 and 2.4 um gave 0.194, 0.165 and
+   0.158 mV; 2 um was kept as the smallest step with a tenth of the limit to spare.
+
 One divider ratio cannot centre every corner
    The LSB of phase at the landing code runs from 0.28 degree at slow_hot to 1.21 degrees at
    fast_cold, and the harmonic bias from 0.01 to 0.47 degree (tuning, apf extracted), below the
@@ -161,6 +201,17 @@ The landing moves with the squarer's load on vout
 Search logic
 ------------
 
+A late input ended the search at a wrong code
+   Decisions taken before ``vin`` was valid followed the idle XOR, which sits at a rail, so the
+   first trial bits were decided on nothing and the search ended far from 90 degrees with
+   ``done`` high and no flag (code 7, 60.7 degrees at slow_hot in the first release). Fix: the
+   squarer outputs reach the logic, which decides only when both toggled in the period and in the
+   one before. A first version required this period and the one before to match the toggling
+   request bit, but a squarer that stops keeps its copy of the bit, which matches every other
+   period, so a stale match and one live period let the logic decide a few microseconds after
+   the input started. A period now counts as active only when it matches after a match, and a
+   decision needs two active periods.
+
 Code register started unreset under co-simulation
    With the code register reset to 100000 in the usual way, Verilator started it at 000000 and,
    with `en` rising before the first clock edge, the search ended at 31. Fix: code bit 5 is
@@ -173,6 +224,15 @@ vlnggen left a stale library after a failed build
 
 Benches
 -------
+
+DC sweeps fell back on gmin stepping at every point
+   Under the sign-off settings (HSPICE compatibility), a DC sweep of the allpass with the output
+   squarer on ``z`` restarted from gmin stepping at every point whenever the squarer sat at its
+   threshold, which took 25 to 60 s a code at slow_hot and fast_cold against 4 s at tt. The
+   squarer offsets were measured the same way and took 80 s a draw at fast_cold. Fix: the model
+   simulates the squarer's load on ``z`` on its own source at the operating point (one op and one
+   AC run) and adds it to the allpass's admittance, and finds each squarer's offset on a slow
+   ramp up and down in a transient.
 
 Temperature of a held-code run fell back to the corner's
    In the tuning bench, `set temp` before `reset` was undone by the reset, which reloads the

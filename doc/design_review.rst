@@ -10,7 +10,11 @@ that review found R5 to R8. A reading of the first release as built found R9 to 
 the plan changed again (a PTAT reference, degenerated pairs with a tail on each source, fold
 sources without cascodes, a second gm2 pair for x+, a centred landing), and that plan was given,
 with the specification alone, to one more reviewer, who worked cases by hand and by single-device
-calculation and found R16 to R22.
+calculation and found R16 to R22. For release 3 the plan changed in four places (the detector
+filter, decisions only with input activity, the bias of ``apf`` and its x+ cell, and the model of
+errors and noise), and that plan went, with the specification alone, to a reviewer who worked
+cases by short calculation and found R23 to R27. R28 comes from the crossings and R29 from the
+model.
 
 Each row gives the failing case, its severity, the fix or the reason for none, and the bench or
 test that covers it. A bench named here is a configured bench of ``signoff/bhira_phase.toml``,
@@ -63,8 +67,10 @@ of the earlier rows are from the schematic of the first release where they were 
      - medium
      - The transient benches set the code at 150 mV; the AC benches print their own code. At tt
        the AC search lands on code 17 (psrr) and the transient search on code 21 (tuning), apf
-       extracted.
-     - ``tuning`` and ``psrr`` codes; model agreement row (model not built)
+       extracted. The model integrates the node equation with the static curves of ``apf`` at the
+       input amplitude, and tracks the transistors within 0.99 degree from 0.5 to 8 MHz at 150 mV
+       and within 0.1 degree from 50 to 250 mV at 2 MHz.
+     - ``tuning`` and ``psrr`` codes; locked row ``model_agreement`` (``model``)
    * - 6
      - Gain. C* and G* only lower the gain, so gm1/gm2 of 0.9 leaves the gain near -1 dB.
      - medium
@@ -248,9 +254,12 @@ of the earlier rows are from the schematic of the first release where they were 
      - Late input. Decisions taken before ``vin`` is valid follow the idle XOR's static state,
        so a late input ends the search at a wrong code with ``done`` and no ``cal_error``.
      - high
-     - Open. The logic must take a decision only in a period in which both squarer outputs
-       toggled, and flag a search that never sees activity.
-     - pending (``review_late_input``)
+     - The squarer outputs go to ``bhira_sar``, which decides only when both toggled in the
+       period that ends at the edge and in the one before, and ends with ``done`` and
+       ``cal_error`` at the eighth waited period. With the input 70 us after ``en`` the search
+       lands on code 21 at tt and 46 at slow_hot, as with the input present from ``en``.
+     - own rows ``late_input_phase`` and ``late_input_flag`` (``cal_late_input``),
+       ``no_input_flagged`` (``cal_noinput``), ``logic_bench`` (``sar``)
    * - R16
      - PTAT reference at the slow corners. Worked by hand, the input devices at ss are in strong
        inversion, so gm at a held code still falls with temperature; calibrated at slow_hot and
@@ -285,21 +294,90 @@ of the earlier rows are from the schematic of the first release where they were 
      - Late input tone. Worked again for the changed design: with no tone at the first strobe
        the search ends at code 31 or 32 with ``done`` and no flag.
      - medium
-     - The same fault as R15.
-     - pending (``review_late_input``)
+     - The same fault as R15, with the same fix.
+     - own rows ``late_input_phase`` and ``late_input_flag`` (``cal_late_input``)
    * - R21
      - x+ copy out of saturation. At ff, 1.62 V and 125 C, which is not one of the four corners,
        the x+ pair's ``z``-gated device drains into its mirror diode and leaves saturation at the
        ``z`` crest. Measured here with the schematic at the bias for 90 degrees: -68 mV, against
        +59 mV at tt.
      - low
-     - Open. A smaller mirror diode (W 2 um, L 6 um) gives +39 mV there but leaves the x+ fold
-       source 57 mV above saturation at slow_hot, so the two cannot both keep 100 mV with this
-       cell. ``iout`` carries no row of the specification.
-     - pending (``review_xp_fast_hot``)
+     - Fixed in release 3. A smaller mirror alone (W 2 um, L 6 um) fixed the pair but left the x+
+       fold source 57 mV above saturation at slow_hot. The x+ sources are now twice as wide on a
+       bias diode of their own, so they carry the same current at 0.7 times the overdrive, and the
+       x+ mirror is W/L 2/4. The pair is 68 mV above saturation at that crossing and at least
+       140 mV at the four corners, with every source at least 138 mV at slow_hot (headroom,
+       extracted).
+     - own row ``xp_pair_headroom`` at every corner (``headroom``); the crossing by ``make
+       crossings``
    * - R22
      - THD against its budget. 2.05 % at fast_cold on the schematic, and mismatch is sampled
        only at tt.
      - low
      - 1.96 % at fast_cold on the extracted layout (cal), inside the budget by 0.04 %. Mismatch at fast_cold is not sampled.
      - own row ``thd_budget``; locked ``thd`` row at every corner
+   * - R23
+     - Input gap inside a period. The activity rule proves that each squarer rose once between
+       the period's rising edge and its falling edge. An input that stops a few microseconds
+       after the copy and comes back before the strobe leaves ``filt`` decayed at the strobe, and
+       the decision is taken on it (worked at tt: bit 5 kept, code 32, about 98 degrees, no flag).
+     - medium
+     - Not fixed. The input must be continuous from its start until ``done``, and the datasheet
+       says so. A gap of one period or more is seen and waited out. Counting every squarer edge
+       of a period would close the case, at the cost of a counter in each squarer domain.
+     - ``logic_bench`` (``sar``, activity lost for whole periods and back); datasheet
+       conditions
+   * - R24
+     - Filter sections against the specification. The specification asks for sections of about
+       2 us, and the plan given for review moved them from 1.5 to 1.2 us to meet the residue
+       budget of 0.5 %, which has no direct link to a decision.
+     - medium
+     - The sections stay at 1.5 us, as in release 2 and inside the plan's 1.5 to 2 us. The
+       residue row is unmet and stands as out of reach with three attempts: 2.0 us gave 5.10 %
+       at slow_hot, 1.5 us gives 1.42 %, and 1.2 us met it with 0.39 % but left the sections
+       outside the specification (filter_step). The model shows what the residue costs in phase
+       at each corner (``model`` prints ``residue_deg``).
+     - own row ``filter_residue`` (out of reach); ``model_yield``
+   * - R25
+     - Mismatch draws from eight samples. A Gaussian fitted to eight transistor draws of about
+       twelve figures has a covariance of rank 7, and each sigma is known only to within 0.56 to
+       1.42 of its true value, so a fixed seed can freeze a low sigma into the yield.
+     - medium
+     - Each figure is drawn on its own, with its sigma at the 90 % upper confidence bound of the
+       eight samples (1.57 times the sample sigma). More block samples would narrow the bound;
+       at four corners they cost more than the CI time allows, so they are not run.
+     - ``model_yield``, ``model_held_yield`` (``model``); model tests
+   * - R26
+     - Unknown state of the toggle and its copies. With the squarers parked while ``en`` is low,
+       copies without an asynchronous reset stay unknown in a four-state reset test.
+     - low
+     - None needed as built: every register of ``bhira_sar``, the squarer-domain copies included,
+       is reset asynchronously by ``en`` low, and the reset test drives both squarer inputs.
+     - ``logic_reset`` (``sar``)
+   * - R27
+     - Ripple drawn afresh at each decision. The testbench clock and input are coherent, so every
+       strobe of a run meets the ripple at one phase.
+     - low
+     - The model draws the ripple once for each run.
+     - ``model_yield`` (``model``)
+   * - R28
+     - Range at the hot crossings. At ff and at ss with res and cap low, at 1.62 V and 125 C, the
+       search lands on code 9, 7 codes above code 2, against 8 to spare after mismatch.
+     - low
+     - Out of reach with the specification's DAC. Three widths of the bias diode that takes I_B
+       were run (76, 78.56 and 81.2 um); the wider ones lift the crossings to codes 10 to 12 but
+       push slow_hot's mismatch draws to codes 55 and 56, because its LSB is 0.25 degree. 76 um
+       keeps 8 codes at both ends at the four corners (design notes).
+     - ``loop`` at the crossings (``make crossings``); ``model`` prints the codes of its draws
+   * - R29
+     - Drift at a held code at ff. The crossing ff, 1.62 V, 125 C, calibrated hot and cooled to
+       -40 C, reads 82.7 degrees on transistors (tuning bench at the crossing) and 84.4 in the
+       model: the PTAT reference over-compensates at ff and under-compensates at ss. At the four
+       corners the worst of the model's draws come within 0.1 degree of 95 (fast_cold warmed,
+       slow_hot cooled).
+     - high
+     - Open. A tracking mode after ``done``, which keeps the detector on and steps the code by one
+       LSB when several decisions agree, is the remedy and is not built. The held-code rows of the
+       four corners are met on transistors and in the model.
+     - ``held_code_far`` (``tuning``), own row ``model_held_yield`` (``model``); the crossing in
+       ``signoff/pending`` (``crossing_held_code``)

@@ -4,6 +4,7 @@
 set devices {
     xbias_diode         nfet_01v8        9.5   1     8  ib        ib        vss
     xbias_source_sink   nfet_01v8        9.5   1     2  pbias     ib        vss
+    xbias2_sink         nfet_01v8        9.5   1     2  pbias2    ib        vss
     xtail1a             nfet_01v8        11.5  1     4  source1a  ib        vss
     xtail1b             nfet_01v8        11.5  1     4  source1b  ib        vss
     xtail2ma            nfet_01v8        10.45 1     4  source2ma ib        vss
@@ -14,8 +15,8 @@ set devices {
     xmirror1_out        nfet_01v8        2     4     2  z         mirror1   vss
     xmirror2m_diode     nfet_01v8        2     4     2  mirror2m  mirror2m  vss
     xmirror2m_out       nfet_01v8        2     4     2  xm        mirror2m  vss
-    xmirror2p_diode     nfet_01v8        2     4     2  mirror2p  mirror2p  vss
-    xmirror2p_out       nfet_01v8        2     4     2  xp        mirror2p  vss
+    xmirror2p_diode     nfet_01v8        1     4     2  mirror2p  mirror2p  vss
+    xmirror2p_out       nfet_01v8        1     4     2  xp        mirror2p  vss
     xin1                nfet_01v8_lvt    2.5   2     2  z         vin       source1a
     xref1               nfet_01v8_lvt    2.5   2     2  mirror1   vcm       source1b
     xin2m               nfet_01v8_lvt    2.3   2     2  xm        z         source2ma
@@ -26,18 +27,19 @@ set devices {
     xdegen2m            res_high_po_0p69 0.69  23.83 1  source2ma -         source2mb
     xdegen2p            res_high_po_0p69 0.69  23.83 1  source2pa -         source2pb
     xbias_source_diode  pfet_01v8        6.8   4     1  pbias     pbias     vdd
+    xbias2_diode        pfet_01v8        6.8   4     2  pbias2    pbias2    vdd
     xsource1z           pfet_01v8        17.3  4     2  z         pbias     vdd
     xsource1f           pfet_01v8        17.3  4     2  mirror1   pbias     vdd
     xsource2mz          pfet_01v8        15.7  4     2  xm        pbias     vdd
     xsource2mf          pfet_01v8        15.7  4     2  mirror2m  pbias     vdd
-    xsource2pz          pfet_01v8        15.7  4     2  xp        pbias     vdd
-    xsource2pf          pfet_01v8        15.7  4     2  mirror2p  pbias     vdd
+    xsource2pz          pfet_01v8        15.7  4     4  xp        pbias2    vdd
+    xsource2pf          pfet_01v8        15.7  4     4  mirror2p  pbias2    vdd
 }
 
 # rows from the bottom: fingers a unit, then the units from the left, dummies as d
 set rows {
-    {1 d xbias_diode xtail1a xtail1b xbias_diode xbias_source_sink xbias_diode xtail1a xtail1b xbias_diode
-       xbias_diode xtail1b xtail1a xbias_diode xbias_source_sink xbias_diode xtail1b xtail1a xbias_diode d}
+    {1 d xbias_diode xtail1a xtail1b xbias_diode xbias_source_sink xbias2_sink xbias_diode xtail1a xtail1b xbias_diode
+       xbias_diode xtail1b xtail1a xbias_diode xbias2_sink xbias_source_sink xbias_diode xtail1b xtail1a xbias_diode d}
     {1 d xtail2ma xtail2mb xtail2pa xtail2pb xtail2ma xtail2mb xtail2pa xtail2pb
        xtail2pb xtail2pa xtail2mb xtail2ma xtail2pb xtail2pa xtail2mb xtail2ma d}
     {1 d xmirror1_diode xmirror1_out xmirror1_out xmirror1_diode
@@ -45,8 +47,9 @@ set rows {
     {1 d xmirror2p_diode xmirror2p_out xmirror2p_out xmirror2p_diode d}
     {1 d xin1 xref1 xref1 xin1 d xin2m xref2m xref2m xin2m d xin2p xref2p xref2p xin2p d}
     {1 d xdegen1 xdegen2m xdegen2p d}
-    {1 d xsource1z xsource1f xbias_source_diode xsource1f xsource1z d}
-    {1 d xsource2mz xsource2mf xsource2pz xsource2pf xsource2pf xsource2pz xsource2mf xsource2mz d}
+    {1 d xsource1z xsource1f xbias2_diode xbias_source_diode xbias2_diode xsource1f xsource1z d}
+    {1 d xsource2mz xsource2mf xsource2pz xsource2pf xsource2pz xsource2pf
+       xsource2pf xsource2pz xsource2pf xsource2pz xsource2mf xsource2mz d}
 }
 
 # allpass capacitor units and the nets of their plates

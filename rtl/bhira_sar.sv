@@ -2,6 +2,8 @@ module bhira_sar (
     input  logic       clk,
     input  logic       en,
     input  logic       cmp,
+    input  logic       sq_in,
+    input  logic       sq_out,
     output logic [5:0] code,
     output logic       done,
     output logic       cal_error
@@ -12,15 +14,62 @@ module bhira_sar (
   // sees no reset edge, and then already holds the first trial.
   localparam logic [5:0] FIRST_TRIAL = 6'b100000;
 
+  // periods without a decision after the en synchronizer; the last one ends
+  // the search with cal_error
+  localparam int WAIT_LIMIT = 8;
+  localparam int WAIT_BITS = $clog2(WAIT_LIMIT);
+
   logic [1:0] enable_sync;
   logic [5:0] code_stored;
   logic [2:0] step;
+  logic [WAIT_BITS-1:0] waited;
   logic [5:0] trial;
   logic [5:0] decided;
   logic [5:0] next_code;
+  logic       searching;
   logic       decide;
+  logic       give_up;
   logic       last_step;
   logic       rail;
+
+  logic request;
+  logic in_seen;
+  logic out_seen;
+  logic in_sampled;
+  logic out_sampled;
+  logic matched;
+  logic matched_before;
+  logic active;
+  logic active_before;
+
+  // squarer domains, each edge copies the request
+  always_ff @(posedge sq_in or negedge en) begin
+    if (!en) in_seen <= 1'b0;
+    else in_seen <= request;
+  end
+
+  always_ff @(posedge sq_out or negedge en) begin
+    if (!en) out_seen <= 1'b0;
+    else out_seen <= request;
+  end
+
+  // first synchronizer stage on the falling edge, which leaves the 1 us low
+  // phase for a metastable copy to resolve before the rising edge reads it
+  always_ff @(negedge clk or negedge en) begin
+    if (!en) begin
+      in_sampled  <= 1'b0;
+      out_sampled <= 1'b0;
+    end else begin
+      in_sampled  <= in_seen;
+      out_sampled <= out_seen;
+    end
+  end
+
+  // a squarer that stopped keeps its copy, which then matches the request
+  // in every other period, so a period is active only when the match follows
+  // a match. The zero state matches but is not active.
+  assign matched = (in_sampled == request) && (out_sampled == request);
+  assign active  = matched && matched_before;
 
   // decision
   always_comb begin
@@ -30,24 +79,38 @@ module bhira_sar (
     rail      = (next_code == 6'd0) || (next_code == 6'd63);
   end
 
-  assign decide    = enable_sync[1] && !done;
+  assign searching = enable_sync[1] && !done;
+  assign decide    = searching && active && active_before;
+  assign give_up   = searching && !decide && (waited == WAIT_BITS'(WAIT_LIMIT - 1));
   assign last_step = trial[0];
 
   // search registers, reset by en low and loaded again on every edge while low
   always_ff @(posedge clk or negedge en) begin
     if (!en) begin
-      enable_sync <= 2'b00;
-      code_stored <= 6'd0;
-      step        <= 3'd0;
-      done        <= 1'b0;
-      cal_error   <= 1'b0;
+      enable_sync    <= 2'b00;
+      request        <= 1'b0;
+      matched_before <= 1'b0;
+      active_before  <= 1'b0;
+      code_stored    <= 6'd0;
+      step           <= 3'd0;
+      waited         <= '0;
+      done           <= 1'b0;
+      cal_error      <= 1'b0;
     end else begin
-      enable_sync <= {enable_sync[0], 1'b1};
+      enable_sync    <= {enable_sync[0], 1'b1};
+      request        <= ~request;
+      matched_before <= matched;
+      active_before  <= active;
       if (decide) begin
         code_stored <= next_code ^ FIRST_TRIAL;
         step        <= step + 3'd1;
         done        <= last_step;
         cal_error   <= last_step && rail;
+      end else if (give_up) begin
+        done      <= 1'b1;
+        cal_error <= 1'b1;
+      end else if (searching) begin
+        waited <= waited + 1'b1;
       end
     end
   end

@@ -17,7 +17,7 @@ SEARCH_START = 32e-6    # after en, once the synchronizer has passed it
 CODE_BITS = 6
 
 
-def figures(wave, vdd, with_input=True):
+def figures(wave, vdd, with_input=True, input_start=0.0):
     time = wave["time"]
     half = vdd / 2
     result = {}
@@ -35,7 +35,8 @@ def figures(wave, vdd, with_input=True):
     result["idd_ua"] = -mean(time, wave["i(vdd)"], enable + SEARCH_START, done) * 1e6
 
     if with_input:
-        before = transfer(time, wave["v(vin)"], wave["v(vout)"], FREQUENCY, enable + BEFORE_START, BEFORE_CYCLES)
+        before_start = enable + input_start + BEFORE_START
+        before = transfer(time, wave["v(vin)"], wave["v(vout)"], FREQUENCY, before_start, BEFORE_CYCLES)
         after = transfer(time, wave["v(vin)"], wave["v(vout)"], FREQUENCY, done + AFTER_SETTLE, AFTER_CYCLES)
         result["phase_before_deg"] = before["phase_deg"]
         result["phase_deg"] = after["phase_deg"]
@@ -51,6 +52,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--no-input", action="store_true", help="the run had no signal at vin")
     parser.add_argument("--wave", default="cal_wave.txt", help="waveform file, in the run folder")
+    parser.add_argument("--input-start", type=float, default=0.0, metavar="US",
+                        help="time from en to the start of the signal at vin, in us")
     arguments = parser.parse_args()
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -61,7 +64,7 @@ def main():
         return 2
     try:
         wave = read_wrdata(folder / arguments.wave)
-        result = figures(wave, vdd, with_input=not arguments.no_input)
+        result = figures(wave, vdd, with_input=not arguments.no_input, input_start=arguments.input_start * 1e-6)
     except MeasureError as error:
         print(f"cal_post: {error}", file=sys.stderr)
         return 1

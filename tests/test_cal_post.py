@@ -13,14 +13,16 @@ def step(time, at, high=VDD):
     return np.where(time >= at, high, 0.0)
 
 
-def calibration_wave(code=25, lead_before=70.0, lead_after=90.5, done_at=144e-6, error=0):
-    time = np.arange(0, 155e-6, 2.5e-9)
+def calibration_wave(code=25, lead_before=70.0, lead_after=90.5, done_at=144e-6, error=0, stop=155e-6,
+                     input_start=0.0, first_decision=64e-6):
+    time = np.arange(0, stop, 2.5e-9)
     omega = 2 * math.pi * 2e6
-    lead = np.where(time < 64e-6, lead_before, lead_after)
+    lead = np.where(time < first_decision, lead_before, lead_after)
+    present = time >= input_start
     wave = {
         "time": time,
-        "v(vin)": 1 + 0.15 * np.cos(omega * time),
-        "v(vout)": 1 + 0.15 * np.cos(omega * time + np.radians(lead)),
+        "v(vin)": np.where(present, 1 + 0.15 * np.cos(omega * time), 1.0),
+        "v(vout)": np.where(present, 1 + 0.15 * np.cos(omega * time + np.radians(lead)), 1.0),
         "v(vcm)": 1 + 50e-6 * np.sin(omega * time),
         "i(vdd)": np.where(time >= 20e-6, -210e-6, -150e-6),
         "v(en)": step(time, 20e-6),
@@ -67,6 +69,16 @@ def test_no_input_run_gives_no_phase():
     result = cal_post.figures(wave, VDD, with_input=False)
     assert "phase_deg" not in result
     assert result["cal_time_us"] == pytest.approx(124.0, abs=0.01)
+
+
+def test_late_input_is_measured_after_it_starts():
+    wave = calibration_wave(done_at=200e-6, stop=215e-6, input_start=90e-6, first_decision=128e-6)
+    with pytest.raises(MeasureError, match="no component"):
+        cal_post.figures(wave, VDD)
+    result = cal_post.figures(wave, VDD, input_start=70e-6)
+    assert result["phase_before_deg"] == pytest.approx(70.0, abs=0.05)
+    assert result["phase_deg"] == pytest.approx(90.5, abs=0.05)
+    assert result["cal_time_us"] == pytest.approx(180.0, abs=0.01)
 
 
 def test_search_that_never_ends_fails():

@@ -5,6 +5,9 @@ module bhira_sar_reset_tb;
   logic       clk = 1'b0;
   logic       en = 1'b1;
   logic       cmp = 1'b0;
+  logic       sq_in = 1'b0;
+  logic       sq_out = 1'b0;
+  logic       running = 1'b1;
   logic [5:0] code;
   logic       done;
   logic       cal_error;
@@ -15,6 +18,8 @@ module bhira_sar_reset_tb;
       .clk(clk),
       .en(en),
       .cmp(cmp),
+      .sq_in(sq_in),
+      .sq_out(sq_out),
       .code(code),
       .done(done),
       .cal_error(cal_error)
@@ -23,6 +28,16 @@ module bhira_sar_reset_tb;
   always begin
     #15us clk = 1'b1;
     #1us clk = 1'b0;
+  end
+
+  // squarers at 2.000 MHz, a quarter cycle apart, parked low when stopped
+  always begin
+    #250ns sq_in = running && !sq_in;
+  end
+
+  initial begin
+    #125ns;
+    forever #250ns sq_out = running && !sq_out;
   end
 
   task automatic count_unknowns();
@@ -45,6 +60,17 @@ module bhira_sar_reset_tb;
     en = 1'b1;
     repeat (10) begin
       @(negedge clk) cmp = ~cmp;
+      @(posedge clk);
+      #1 count_unknowns();
+    end
+
+    // a search without activity, to the timeout
+    en = 1'b0;
+    running = 1'b0;
+    @(posedge clk);
+    #1 count_unknowns();
+    en = 1'b1;
+    repeat (12) begin
       @(posedge clk);
       #1 count_unknowns();
     end

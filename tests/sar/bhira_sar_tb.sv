@@ -7,15 +7,44 @@ module bhira_sar_tb;
   localparam realtime FIRST_EDGE = 16us;
   localparam realtime DONE_LIMIT = 128us;
 
+  // squarers at 2.000 MHz, offset from the clock grid and a quarter cycle apart
+  localparam realtime SQUARER_HALF = 250ns;
+  localparam realtime IN_OFFSET = 37ns;
+  localparam realtime OUT_OFFSET = 162ns;
+
+  // the filter must have seen the input this long before a strobe is valid
+  localparam realtime SETTLE = 15us;
+
+  localparam int WAIT_LIMIT = 8;
+  localparam realtime TIMEOUT_DONE = (2 + WAIT_LIMIT) * PERIOD;
+  localparam realtime WORST_DONE = (2 + WAIT_LIMIT - 1 + 6) * PERIOD;
+  localparam realtime LATE_INPUT = 70us;
+
   // no initial values, so that every variable starts at zero as in co-simulation
   logic       clk;
   logic       en;
   logic       cmp;
+  logic       sq_in;
+  logic       sq_out;
   logic [5:0] code;
   logic       done;
   logic       cal_error;
 
+  // squarer and comparator model
+  logic    input_in;
+  logic    input_out;
+  logic    idle_in;
+  logic    idle_out;
+  logic    idle_cmp;
+  logic    toggling_in;
+  logic    toggling_out;
+  logic    tick_in;
+  logic    tick_out;
+  logic    signal_on;
+  realtime signal_since;
+
   int      threshold;
+  int      partial_code;
   int      failures;
   realtime en_time;
   realtime done_time;
@@ -24,6 +53,8 @@ module bhira_sar_tb;
       .clk(clk),
       .en(en),
       .cmp(cmp),
+      .sq_in(sq_in),
+      .sq_out(sq_out),
       .code(code),
       .done(done),
       .cal_error(cal_error)
@@ -40,8 +71,33 @@ module bhira_sar_tb;
     end
   end
 
-  // comparator, decided while the clock is low
-  always @(negedge clk) cmp <= (int'(code) > threshold);
+  // squarers run while the detector is on, parked low otherwise, and rest
+  // at their idle level when their input is missing
+  assign toggling_in  = input_in && en && !done;
+  assign toggling_out = input_out && en && !done;
+
+  initial begin
+    #(IN_OFFSET);
+    forever #(SQUARER_HALF) tick_in = ~tick_in;
+  end
+
+  initial begin
+    #(OUT_OFFSET);
+    forever #(SQUARER_HALF) tick_out = ~tick_out;
+  end
+
+  always @(tick_in) sq_in = toggling_in ? ~sq_in : (en && !done && idle_in);
+  always @(tick_out) sq_out = toggling_out ? ~sq_out : (en && !done && idle_out);
+
+  assign signal_on = toggling_in && toggling_out;
+  always @(posedge signal_on) signal_since = $realtime;
+
+  // comparator, decided while the clock is low; without a settled input it
+  // follows the idle XOR
+  always @(negedge clk) begin
+    if (signal_on && $realtime - signal_since >= SETTLE) cmp <= (int'(code) > threshold);
+    else cmp <= idle_cmp;
+  end
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin
@@ -66,11 +122,16 @@ module bhira_sar_tb;
     en_time = $realtime;
   endtask
 
+  task automatic set_input(input logic present);
+    input_in  = present;
+    input_out = present;
+  endtask
+
   // wait for done, one clock edge at a time
   task automatic wait_done();
     realtime edge_time;
     done_time = -1.0;
-    for (int count = 0; count < 10 && done_time < 0.0; count++) begin
+    for (int count = 0; count < 20 && done_time < 0.0; count++) begin
       @(posedge clk);
       edge_time = $realtime;
       #1;
@@ -78,25 +139,61 @@ module bhira_sar_tb;
     end
   endtask
 
-  task automatic check_search(input int limit, input string what);
-    int expected;
+  // code held after done whatever the comparator says
+  task automatic check_hold(input int limit, input string what);
     logic [5:0] final_code;
-    expected = expected_code(limit);
-    wait_done();
-    check(done_time >= 0.0, {what, ": done never rose"});
-    if (done_time < 0.0) return;
-    check(done_time - en_time <= DONE_LIMIT, {what, ": done later than 128 us after en"});
-    check(done_time - en_time > DONE_LIMIT - PERIOD, {what, ": done earlier than the synchronizer allows"});
-    check(int'(code) == expected, $sformatf("%s: final code, expected %0d", what, expected));
-    check(cal_error == (expected == 0 || expected == 63), {what, ": cal_error"});
-
-    // code held after done whatever the comparator says
     final_code = code;
-    threshold = 63 - limit;
+    threshold  = 63 - limit;
+    idle_cmp   = !idle_cmp;
     repeat (3) begin
       @(posedge clk);
       #1;
       check(code == final_code && done, {what, ": code not held after done"});
+    end
+  endtask
+
+  task automatic check_done_time(input realtime earliest, input realtime latest, input string what);
+    check(done_time - en_time <= latest, $sformatf("%s: done later than %.0f us after en", what, latest / 1us));
+    check(done_time - en_time > earliest, $sformatf("%s: done %.3f us after en, earlier than allowed", what,
+                                                    (done_time - en_time) / 1us));
+  endtask
+
+  task automatic check_search_within(input int limit, input realtime earliest, input realtime latest,
+                                     input string what);
+    int expected;
+    expected = expected_code(limit);
+    wait_done();
+    check(done_time >= 0.0, {what, ": done never rose"});
+    if (done_time < 0.0) return;
+    check_done_time(earliest, latest, what);
+    check(int'(code) == expected, $sformatf("%s: final code, expected %0d", what, expected));
+    check(cal_error == (expected == 0 || expected == 63), {what, ": cal_error"});
+    check_hold(limit, what);
+  endtask
+
+  task automatic check_search(input int limit, input string what);
+    check_search_within(limit, DONE_LIMIT - PERIOD, DONE_LIMIT, what);
+  endtask
+
+  // search given up for lack of activity, code held where it was
+  task automatic check_timeout(input int held, input realtime earliest, input realtime latest, input string what);
+    wait_done();
+    check(done_time >= 0.0, {what, ": done never rose"});
+    if (done_time < 0.0) return;
+    check_done_time(earliest, latest, what);
+    check(int'(code) == held, $sformatf("%s: code moved from %0d", what, held));
+    check(cal_error, {what, ": cal_error low"});
+    check_hold(held, what);
+  endtask
+
+  // no step while the input is missing
+  task automatic check_waiting(input int edges, input string what);
+    logic [5:0] held;
+    held = code;
+    repeat (edges) begin
+      @(posedge clk);
+      #1;
+      check(code == held && !done, {what, ": code moved without activity"});
     end
   endtask
 
@@ -115,9 +212,19 @@ module bhira_sar_tb;
     check_search(limit, what);
   endtask
 
+  task automatic start(input int limit, input logic idle, input realtime phase);
+    en = 1'b0;
+    @(posedge clk);
+    threshold = limit;
+    idle_cmp  = idle;
+    #(phase);
+    raise_en();
+  endtask
+
   initial begin
     failures = 0;
     threshold = 45;
+    set_input(1'b1);
 
     // en low from time zero without a falling edge, rising before the first clock edge
     #1us;
@@ -129,7 +236,7 @@ module bhira_sar_tb;
     // every threshold, en rising at varied phases of the clock
     for (int limit = 0; limit <= 64; limit++) search(limit, 1us + (limit * 7 % 15) * 1us + 0.3us);
 
-    // comparator stuck high, as with no input
+    // comparator stuck high with both squarers toggling
     search(-1, 3us);
 
     // en pulsed low for 2 us inside a period, mid-search
@@ -170,6 +277,62 @@ module bhira_sar_tb;
     en = 1'b0;
     #1;
     check_reset("after en fell after done");
+
+    // input starting 70 us after en, idle comparator high and low
+    for (int phase = 0; phase < 4; phase++) begin
+      set_input(1'b0);
+      start(45 - phase * 11, phase[0], 2.3us + phase * 4us);
+      #(LATE_INPUT);
+      check(code == 6'd32 && !done, $sformatf("late input, phase %0d: decided before the input", phase));
+      set_input(1'b1);
+      check_search_within(45 - phase * 11, LATE_INPUT + 6 * PERIOD, LATE_INPUT + 8 * PERIOD,
+                          $sformatf("late input, phase %0d", phase));
+    end
+
+    // no activity at all, squarers resting low and high
+    for (int level = 0; level < 2; level++) begin
+      set_input(1'b0);
+      idle_in  = level[0];
+      idle_out = !level[0];
+      start(45, 1'b1, 6.3us);
+      check_timeout(32, TIMEOUT_DONE - PERIOD, TIMEOUT_DONE, $sformatf("no activity, idle level %0d", level));
+    end
+    idle_in  = 1'b0;
+    idle_out = 1'b0;
+
+    // one squarer toggling only
+    for (int side = 0; side < 2; side++) begin
+      input_in  = side[0];
+      input_out = !side[0];
+      start(45, 1'b1, 9.3us);
+      check_timeout(32, TIMEOUT_DONE - PERIOD, TIMEOUT_DONE, $sformatf("only one squarer, side %0d", side));
+    end
+
+    // activity lost just after the fourth strobe, and back mid-period 24 us later
+    set_input(1'b1);
+    start(27, 1'b0, 4.3us);
+    repeat (5) @(posedge clk);
+    @(negedge clk);
+    #200ns;
+    set_input(1'b0);
+    @(posedge clk);
+    #1;
+    check_waiting(2, "activity lost mid-search");
+    #7.3us;
+    set_input(1'b1);
+    check_search_within(27, DONE_LIMIT + 2 * PERIOD, WORST_DONE, "activity lost mid-search and back");
+
+    // activity lost for good just after the third strobe, code held at the partial code
+    start(27, 1'b1, 4.3us);
+    repeat (4) @(posedge clk);
+    @(negedge clk);
+    #200ns;
+    set_input(1'b0);
+    @(posedge clk);
+    #1;
+    partial_code = int'(code);
+    check_timeout(partial_code, TIMEOUT_DONE + 2 * PERIOD, TIMEOUT_DONE + 3 * PERIOD, "activity lost for good");
+    set_input(1'b1);
 
     $display("failures = %0d", failures);
     $finish;

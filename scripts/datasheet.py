@@ -1,0 +1,769 @@
+"""Write the bhira-phase datasheet from a sign-off run."""
+
+import argparse
+import csv
+import datetime
+import json
+import math
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import tomllib
+from dataclasses import dataclass, field
+
+import plot_datasheet
+from plot_datasheet import MissingModelFile, PlotError
+
+CONFIGURATIONS = ("bhira_phase", "apf")
+TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+NOT_MEASURED = "not measured in this run"
+NOT_IN_RUN = "not in the table of this run"
+TRANSISTORS = "transistors, apf extracted (C), other blocks schematic"
+EXTRACTED = "extracted layout"
+
+# values.csv says "schematic" for every bhira_phase row, although each transistor bench there
+# simulates the extracted apf, so the source of a row is taken from its bench
+NAMED_SOURCES = {
+    "bhira_phase": {"model": "model", "sar": "logic simulation", "flow": "OpenROAD flow"},
+    "apf": {},
+}
+CONFIGURED_SOURCE = {"bhira_phase": TRANSISTORS, "apf": EXTRACTED}
+
+SAMPLE = re.compile(r"^(?P<corner>.+) sample (?P<number>\d+)$")
+RELATIVE_TOLERANCE = 1e-4
+
+
+class DatasheetError(Exception):
+    pass
+
+
+@dataclass
+class Value:
+    where: str
+    value: float
+    unit: str
+    netlist: str
+
+
+@dataclass
+class Row:
+    configuration: str
+    name: str
+    about: str
+    low: float | None
+    high: float | None
+    unit: str
+    verdict: str
+    stretch: bool
+    bench: str
+    source: str
+    values: list = field(default_factory=list)
+
+
+@dataclass
+class Configuration:
+    specs: dict
+    benches: set
+    corners: list
+
+
+@dataclass
+class Figure:
+    title: str
+    file: str
+    caption: str
+    missing: str = ""
+
+
+# sign-off output
+
+def split_cells(line, path, number):
+    text = line.strip()
+    if not (text.startswith("|") and text.endswith("|")):
+        raise DatasheetError(f"{path}, line {number}: not a table line")
+    return [cell.strip() for cell in text[1:-1].split("|")]
+
+
+def number_or_none(text, path, number, column):
+    if text == "":
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{path}, line {number}: {column} is not a number ({text!r})") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{path}, line {number}: {column} is not finite")
+    return value
+
+
+def read_table(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; run signoff first")
+    lines = [(number, line) for number, line in enumerate(path.read_text().splitlines(), start=1) if line.strip()]
+    if len(lines) < 2 or split_cells(lines[0][1], path, lines[0][0]) != TABLE_COLUMNS:
+        raise DatasheetError(f"{path}: the header is not | {' | '.join(TABLE_COLUMNS)} |")
+    if any(set(cell) - set("-: ") for cell in split_cells(lines[1][1], path, lines[1][0])):
+        raise DatasheetError(f"{path}, line {lines[1][0]}: the header's separator line is missing")
+
+    records = []
+    for number, line in lines[2:]:
+        cells = split_cells(line, path, number)
+        if len(cells) != len(TABLE_COLUMNS):
+            raise DatasheetError(f"{path}, line {number}: {len(cells)} cells where the header has {len(TABLE_COLUMNS)}")
+        record = dict(zip(TABLE_COLUMNS, cells))
+        for column in ("Worst", "Least", "Greatest"):
+            record[column] = number_or_none(record[column], path, number, column)
+        record["line"] = number
+        records.append(record)
+    if not records:
+        raise DatasheetError(f"{path}: the table has no rows")
+    return records
+
+
+def read_values(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file; run signoff first")
+    values = {}
+    with path.open(newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != VALUES_COLUMNS:
+            raise DatasheetError(f"{path}: the header is not {','.join(VALUES_COLUMNS)}")
+        for number, cells in enumerate(reader, start=2):
+            if not cells:
+                continue
+            if len(cells) != len(VALUES_COLUMNS):
+                raise DatasheetError(f"{path}, line {number}: {len(cells)} fields where the header has {len(VALUES_COLUMNS)}")
+            name, where, text, unit, netlist = cells
+            if not name or not where:
+                raise DatasheetError(f"{path}, line {number}: the row or its place is empty")
+            value = number_or_none(text, path, number, "value")
+            if value is None:
+                raise DatasheetError(f"{path}, line {number}: the value is empty")
+            if name in values and list(values)[-1] != name:
+                raise DatasheetError(f"{path}, line {number}: the lines of row {name} are not together")
+            values.setdefault(name, []).append(Value(where, value, unit, netlist))
+    return values
+
+
+def read_verdict(folder):
+    path = folder / "report.json"
+    if not path.is_file():
+        return ""
+    try:
+        return str(json.loads(path.read_text())["verdict"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise DatasheetError(f"{path}: no verdict can be read ({error})") from None
+
+
+# configuration
+
+def load_toml(path, root, seen):
+    path = pathlib.Path(path)
+    if path in seen:
+        raise DatasheetError(f"{path}: included twice")
+    seen.add(path)
+    try:
+        document = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise DatasheetError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    parts = []
+    includes = document.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        parts += load_toml(root / include, root, seen)
+    return parts + [document]
+
+
+def read_configuration(path, root):
+    specs, benches, corners = {}, set(), []
+    for document in load_toml(path, root, set()):
+        for spec in document.get("spec", []):
+            if "name" not in spec or "figure" not in spec:
+                raise DatasheetError(f"{path}: a [[spec]] lacks its name or figure")
+            specs[spec["name"]] = spec
+        benches.update(bench["name"] for bench in document.get("bench", []))
+        corners += document.get("corner", [])
+    return Configuration(specs, benches, corners)
+
+
+def source_of(configuration_name, bench, configuration):
+    named = NAMED_SOURCES[configuration_name]
+    if bench in named:
+        return named[bench]
+    if bench in configuration.benches:
+        return CONFIGURED_SOURCE[configuration_name]
+    raise DatasheetError(f"{configuration_name}: bench {bench!r} is neither configured nor known to the datasheet")
+
+
+# rows
+
+def parse_limit(text, where):
+    if text == "no limit":
+        return None, None
+    bounds = {}
+    for part in text.split(", "):
+        match = re.fullmatch(r"at (least|most) (\S+)", part)
+        try:
+            bounds[match[1]] = float(match[2])
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{where}: limit {text!r} cannot be read") from None
+    return bounds.get("least"), bounds.get("most")
+
+
+def parse_status(text, limited, where):
+    if text.startswith("not measured"):
+        return "not measured", False
+    stretch = text.endswith("(stretch)")
+    if not limited:
+        if text.startswith("measured"):
+            return "recorded", stretch
+        raise DatasheetError(f"{where}: status {text!r} on a row without a limit")
+    if text.startswith("met"):
+        return "met", stretch
+    if text.startswith("missed"):
+        return "unmet", stretch
+    raise DatasheetError(f"{where}: status {text!r} is not known to the datasheet")
+
+
+def close(first, second):
+    return abs(first - second) <= RELATIVE_TOLERANCE * max(abs(first), abs(second)) + 1e-12
+
+
+def check_placement(record, name, values, where):
+    numbers = [value.value for value in values]
+    units = {value.unit for value in values}
+    if units != {record["Unit"]}:
+        raise DatasheetError(f"{where}: unit {record['Unit']!r} against {sorted(units)} of values row {name}")
+    if record["Least"] is None or record["Greatest"] is None:
+        raise DatasheetError(f"{where}: a measured row without its least and greatest values")
+    if not (close(record["Least"], min(numbers)) and close(record["Greatest"], max(numbers))):
+        raise DatasheetError(f"{where}: least and greatest do not match values row {name}")
+    if record["Where"] not in {value.where for value in values}:
+        raise DatasheetError(f"{where}: worst case at {record['Where']!r}, which values row {name} does not hold")
+
+
+def place_rows(configuration_name, records, values, configuration, table_path):
+    # table.md names a row only by its about text, which may have changed since the run, so
+    # measured rows are paired in order with the rows of values.csv and checked against them
+    names = list(values)
+    by_about = {spec.get("about", spec["name"]): spec["name"] for spec in configuration.specs.values()}
+    rows, position = [], 0
+
+    for record in records:
+        where = f"{table_path}, line {record['line']}"
+        low, high = parse_limit(record["Limit"], where)
+        verdict, stretch = parse_status(record["Status"], low is not None or high is not None, where)
+
+        if verdict == "not measured":
+            if record["Worst"] is not None:
+                raise DatasheetError(f"{where}: a row not measured has a worst value")
+            name = by_about.get(record["Row"])
+            if name is None:
+                raise DatasheetError(f"{where}: row {record['Row']!r} cannot be placed, no [[spec]] has that about text")
+            row_values = []
+        else:
+            if position >= len(names):
+                raise DatasheetError(f"{where}: row {record['Row']!r} cannot be placed, values.csv has no row left for it")
+            name = names[position]
+            position += 1
+            row_values = values[name]
+            check_placement(record, name, row_values, where)
+
+        spec = configuration.specs.get(name)
+        if spec is None:
+            raise DatasheetError(f"{where}: row {name} cannot be placed, the configuration has no [[spec]] of that name")
+        bench = str(spec["figure"]).split(".")[0]
+        source = source_of(configuration_name, bench, configuration)
+        if source == EXTRACTED and any(value.netlist != "layout" for value in row_values):
+            raise DatasheetError(f"{where}: row {name} was not simulated on the extracted layout")
+        rows.append(Row(configuration_name, name, record["Row"], low, high, record["Unit"],
+                        verdict, stretch, bench, source, row_values))
+
+    if position != len(names):
+        raise DatasheetError(f"{table_path}: values rows {', '.join(names[position:])} cannot be placed in the table")
+
+    placed = {row.name for row in rows}
+    for name, spec in configuration.specs.items():
+        if name in placed:
+            continue
+        print(f"datasheet: {configuration_name} row {name} is configured but not in this run", file=sys.stderr)
+        bench = str(spec["figure"]).split(".")[0]
+        rows.append(Row(configuration_name, name, spec.get("about", name), spec.get("min"), spec.get("max"),
+                        spec.get("unit", ""), "absent", bool(spec.get("stretch")), bench,
+                        source_of(configuration_name, bench, configuration)))
+    return rows
+
+
+def margin(value, low, high):
+    distances = []
+    if low is not None:
+        distances.append(value - low)
+    if high is not None:
+        distances.append(high - value)
+    return min(distances) if distances else None
+
+
+def decimals(row):
+    numbers = [value.value for value in row.values]
+    if all(number == int(number) for number in numbers) and row.unit == "":
+        return 0
+    places = [3 - math.floor(math.log10(abs(number))) for number in numbers if number != 0]
+    return min(6, max(0, min(places, default=0)))
+
+
+def limit_text(row):
+    if row.low is not None and row.high is not None:
+        return f"{row.low:g} to {row.high:g}"
+    if row.low is not None:
+        return f"at least {row.low:g}"
+    if row.high is not None:
+        return f"at most {row.high:g}"
+    return "none"
+
+
+def judged(row, distance):
+    if distance is None:
+        return "recorded"
+    status = "met" if distance >= 0 else "unmet"
+    return f"{status} (stretch)" if row.stretch else status
+
+
+def row_lines(row):
+    if row.verdict in ("not measured", "absent"):
+        reason = NOT_MEASURED if row.verdict == "not measured" else NOT_IN_RUN
+        return [("", reason, "", "not measured")]
+
+    places = decimals(row)
+    groups = []
+    for value in row.values:
+        match = SAMPLE.match(value.where)
+        if match and groups and groups[-1][0] == match["corner"] and groups[-1][1]:
+            groups[-1][2].append(value.value)
+        elif match:
+            groups.append((match["corner"], True, [value.value]))
+        else:
+            groups.append((value.where, False, [value.value]))
+
+    lines = []
+    for where, samples, numbers in groups:
+        distances = [margin(number, row.low, row.high) for number in numbers]
+        distance = None if distances[0] is None else min(distances)
+        if samples:
+            where = f"{where}, {len(numbers)} mismatch samples"
+            shown = f"{min(numbers):.{places}f} to {max(numbers):.{places}f}"
+        else:
+            shown = f"{numbers[0]:.{places}f}"
+        margin_text = "" if distance is None else f"{distance:+.{places}f}"
+        lines.append((where, shown, margin_text, judged(row, distance)))
+
+    unmet = any(line[3].startswith("unmet") for line in lines)
+    if (row.verdict == "met" and unmet) or (row.verdict == "unmet" and not unmet):
+        raise DatasheetError(f"{row.configuration} row {row.name}: the tool says {row.verdict}, the values say otherwise")
+    return lines
+
+
+def rows_table(rows):
+    lines = ["| Row | Unit | Limit | Where | Value | Margin | Status | Source |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        for index, (where, shown, margin_text, status) in enumerate(row_lines(row)):
+            if index == 0:
+                label = f"{row.about} (`{row.name}`)"
+                lines.append(f"| {label} | {row.unit} | {limit_text(row)} | {where} | {shown} | {margin_text} "
+                             f"| {status} | {row.source} |")
+            else:
+                lines.append(f"| | | | {where} | {shown} | {margin_text} | {status} | |")
+    return "\n".join(lines)
+
+
+def read_run(run, configuration_root):
+    runs = {}
+    for name in CONFIGURATIONS:
+        folder = run / name
+        table_path = folder / "spec" / "table.md"
+        records = read_table(table_path)
+        values = read_values(folder / "spec" / "values.csv")
+        configuration = read_configuration(configuration_root / "signoff" / f"{name}.toml", configuration_root)
+        rows = place_rows(name, records, values, configuration, table_path)
+        stamp = datetime.datetime.fromtimestamp(table_path.stat().st_mtime, datetime.timezone.utc)
+        runs[name] = {
+            "rows": rows,
+            "configuration": configuration,
+            "verdict": read_verdict(folder),
+            "stamp": stamp.strftime("%Y-%m-%d %H:%M UTC"),
+            "folder": folder,
+        }
+    return runs
+
+
+# figures
+
+def values_at(rows, name):
+    for row in rows:
+        if row.name == name:
+            return {value.where: value.value for value in row.values}
+    return {}
+
+
+def far_end(temperature):
+    return -40.0 if temperature > 42.5 else 125.0
+
+
+def code_points(rows, corners):
+    low, middle, high = values_at(rows, "range_low_end"), values_at(rows, "phase_code32"), values_at(rows, "range_high_end")
+    landing, phase = values_at(rows, "landing_code"), values_at(rows, "phase")
+    points = {}
+    for corner in corners:
+        marks = [(code, table[corner]) for code, table in ((2, low), (32, middle), (61, high)) if corner in table]
+        if corner in landing and corner in phase:
+            marks.append((landing[corner], phase[corner]))
+        points[corner] = marks
+    return points
+
+
+def held_points(rows, corners, temperatures):
+    hot, cold, far = values_at(rows, "held_code_hot"), values_at(rows, "held_code_cold"), values_at(rows, "held_code_far")
+    points = {}
+    for corner in corners:
+        marks = []
+        if corner in hot:
+            marks.append((125.0, hot[corner]))
+        if corner in cold:
+            marks.append((-40.0, cold[corner]))
+        if corner in far:
+            marks.append((far_end(temperatures[corner]), far[corner]))
+        points[corner] = marks
+    return points
+
+
+def draw_figures(runs, scratch, allow_missing_model):
+    main = runs["bhira_phase"]
+    spec = main["folder"] / "spec"
+    corners = [corner["name"] for corner in main["configuration"].corners]
+    temperatures = {corner["name"]: float(corner["temp"]) for corner in main["configuration"].corners}
+    rows = main["rows"]
+    run_name = f"bhira_phase sign-off run of {main['stamp']}"
+
+    def model(corner, name):
+        return spec / "model" / corner / name
+
+    plans = [
+        ("Phase against frequency", "datasheet_tracking.png",
+         lambda out: plot_datasheet.tracking(model("tt", "model_tracking.csv"), out),
+         f"Phase against frequency at the calibrated code at tt, model (line) and transistors (dots, {TRANSISTORS}). "
+         f"Model bench of the {run_name}."),
+        ("Calibration at tt", "cal_tt.png",
+         lambda out: calibration(spec / "cal" / "tt" / "cal_wave.txt", out),
+         f"Calibration at tt ({TRANSISTORS}): the phase of each four-cycle window of vout "
+         f"against vin, and the code. Cal bench of the {run_name}."),
+        ("Phase against code", "datasheet_phase_code.png",
+         lambda out: plot_datasheet.phase_against_code({c: model(c, "model_code.csv") for c in corners},
+                                                       code_points(rows, corners), out),
+         f"Phase against code at each corner, model (lines) and transistors (dots at codes 2, 32, 61 and the "
+         f"landing code, {TRANSISTORS}). Model and tuning benches of the {run_name}."),
+        ("Held-code phase against temperature", "datasheet_held.png",
+         lambda out: plot_datasheet.held_code({c: model(c, "model_held.csv") for c in corners},
+                                              held_points(rows, corners, temperatures), out),
+         f"Phase with the code calibrated at the corner temperature held while the die moves over -40 to 125 C, "
+         f"model (lines) and transistors (dots at the far end of the range, {TRANSISTORS}). "
+         f"Model and tuning benches of the {run_name}."),
+        ("Phase against input amplitude", "datasheet_amplitude.png",
+         lambda out: plot_datasheet.amplitude(model("tt", "model_amplitude.csv"), out),
+         f"Phase against input amplitude at the held calibrated code at tt, model (line) and transistors "
+         f"(dots, {TRANSISTORS}). Model bench of the {run_name}."),
+        ("Calibrated phase over mismatch draws", "datasheet_draws.png",
+         lambda out: plot_datasheet.draws({c: model(c, "model_draws.csv") for c in corners}, out),
+         f"Histogram of the calibrated phase over the model's mismatch draws at each corner (model only). "
+         f"Model bench of the {run_name}."),
+    ]
+
+    figures = []
+    for title, name, draw, caption in plans:
+        try:
+            draw(scratch / name)
+        except MissingModelFile as error:
+            if not allow_missing_model:
+                raise DatasheetError(f"{error}; the model bench has not written it "
+                                     f"(run with --allow-missing-model to leave the figure out)") from None
+            print(f"datasheet: {title.lower()} left out, {error}", file=sys.stderr)
+            figures.append(Figure(title, name, caption, missing=f"model/{error.path.parent.name}/{error.path.name}"))
+            continue
+        except PlotError as error:
+            raise DatasheetError(str(error)) from None
+        figures.append(Figure(title, name, caption))
+
+    layout = runs["apf"]
+    figures.append(Figure("Layout of apf", "apf_layout.png",
+                          f"The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. "
+                          f"The apf sign-off run of {layout['stamp']} checks this layout with DRC, LVS and "
+                          f"extraction and simulates its rows on the extracted netlist."))
+    return figures
+
+
+def calibration(wave, output):
+    if not wave.is_file():
+        raise PlotError(f"{wave}: no such file")
+    script = pathlib.Path(__file__).with_name("plot_cal.py")
+    result = subprocess.run([sys.executable, str(script), str(wave), str(output),
+                             "--title", "Calibration at tt, apf extracted"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise PlotError(f"plot_cal.py failed on {wave}: {result.stderr.strip()}")
+    size = output.stat().st_size
+    if size >= plot_datasheet.SIZE_LIMIT:
+        raise PlotError(f"{output}: {size} bytes, over the {plot_datasheet.SIZE_LIMIT} byte limit")
+
+
+# text
+
+DIAGRAM = r"""
+  vin --+----------------------------+
+        |                            |
+        |      +---------------------+------ apf ----------------+
+        |      |  C 3.9 pF, vin to z                              |
+        |      |  gm1: vin against vcm, into z                    +----+---- vout (z)
+        |      |  gm2: z against vcm, x- tied to z, x+ out        +----|---- iout (x+)
+        |      +------------------------^-------------------------+    |
+        |                               | I_B = iref (1 + code/18)     |
+        |               iref ----> cal_dac (6 bits)                    |
+        |                               ^ code0 to code5               |
+        |        clk, en ---------> bhira_sar ----> done, cal_error    |
+        |                          ^ cmp    ^ sq_in, sq_out            |
+        |          strongarm, filt against ref, clk low                |
+        |              ^ filt                 ^ ref                    |
+        |      two RC sections       VDD/2 divider, two RC sections    |
+        |              ^ duty                                          |
+        |          phase_xor                                           |
+        |          ^         ^                                         |
+        +--> squarer         squarer <---------------------------------+
+             (sq_in)         (sq_out)
+"""
+
+PINS = """| Pin | Direction | Function | Value on the testbench |
+|---|---|---|---|
+| vdd | supply | positive supply | 1.62 to 1.98 V |
+| vss | supply | ground | 0 V |
+| vin | input | signal input, bottom plate of C and input of gm1 | 2.000 MHz, 150 mV amplitude on 1.0 V, through 1 kOhm |
+| vcm | input | reference of both transconductors and both squarers, gates only, decoupled by 2 pF inside | 1.0 V through 1 kOhm |
+| vout | output | allpass output, node z | 50 fF load |
+| iout | output | x+ current, a copy of gm2 (z - vcm) | into 10 kOhm to its own 1.0 V source |
+| iref | input | reference current, drawn to vss, sets I_B through the DAC | 5 uA x T / 300.15 K (PTAT), 10 MOhm parallel 1 pF |
+| clk | input | calibration clock, the StrongARM evaluates while it is low | 62.5 kHz, low for the last 1 us of each period, 5 ns edges, through 1 kOhm |
+| en | input | asynchronous enable, low resets the search | low across at least one clk edge after power-up, raised once iref is valid, 5 ns edges, through 1 kOhm |
+| done | output | calibration finished, code held | CMOS, to the chip's logic |
+| cal_error | output | calibration ended on code 0 or 63, or without input | CMOS, to the chip's logic |
+| code0 to code5 | output | DAC code, from bhira_sar to cal_dac | CMOS, to the chip's logic |
+| cmp | internal | StrongARM decision, to bhira_sar | CMOS |
+| sq_in, sq_out | internal | squarer outputs of vin and vout, to bhira_sar for the input-activity rule | CMOS, 2.000 MHz, parked low while the detector is off |"""
+
+DESIGN = """bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130. It holds 90 degrees at 2.000 MHz and makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor. It runs from 1.62 to 1.98 V over a die temperature of -40 to 125 C.
+
+One voltage differencing transconductance amplifier (VDTA) and one MIM capacitor of about 3.9 pF form the allpass V0/Vin = (sC - gm1)/(sC + gm2). The capacitor lies between `vin` and the high-impedance node `z`, which is `vout`. The gm1 stage drives `z` from `vin`, and the x- output of gm2 is tied back to `z`. The phase is 90 degrees where gm = 2 pi f C. A copy of gm2 (z - vcm) is brought out at `iout` (the x+ output).
+
+At start-up a successive-approximation search sets the bias current I_B = iref (1 + code/18) of both transconductors through a 6-bit current DAC. Two limiting comparators square `vin` and `vout`, and an XOR of the squared signals has a duty cycle of phase/180 degrees. Two RC sections average the duty cycle into `filt`, and a StrongARM comparator compares `filt` once a clock period with a divider near VDD/2 behind an identical ladder. The search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises and the code holds."""
+
+REFERENCE = """`iref` must be proportional to absolute temperature, 5 uA x T / 300.15 K (3.88 uA at -40 C, 5.00 uA at 27 C, 6.63 uA at 125 C), drawn from the pin to `vss` by the chip's bias generator. The code is found once, at start-up, and then held. At a held code gm falls with mobility as the die warms, and with a fixed reference the phase drifts by about -0.1 degree per kelvin (80.3 degrees at 125 C and 97.4 degrees at -40 C after calibrating at 27 C). A PTAT reference raises I_B with temperature about as fast as the current that keeps gm, so at the four corners the phase at a held code stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows `held_code_hot`, `held_code_cold`, `held_code_far` and `model_held_yield`). The DAC then only has to cover the process and capacitor spread. The pin sits on a PMOS diode from `vdd`, so the current through a finite source impedance moves with the supply. The testbench source is 10 MOhm parallel 1 pF, and `iref` must be valid before `en` rises.
+
+The held-code phase does not stay within 90 +/- 5 degrees everywhere in the ranges: at ff and 1.62 V, calibrated at 125 C and cooled to -40 C, the phase reads 82.7 degrees on transistors, because the PTAT reference over-compensates at ff. Recalibrate by taking `en` low and high again after a large fall of the die temperature."""
+
+TIMING = """The search runs on `clk`, 62.5 kHz (a 16 us period), and the StrongARM evaluates while `clk` is low, during the last 1 us of each period. While `en` is low the search is held at reset, with code 32 (the first trial) and `done` and `cal_error` low. The logic also loads that state on every `clk` edge while `en` is low, so `en` must stay low across at least one `clk` edge after power-up. `en` must rise only once `iref` is valid, because the search measures gm at the current that `iref` sets.
+
+`en` is asynchronous and passes a two-flop synchronizer. The first decision is taken at the first rising `clk` edge after the synchronizer, and each decision keeps or clears one trial bit. `done` rises with the sixth decision, the code then holds, and the XOR and StrongARM stop. The squarers' input pairs stay biased, so the load on `vout` does not step. With the input present from `en` the time from `en` to `done` is at most 16 + 16 + 6 x 16 = 128 us (row `cal_time`).
+
+A decision is taken only when both squarer outputs (`sq_in` and `sq_out`) have toggled in the period that ends at the edge and in the period before it, so the filter has seen the input for at least 15 us before the strobe. At any other edge after the synchronizer the search waits, and the code holds. Waited periods are counted over the whole search, and the eighth ends the search with `done` and `cal_error` high and the code held. With no input this happens at the tenth rising edge after `en`, at most 160 us after it. The worst case from `en` to `done` is 2 periods of synchronizer and 13 periods of search (seven waits and six decisions, or eight waits and five decisions), 15 periods or 240 us. An input that starts 70 us after `en` gives `done` 188 us after `en`, so the 150 us limit of `cal_time` holds only with the input present from `en`. `cal_error` also rises with `done` when the final code is 0 or 63. A fall of `en` at any time restarts the search from reset.
+
+The input must be continuous from its start until `done`. A gap of a whole period or more is seen and waited out, but a gap that starts after the squarers' first edges in a period and ends before its strobe is not seen, and the decision of that period is then taken on a decayed `filt`."""
+
+NOT_CHARACTERISED = [
+    "The x+ output `iout` has no row of the specification. Its transconductance, linearity and compliance "
+    "are not measured, and the benches only terminate it into 10 kOhm; the headroom of its pair is an own row.",
+    "A second cascaded section, for a tunable multiphase reference, is not part of this IP.",
+    "The noise row is the input-referred noise of the allpass from `.noise`. ngspice has no periodic noise "
+    "analysis and its devices are silent in transient, so the noise of the clocked detector (squarers, XOR, "
+    "StrongARM) and its effect on the landing code are an estimate from `.noise` only.",
+    "Phase noise and jitter of `vout` are not characterised.",
+    "ESD, latch-up and pad behaviour are not characterised. The block has no pads of its own.",
+    "Only `apf` is drawn. cal_dac, cal_enable, the squarers, phase_xor, phase_filter and the StrongARM are "
+    "simulated from their schematics with estimated wire loads. The search logic is placed and routed on its "
+    "own by the flow, and the two are not joined in one layout.",
+    "Mismatch is simulated on transistors with 8 fixed-seed samples at tt only. The spread at the other "
+    "corners rests on the model's draws.",
+    "PSRR is given at 1 MHz only, supply current at tt only, and the input frequency and amplitude on "
+    "transistors only at 2.000 MHz and 150 mV, apart from the model agreement and amplitude figures.",
+]
+
+
+def summary(rows):
+    counts = {}
+    for row in rows:
+        verdict = "not measured" if row.verdict == "absent" else row.verdict
+        counts[verdict] = counts.get(verdict, 0) + 1
+    words = {"met": "met", "unmet": "unmet", "recorded": "recorded without a limit",
+             "not measured": "not measured in this run"}
+    if len(rows) == 1:
+        return f"Its one row is {words[rows[0].verdict]}."
+    parts = []
+    for verdict, word in words.items():
+        count = counts.get(verdict, 0)
+        if count:
+            parts.append(f"{count} {'is' if count == 1 else 'are'} {word}")
+    text = f"Of its {len(rows)} rows, " + (", ".join(parts[:-1]) + " and " if len(parts) > 1 else "") + parts[-1] + "."
+    unmet = [f"`{row.name}`" for row in rows if row.verdict == "unmet"]
+    if unmet:
+        text += f" The unmet {'row is' if len(unmet) == 1 else 'rows are'} {', '.join(unmet)}."
+    return text
+
+
+def corners_table(configuration):
+    lines = ["| Corner | Process | Supply | Temperature | Resistors and capacitors |", "|---|---|---|---|---|"]
+    for corner in configuration.corners:
+        passives = corner.get("res", "typical")
+        if corner.get("cap", passives) != passives:
+            passives = f"res {corner.get('res', 'typical')}, cap {corner.get('cap', 'typical')}"
+        lines.append(f"| {corner['name']} | {corner.get('process', '')} | {corner.get('vdd', '')} V "
+                     f"| {corner.get('temp', '')} C | {passives} |")
+    return "\n".join(lines)
+
+
+def partial_rows_table(runs):
+    lines = ["| Row | Judged at | Reason |", "|---|---|---|"]
+    for name in CONFIGURATIONS:
+        specs = runs[name]["configuration"].specs
+        for row in runs[name]["rows"]:
+            spec = specs.get(row.name, {})
+            if "corners" in spec:
+                lines.append(f"| `{row.name}` | {', '.join(spec['corners'])} | {spec.get('reason', '')} |")
+    return "\n".join(lines) if len(lines) > 2 else ""
+
+
+def figure_text(figures, relative):
+    parts = []
+    for number, figure in enumerate(figures, start=1):
+        if figure.missing:
+            parts.append(f"Figure {number} ({figure.title.lower()}) is missing from this run, because the model "
+                         f"bench wrote no {figure.missing}.")
+            continue
+        parts.append(f"![{figure.title}]({relative}{figure.file})\n\nFigure {number}. {figure.caption}")
+    return "\n\n".join(parts)
+
+
+def render(runs, figures, relative):
+    main, layout = runs["bhira_phase"], runs["apf"]
+    verdicts = []
+    for name in CONFIGURATIONS:
+        run = runs[name]
+        verdict = f", ending SIGNOFF {run['verdict']}" if run["verdict"] else ""
+        verdicts.append(f"`signoff run signoff/{name}.toml` of {run['stamp']}{verdict}")
+    limits_note = ("Every row gives its limit, its value at each corner where it is judged, and its margin to the "
+                   "limit, which is positive where the limit is met. Mismatch rows give the least and greatest of "
+                   "their samples and the least margin. Rows without a limit are recorded. The source says whether "
+                   "a figure comes from the model, from transistors or from the extracted layout.")
+    sections = [
+        "<!-- generated by scripts/datasheet.py from a sign-off run; do not edit by hand -->",
+        "# bhira-phase datasheet",
+        DESIGN,
+        "## Block diagram",
+        "```" + DIAGRAM.rstrip() + "\n```",
+        "## Pins",
+        PINS,
+        "## Reference current",
+        REFERENCE,
+        "## Enable and clock",
+        TIMING,
+        "## Conditions",
+        "The rows are judged at the corners below, which span the supply and temperature ranges. Rows judged at "
+        "fewer corners are listed at the end with their reasons. `apf` is simulated from its extracted layout "
+        "(capacitance only) in every transistor bench of the whole circuit.",
+        corners_table(main["configuration"]),
+        "## Characteristics",
+        f"The figures come from {verdicts[0]}, and from {verdicts[1]}. {limits_note}",
+        "### Whole circuit",
+        summary(main["rows"]),
+        rows_table(main["rows"]),
+        "### apf alone",
+        summary(layout["rows"]),
+        rows_table(layout["rows"]),
+        "## Curves",
+        figure_text(figures, relative),
+        "## Not characterised",
+        "\n".join(f"- {item}" for item in NOT_CHARACTERISED + not_measured_items(runs)),
+    ]
+    partial = partial_rows_table(runs)
+    if partial:
+        sections += ["The rows below are judged at fewer corners than the others, for the reason given.", partial]
+    return "\n\n".join(sections) + "\n"
+
+
+def not_measured_items(runs):
+    items = []
+    for name in CONFIGURATIONS:
+        missing = [row for row in runs[name]["rows"] if row.verdict in ("not measured", "absent")]
+        if missing:
+            items.append(f"Rows of {name} not measured in this run: "
+                         + ", ".join(f"`{row.name}` ({row.source})" for row in missing) + ".")
+    return items
+
+
+# output
+
+def write(out, text, figures, scratch):
+    folder = out.parent
+    for figure in figures:
+        drawn = scratch / figure.file
+        if drawn.is_file():
+            os.replace(drawn, folder / figure.file)
+        elif figure.missing:
+            (folder / figure.file).unlink(missing_ok=True)
+    temporary = out.with_name(f".{out.name}.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, out)
+
+
+def build(run, out, configuration_root, allow_missing_model):
+    runs = read_run(run, configuration_root)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    scratch = pathlib.Path(tempfile.mkdtemp(prefix=".datasheet-", dir=out.parent))
+    try:
+        figures = draw_figures(runs, scratch, allow_missing_model)
+        layout = out.parent / "apf_layout.png"
+        if not layout.is_file():
+            raise DatasheetError(f"{layout}: no such file; make layout-png draws it")
+        text = render(runs, figures, "")
+        write(out, text, figures, scratch)
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    return runs, figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", required=True, type=pathlib.Path, help="folder of the sign-off run (build/signoff)")
+    parser.add_argument("--out", required=True, type=pathlib.Path, help="datasheet to write (doc/datasheet.md)")
+    parser.add_argument("--root", default=pathlib.Path("."), type=pathlib.Path,
+                        help="project root that holds signoff/NAME.toml")
+    parser.add_argument("--allow-missing-model", action="store_true",
+                        help="leave out a figure whose model file is missing, and say so")
+    arguments = parser.parse_args()
+    try:
+        runs, figures = build(arguments.run, arguments.out, arguments.root, arguments.allow_missing_model)
+    except DatasheetError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        print("datasheet: nothing written", file=sys.stderr)
+        return 1
+    drawn = sum(1 for figure in figures if not figure.missing)
+    rows = sum(len(run["rows"]) for run in runs.values())
+    print(f"datasheet: wrote {arguments.out}, {rows} rows, {drawn} of {len(figures)} figures")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

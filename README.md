@@ -2,7 +2,7 @@
 
 bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130 that holds 90 degrees at 2.000 MHz. It makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor. One voltage differencing transconductance amplifier (VDTA) and one MIM capacitor of about 3.9 pF form the allpass V0/Vin = (sC - gm1)/(sC + gm2), which gives 90 degrees where gm = 2 pi f C. At start-up a successive-approximation search sets the bias current of both transconductors through a 6-bit current DAC until a phase detector reads 90 degrees.
 
-This is release 2. Every block exists on transistors, the whole circuit calibrates at every corner and over mismatch with the search logic co-simulated, and the VDTA with its capacitor (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`.
+This is release 3. Every block exists on transistors, the whole circuit calibrates at every corner and over mismatch with the search logic co-simulated, and the VDTA with its capacitor (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`. A Python model of errors and noise, built from block simulations at each corner, judges the calibrated phase over 1000 mismatch draws and agrees with the transistors, the search logic decides only while the input is present and goes through the OpenROAD flow, and the datasheet (`doc/datasheet.md`) is generated from the sign-off run.
 
 ## Block diagram
 
@@ -31,7 +31,7 @@ The XOR of the two squared signals has a duty cycle of phase/180 degrees. The fi
 
 | cell | file | function |
 |---|---|---|
-| apf | `circuit/apf.spice`, drawn by `layout/apf.tcl` | VDTA: three degenerated nfet_01v8_lvt pairs (gm1, gm2 to x- and gm2 to x+), each with a tail on each source, a res_high_po between the sources, and one drain into the output and the other into a mirror to it; four cap_mim_m3_1 units from `vin` (bottom plate) to `z` |
+| apf | `circuit/apf.spice`, drawn by `layout/apf.tcl` | VDTA: three degenerated nfet_01v8_lvt pairs (gm1, gm2 to x- and gm2 to x+), each with a tail on each source, a res_high_po between the sources, and one drain into the output and the other into a mirror to it; the x+ sources on a bias of their own; four cap_mim_m3_1 units from `vin` (bottom plate) to `z` |
 | cal_dac | `circuit/cal_dac.spice` (written by `scripts/gen_cal_dac.py`) | PMOS array: 1 x iref base plus 63 units of iref/18, steered to `ib` or dumped |
 | squarer | `circuit/squarer.spice` | limiting comparator with a cascoded 10.5 um2 input pair (offset 1.7 mV sigma); `en` low parks the output low and keeps the input pair biased |
 | phase_xor | `circuit/phase_xor.spice` | XOR with matched pull-up and pull-down |
@@ -53,68 +53,132 @@ The XOR of the two squared signals has a duty cycle of phase/180 degrees. The fi
 | iref | input | PTAT, 5 uA x T / 300.15 K drawn to vss (3.88 uA at -40 C, 6.63 uA at 125 C), source impedance 10 MOhm parallel 1 pF; every bench prints the value it used (`iref_ua`) |
 | clk | input | 62.5 kHz, low for the last 1 us of each period, 5 ns edges, through 1 kOhm |
 | en | input | low resets the search; low across at least one `clk` edge after power-up |
-| code0 to code5, done, cmp | logic | between the analog top and `bhira_sar` |
-| cal_error | output of `bhira_sar` | high with `done` when the final code is 0 or 63 |
+| code0 to code5, done, cmp, sq_in, sq_out | logic | between the analog top and `bhira_sar` (`sq_in` and `sq_out` are the squarer outputs, 2.000 MHz, parked low while the detector is off) |
+| cal_error | output of `bhira_sar` | high with `done` when the final code is 0 or 63, or when the search ends for lack of input |
 
 ## Design
 
 ### Allpass core
 
-Each transconductor of the VDTA is one cell: two nfet_01v8_lvt devices, each source with its own NMOS tail mirrored from `ib`, and a res_high_po resistor between the two sources (10.8 kOhm for gm1, 11.7 kOhm for gm2, gm R/2 near 0.4). The resistor carries no DC and lowers the overdrive that the pair needs for its gm, which keeps the tails above saturation at the `vin` trough at slow_hot and THD under 2 % at fast_cold. The input device drains into the output node, which also has a PMOS current source from `vdd`. The reference device drains into an NMOS mirror diode, which takes an equal PMOS source, and the mirror output sinks from the output node. Each PMOS source carries 1.05 times its stage's whole tail, so the mirror never starves, and neither node has a cascode: both PMOS sources then see `vdd` against a node near 1 V, and supply ripple on them cancels at the output. gm2 is built twice, one cell for x- (tied to `z`) and one for x+ (`iout`), so the `iout` load and that copy's noise stay off `z`. gm1/gm2 is near 1.1 by the pair ratio, which centres the gain.
+Each transconductor of the VDTA is one cell: two nfet_01v8_lvt devices, each source with its own NMOS tail mirrored from `ib`, and a res_high_po resistor between the two sources (10.8 kOhm for gm1, 11.7 kOhm for gm2, gm R/2 near 0.4). The resistor carries no DC and lowers the overdrive that the pair needs for its gm, which keeps the tails above saturation at the `vin` trough at slow_hot and THD under 2 % at fast_cold. The input device drains into the output node, which also has a PMOS current source from `vdd`. The reference device drains into an NMOS mirror diode, which takes an equal PMOS source, and the mirror output sinks from the output node. Each PMOS source carries 1.05 times its stage's whole tail, so the mirror never starves, and neither node has a cascode: both PMOS sources then see `vdd` against a node near 1 V, and supply ripple on them cancels at the output. gm2 is built twice, one cell for x- (tied to `z`) and one for x+ (`iout`), so the `iout` load and that copy's noise stay off `z`. In the x+ cell the `z`-gated device drains into the mirror diode, so that diode is W/L 2/4 to keep the device in saturation at the `z` crest at ff, 1.62 V and 125 C, and its two PMOS sources are twice as wide on a bias diode of their own, which keeps them above saturation at slow_hot with the taller diode. gm1/gm2 is near 1.1 by the pair ratio, which centres the gain.
 
 The capacitor is four cap_mim_m3_1 units of 21.3 x 21.3 um from `vin` (bottom plate) to `z` (top plate). The model gives 0.92 pF a unit; extraction adds 44 fF of edge capacitance a unit and about 60 fF of wiring at `z`, so the allpass sees about 3.9 pF as drawn, and the extracted block lands on the same codes as the schematic.
 
 ### Reference current and drift
 
-The reference current is PTAT, 5 uA x T / 300.15 K, from the chip's bandgap. At a held code gm falls with mobility as the die warms, and a reference that rises with temperature holds it: with a fixed reference the phase at a held code drifted by about -0.1 degree per kelvin (80.3 and 97.4 degrees at 125 C and -40 C after calibrating at 27 C, first release). The DAC then covers the process and capacitor spread only. The part is calibrated once at start-up, and the phase stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows held_code_hot, held_code_cold and held_code_far).
+The reference current is PTAT, 5 uA x T / 300.15 K, from the chip's bandgap. At a held code gm falls with mobility as the die warms, and a reference that rises with temperature holds it: with a fixed reference the phase at a held code drifted by about -0.1 degree per kelvin (80.3 and 97.4 degrees at 125 C and -40 C after calibrating at 27 C, first release). The DAC then covers the process and capacitor spread only. The part is calibrated once at start-up, and at the four corners the phase stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows held_code_hot, held_code_cold, held_code_far and model_held_yield). At ff and 1.62 V, calibrated at 125 C and cooled to -40 C, it reads 82.7 degrees, so a part that cools far after start-up is recalibrated by taking `en` low and high again until a tracking mode is built.
+
+### Search logic
+
+`bhira_sar` takes each decision at a rising edge of `clk` from `cmp`, which the StrongARM latched while `clk` was low. `en` passes a two-flop synchronizer first. A decision is taken only when both squarer outputs have toggled in the period that ends at the edge and in the period before it, so the filter has seen the input for at least 15 us before the strobe. At any other edge after the synchronizer the search waits, and the code and step stay as they are. The eighth waited period ends the search with `done` and `cal_error` high and the code held. Waited periods are counted over the whole search, not only in a row.
+
+| register | clocked by | function |
+|---|---|---|
+| `request` | `clk` rising | toggles on every edge |
+| `in_seen`, `out_seen` | `sq_in`, `sq_out` rising | copy `request` |
+| `in_sampled`, `out_sampled` | `clk` falling | first synchronizer stage, with the 1 us low phase to resolve |
+| `matched_before`, `active_before` | `clk` rising | match and activity of the period before |
+| `waited` | `clk` rising | waited periods, 0 to 7 |
+
+A period matches when both samples equal `request`, that is when each squarer has risen at least once between the rising edge that began the period and the falling edge. A squarer that has stopped keeps its copy, which matches the toggling request in every other period. A period is therefore active only when it matches and the period before it matched too, and a decision needs two active periods in a row. Every register is reset asynchronously by `en` low and loads its reset state again on every clock edge while `en` stays low. The reset state is all zeros and is not active, which also holds for a co-simulated model that starts at zero without a reset edge.
+
+With the input present from `en`, the first decision comes at the first edge after the synchronizer and `done` rises six periods later (124 us after `en` on the cal bench). An input that starts later is used from the second or third rising edge after the first falling edge that follows its start, depending on the parity of `request`. On the cal_late_input bench the input starts 70 us after `en` and `done` rises 188 us after `en`. With no input `done` and `cal_error` rise at the tenth edge after `en` (156 us on the cal_noinput bench). The worst case from `en` to `done` is 2 periods of synchronizer and 13 periods of search (seven waits and six decisions, or eight waits and five decisions), 15 periods or 240 us. The input must be continuous from its start until `done`: a gap of a period or more is waited out, but a gap that starts after the squarers' first edges in a period and ends before its strobe is not seen (design review, R23).
+
+### Model of errors and noise
+
+The model (`model/`, run as the command bench `model` at each corner) takes every parameter from block simulations that it runs itself through the corner's header and the configured netlists, so `apf` is its extracted layout. The allpass is the node equation at `z`,
+
+    (C + C*) dz/dt = C dvin/dt - sink(vin, z)
+
+where sink(vin, z) is the static current that `apf` draws from `z`, tabulated by DC sweeps of `vin` and of `z` at every fourth code and scaled so that its slopes are the 2 MHz conductances gm1 and gm2 + G*. C (from `vin` to `z`), C* and G* at `z` (with the 50 fF load and the parked output squarer) come from AC runs at 2 MHz, and alpha = gm1/I_B and beta = gm2/I_B are printed at the model's own code. Integrated at 150 mV, the equation gives the fundamental phase and gain that the cal bench fits, with the gm law at that amplitude, and the phase at the squarers' zero crossings that the detector sees. Its small-signal form is (sC - gm1)/(s(C + C*) + gm2 + G*).
+
+| term | from | in the search |
+|---|---|---|
+| quantization | the codes themselves | six decisions on the edge phase at each trial code |
+| gm law at 150 mV, harmonic bias | static curves of `apf` | edge phase decides, fundamental is reported |
+| detector trip point and slope | transient of squarers, XOR and filter at 88 and 92 degrees | threshold |
+| StrongARM offset | nominal search and 8 fixed-seed mismatch runs | threshold, per draw |
+| squarer offsets and delays | 8 fixed-seed mismatch runs (ramp and tone) | edge phase, per draw |
+| divider ratio | 8 fixed-seed mismatch runs | threshold, per draw |
+| DAC unit currents | 8 fixed-seed mismatch runs, base and each bit | I_B of each code, per draw |
+| filter ripple | detector transient | one phase offset per draw, since clock and input are coherent |
+| filter residue | filter step, 15 us after it | previous trial's phase, per decision |
+| noise | `.noise` of `apf` (input-referred) and of the filter | Gaussian per decision; for the clocked parts an estimate |
+| drift of the PTAT reference at a held code | `apf` again at -40, 0, 40, 85 and 125 C with `iref` following | held-code phase |
+
+Each mismatch figure is drawn on its own, about the mean of its eight samples, with its sigma at the 90 % upper confidence bound of those samples (1.57 times the sample sigma), because eight samples fix a sigma only to within about 0.6 to 1.4. The search runs over 1000 fixed-seed draws at each corner and prints the yield within 85 to 95 and 88 to 92 degrees, the worst draw, the range of codes, and the same yields for the phase with the code held while the die moves over -40 to 125 C. At tt the model's phase at its own code is compared with transistor transients of `apf` at 150 mV from 0.5 to 8 MHz (9 frequencies) and from 50 to 250 mV at 2 MHz, run by the same bench (`model.track_err_deg`).
 
 ### Phase budget
 
-| term | degrees | run |
-|---|---|---|
-| landing after centring (one LSB of quantization, harmonic bias of the fitted fundamental, detector offset) | -0.92 (fast_cold) to +0.36 (slow_hot) | cal, row landing_error |
-| mismatch of the whole loop, 3 sigma (squarers, StrongARM, divider, DAC units, pairs) | +/- 1.3 | cal, 8 samples at tt, sigma 0.43 |
-| 50 mV supply step 2 us before the last strobe | -0.05 | cal_supply_step at tt |
-| drift at a held code over -40 to 125 C | -1.9 (tt cooled) to +4.8 (fast_cold warmed) | tuning, held_code rows |
+The model prints each term of the phase budget at each corner, from its own block simulations (`signoff run signoff/bhira_phase.toml`, bench `model`, `apf` extracted). The mismatch terms are one sigma at the 90 % upper bound of eight samples.
 
-The StrongARM reference divider is offset so that the detector trips 0.56 degree above 90, the mean over the corners of half an LSB of phase and the harmonic bias, because the search keeps the last code whose phase is at or below the trip point. One LSB of phase at the landing code runs from 0.28 degree (slow_hot) to 1.21 degrees (fast_cold), so fast_cold stays 0.92 degree low. Drift is the largest term and has one sign at each corner. The worst linear sum passes 5 degrees at one case, fast_cold warmed to 125 C (93.85 degrees in the tuning bench plus 1.3 degrees of mismatch), so the sum is to be judged as a yield over 1000 draws by the model of release 3, with a tracking mode after `done` as the remedy if that yield misses.
+| term, degrees | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| one LSB of phase at the model's code (quantization) | 0.66 | 0.26 | 0.41 | 1.15 |
+| harmonic bias, fundamental less edge phase | -0.17 | -0.01 | -0.15 | -0.60 |
+| detector trip point above 90 (divider ratio 0.50311, XOR and squarers) | 0.89 | 0.89 | 0.89 | 0.83 |
+| StrongARM offset, sigma | 0.21 | 0.24 | 0.22 | 0.20 |
+| squarer delay skew, sigma | 0.14 | 0.18 | 0.20 | 0.10 |
+| divider ratio, sigma | 0.04 | 0.04 | 0.04 | 0.04 |
+| filter ripple at the strobe, peak to peak | 0.17 | 0.10 | 0.10 | 0.29 |
+| filter residue after the first step | 0.03 | 0.08 | 0.08 | 0.01 |
+| noise per decision, sigma (estimate for the clocked parts) | 0.06 | 0.08 | 0.06 | 0.06 |
+| phase at the model's code, no mismatch | 90.61 | 90.70 | 90.39 | 90.13 |
+| calibrated phase, worst of 1000 draws | 91.35 | 91.84 | 91.59 | 88.56 |
+| held code over -40 to 125 C, worst of 1000 draws | 87.33 | 94.91 | 87.68 | 94.98 |
+
+The squarer offsets (2.1 to 2.3 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92 (rows model_yield and model_yield_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C come within 0.1 degree of 95 in the worst draw, and every draw holds within 85 to 95 (row model_held_yield). At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C reads 82.7 degrees on transistors (doc/crossings.rst). A tracking mode after `done`, which keeps the detector on and steps the code by one LSB when several decisions agree, is the remedy and is not built.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bhira_phase.toml` (SIGNOFF OPEN, 21 to 22 minutes on 8 cores), in which every bench simulates `apf` from its extracted layout (capacitance only) and the other cells from their schematics. The corners are those of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt. Rows marked (own) are the project's own; the rest are the specification's.
+Every figure below comes from `signoff run signoff/bhira_phase.toml` (about 31 minutes on 8 cores), in which every bench simulates `apf` from its extracted layout (capacitance only) and the other cells from their schematics, and the model takes its parameters from block simulations on the same netlists. The corners are those of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt, and the model 1000 fixed-seed draws at each corner. Rows marked (own) are the project's own; the rest are the specification's. The datasheet gives every row with its margin.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| phase after calibration | 85 to 95 deg (stretch 88 to 92) | 90.14 | 90.36 | 90.19 | 89.08 | cal |
-| phase, 8 mismatch samples | 85 to 95 deg | 89.51 to 90.90 | | | | cal |
-| code after calibration | recorded | 21 | 46 | 39 | 13 | cal |
-| distance of the phase from 90 | recorded (own) | +0.14 | +0.36 | +0.19 | -0.92 | cal |
-| phase before calibration (code 32) | recorded | 96.39 | 85.86 | 86.81 | 105.20 | cal |
-| gain at the calibrated code | -1 to 1 dB | 0.25 | 0.10 | 0.23 | 0.28 | cal |
-| gain, 8 mismatch samples | -1 to 1 dB | 0.19 to 0.30 | | | | cal |
-| THD at 150 mV | at most 3 % (own budget 2 % at fast_cold) | 0.61 | 0.21 | 0.55 | 1.96 | cal |
+| phase after calibration | 85 to 95 deg (stretch 88 to 92) | 89.91 | 90.41 | 90.41 | 90.05 | cal |
+| phase, 8 mismatch samples | 85 to 95 deg | 89.74 to 90.80 | | | | cal |
+| code after calibration | recorded | 21 | 47 | 40 | 14 | cal |
+| distance of the phase from 90 | recorded (own) | -0.09 | +0.41 | +0.41 | +0.05 | cal |
+| phase before calibration (code 32) | recorded | 96.16 | 85.64 | 86.60 | 104.97 | cal |
+| gain at the calibrated code | -1 to 1 dB | 0.23 | 0.08 | 0.22 | 0.27 | cal |
+| gain, 8 mismatch samples | -1 to 1 dB | 0.19 to 0.26 | | | | cal |
+| THD at 150 mV | at most 3 % (own budget 2 % at fast_cold) | 0.60 | 0.21 | 0.53 | 1.92 | cal |
 | calibration time from `en` | at most 150 us | 124.0 | 124.0 | 124.0 | 124.0 | cal |
-| supply current | at most 350 uA at 1.8 V, tt | 176.2 | 249.2 | 155.8 | 164.2 | cal |
-| ripple on `vcm` after calibration | at most 0.2 mV (own) | 0.172 | 0.149 | 0.168 | 0.198 | cal |
-| phase with a 50 mV supply step 2 us before the last strobe | 85 to 95 deg (own) | 90.09 | | | | cal_supply_step |
+| supply current | at most 350 uA at 1.8 V, tt | 179.0 | | | | cal |
+| ripple on `vcm` after calibration | at most 0.2 mV (own) | 0.153 | 0.129 | 0.152 | 0.179 | cal |
+| phase with the input 70 us after `en` | 85 to 95 deg (own) | 89.91 | 90.41 | 90.41 | 90.05 | cal_late_input |
+| `cal_error` with the input 70 us after `en` | 0 (own) | 0 | 0 | 0 | 0 | cal_late_input |
+| phase with a 50 mV supply step 2 us before the last strobe | 85 to 95 deg (own) | 89.86 | | | | cal_supply_step |
 | no input: `cal_error` raised | 1 (own) | 1 | | | | cal_noinput |
-| PSRR at 1 MHz, no signal | at least 26 dB (stretch 40) | 47.1 | 41.2 | 46.1 | 47.9 | psrr |
-| PSRR at 1 MHz with the 150 mV signal present | at least 26 dB (own) | 38.7 | 41.1 | 37.8 | 31.4 | psrr_tran |
-| input-referred noise, 10 kHz to 10 MHz, with the 1 kOhm source resistance | at most 200 uVrms | 163.0 | | | | noise |
-| phase margin of the z-node loop | at least 60 deg | 91.6 | 92.8 | 92.3 | 91.1 | loop |
-| tails above saturation at the troughs | at least 100 mV (own) | | 115 | 175 | | headroom |
-| sources and mirror outputs above saturation | at least 100 mV (own) | | 151 | 292 | 694 | headroom |
-| phase at a held code, die at 125 C | 85 to 95 deg (own) | 89.86 | | | | tuning |
-| phase at a held code, die at -40 C | 85 to 95 deg (own) | 88.29 | | | | tuning |
-| phase at a held code, die at the far end of the range | 85 to 95 deg (own) | 89.86 | 92.97 | 88.31 | 93.85 | tuning |
+| PSRR at 1 MHz, no signal | at least 26 dB (stretch 40) | 45.2 | 40.2 | 44.4 | 45.8 | psrr |
+| PSRR at 1 MHz with the 150 mV signal present | at least 26 dB (own) | 39.0 | 40.6 | 38.0 | 31.6 | psrr_tran |
+| input-referred noise, 10 kHz to 10 MHz, with the 1 kOhm source resistance | at most 200 uVrms | 163.2 | | | | noise |
+| phase margin of the z-node loop | at least 60 deg | 91.5 | 92.8 | 92.2 | 91.0 | loop |
+| tails above saturation at the troughs | at least 100 mV (own) | | 113 | 174 | | headroom |
+| sources and mirror outputs above saturation | at least 100 mV (own) | | 141 | 291 | 693 | headroom |
+| x+ pair above saturation at the `z` crest | at least 0 mV (own) | 200 | 420 | 302 | 141 | headroom |
+| phase at a held code, die at 125 C | 85 to 95 deg (own) | 89.63 | | | | tuning |
+| phase at a held code, die at -40 C | 85 to 95 deg (own) | 88.07 | | | | tuning |
+| phase at a held code, die at the far end of the range | 85 to 95 deg (own) | 89.63 | 93.12 | 88.41 | 94.44 | tuning |
 | StrongARM offset, sigma of 8 samples | at most 3 mV (own) | 1.31 | | | | sa_offset |
 | squarer offset on `vin`, sigma of 8 samples | at most 2 mV (own) | 1.66 | | | | squarer_offset |
 | squarer offset on `vout`, sigma of 8 samples | at most 2 mV (own) | 1.74 | | | | squarer_offset |
-| filter residue 14 us after a step | at most 0.5 % (own) | | | 0.89 | | filter_step |
+| filter residue 14 us after a step | at most 0.5 % (own), out of reach | 0.27 | 1.42 | 0.89 | 0.02 | filter_step |
+| model against transistors, 0.5 to 8 MHz at the model's code | at most 2 deg | 0.99 | | | | model |
+| model, phase at its own code | 85 to 95 deg at tt (own) | 90.61 | 90.70 | 90.39 | 90.13 | model |
+| model, draws within 85 to 95 deg | at least 99.9 % (own) | 100 | 100 | 100 | 100 | model |
+| model, draws within 88 to 92 deg | stretch, 99.9 % (own) | 100 | 100 | 100 | 100 | model |
+| model, draws within 85 to 95 deg with the code held over -40 to 125 C | at least 99.9 % (own) | 100 | 100 | 100 | 100 | model |
+| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 94.6 | 0 | 97.9 | 0 | model |
+| model, alpha = gm1/I_B and beta = gm2/I_B | recorded, 1/V | 4.86, 4.44 | 2.39, 2.18 | 4.83, 4.41 | 7.48, 6.82 | model |
+| model, C*/C and G*/gm2 at `z` | recorded, % | 1.28, 2.73 | 1.99, 5.13 | 1.83, 2.79 | 0.98, 2.40 | model |
+| model, input-referred noise of `apf` and its DAC | recorded, uVrms | 165.7 | 210.7 | 147.6 | 143.7 | model |
 | search logic, self-checking bench failures | 0 | 0 | | | | sar |
 | search logic, unknown outputs after reset | 0 | 0 | | | | sar |
+| search logic through the flow: violations, setup and hold slack with 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 497.06 ns, 0.101 ns | | | | flow |
+| search logic through the flow: cell area and cells | recorded | 1219.92 um2, 132 | | | | flow |
 
-Every row of the specification that has a bench is met at every corner, with gain and PSRR on the extracted `apf`, and so are the stretch rows (phase within 88 to 92 degrees and PSRR of at least 40 dB at every corner). The model agreement and the flow rows are not built yet, and the filter residue is missed; these stand in `signoff/pending` with their figures, together with the parts not built (model, flow, datasheet, two planted faults) and two open review cases. The planted fault of the DAC gate filter (`tests/faults/dac_filter_to_vss.patch`) is caught by the PSRR row with the signal present. The figures that sit closest to their limits are THD at fast_cold (1.96 % against the 2 % budget), the ripple on `vcm` at fast_cold (0.198 mV against 0.2 mV) and the held-code phase of fast_cold warmed to 125 C (93.85 degrees against 95).
+Every row of the specification is met at every corner, with gain and PSRR on the extracted `apf`, and so are the stretch rows (phase within 88 to 92 degrees and PSRR of at least 40 dB at every corner). The one own row that misses is the filter residue, which is out of reach with sections of about 2 us as the specification asks (three attempts, design notes), and stands in `signoff/pending` with two crossing items (the held-code drift and the code range at the hot crossings, doc/crossings.rst). The four planted faults are caught: the DAC gate filter returned to `vss` by the PSRR row with the signal present, the swapped capacitor plates by LVS in `signoff/apf.toml`, a StrongARM input device drawn at a tenth of its width by the model's phase at typical (69.0 degrees at code 2), and the previous-period activity term dropped from the search logic by its self-checking bench. The figures that sit closest to their limits are THD at fast_cold (1.92 % against the 2 % budget), the held-code phase at fast_cold warmed and at slow_hot cooled (94.4 and 93.1 degrees on transistors, 94.98 and 94.91 in the model's worst draws, against 95), and the PSRR stretch at slow_hot (40.2 dB against 40).
 
 ### Tuning range
 
@@ -122,16 +186,16 @@ The tuning bench searches at each corner, as the calibration does, for the last 
 
 | corner | landing code | I_B | phase at code 2 | phase at code 32 | phase at code 61 | held code, far end of the range |
 |---|---|---|---|---|---|---|
-| tt | 21 | 10.8 uA | 69.1 deg | 96.4 deg | 105.9 deg | 89.86 deg at 125 C, 88.29 deg at -40 C |
-| slow_hot | 46 | 23.6 uA | 64.5 deg | 85.9 deg | 93.9 deg | 92.97 deg at -40 C |
-| slow_cold | 39 | 12.3 uA | 56.8 deg | 86.8 deg | 97.5 deg | 88.31 deg at 125 C |
-| fast_cold | 13 | 6.7 uA | 71.2 deg | 105.2 deg | 116.4 deg | 93.85 deg at 125 C |
+| tt | 21 | 10.8 uA | 68.9 deg | 96.2 deg | 105.6 deg | 89.63 deg at 125 C, 88.07 deg at -40 C |
+| slow_hot | 47 | 24.0 uA | 64.3 deg | 85.7 deg | 93.7 deg | 93.12 deg at -40 C |
+| slow_cold | 40 | 12.5 uA | 56.6 deg | 86.6 deg | 97.3 deg | 88.41 deg at 125 C |
+| fast_cold | 14 | 6.9 uA | 71.0 deg | 105.0 deg | 116.2 deg | 94.44 deg at 125 C |
 
-Every corner lands between codes 13 and 46, at least 11 codes inside the ends of the DAC. The crossings of the ranges that are not among the four corners land on codes 9 to 38 (doc/crossings.rst).
+Every corner lands between codes 14 and 47, and the model's 1000 draws between codes 12 and 53, so at least 8 codes stay free at each end of the DAC after mismatch. The hot crossings with the passives low land on code 9 (doc/crossings.rst), 7 codes above code 2: the current that the crossings and slow_hot need spans more than the DAC leaves between its margins once slow_hot's spread of eight codes is counted, and a wider bias diode that lifts the crossings pushes slow_hot's draws past code 53 (design notes).
 
 ### Noise budget
 
-The noise bench prints its largest device contributions. On the schematic at tt (`signoff sim signoff/bhira_phase.toml noise --corner tt --schematic`, 160.8 uVrms at the AC code 11) they group as below, with a budget for each group. The measured total is 20 % under the limit, and the budgets add to 168 uVrms. The extracted block reads 163.0 uVrms.
+The noise bench prints its largest device contributions. On the schematic at tt (`signoff sim signoff/bhira_phase.toml noise --corner tt --schematic`, 160.8 uVrms at the AC code 11) they group as below, with a budget for each group. The measured total is 20 % under the limit, and the budgets add to 168 uVrms. The extracted block reads 163.2 uVrms.
 
 | group | measured, uVrms | budget, uVrms |
 |---|---|---|
@@ -146,28 +210,40 @@ The noise bench prints its largest device contributions. On the schematic at tt 
 
 ![calibration at tt](doc/cal_tt.png)
 
-The plot shows the calibration at tt with `apf` extracted (cal bench of the same `signoff run`, drawn from its waveform by `scripts/plot_cal.py`): the phase of each four-cycle window of `vout` against `vin`, and the code. The search moves 32, 16, 24, 20, 22, 21 and ends at code 21 with 90.14 degrees.
+The plot shows the calibration at tt with `apf` extracted (cal bench of the same `signoff run`, drawn from its waveform by `scripts/plot_cal.py`): the phase of each four-cycle window of `vout` against `vin`, and the code. The search moves 32, 16, 24, 20, 22, 21 and ends at code 21 with 89.91 degrees.
 
 ## Layout
 
 ![apf layout](doc/apf_layout.png)
 
-`apf` is drawn by `layout/apf.tcl`, a Magic script that places every device from the kit's generators and draws its own wiring. It is 100.6 x 174.1 um (17,409 um2). The devices stand in eight rows, each in its own guard ring (p-tap around the NMOS rows, n-well and n-tap around the PMOS rows), with dummies at both ends of every row and one substrate ground:
+`apf` is drawn by `layout/apf.tcl`, a Magic script that places every device from the kit's generators and draws its own wiring. It is 122.1 x 175.8 um (21,479 um2). The devices stand in eight rows, each in its own guard ring (p-tap around the NMOS rows, n-well and n-tap around the PMOS rows), with dummies at both ends of every row and one substrate ground:
 
 | row | devices | matching |
 |---|---|---|
-| 1 | `ib` diode, source bias sink, gm1 tails | symmetric about the centre |
+| 1 | `ib` diode, the two source bias sinks, gm1 tails | symmetric about the centre |
 | 2 | the four gm2 tails | symmetric about the centre |
 | 3 | mirrors of gm1 and of gm2 to x- | diode, output, output, diode |
-| 4 | mirror of gm2 to x+ | diode, output, output, diode |
+| 4 | mirror of gm2 to x+ (W/L 2/4) | diode, output, output, diode |
 | 5 | the three input pairs | common centroid (in, ref, ref, in), dummies between pairs |
 | 6 | the three degeneration resistors | side by side |
-| 7 | gm1 sources and the source bias diode | symmetric |
-| 8 | gm2 sources | symmetric |
+| 7 | gm1 sources and the two source bias diodes | symmetric |
+| 8 | gm2 sources, those of x+ twice as wide | symmetric |
 
-The four capacitor units stand in a column east of a channel of vertical metal 3 wires, with the bottom plates joined on metal 3 to `vin` and the top plates joined on metal 4 to `z`. Every port is labelled on metal 3 in the top cell. `signoff run signoff/apf.toml` ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match under netgen (34 devices after merging), capacitance-only extraction (1151 fF of wiring), the stability row on the extracted block alone at every corner, and the planted layout fault caught. The plot is drawn from the GDS by `scripts/plot_layout.py` (`make layout-png`).
+The four capacitor units stand in a column east of a channel of vertical metal 3 wires, with the bottom plates joined on metal 3 to `vin` and the top plates joined on metal 4 to `z`. Every port is labelled on metal 3 in the top cell. `signoff run signoff/apf.toml` ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match under netgen (36 devices after merging), capacitance-only extraction (1453 fF of wiring), the stability row on the extracted block alone at every corner, and the planted layout fault caught. The plot is drawn from the GDS by `scripts/plot_layout.py` (`make layout-png`).
 
 In `signoff/bhira_phase.toml` `apf` has its layout key, so every bench of the whole circuit simulates the extracted `apf`; the other cells are simulated from their schematics with estimated wire loads.
+
+## Logic through the flow
+
+`bhira_sar` is taken through the stock OpenROAD-flow-scripts on sky130hd by `flow/run_flow.py` (`make flow`), which writes every output to build/flow, or to the run folder when signoff runs it as the `flow` bench. `flow/config.mk` reads the RTL through slang, sizes the core for 40 % utilization, and has the flow repair setup and hold at two corners, ss_100C_1v60 and ff_n40C_1v95, with a hold margin of 0.1 ns. `flow/constraint.sdc` defines `clk` with a 16 us period and its falling edge at 15 us, and `sq_in` and `sq_out` as 500 ns clocks asynchronous to it. `cmp` arrives at most 500 ns after the falling edge of `clk`, and `en` and the outputs have 5 ns budgets at the rising edge, with 20 fF on each output. After routing, the script times the final database again in OpenSTA with the extracted parasitics, one corner at a time, with derates of 0.95 early and 1.05 late. The violations are the detailed router's DRC count plus the net count of its last antenna check. The figures below are from `signoff sim signoff/bhira_phase.toml flow`, which took 1.5 minutes with two cores.
+
+| figure | value | worst path |
+|---|---|---|
+| routing and antenna violations | 0 | |
+| setup slack, worst of both corners | 497.06 ns | `cmp` to `cal_error`, slow corner |
+| hold slack, worst of both corners | 0.101 ns (0.1 ns of it is clock uncertainty) | `enable_sync[0]` to `enable_sync[1]`, fast corner |
+| cell area, tap cells included, fillers excluded | 1219.92 um2 | |
+| cells, tap cells included, fillers excluded | 132 | |
 
 ## Building and testing
 
@@ -180,12 +256,16 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make layout-png` | redraws doc/apf_layout.png from the GDS |
 | `make cal` | runs the whole circuit at typical and prints the phase before and after calibration |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and one cal run, outside CI (doc/crossings.rst) |
+| `make model` | runs the model bench at the four corners into build/model and prints its figures (about 6 minutes a corner on one thread) |
+| `make flow` | takes `bhira_sar` through the OpenROAD flow into build/flow and prints its violations, slacks, area and cell count |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` of both configurations in build/signoff |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items and runs `make` and `make test`. On a fresh clone with an empty HOME, on 8 cores, `.ci/run` took 21 minutes 7 seconds and ended with SIGNOFF PASS for `apf` and SIGNOFF OPEN for `bhira_phase`; the cal runs take most of it, about 4 to 6 minutes each on one thread.
+The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items and runs `make` and `make test`. On 8 cores `signoff run signoff/bhira_phase.toml` takes about 31 minutes (30 minutes 40 seconds in the run that the results above come from), over the 30 minutes that CI aims at: the eighteen cal runs take most of it, 4 to 13 minutes each on one thread, the model about 6 minutes a corner, and the planted faults another 8 minutes.
 
 ## Documents
 
+- `doc/datasheet.md`: every row at every corner with its limit, margin and source, the pins, the timing and the main curves, generated by `scripts/datasheet.py` from the sign-off run.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the benches that cover them.
 - `doc/design_notes.rst`: the design failures met on the way, with their causes and fixes.
 - `doc/crossings.rst`: the figures at the crossings of the process, supply, temperature and passive ranges.
