@@ -84,7 +84,7 @@ x+ copy out of saturation at fast and hot at low supply
    saturation at the crossing and the x+ sources 185 mV at slow_hot in the scratch decks (a mirror
    of 2/6 with the wide sources left 27 mV at slow_hot, 2/5 left 97 mV). On the extracted block the
    headroom bench reads the pair 68 mV above saturation at the crossing and 140 mV or more at the
-   four corners (own row ``xp_pair_headroom``), and every source at least 138 mV at slow_hot.
+   four corners (own row ``xp_pair_headroom``), and every source at least 141 mV at slow_hot.
 
 Codes near the bottom at the hot crossings
    At ff and at ss with res and cap low, both at 1.62 V and 125 C, the search lands on code 9, 7

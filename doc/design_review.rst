@@ -306,7 +306,7 @@ of the earlier rows are from the schematic of the first release where they were 
        fold source 57 mV above saturation at slow_hot. The x+ sources are now twice as wide on a
        bias diode of their own, so they carry the same current at 0.7 times the overdrive, and the
        x+ mirror is W/L 2/4. The pair is 68 mV above saturation at that crossing and at least
-       140 mV at the four corners, with every source at least 138 mV at slow_hot (headroom,
+       140 mV at the four corners, with every source at least 141 mV at slow_hot (headroom,
        extracted).
      - own row ``xp_pair_headroom`` at every corner (``headroom``); the crossing by ``make
        crossings``

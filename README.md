@@ -261,7 +261,7 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` of both configurations in build/signoff |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items and runs `make` and `make test`. On 8 cores `signoff run signoff/bhira_phase.toml` takes about 31 minutes (30 minutes 40 seconds in the run that the results above come from), over the 30 minutes that CI aims at: the eighteen cal runs take most of it, 4 to 13 minutes each on one thread, the model about 6 minutes a corner, and the planted faults another 8 minutes.
+The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items and runs `make` and `make test`. On a fresh clone with an empty HOME, on 8 cores, `.ci/run` of commit 4a0b9be took 30 minutes 15 seconds, just over the 30 minutes that CI aims at, and ended with SIGNOFF PASS for `apf` and SIGNOFF OPEN for `bhira_phase`, with every figure equal to the run that the results above come from. The eighteen cal runs take most of it, 4 to 13 minutes each on one thread, the model about 6 minutes a corner, and the planted faults another 7 minutes.
 
 ## Documents
 
