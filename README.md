@@ -121,13 +121,13 @@ The model prints each term of the phase budget at each corner, from its own bloc
 | squarer delay skew, sigma | 0.14 | 0.18 | 0.20 | 0.10 |
 | divider ratio, sigma | 0.04 | 0.04 | 0.04 | 0.04 |
 | filter ripple at the strobe, peak to peak | 0.17 | 0.10 | 0.10 | 0.29 |
-| filter residue after the first step | 0.03 | 0.08 | 0.08 | 0.01 |
+| filter residue 15 us after a step of 32 LSB (twice the first step of the search, so a bound) | 0.03 | 0.08 | 0.08 | 0.01 |
 | noise per decision, sigma (estimate for the clocked parts) | 0.06 | 0.08 | 0.06 | 0.06 |
 | phase at the model's code, no mismatch | 90.61 | 90.70 | 90.39 | 90.13 |
 | calibrated phase, worst of 1000 draws | 91.35 | 91.84 | 91.59 | 88.56 |
 | held code over -40 to 125 C, worst of 1000 draws | 87.33 | 94.91 | 87.68 | 94.98 |
 
-The squarer offsets (2.1 to 2.3 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92 (rows model_yield and model_yield_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C come within 0.1 degree of 95 in the worst draw, and every draw holds within 85 to 95 (row model_held_yield). At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C reads 82.7 degrees on transistors (doc/crossings.rst). A tracking mode after `done`, which keeps the detector on and steps the code by one LSB when several decisions agree, is the remedy and is not built.
+The model's trip point comes from its own transient of squarers, XOR and filter, and sits 0.3 degree above the 90.49 to 90.55 degrees that the detector bench finds with the same cells, and the model's phase at its own code reads from 0.02 degree below to 0.70 degree above the cal bench's (90.61 against 89.91 at tt); the difference has not been traced. The squarer offsets (2.1 to 2.3 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92 (rows model_yield and model_yield_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C come within 0.1 degree of 95 in the worst draw, and every draw holds within 85 to 95 (row model_held_yield). At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C reads 82.7 degrees on transistors (doc/crossings.rst). A tracking mode after `done`, which keeps the detector on and steps the code by one LSB when several decisions agree, is the remedy and is not built.
 
 ## Results
 
