@@ -39,20 +39,22 @@ test: pytest signoff
 
 .PHONY: crossings
 
-# shortest bench of each block at the crossings of the ranges, and one cal run, once and
-# outside CI; every run goes on after a failure or a missed row, and the target fails at the
+# shortest bench of each block at the crossings of the ranges, cal runs and the model, once
+# and outside CI; every run goes on after a failure or a missed row, and the target fails at the
 # end if any had one
 CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
 CROSSING_BENCHES := loop headroom psrr detector filter_step sa_offset squarer_offset
-CROSSING_CAL := fast_hot_low
+CROSSING_CAL := fast_hot_low fast_cold_low
+CROSSING_MODEL := fast_hot_low
 CROSSING_JOBS := 2
 CROSSING_DIR := build/crossings
 
 crossings: cosim
 	@mkdir -p $(CROSSING_DIR); failed=""; \
-	for run in $(foreach c,$(CROSSINGS),$(addsuffix @$(c),$(CROSSING_BENCHES))) $(addprefix cal@,$(CROSSING_CAL)); do \
+	for run in $(foreach c,$(CROSSINGS),$(addsuffix @$(c),$(CROSSING_BENCHES))) $(addprefix cal@,$(CROSSING_CAL)) \
+	    $(addprefix model@,$(CROSSING_MODEL)); do \
 	  bench=$${run%@*}; corner=$${run#*@}; samples=""; \
-	  if [ $$bench = cal ]; then samples="--samples 0"; fi; \
+	  if [ $$bench = cal ] || [ $$bench = model ]; then samples="--samples 0"; fi; \
 	  echo "== $$bench at $$corner"; \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner $$samples -j $(CROSSING_JOBS) \
 	    --out $(CROSSING_DIR)/$${bench}_$$corner > $(CROSSING_DIR)/$${bench}_$$corner.log 2>&1 \

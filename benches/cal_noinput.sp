@@ -26,16 +26,20 @@ rclock clk_src clk 1k
 venable en_src 0 pwl(0 0 20u 0 20.005u {vdd})
 renable en_src en 1k
 
+* code held after done
+vtrack track_src 0 0
+rtrack track_src track 1k
+
 * loads
 cload vout 0 50f
 riout iout iout_src 10k
 viout iout_src 0 1.0
 
-xdut vdd 0 vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp sq_in sq_out bhira_phase
+xdut vdd 0 vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp sq_in sq_out track bhira_phase
 
 * search logic; its outputs stand for the chip's CMOS drivers
-aadc [sq_out sq_in cmp en clk] [sq_out_d sq_in_d cmp_d en_d clk_d] sar_in
-asar [sq_out_d sq_in_d cmp_d en_d clk_d] [error_d done_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
+aadc [track sq_out sq_in cmp en clk] [track_d sq_out_d sq_in_d cmp_d en_d clk_d] sar_in
+asar [track_d sq_out_d sq_in_d cmp_d en_d clk_d] [error_d done_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
 adac [error_d done_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [cal_error done code5 code4 code3 code2 code1 code0] sar_out
 .model sar_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=5n fall_delay=5n

@@ -28,6 +28,7 @@ vcode4 code4 0 {vdd*(floor(dac_code/16) - 2*floor(dac_code/32))}
 vcode5 code5 0 {vdd*(floor(dac_code/32) - 2*floor(dac_code/64))}
 venable en 0 0
 vdone done 0 {vdd}
+vtrack track 0 0
 vclock clk 0 {vdd}
 
 * loads
@@ -35,7 +36,7 @@ cload vout 0 50f
 riout iout iout_src 10k
 viout iout_src 0 1.0
 
-xdut vdd 0 vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp sq_in sq_out bhira_phase
+xdut vdd 0 vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp sq_in sq_out track bhira_phase
 
 .control
 * binary search for the last code at or below 90 degrees

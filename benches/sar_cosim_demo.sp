@@ -6,6 +6,7 @@ SAR logic in d_cosim against a comparator with a fixed threshold code
 vsupply vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0 5n 5n 14.995u 16u)
 ven en 0 pwl(0 0 20u 0 20.005u {vdd})
+vtrack track 0 0
 
 * squarer outputs, 2.000 MHz a quarter cycle apart, off the clock grid
 vsquare_in sq_in 0 pulse(0 {vdd} 37n 5n 5n 245n 500n)
@@ -21,8 +22,8 @@ bdone done_level 0 v=v(done)/{vdd}
 berror error_level 0 v=v(cal_error)/{vdd}
 
 * logic
-aadc [sq_out sq_in cmp en clk] [sq_out_d sq_in_d cmp_d en_d clk_d] sar_in
-asar [sq_out_d sq_in_d cmp_d en_d clk_d] [error_d done_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
+aadc [track sq_out sq_in cmp en clk] [track_d sq_out_d sq_in_d cmp_d en_d clk_d] sar_in
+asar [track_d sq_out_d sq_in_d cmp_d en_d clk_d] [error_d done_d code5_d code4_d code3_d code2_d code1_d code0_d] sar_logic
 adac [error_d done_d code5_d code4_d code3_d code2_d code1_d code0_d]
 + [cal_error done code5 code4 code3 code2 code1 code0] sar_out
 

@@ -1,13 +1,13 @@
 * analog top; the leaf cells come from their own files in circuit/, and this file includes none of them
 
-.subckt bhira_phase vdd vss vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp sq_in sq_out
+.subckt bhira_phase vdd vss vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp sq_in sq_out track
 
 * allpass and its bias
 xapf vin vcm vout vout iout ib vdd vss apf
 xdac iref ib code0 code1 code2 code3 code4 code5 vdd vss cal_dac
 
 * phase detector
-xenable en done run vdd vss cal_enable
+xenable en done track run vdd vss cal_enable
 xsquare_in vin vcm run sq_in vdd vss squarer
 xsquare_out vout vcm run sq_out vdd vss squarer
 xxor sq_in sq_out duty run vdd vss phase_xor

@@ -6,7 +6,9 @@ the specification also allow them to cross, so each block's shortest bench is ru
 outside CI, at the crossings below, and the whole circuit is calibrated once at fast and hot at
 low supply. ``make crossings`` runs every case through signoff with the configuration
 ``crossings/crossings.toml``, which includes ``signoff/bhira_phase.toml`` unchanged and adds the
-three corners that the locked file lacks. Slow and cold is the locked corner slow_cold.
+corners that the locked file lacks. Slow and cold is the locked corner slow_cold. fast_cold_low,
+the cooled end of fast_hot_low, is where a part calibrated hot rests once tracking has followed
+it, and is calibrated there as well.
 
 .. list-table::
    :header-rows: 1
@@ -36,6 +38,11 @@ three corners that the locked file lacks. Slow and cold is the locked corner slo
      - 1.98 V
      - -40 C
      - high
+   * - fast_cold_low
+     - ff
+     - 1.62 V
+     - -40 C
+     - low
 
 Each case is one call of the form
 ``signoff sim crossings/crossings.toml BENCH --corner CROSSING -j 2 --out build/crossings/BENCH_CROSSING``,
@@ -214,3 +221,46 @@ The x+ pair now stays in saturation at the ``z`` crest (it was 68 mV below). The
 cooled from 125 C to -40 C misses the 85 degree limit on transistors and in the model, and stands
 in ``signoff/pending`` as ``crossing_held_code``; the landing code stands as
 ``crossing_range_spare``.
+
+Tracking mode
+-------------
+
+With the tracking mode built and the squarer's neutralization units changed, fast_hot_low and
+fast_cold_low were run again with ``make crossings``' command form (``--out
+build/crossings5/BENCH_CROSSING``), and only the benches below. The model finds, for each of its
+1000 draws and at each of -40, 0, 40, 85 and 125 C, the code that tracking rests on and the code
+above it that tracking probes, and judges the phase at both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - crossing
+     - value
+   * - tuning
+     - phase at the landing code; held there, die at -40 C
+     - fast_hot_low
+     - 89.51 degrees (code 9); 82.74 degrees
+   * - model
+     - code held from 125 C: draws within 85 to 95 degrees, worst draw
+     - fast_hot_low
+     - 1.4 %, 81.15 degrees
+   * - model
+     - ``track`` high: draws within 85 to 95 degrees (88 to 92), worst draw, codes
+     - fast_hot_low
+     - 100 % (97.6 %), 92.44 degrees, codes 8 to 15
+   * - model
+     - ``track`` high: codes on which tracking can rest, most in any draw
+     - fast_hot_low
+     - 1
+   * - cal
+     - code, phase, THD, ripple on ``vcm``
+     - fast_cold_low
+     - 14, 89.45 degrees, 1.98 %, 0.180 mV
+
+At -40 C the model's draws rest on codes near 14, and the cal run at fast_cold_low lands on
+code 14 with 89.45 degrees, which is where tracking takes a part calibrated at 125 C. Before the
+squarer change that cal run gave 0.202 mV of ripple on ``vcm`` and 2.02 % THD, over the row of
+0.2 mV and the 2 % budget (design notes). With ``track`` low the held code still reads 82.74
+degrees at -40 C, which stays in ``signoff/pending`` as ``crossing_held_code``.

@@ -186,6 +186,16 @@ Ripple on vcm past its row after the x+ change
    scratch deck at fast_cold at the same code. Units of 1.8, 2.2 and 2.4 um gave 0.194, 0.165 and
    0.158 mV; 2 um was kept as the smallest step with a tenth of the limit to spare.
 
+THD and ripple on vcm at fast and cold at low supply
+   The cal run at ff, 1.62 V, -40 C with the passives low, added to show where tracking rests,
+   gave 0.202 mV of ripple on ``vcm`` (row 0.2 mV) and 2.02 % THD (budget 2 %). Both come partly
+   from the charge that the squarer input gates draw as their tails follow the signal, on ``vcm``
+   for ``inn`` and on ``vout`` for the output squarer's ``inp``. Equal neutralization units of
+   2.4 um gave 0.179 mV and 2.008 %, and of 2.8 um 0.153 mV and 1.994 %, but then slow_cold's
+   ripple rose to 0.236 mV, because ``inn`` was over-neutralized there. Fix: the two units are
+   sized apart, 3.2 um on ``inp`` and 2.4 um on ``inn``, which gave 0.180 mV and 1.98 % at that
+   crossing, and 0.163 mV at slow_cold and 0.133 mV at tt (cal bench, ``apf`` extracted).
+
 One divider ratio cannot centre every corner
    The LSB of phase at the landing code runs from 0.28 degree at slow_hot to 1.21 degrees at
    fast_cold, and the harmonic bias from 0.01 to 0.47 degree (tuning, apf extracted), below the
@@ -211,6 +221,24 @@ A late input ended the search at a wrong code
    period, so a stale match and one live period let the logic decide a few microseconds after
    the input started. A period now counts as active only when it matches after a match, and a
    decision needs two active periods.
+
+A held code left 85 degrees at fast and hot at low supply
+   Calibrated at ff, 1.62 V and 125 C with the passives low and cooled to -40 C with the code
+   held, the phase read 82.67 degrees (tuning bench at the crossing, ``apf`` extracted), and the
+   model's draws stayed within 85 to 95 degrees in only 2.2 % of cases there. The PTAT reference
+   over-compensates at ff and under-compensates at ss, so no slope of ``iref`` holds both. Fix:
+   a tracking mode. With ``track`` high the detector keeps running after ``done`` and the code
+   steps by one LSB after four agreeing decisions, with steps up held off for 60 decisions after
+   a step down so that the code does not alternate between two codes. The hold mode is kept for
+   parts whose die stays near its calibration temperature.
+
+A probe left in place when tracking stopped
+   The first tracking logic kept whatever code it held when ``track`` fell, which could be the
+   code above the resting one, tried for four periods and read above the trip point; warmed at
+   fast_cold it would then sit 1.5 to 1.8 degrees higher than the resting code. Fix: a code
+   stepped up stays marked as a probe until a decision reads below there, and a probe goes back
+   to the code below when tracking stops. The same logic had also ended tracking for good at code
+   0 or 63, which the model did not follow; tracking now goes on at a rail with ``cal_error`` high.
 
 Code register started unreset under co-simulation
    With the code register reset to 100000 in the usual way, Verilator started it at 000000 and,

@@ -14,7 +14,9 @@ calculation and found R16 to R22. For release 3 the plan changed in four places 
 filter, decisions only with input activity, the bias of ``apf`` and its x+ cell, and the model of
 errors and noise), and that plan went, with the specification alone, to a reviewer who worked
 cases by short calculation and found R23 to R27. R28 comes from the crossings and R29 from the
-model.
+model. R29 led to a tracking mode after ``done`` (an input ``track``), and the plan with that mode
+went, with the specification alone, to one more reviewer, who traced the logic edge by edge and
+recomputed its figures by short calculation, and found R30 to R39.
 
 Each row gives the failing case, its severity, the fix or the reason for none, and the bench or
 test that covers it. A bench named here is a configured bench of ``signoff/bhira_phase.toml``,
@@ -376,8 +378,93 @@ of the earlier rows are from the schematic of the first release where they were 
        corners the worst of the model's draws come within 0.1 degree of 95 (fast_cold warmed,
        slow_hot cooled).
      - high
-     - Open. A tracking mode after ``done``, which keeps the detector on and steps the code by one
-       LSB when several decisions agree, is the remedy and is not built. The held-code rows of the
-       four corners are met on transistors and in the model.
-     - ``held_code_far`` (``tuning``), own row ``model_held_yield`` (``model``); the crossing in
-       ``signoff/pending`` (``crossing_held_code``)
+     - A tracking mode. With ``track`` high the detector keeps running after ``done`` and the code
+       steps by one LSB after four agreeing decisions. At the crossing the model's draws then stay
+       within 85 to 95 degrees from -40 to 125 C in every case (worst 92.44 degrees, against 1.4 %
+       of draws with the code held), and a cal run at the cooled end (ff, 1.62 V, -40 C, passives
+       low), where tracking settles, lands on code 14 with 89.45 degrees. With ``track`` low the
+       held code still reads 82.74 degrees there, which stays in ``signoff/pending``.
+     - ``held_code_far`` (``tuning``), own rows ``model_held_yield`` and ``model_tracked_yield``
+       (``model``); the crossing with ``make crossings`` (``model`` at fast_hot_low, ``cal`` at
+       fast_cold_low); ``crossing_held_code`` in ``signoff/pending``
+   * - R30
+     - Tracking stopped at a rail. A draw tracked down to code 0 at 125 C, where code 0 reads below
+       the trip point, would freeze there with ``cal_error`` and, cooled to -40 C, read about 82
+       degrees, while the model judged each temperature on its own.
+     - medium
+     - Tracking goes on at a rail. ``cal_error`` is high while the code sits at 0 or 63 and falls
+       when it leaves. A search that ended for lack of input is still not tracked.
+     - ``logic_bench`` (``sar``: to each rail and off it again)
+   * - R31
+     - A probe held when ``track`` falls. The code above the resting one is tried for four of every
+       64 decisions; if ``track`` falls then, the code stays one LSB above, 1.5 to 1.8 degrees at
+       fast_cold, and warmed to 125 C the phase reads 95.9 to 96.2 degrees.
+     - medium
+     - A code stepped up is a probe until a decision reads below there, and a probe goes back to
+       the code below when tracking stops.
+     - ``logic_bench`` (``sar``: ``track`` lowered during a probe)
+   * - R32
+     - The transistor run of tracking could not fail, since a 6 % step of ``iref`` moves a held
+       code only to 90.7 to 93.8 degrees, inside 85 to 95, and it never shows a step up or the
+       hold-off, which come about 1 ms after ``done``.
+     - medium
+     - Partly. Own rows require at least one step (``track_steps``) and the phase back within 1.5
+       degrees of the calibrated one (``track_return``); with the code held they read 0 steps and
+       1.52 degrees. Steps up, the hold-off and the probe are shown in the logic bench and judged
+       in the model only, because 1 ms at the transistor level takes more than an hour. The
+       cal_track run takes about 22 minutes on one thread at tt.
+     - ``track_steps``, ``track_return``, ``track_phase`` (``cal_track``); ``logic_bench``;
+       ``model_tracked_yield``
+   * - R33
+     - The rows run with ``track`` low only. With the detector running, its current and its
+       kickback on ``vout`` and ``vcm`` reach neither the supply row nor the THD, gain and PSRR
+       rows.
+     - medium
+     - Partly. The cal_track run gives gain, THD, supply current and ripple on ``vcm`` with the
+       detector running (0.23 dB, 0.60 %, 178.7 uA and 0.153 mV at tt, against 0.23 dB, 0.60 %,
+       179.0 uA and 0.153 mV with it stopped). PSRR and noise with the detector running are not
+       measured, which the datasheet states.
+     - ``track_gain``, ``track_thd``, ``track_supply`` (``cal_track``)
+   * - R34
+     - Tracking stops two edges after ``track`` falls. The detector stops at once, so a decision in
+       between reads a StrongARM that did not evaluate.
+     - medium
+     - Stated. The StrongARM's SR latch holds the previous decision, so the extra decision repeats
+       it and can at most complete one step that was already under way; a probe so completed goes
+       back (R31).
+     - ``logic_bench`` (``track`` lowered during a probe)
+   * - R35
+     - An input lost while tracking was not defined: either it ends tracking with ``cal_error``, or
+       it is never flagged.
+     - medium
+     - Defined. No decision is taken without activity, the code holds, no flag rises, and tracking
+       resumes under the activity rule when the input returns.
+     - ``logic_bench`` (``sar``: input lost while tracking)
+   * - R36
+     - ``run`` has no ``cal_error`` term, so with ``track`` high the detector keeps running after a
+       search that timed out.
+     - low
+     - Kept. It costs current only after a failed calibration, and a rail no longer ends tracking
+       (R30).
+     - datasheet
+   * - R37
+     - Counters not defined. A hold-off counted down from 0 would wrap to 63, and a blocked agree
+       count could leave the first probe at decision 61 or 64.
+     - low
+     - The hold-off stops at 0. The agree count restarts after every fourth agreeing decision
+       whether or not a step is allowed, so the first probe after a step down comes at the 64th
+       decision.
+     - ``logic_bench`` (probe timing, two steps up in a row)
+   * - R38
+     - The model's tracked phases at 0, 40 and 85 C need block figures at those temperatures.
+     - low
+     - ``apf`` is simulated again by the model at each of those temperatures. The detector's trip
+       point, offsets and ripple are taken at the corner's temperature, which the datasheet states.
+     - ``model``
+   * - R39
+     - With a DAC that is not monotonic, tracking can rest on any code that reads below under one
+       that reads above, while the model judges the highest.
+     - low
+     - The model counts the resting points of every draw at every temperature
+       (``tracked_rests_max``): one at every corner and at the crossing.
+     - ``model``

@@ -130,17 +130,42 @@ def main():
     code = search(detected, lambda step: threshold_draw + ripple_draw + noise_draws[step])
     phase = table("fundamental", drawn_bias[rows, code])
 
-    # held code over temperature, iref following it
-    low, high = int(code.min()), int(code.max())
-    band = sorted(set(range(max(0, low - 4), min(63, high + 4) + 1, 4)) | {low, high, nominal_code})
+    # with track high the code settles on the highest code that reads below the trip point,
+    # and the code above it is visited while it is probed
+    def tracked(table_at, drawn_at):
+        edge = table_at("edge", drawn_at)
+        shift = (table_at("per_offset_in", drawn_at) * (offset_in - offset_in.mean())[:, None]
+                 + table_at("per_offset_out", drawn_at) * (offset_out - offset_out.mean())[:, None])
+        below = edge + shift - skew_deg[:, None] <= (threshold_draw + ripple_draw)[:, None]
+        settled = np.where(below.any(axis=1), 63 - np.argmax(below[:, ::-1], axis=1), 0)
+        probe = np.minimum(settled + 1, 63)
+        phases = np.vstack([table_at("fundamental", drawn_at[rows, settled]),
+                            table_at("fundamental", drawn_at[rows, probe])])
+        # a code that reads below under one that reads above is a resting point of its own
+        rests = np.sum(below[:, :-1] & ~below[:, 1:], axis=1)
+        return settled, phases, rests
+
+    tracked_codes, tracked_phases, tracked_rests = tracked(table, drawn_bias)
+    tracked_curve = []
+    if corner.temp not in HELD_TEMPS:
+        tracked_curve.append((float(corner.temp), float(np.median(tracked_codes)), float(tracked_phases[0].min()),
+                              float(tracked_phases[1].max())))
+
+    # held and tracked code over temperature, iref following it
     held = {}
     for temp in HELD_TEMPS:
-        apf_temp = blocks.apf_tables(corner, work / f"apf_{temp}", band, temp=temp)
+        apf_temp = blocks.apf_tables(corner, work / f"apf_{temp}", TABLE_CODES, temp=temp)
         shape_temp = allpass_figures(apf_temp)
         table_temp = Table(apf_temp["bias"], **shape_temp)
         bias_temp = np.interp(codes, apf_temp["code"], apf_temp["bias"])
         held[temp] = {"drawn": table_temp("fundamental", bias_temp[code] * relative[rows, code]),
                       "nominal": float(table_temp("fundamental", bias_temp[nominal_code]))}
+        codes_temp, phases_temp, rests_temp = tracked(table_temp, bias_temp[None, :] * relative)
+        tracked_codes = np.concatenate([tracked_codes, codes_temp])
+        tracked_rests = np.concatenate([tracked_rests, rests_temp])
+        tracked_phases = np.vstack([tracked_phases, phases_temp])
+        tracked_curve.append((float(temp), float(np.median(codes_temp)), float(phases_temp[0].min()),
+                              float(phases_temp[1].max())))
     held_phases = np.vstack([phase] + [held[temp]["drawn"] for temp in HELD_TEMPS])
 
     # parameters at the nominal code
@@ -177,25 +202,33 @@ def main():
     worst_held = held_phases.flatten()[np.argmax(np.abs(held_phases - 90))]
     figures["held_worst_deg"] = float(worst_held)
     figures["cal_error_pct"] = 100 * float(np.mean((code == 0) | (code == 63)))
+    figures["tracked_yield_pct"] = yield_pct(tracked_phases, 85, 95)
+    figures["tracked_yield_stretch_pct"] = yield_pct(tracked_phases, 88, 92)
+    figures["tracked_worst_deg"] = float(tracked_phases.flatten()[np.argmax(np.abs(tracked_phases - 90))])
+    figures["tracked_code_min"] = int(tracked_codes.min())
+    figures["tracked_code_max"] = int(tracked_codes.max())
+    figures["tracked_rests_max"] = int(tracked_rests.max())
 
     # curves for the datasheet
     write_csv(work / "model_code.csv", ["code", "phase_deg"],
               [(int(c), float(table("fundamental", bias[c]))) for c in codes])
     write_csv(work / "model_held.csv", ["temp_c", "phase_deg"],
               sorted([(float(corner.temp), nominal_phase)] + [(float(t), held[t]["nominal"]) for t in HELD_TEMPS]))
+    write_csv(work / "model_tracked.csv", ["temp_c", "median_code", "settled_min_deg", "probe_max_deg"],
+              sorted(tracked_curve))
     write_csv(work / "model_draws.csv", ["draw", "code", "phase_deg", "held_min_deg", "held_max_deg"],
               [(int(d), int(code[d]), float(phase[d]), float(held_phases[:, d].min()), float(held_phases[:, d].max()))
                for d in rows])
 
     # agreement with the transistors at the model's code, over frequency and amplitude
     if corner.name == "tt":
-        figures["track_err_deg"] = tracking(corner, work, at_code, nominal_code)
+        figures["track_err_deg"] = agreement(corner, work, at_code, nominal_code)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 
 
-def tracking(corner, work, at_code, code):
+def agreement(corner, work, at_code, code):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
     from measure import transfer
 

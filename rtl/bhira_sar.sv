@@ -4,6 +4,7 @@ module bhira_sar (
     input  logic       cmp,
     input  logic       sq_in,
     input  logic       sq_out,
+    input  logic       track,
     output logic [5:0] code,
     output logic       done,
     output logic       cal_error
@@ -19,6 +20,13 @@ module bhira_sar (
   localparam int WAIT_LIMIT = 8;
   localparam int WAIT_BITS = $clog2(WAIT_LIMIT);
 
+  // tracking after done: agreeing decisions for one step, and decisions to wait
+  // before the code above is tried again after a step down
+  localparam int TRACK_AGREE = 4;
+  localparam int AGREE_BITS = $clog2(TRACK_AGREE);
+  localparam int PROBE_WAIT = 60;
+  localparam int HOLDOFF_BITS = $clog2(PROBE_WAIT + 1);
+
   logic [1:0] enable_sync;
   logic [5:0] code_stored;
   logic [2:0] step;
@@ -31,6 +39,21 @@ module bhira_sar (
   logic       give_up;
   logic       last_step;
   logic       rail;
+
+  logic [1:0] track_sync;
+  logic       timed_out;
+  logic       probing;
+  logic       tracking;
+  logic       restore;
+  logic       follow;
+  logic [AGREE_BITS-1:0] agreed;
+  logic       agreed_above;
+  logic       agreeing;
+  logic       step_due;
+  logic       step_down;
+  logic       step_up;
+  logic [HOLDOFF_BITS-1:0] holdoff;
+  logic [5:0] tracked_code;
 
   logic request;
   logic in_seen;
@@ -81,8 +104,24 @@ module bhira_sar (
 
   assign searching = enable_sync[1] && !done;
   assign decide    = searching && active && active_before;
+  assign tracking  = done && !timed_out && track_sync[1];
+  assign follow    = tracking && active && active_before;
+  assign restore   = done && probing && !track_sync[1];
   assign give_up   = searching && !decide && (waited == WAIT_BITS'(WAIT_LIMIT - 1));
   assign last_step = trial[0];
+
+  // tracking step, one lsb after TRACK_AGREE decisions of one sense; a code
+  // stepped up is a probe until a decision below confirms it, and a probe left
+  // when tracking stops goes back to the code below
+  assign agreeing  = (agreed != '0) && (agreed_above == cmp);
+  assign step_due  = agreeing && (agreed == AGREE_BITS'(TRACK_AGREE - 1));
+  assign step_down = follow && step_due && cmp && (code != 6'd0);
+  assign step_up   = follow && step_due && !cmp && (holdoff == '0) && (code != 6'd63);
+  always_comb begin
+    tracked_code = code;
+    if (step_down || restore) tracked_code = code - 6'd1;
+    else if (step_up) tracked_code = code + 6'd1;
+  end
 
   // search registers, reset by en low and loaded again on every edge while low
   always_ff @(posedge clk or negedge en) begin
@@ -96,21 +135,47 @@ module bhira_sar (
       waited         <= '0;
       done           <= 1'b0;
       cal_error      <= 1'b0;
+      track_sync     <= 2'b00;
+      timed_out      <= 1'b0;
+      probing        <= 1'b0;
+      agreed         <= '0;
+      agreed_above   <= 1'b0;
+      holdoff        <= '0;
     end else begin
       enable_sync    <= {enable_sync[0], 1'b1};
       request        <= ~request;
       matched_before <= matched;
       active_before  <= active;
+      track_sync     <= {track_sync[0], track};
       if (decide) begin
         code_stored <= next_code ^ FIRST_TRIAL;
         step        <= step + 3'd1;
         done        <= last_step;
         cal_error   <= last_step && rail;
+        // the code above the landing read above the trip point
+        holdoff     <= HOLDOFF_BITS'(PROBE_WAIT);
+      end else if (follow) begin
+        // at a rail the code holds and cal_error stays high until it leaves
+        code_stored  <= tracked_code ^ FIRST_TRIAL;
+        cal_error    <= (tracked_code == 6'd0) || (tracked_code == 6'd63);
+        agreed       <= step_due ? '0 : (agreeing ? agreed + 1'b1 : AGREE_BITS'(1));
+        agreed_above <= cmp;
+        probing      <= step_up || (probing && cmp && !step_down);
+        if (step_down) holdoff <= HOLDOFF_BITS'(PROBE_WAIT);
+        else if (holdoff != '0) holdoff <= holdoff - 1'b1;
+      end else if (restore) begin
+        code_stored <= tracked_code ^ FIRST_TRIAL;
+        cal_error   <= (tracked_code == 6'd0) || (tracked_code == 6'd63);
+        probing     <= 1'b0;
+        agreed      <= '0;
       end else if (give_up) begin
         done      <= 1'b1;
         cal_error <= 1'b1;
+        timed_out <= 1'b1;
       end else if (searching) begin
         waited <= waited + 1'b1;
+      end else begin
+        agreed <= '0;
       end
     end
   end

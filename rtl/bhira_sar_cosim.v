@@ -1,7 +1,7 @@
 // d_cosim lists vector bits most significant first:
-// inputs [sq_out sq_in cmp en clk], outputs [cal_error done code5 .. code0]
+// inputs [track sq_out sq_in cmp en clk], outputs [cal_error done code5 .. code0]
 module bhira_sar_cosim (
-    input  wire [4:0] in,
+    input  wire [5:0] in,
     output wire [7:0] out
 );
 
@@ -11,6 +11,7 @@ module bhira_sar_cosim (
       .cmp(in[2]),
       .sq_in(in[3]),
       .sq_out(in[4]),
+      .track(in[5]),
       .code(out[5:0]),
       .done(out[6]),
       .cal_error(out[7])

@@ -476,6 +476,11 @@ def draw_figures(runs, scratch, allow_missing_model):
          f"Phase with the code calibrated at the corner temperature held while the die moves over -40 to 125 C, "
          f"model (lines) and transistors (dots at the far end of the range, {TRANSISTORS}). "
          f"Model and tuning benches of the {run_name}."),
+        ("Tracked phase against temperature", "datasheet_tracked.png",
+         lambda out: plot_datasheet.tracked({c: model(c, "model_tracked.csv") for c in corners}, out),
+         f"Phase with `track` high while the die moves over -40 to 125 C, model only: for each corner the "
+         f"lowest phase at the code that tracking rests on (solid) and the highest at the code above it while "
+         f"that code is probed (dashed), over the 1000 draws. Model bench of the {run_name}."),
         ("Phase against input amplitude", "datasheet_amplitude.png",
          lambda out: plot_datasheet.amplitude(model("tt", "model_amplitude.csv"), out),
          f"Phase against input amplitude at the held calibrated code at tt, model (line) and transistors "
@@ -536,7 +541,7 @@ DIAGRAM = r"""
         |                               | I_B = iref (1 + code/18)     |
         |               iref ----> cal_dac (6 bits)                    |
         |                               ^ code0 to code5               |
-        |        clk, en ---------> bhira_sar ----> done, cal_error    |
+        |   clk, en, track -------> bhira_sar ----> done, cal_error    |
         |                          ^ cmp    ^ sq_in, sq_out            |
         |          strongarm, filt against ref, clk low                |
         |              ^ filt                 ^ ref                    |
@@ -559,29 +564,37 @@ PINS = """| Pin | Direction | Function | Value on the testbench |
 | iref | input | reference current, drawn to vss, sets I_B through the DAC | 5 uA x T / 300.15 K (PTAT), 10 MOhm parallel 1 pF |
 | clk | input | calibration clock, the StrongARM evaluates while it is low | 62.5 kHz, low for the last 1 us of each period, 5 ns edges, through 1 kOhm |
 | en | input | asynchronous enable, low resets the search | low across at least one clk edge after power-up, raised once iref is valid, 5 ns edges, through 1 kOhm |
-| done | output | calibration finished, code held | CMOS, to the chip's logic |
-| cal_error | output | calibration ended on code 0 or 63, or without input | CMOS, to the chip's logic |
+| track | input | high: the code follows the phase after done; low: the code holds and the detector stops | static CMOS level through 1 kOhm; low on every testbench but cal_track |
+| done | output | calibration finished; the code then holds, or follows the phase with track high | CMOS, to the chip's logic |
+| cal_error | output | calibration ended on code 0 or 63, or without input; with track high, also while tracking holds the code at 0 or 63 | CMOS, to the chip's logic |
 | code0 to code5 | output | DAC code, from bhira_sar to cal_dac | CMOS, to the chip's logic |
 | cmp | internal | StrongARM decision, to bhira_sar | CMOS |
-| sq_in, sq_out | internal | squarer outputs of vin and vout, to bhira_sar for the input-activity rule | CMOS, 2.000 MHz, parked low while the detector is off |"""
+| sq_in, sq_out | internal | squarer outputs of vin and vout, to bhira_sar for the input-activity rule | CMOS, 2.000 MHz, parked low while the detector is off |
+| run | internal | en and (not done or track), from cal_enable, runs the squarers' output stages, the XOR and the StrongARM | CMOS |"""
 
 DESIGN = """bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130. It holds 90 degrees at 2.000 MHz and makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor. It runs from 1.62 to 1.98 V over a die temperature of -40 to 125 C.
 
 One voltage differencing transconductance amplifier (VDTA) and one MIM capacitor of about 3.9 pF form the allpass V0/Vin = (sC - gm1)/(sC + gm2). The capacitor lies between `vin` and the high-impedance node `z`, which is `vout`. The gm1 stage drives `z` from `vin`, and the x- output of gm2 is tied back to `z`. The phase is 90 degrees where gm = 2 pi f C. A copy of gm2 (z - vcm) is brought out at `iout` (the x+ output).
 
-At start-up a successive-approximation search sets the bias current I_B = iref (1 + code/18) of both transconductors through a 6-bit current DAC. Two limiting comparators square `vin` and `vout`, and an XOR of the squared signals has a duty cycle of phase/180 degrees. Two RC sections average the duty cycle into `filt`, and a StrongARM comparator compares `filt` once a clock period with a divider near VDD/2 behind an identical ladder. The search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises and the code holds."""
+At start-up a successive-approximation search sets the bias current I_B = iref (1 + code/18) of both transconductors through a 6-bit current DAC. Two limiting comparators square `vin` and `vout`, and an XOR of the squared signals has a duty cycle of phase/180 degrees. Two RC sections average the duty cycle into `filt`, and a StrongARM comparator compares `filt` once a clock period with a divider near VDD/2 behind an identical ladder. The search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises. With `track` low the code then holds and the detector stops. With `track` high the detector keeps running and the code follows the phase one LSB at a time."""
 
 REFERENCE = """`iref` must be proportional to absolute temperature, 5 uA x T / 300.15 K (3.88 uA at -40 C, 5.00 uA at 27 C, 6.63 uA at 125 C), drawn from the pin to `vss` by the chip's bias generator. The code is found once, at start-up, and then held. At a held code gm falls with mobility as the die warms, and with a fixed reference the phase drifts by about -0.1 degree per kelvin (80.3 degrees at 125 C and 97.4 degrees at -40 C after calibrating at 27 C). A PTAT reference raises I_B with temperature about as fast as the current that keeps gm, so at the four corners the phase at a held code stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows `held_code_hot`, `held_code_cold`, `held_code_far` and `model_held_yield`). The DAC then only has to cover the process and capacitor spread. The pin sits on a PMOS diode from `vdd`, so the current through a finite source impedance moves with the supply. The testbench source is 10 MOhm parallel 1 pF, and `iref` must be valid before `en` rises.
 
-The held-code phase does not stay within 90 +/- 5 degrees everywhere in the ranges: at ff and 1.62 V, calibrated at 125 C and cooled to -40 C, the phase reads 82.7 degrees on transistors, because the PTAT reference over-compensates at ff. Recalibrate by taking `en` low and high again after a large fall of the die temperature."""
+The held-code phase does not stay within 90 +/- 5 degrees everywhere in the ranges: at ff and 1.62 V, calibrated at 125 C and cooled to -40 C, the phase reads 82.7 degrees on transistors, because the PTAT reference over-compensates at ff. Where the die can cool far after start-up, tie `track` high, or recalibrate by taking `en` low and high again."""
 
 TIMING = """The search runs on `clk`, 62.5 kHz (a 16 us period), and the StrongARM evaluates while `clk` is low, during the last 1 us of each period. While `en` is low the search is held at reset, with code 32 (the first trial) and `done` and `cal_error` low. The logic also loads that state on every `clk` edge while `en` is low, so `en` must stay low across at least one `clk` edge after power-up. `en` must rise only once `iref` is valid, because the search measures gm at the current that `iref` sets.
 
-`en` is asynchronous and passes a two-flop synchronizer. The first decision is taken at the first rising `clk` edge after the synchronizer, and each decision keeps or clears one trial bit. `done` rises with the sixth decision, the code then holds, and the XOR and StrongARM stop. The squarers' input pairs stay biased, so the load on `vout` does not step. With the input present from `en` the time from `en` to `done` is at most 16 + 16 + 6 x 16 = 128 us (row `cal_time`).
+`en` is asynchronous and passes a two-flop synchronizer. The first decision is taken at the first rising `clk` edge after the synchronizer, and each decision keeps or clears one trial bit. `done` rises with the sixth decision. With `track` low the code then holds and the XOR and StrongARM stop. The squarers' input pairs stay biased, so the load on `vout` does not step. With the input present from `en` the time from `en` to `done` is at most 16 + 16 + 6 x 16 = 128 us (row `cal_time`).
 
 A decision is taken only when both squarer outputs (`sq_in` and `sq_out`) have toggled in the period that ends at the edge and in the period before it, so the filter has seen the input for at least 15 us before the strobe. At any other edge after the synchronizer the search waits, and the code holds. Waited periods are counted over the whole search, and the eighth ends the search with `done` and `cal_error` high and the code held. With no input this happens at the tenth rising edge after `en`, at most 160 us after it. The worst case from `en` to `done` is 2 periods of synchronizer and 13 periods of search (seven waits and six decisions, or eight waits and five decisions), 15 periods or 240 us. An input that starts 70 us after `en` gives `done` 188 us after `en`, so the 150 us limit of `cal_time` holds only with the input present from `en`. `cal_error` also rises with `done` when the final code is 0 or 63. A fall of `en` at any time restarts the search from reset.
 
 The input must be continuous from its start until `done`. A gap of a whole period or more is seen and waited out, but a gap that starts after the squarers' first edges in a period and ends before its strobe is not seen, and the decision of that period is then taken on a decayed `filt`."""
+
+TRACKING = """With `track` high the squarers, XOR and StrongARM keep running after `done`, and the logic goes on taking decisions under the same activity rule as the search. Four decisions in a row that read above the trip point step the code down by one LSB, and four that read below step it up by one. After `done` and after every step down, steps up are held off for 60 decisions, because the search ends on the highest code that reads below the trip point and the code above it read above when it was last tried. The code therefore rests where a new search would land, and tries the code above it for four periods (64 us) about once a millisecond, coming back when that code reads above. During that probe the phase lies up to one LSB above the trip point. Steps up that follow a step up are not held off, so the code follows the phase at one LSB per 64 us in either direction.
+
+At code 0 or 63 `cal_error` stays high while the code stays there, and tracking goes on. A search that ended for lack of input is not tracked. While the input is missing no decision is taken, the code holds, and no flag rises. `track` may be tied high or changed at any time. It passes a two-flop synchronizer, so tracking stops at the second rising `clk` edge after `track` falls, while the detector stops at once. A decision in between reads the StrongARM's latch, which holds the previous decision. A code reached by a step up that no decision has yet confirmed goes back to the code below when tracking stops.
+
+With `track` high the phase stays within about one LSB of the trip point while the die moves over -40 to 125 C (rows `model_tracked_yield`, `track_phase`, `track_return` and `track_steps`). The cal_track testbench calibrates at tt with `track` high and then raises `iref` by 6 %, which stands in for a change of die temperature, because a transient cannot change the temperature. Steps up and the probe come about 1 ms after `done` and are shown by the logic testbench and the model, not on transistors."""
 
 NOT_CHARACTERISED = [
     "The x+ output `iout` has no row of the specification. Its transconductance, linearity and compliance "
@@ -597,6 +610,9 @@ NOT_CHARACTERISED = [
     "own by the flow, and the two are not joined in one layout.",
     "Mismatch is simulated on transistors with 8 fixed-seed samples at tt only. The spread at the other "
     "corners rests on the model's draws.",
+    "With `track` high, PSRR and noise are not measured, and gain, THD and supply current are measured at tt "
+    "only (cal_track). The model takes the detector's trip point, offsets and ripple at the corner's "
+    "temperature when it finds the tracked code at the other temperatures.",
     "PSRR is given at 1 MHz only, supply current at tt only, and the input frequency and amplitude on "
     "transistors only at 2.000 MHz and 150 mV, apart from the model agreement and amplitude figures.",
 ]
@@ -679,6 +695,8 @@ def render(runs, figures, relative):
         REFERENCE,
         "## Enable and clock",
         TIMING,
+        "## Tracking",
+        TRACKING,
         "## Conditions",
         "The rows are judged at the corners below, which span the supply and temperature ranges. Rows judged at "
         "fewer corners are listed at the end with their reasons. `apf` is simulated from its extracted layout "

@@ -122,6 +122,25 @@ def held_code(paths, points, output):
     model_with_points(paths, points, "temp_c", (-40, 125), "die temperature (C)", "Phase at the held code", output)
 
 
+def tracked(paths, output):
+    """Band of each corner from the lowest resting phase to the highest probe phase of its draws."""
+    columns = ("temp_c", "median_code", "settled_min_deg", "probe_max_deg")
+    tables = {corner: read_columns(path, columns) for corner, path in paths.items()}
+    figure, axis = new_figure()
+    for corner, table in tables.items():
+        axis.fill_between(table["temp_c"], table["settled_min_deg"], table["probe_max_deg"], color=colour(corner),
+                          alpha=0.25, linewidth=0)
+        axis.plot(table["temp_c"], table["settled_min_deg"], color=colour(corner), linewidth=1.0, label=corner)
+        axis.plot(table["temp_c"], table["probe_max_deg"], color=colour(corner), linewidth=1.0, linestyle="--")
+    mark_limits(axis)
+    axis.set_xlim(-40, 125)
+    axis.set_xlabel("die temperature (C)")
+    axis.set_ylabel("phase (deg)")
+    axis.set_title("Phase with track high, model")
+    axis.legend(fontsize=8)
+    finish(figure, axis, output)
+
+
 def amplitude(path, output):
     table = read_columns(path, ("amplitude_mv", "model_deg", "transistor_deg"), optional=("transistor_deg",))
     figure, axis = new_figure()

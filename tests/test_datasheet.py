@@ -180,6 +180,9 @@ def model_files(spec):
             "code,phase_deg\n" + "".join(f"{code},{60 + code * 0.8:.2f}\n" for code in range(64)))
         (folder / "model_held.csv").write_text(
             "temp_c,phase_deg\n" + "".join(f"{t},{90 + (t - temperature) * 0.02:.2f}\n" for t in range(-40, 130, 5)))
+        (folder / "model_tracked.csv").write_text(
+            "temp_c,median_code,settled_min_deg,probe_max_deg\n"
+            + "".join(f"{t},21,{89 + (t - temperature) * 0.002:.3f},{91.5:.3f}\n" for t in (-40, 0, 40, 85, 125)))
         (folder / "model_draws.csv").write_text(
             "draw,code,phase_deg,held_min_deg,held_max_deg\n"
             + "".join(f"{draw},21,{90 + math.sin(draw) * 1.5:.3f},88,92\n" for draw in range(200)))

@@ -8,6 +8,7 @@ module bhira_sar_reset_tb;
   logic       sq_in = 1'b0;
   logic       sq_out = 1'b0;
   logic       running = 1'b1;
+  logic       track = 1'b1;
   logic [5:0] code;
   logic       done;
   logic       cal_error;
@@ -20,6 +21,7 @@ module bhira_sar_reset_tb;
       .cmp(cmp),
       .sq_in(sq_in),
       .sq_out(sq_out),
+      .track(track),
       .code(code),
       .done(done),
       .cal_error(cal_error)
@@ -56,9 +58,9 @@ module bhira_sar_reset_tb;
       #1 count_unknowns();
     end
 
-    // a whole search after reset, comparator alternating
+    // a whole search after reset and tracking after it, comparator alternating
     en = 1'b1;
-    repeat (10) begin
+    repeat (16) begin
       @(negedge clk) cmp = ~cmp;
       @(posedge clk);
       #1 count_unknowns();

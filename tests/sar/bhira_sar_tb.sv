@@ -20,12 +20,16 @@ module bhira_sar_tb;
   localparam realtime WORST_DONE = (2 + WAIT_LIMIT - 1 + 6) * PERIOD;
   localparam realtime LATE_INPUT = 70us;
 
+  localparam int TRACK_AGREE = 4;
+  localparam int PROBE_WAIT = 60;
+
   // no initial values, so that every variable starts at zero as in co-simulation
   logic       clk;
   logic       en;
   logic       cmp;
   logic       sq_in;
   logic       sq_out;
+  logic       track;
   logic [5:0] code;
   logic       done;
   logic       cal_error;
@@ -36,6 +40,8 @@ module bhira_sar_tb;
   logic    idle_in;
   logic    idle_out;
   logic    idle_cmp;
+  logic    alternate;
+  logic    detector_on;
   logic    toggling_in;
   logic    toggling_out;
   logic    tick_in;
@@ -45,6 +51,7 @@ module bhira_sar_tb;
 
   int      threshold;
   int      partial_code;
+  int      since_step;
   int      failures;
   realtime en_time;
   realtime done_time;
@@ -55,6 +62,7 @@ module bhira_sar_tb;
       .cmp(cmp),
       .sq_in(sq_in),
       .sq_out(sq_out),
+      .track(track),
       .code(code),
       .done(done),
       .cal_error(cal_error)
@@ -73,8 +81,9 @@ module bhira_sar_tb;
 
   // squarers run while the detector is on, parked low otherwise, and rest
   // at their idle level when their input is missing
-  assign toggling_in  = input_in && en && !done;
-  assign toggling_out = input_out && en && !done;
+  assign detector_on  = en && (!done || track);
+  assign toggling_in  = input_in && detector_on;
+  assign toggling_out = input_out && detector_on;
 
   initial begin
     #(IN_OFFSET);
@@ -86,8 +95,8 @@ module bhira_sar_tb;
     forever #(SQUARER_HALF) tick_out = ~tick_out;
   end
 
-  always @(tick_in) sq_in = toggling_in ? ~sq_in : (en && !done && idle_in);
-  always @(tick_out) sq_out = toggling_out ? ~sq_out : (en && !done && idle_out);
+  always @(tick_in) sq_in = toggling_in ? ~sq_in : (detector_on && idle_in);
+  always @(tick_out) sq_out = toggling_out ? ~sq_out : (detector_on && idle_out);
 
   assign signal_on = toggling_in && toggling_out;
   always @(posedge signal_on) signal_since = $realtime;
@@ -95,7 +104,8 @@ module bhira_sar_tb;
   // comparator, decided while the clock is low; without a settled input it
   // follows the idle XOR
   always @(negedge clk) begin
-    if (signal_on && $realtime - signal_since >= SETTLE) cmp <= (int'(code) > threshold);
+    if (alternate) cmp <= !cmp;
+    else if (signal_on && $realtime - signal_since >= SETTLE) cmp <= (int'(code) > threshold);
     else cmp <= idle_cmp;
   end
 
@@ -221,6 +231,37 @@ module bhira_sar_tb;
     raise_en();
   endtask
 
+  // one edge at a time while tracking; every change is one lsb and comes
+  // TRACK_AGREE edges or more after the one before
+  task automatic track_edges(input int edges, input string what);
+    logic [5:0] previous;
+    repeat (edges) begin
+      previous = code;
+      @(posedge clk);
+      #1;
+      since_step++;
+      if (code != previous) begin
+        check(int'(code) - int'(previous) == 1 || int'(previous) - int'(code) == 1, {what, ": step of more than one lsb"});
+        check(since_step >= TRACK_AGREE, {what, ": step before TRACK_AGREE decisions"});
+        since_step = 0;
+      end
+    end
+  endtask
+
+  task automatic track_to(input int target, input int limit, input string what);
+    for (int edges = 0; edges < limit && int'(code) != target; edges++) track_edges(1, what);
+    check(int'(code) == target, $sformatf("%s: code %0d not reached within %0d edges", what, target, limit));
+  endtask
+
+  task automatic track_hold(input int edges, input string what);
+    logic [5:0] held;
+    held = code;
+    repeat (edges) begin
+      track_edges(1, what);
+      check(code == held, $sformatf("%s: code moved from %0d", what, held));
+    end
+  endtask
+
   initial begin
     failures = 0;
     threshold = 45;
@@ -333,6 +374,100 @@ module bhira_sar_tb;
     partial_code = int'(code);
     check_timeout(partial_code, TIMEOUT_DONE + 2 * PERIOD, TIMEOUT_DONE + 3 * PERIOD, "activity lost for good");
     set_input(1'b1);
+
+    // tracking: with track high the code follows a threshold that moves after done
+    track = 1'b1;
+    start(30, 1'b0, 3.3us);
+    wait_done();
+    check(int'(code) == 30 && done && !cal_error, "tracking: landing");
+    since_step = 0;
+    track_hold(8, "tracking, threshold unchanged");
+
+    // phase above the trip point, one lsb down every TRACK_AGREE decisions
+    threshold = 27;
+    track_to(27, 3 * TRACK_AGREE + 2, "tracking down");
+    track_hold(PROBE_WAIT - 8, "tracking, held off after a step down");
+
+    // the code above is tried once the hold-off has run out, and left again
+    track_to(28, 16, "tracking, probe");
+    track_hold(TRACK_AGREE - 1, "tracking, probe");
+    track_to(27, 2, "tracking, back from the probe");
+    track_hold(PROBE_WAIT - 8, "tracking, held off after the probe");
+
+    // phase below the trip point; only the first step up waits for the hold-off
+    threshold = 31;
+    track_to(28, 16, "tracking up, first step");
+    track_to(31, 3 * TRACK_AGREE + 1, "tracking up");
+    track_to(32, TRACK_AGREE + 1, "tracking up, probe");
+    track_to(31, TRACK_AGREE + 1, "tracking up, back from the probe");
+    track_hold(PROBE_WAIT - 8, "tracking up, held off");
+
+    // decisions that disagree step nothing
+    threshold = 20;
+    alternate = 1'b1;
+    track_hold(6 * TRACK_AGREE, "tracking, comparator alternating");
+    alternate = 1'b0;
+
+    // track low stops the detector and holds the code
+    track = 1'b0;
+    track_hold(4 * TRACK_AGREE, "track low");
+    check(!toggling_in && !toggling_out, "track low: squarers still running");
+
+    // track raised again after done
+    track = 1'b1;
+    track_to(20, 11 * TRACK_AGREE + 6, "track raised after done");
+
+    // input lost while tracking, no step until it is back
+    threshold = 17;
+    set_input(1'b0);
+    track_hold(4 * TRACK_AGREE, "tracking, input lost");
+    set_input(1'b1);
+    track_to(17, 3 * TRACK_AGREE + 6, "tracking, input back");
+
+    // at a rail the code holds with cal_error high, and tracking goes on
+    threshold = -3;
+    track_to(0, 17 * TRACK_AGREE + 2, "tracking to the lower rail");
+    check(done && cal_error, "tracking to the lower rail: cal_error low");
+    track_hold(3 * TRACK_AGREE, "tracking, at the lower rail");
+    threshold = 3;
+    track_to(1, PROBE_WAIT + TRACK_AGREE + 2, "tracking, off the lower rail");
+    check(done && !cal_error, "tracking, off the lower rail: cal_error high");
+    track_to(3, 2 * TRACK_AGREE + 1, "tracking, off the lower rail");
+    en = 1'b0;
+    #1;
+    check_reset("after en fell while tracking");
+
+    start(60, 1'b0, 5.3us);
+    wait_done();
+    check(int'(code) == 60 && done && !cal_error, "tracking: landing at 60");
+    since_step = 0;
+    threshold = 70;
+    track_to(63, PROBE_WAIT + 3 * TRACK_AGREE + 6, "tracking to the upper rail");
+    check(done && cal_error, "tracking to the upper rail: cal_error low");
+    track_hold(3 * TRACK_AGREE, "tracking, at the upper rail");
+    threshold = 58;
+    track_to(62, TRACK_AGREE + 1, "tracking, off the upper rail");
+    check(done && !cal_error, "tracking, off the upper rail: cal_error high");
+    track_to(58, 4 * TRACK_AGREE + 1, "tracking, off the upper rail");
+
+    // track lowered during a probe, the code goes back to the one below
+    track_to(59, PROBE_WAIT + TRACK_AGREE + 2, "tracking, probe before track falls");
+    track_edges(1, "tracking, probe before track falls");
+    track = 1'b0;
+    track_to(58, 3, "probe left when track fell");
+    track_hold(3 * TRACK_AGREE, "probe left when track fell");
+
+    // a search that timed out is not tracked once the input comes
+    set_input(1'b0);
+    track = 1'b1;
+    start(45, 1'b1, 6.3us);
+    check_timeout(32, TIMEOUT_DONE - PERIOD, TIMEOUT_DONE, "timed out with track high");
+    set_input(1'b1);
+    threshold = 20;
+    since_step = 0;
+    track_hold(PROBE_WAIT + 2 * TRACK_AGREE, "timed out with track high, input back");
+    check(cal_error, "timed out with track high, input back: cal_error low");
+    track = 1'b0;
 
     $display("failures = %0d", failures);
     $finish;

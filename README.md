@@ -2,7 +2,7 @@
 
 bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130 that holds 90 degrees at 2.000 MHz. It makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor. One voltage differencing transconductance amplifier (VDTA) and one MIM capacitor of about 3.9 pF form the allpass V0/Vin = (sC - gm1)/(sC + gm2), which gives 90 degrees where gm = 2 pi f C. At start-up a successive-approximation search sets the bias current of both transconductors through a 6-bit current DAC until a phase detector reads 90 degrees.
 
-This is release 3. Every block exists on transistors, the whole circuit calibrates at every corner and over mismatch with the search logic co-simulated, and the VDTA with its capacitor (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`. A Python model of errors and noise, built from block simulations at each corner, judges the calibrated phase over 1000 mismatch draws and agrees with the transistors, the search logic decides only while the input is present and goes through the OpenROAD flow, and the datasheet (`doc/datasheet.md`) is generated from the sign-off run.
+This is release 3. Every block exists on transistors, the whole circuit calibrates at every corner and over mismatch with the search logic co-simulated, and the VDTA with its capacitor (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`. A Python model of errors and noise, built from block simulations at each corner, judges the calibrated phase over 1000 mismatch draws and agrees with the transistors, the search logic decides only while the input is present and goes through the OpenROAD flow, and the datasheet (`doc/datasheet.md`) is generated from the sign-off run. With the input `track` high the detector keeps running after calibration and the code follows the phase as the die temperature moves.
 
 ## Block diagram
 
@@ -16,7 +16,7 @@ This is release 3. Every block exists on transistors, the whole circuit calibrat
         |                         cal_dac <-- iref                          |
         |                            ^ code[5:0]                            |
         |                            |                                      |
-        |                       bhira_sar <-- clk, en --> done, cal_error   |
+        |                bhira_sar <-- clk, en, track --> done, cal_error   |
         |                            ^ cmp                                  |
         |                       strongarm (filt against ref, clk low)       |
         |                            ^                                      |
@@ -27,7 +27,7 @@ This is release 3. Every block exists on transistors, the whole circuit calibrat
         +-------- squarer (vin) |         | squarer (vout) -----------------+
 ```
 
-The XOR of the two squared signals has a duty cycle of phase/180 degrees. The filtered duty cycle is compared with a divider near VDD/2 behind an identical RC ladder, once per 16 us clock period, and the search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises, the code holds, and the XOR and StrongARM stop (`cal_enable` gates them). The squarers' input pairs stay biased, so the load on `vout` does not step.
+The XOR of the two squared signals has a duty cycle of phase/180 degrees. The filtered duty cycle is compared with a divider near VDD/2 behind an identical RC ladder, once per 16 us clock period, and the search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises, the code holds, and the XOR and StrongARM stop (`cal_enable` gates them). The squarers' input pairs stay biased, so the load on `vout` does not step. With `track` high the detector keeps running after `done`, and the code follows the phase one LSB at a time (tracking mode, below).
 
 | cell | file | function |
 |---|---|---|
@@ -37,7 +37,7 @@ The XOR of the two squared signals has a duty cycle of phase/180 degrees. The fi
 | phase_xor | `circuit/phase_xor.spice` | XOR with matched pull-up and pull-down |
 | phase_filter | `circuit/phase_filter.spice` | two RC sections of 1.5 us to `filt`, identical ladder from a divider to `ref`, whose ratio of 0.50311 trips the detector 0.56 degree above 90 to centre the landing |
 | strongarm | `circuit/strongarm.spice` | clocked comparator with SR latch, evaluates while `clk` is low |
-| cal_enable | `circuit/cal_enable.spice` | `en` and not `done`, which runs the detector |
+| cal_enable | `circuit/cal_enable.spice` | `en` and (not `done` or `track`), which runs the detector |
 | bhira_phase | `circuit/bhira_phase.spice` | analog top |
 | bhira_sar | `rtl/bhira_sar.sv` | search logic, co-simulated in ngspice through `rtl/bhira_sar_cosim.v` |
 
@@ -53,8 +53,9 @@ The XOR of the two squared signals has a duty cycle of phase/180 degrees. The fi
 | iref | input | PTAT, 5 uA x T / 300.15 K drawn to vss (3.88 uA at -40 C, 6.63 uA at 125 C), source impedance 10 MOhm parallel 1 pF; every bench prints the value it used (`iref_ua`) |
 | clk | input | 62.5 kHz, low for the last 1 us of each period, 5 ns edges, through 1 kOhm |
 | en | input | low resets the search; low across at least one `clk` edge after power-up |
+| track | input | high: the code follows the phase after `done`; low: it holds. A static level through 1 kOhm, low on every bench but cal_track |
 | code0 to code5, done, cmp, sq_in, sq_out | logic | between the analog top and `bhira_sar` (`sq_in` and `sq_out` are the squarer outputs, 2.000 MHz, parked low while the detector is off) |
-| cal_error | output of `bhira_sar` | high with `done` when the final code is 0 or 63, or when the search ends for lack of input |
+| cal_error | output of `bhira_sar` | high with `done` when the final code is 0 or 63, or when the search ends for lack of input; with `track` high, high while tracking holds the code at 0 or 63 |
 
 ## Design
 
@@ -66,7 +67,7 @@ The capacitor is four cap_mim_m3_1 units of 21.3 x 21.3 um from `vin` (bottom pl
 
 ### Reference current and drift
 
-The reference current is PTAT, 5 uA x T / 300.15 K, from the chip's bandgap. At a held code gm falls with mobility as the die warms, and a reference that rises with temperature holds it: with a fixed reference the phase at a held code drifted by about -0.1 degree per kelvin (80.3 and 97.4 degrees at 125 C and -40 C after calibrating at 27 C, first release). The DAC then covers the process and capacitor spread only. The part is calibrated once at start-up, and at the four corners the phase stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows held_code_hot, held_code_cold, held_code_far and model_held_yield). At ff and 1.62 V, calibrated at 125 C and cooled to -40 C, it reads 82.7 degrees, so a part that cools far after start-up is recalibrated by taking `en` low and high again until a tracking mode is built.
+The reference current is PTAT, 5 uA x T / 300.15 K, from the chip's bandgap. At a held code gm falls with mobility as the die warms, and a reference that rises with temperature holds it: with a fixed reference the phase at a held code drifted by about -0.1 degree per kelvin (80.3 and 97.4 degrees at 125 C and -40 C after calibrating at 27 C, first release). The DAC then covers the process and capacitor spread only. The part is calibrated once at start-up, and at the four corners the phase stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows held_code_hot, held_code_cold, held_code_far and model_held_yield). At ff and 1.62 V, calibrated at 125 C and cooled to -40 C, a held code reads 82.7 degrees, so a part whose die can cool far after start-up runs with `track` high, or is recalibrated by taking `en` low and high again.
 
 ### Search logic
 
@@ -83,6 +84,20 @@ The reference current is PTAT, 5 uA x T / 300.15 K, from the chip's bandgap. At 
 A period matches when both samples equal `request`, that is when each squarer has risen at least once between the rising edge that began the period and the falling edge. A squarer that has stopped keeps its copy, which matches the toggling request in every other period. A period is therefore active only when it matches and the period before it matched too, and a decision needs two active periods in a row. Every register is reset asynchronously by `en` low and loads its reset state again on every clock edge while `en` stays low. The reset state is all zeros and is not active, which also holds for a co-simulated model that starts at zero without a reset edge.
 
 With the input present from `en`, the first decision comes at the first edge after the synchronizer and `done` rises six periods later (124 us after `en` on the cal bench). An input that starts later is used from the second or third rising edge after the first falling edge that follows its start, depending on the parity of `request`. On the cal_late_input bench the input starts 70 us after `en` and `done` rises 188 us after `en`. With no input `done` and `cal_error` rise at the tenth edge after `en` (156 us on the cal_noinput bench). The worst case from `en` to `done` is 2 periods of synchronizer and 13 periods of search (seven waits and six decisions, or eight waits and five decisions), 15 periods or 240 us. The input must be continuous from its start until `done`: a gap of a period or more is waited out, but a gap that starts after the squarers' first edges in a period and ends before its strobe is not seen (design review, R23).
+
+### Tracking mode
+
+With `track` high, `cal_enable` keeps the squarers, XOR and StrongARM running after `done`, and `bhira_sar` goes on taking decisions under the same activity rule. Four decisions in a row that read above the trip point step the code down by one LSB, and four that read below step it up by one. Steps up are held off for 60 decisions after `done` and after every step down, because the search ends on the highest code that reads below the trip point and the code above it read above when it was last tried. The code therefore rests where a new search would land, and tries the code above for four periods (64 us) about once a millisecond, coming back when it reads above. A step up that follows a step up is not held off, so the code follows a phase that falls or rises by one LSB every 64 us, thousands of times faster than the die temperature can move it.
+
+| register | function |
+|---|---|
+| `track_sync` | two-flop synchronizer of `track` |
+| `agreed`, `agreed_above` | decisions in a row that agree, 0 to 3, and their sense |
+| `holdoff` | decisions left before a step up is allowed, 60 after `done` and after a step down, down to 0 |
+| `probing` | the code was stepped up and no decision has yet read below there |
+| `timed_out` | the search ended for lack of input; such a search is not tracked |
+
+At code 0 or 63 `cal_error` stays high while the code stays there, and tracking goes on. While the input is missing no decision is taken, the code holds, and no flag rises. When `track` falls the detector stops at once and the logic stops at the second rising edge of `clk`; a decision in between reads the StrongARM's latch, which holds the previous decision, and a code stepped up but not yet confirmed goes back to the one below. The logic bench drives every one of these cases. On transistors the cal_track bench calibrates at tt with `track` high and then raises `iref` by 6 % (a transient cannot change the temperature): the phase at the held code rises from 89.91 to 91.43 degrees, and two steps down, 80 and 144 us after `done`, bring it back to 90.04 degrees (`signoff sim signoff/bhira_phase.toml cal_track --corner tt`, `apf` extracted). Steps up and the probe come about 1 ms after `done`, longer than a transistor run, and are shown in the logic bench and in the model only.
 
 ### Model of errors and noise
 
@@ -105,8 +120,9 @@ where sink(vin, z) is the static current that `apf` draws from `z`, tabulated by
 | filter residue | filter step, 15 us after it | previous trial's phase, per decision |
 | noise | `.noise` of `apf` (input-referred) and of the filter | Gaussian per decision; for the clocked parts an estimate |
 | drift of the PTAT reference at a held code | `apf` again at -40, 0, 40, 85 and 125 C with `iref` following | held-code phase |
+| tracking | the same tables at each temperature, with each draw's offsets, trip point and ripple from the corner | the highest code that reads below the trip point, and the code above it, which is probed |
 
-Each mismatch figure is drawn on its own, about the mean of its eight samples, with its sigma at the 90 % upper confidence bound of those samples (1.57 times the sample sigma), because eight samples fix a sigma only to within about 0.6 to 1.4. The search runs over 1000 fixed-seed draws at each corner and prints the yield within 85 to 95 and 88 to 92 degrees, the worst draw, the range of codes, and the same yields for the phase with the code held while the die moves over -40 to 125 C. At tt the model's phase at its own code is compared with transistor transients of `apf` at 150 mV from 0.5 to 8 MHz (9 frequencies) and from 50 to 250 mV at 2 MHz, run by the same bench (`model.track_err_deg`).
+Each mismatch figure is drawn on its own, about the mean of its eight samples, with its sigma at the 90 % upper confidence bound of those samples (1.57 times the sample sigma), because eight samples fix a sigma only to within about 0.6 to 1.4. The search runs over 1000 fixed-seed draws at each corner and prints the yield within 85 to 95 and 88 to 92 degrees, the worst draw, the range of codes, and the same yields for the phase with the code held while the die moves over -40 to 125 C, and for the phase with `track` high over the same range, where each draw rests on the highest code whose edge phase reads below its trip point and visits the code above it while it is probed. It also counts the codes on which tracking could rest (a code that reads below under one that reads above), which stays one while the DAC and the phase are monotonic. At tt the model's phase at its own code is compared with transistor transients of `apf` at 150 mV from 0.5 to 8 MHz (9 frequencies) and from 50 to 250 mV at 2 MHz, run by the same bench (`model.track_err_deg`).
 
 ### Phase budget
 
@@ -127,7 +143,7 @@ The model prints each term of the phase budget at each corner, from its own bloc
 | calibrated phase, worst of 1000 draws | 91.35 | 91.84 | 91.59 | 88.56 |
 | held code over -40 to 125 C, worst of 1000 draws | 87.33 | 94.91 | 87.68 | 94.98 |
 
-The model's trip point comes from its own transient of squarers, XOR and filter, and sits 0.3 degree above the 90.49 to 90.55 degrees that the detector bench finds with the same cells, and the model's phase at its own code reads from 0.02 degree below to 0.70 degree above the cal bench's (90.61 against 89.91 at tt); the difference has not been traced. The squarer offsets (2.1 to 2.3 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92 (rows model_yield and model_yield_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C come within 0.1 degree of 95 in the worst draw, and every draw holds within 85 to 95 (row model_held_yield). At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C reads 82.7 degrees on transistors (doc/crossings.rst). A tracking mode after `done`, which keeps the detector on and steps the code by one LSB when several decisions agree, is the remedy and is not built.
+The model's trip point comes from its own transient of squarers, XOR and filter, and sits 0.3 degree above the 90.49 to 90.55 degrees that the detector bench finds with the same cells, and the model's phase at its own code reads from 0.02 degree below to 0.70 degree above the cal bench's (90.61 against 89.91 at tt); the difference has not been traced. The squarer offsets (2.1 to 2.3 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92 (rows model_yield and model_yield_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C come within 0.1 degree of 95 in the worst draw, and every draw holds within 85 to 95 (row model_held_yield). At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C with the code held reads 82.7 degrees on transistors, and 1.4 % of the model's draws stay within 85 to 95 degrees there. With `track` high every draw stays within 85 to 95 degrees from -40 to 125 C at the crossing too (worst 92.44 degrees at the probed code), and a cal run at the cooled end, where tracking rests, lands on code 14 (doc/crossings.rst).
 
 ## Results
 
@@ -150,6 +166,10 @@ Every figure below comes from `signoff run signoff/bhira_phase.toml` (about 31 m
 | `cal_error` with the input 70 us after `en` | 0 (own) | 0 | 0 | 0 | 0 | cal_late_input |
 | phase with a 50 mV supply step 2 us before the last strobe | 85 to 95 deg (own) | 89.86 | | | | cal_supply_step |
 | no input: `cal_error` raised | 1 (own) | 1 | | | | cal_noinput |
+| `track` high, phase after `iref` steps up 6 % following `done` | 85 to 95 deg (own) | 90.04 | | | | cal_track |
+| `track` high, code steps after the `iref` step | at least 1 (own) | 2 | | | | cal_track |
+| `track` high, phase back from the calibrated one | at most 1.5 deg (own) | 0.13 | | | | cal_track |
+| `track` high, gain, THD and supply current with the detector running | -1 to 1 dB, at most 3 %, at most 350 uA (own) | 0.23, 0.60, 178.7 | | | | cal_track |
 | PSRR at 1 MHz, no signal | at least 26 dB (stretch 40) | 45.2 | 40.2 | 44.4 | 45.8 | psrr |
 | PSRR at 1 MHz with the 150 mV signal present | at least 26 dB (own) | 39.0 | 40.6 | 38.0 | 31.6 | psrr_tran |
 | input-referred noise, 10 kHz to 10 MHz, with the 1 kOhm source resistance | at most 200 uVrms | 163.2 | | | | noise |
@@ -170,13 +190,15 @@ Every figure below comes from `signoff run signoff/bhira_phase.toml` (about 31 m
 | model, draws within 88 to 92 deg | stretch, 99.9 % (own) | 100 | 100 | 100 | 100 | model |
 | model, draws within 85 to 95 deg with the code held over -40 to 125 C | at least 99.9 % (own) | 100 | 100 | 100 | 100 | model |
 | model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 94.6 | 0 | 97.9 | 0 | model |
+| model, `track` high, resting and probed codes within 85 to 95 deg over -40 to 125 C | at least 99.9 % (own) | 100 | | | | model |
+| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 99.6 | | | | model |
 | model, alpha = gm1/I_B and beta = gm2/I_B | recorded, 1/V | 4.86, 4.44 | 2.39, 2.18 | 4.83, 4.41 | 7.48, 6.82 | model |
 | model, C*/C and G*/gm2 at `z` | recorded, % | 1.28, 2.73 | 1.99, 5.13 | 1.83, 2.79 | 0.98, 2.40 | model |
 | model, input-referred noise of `apf` and its DAC | recorded, uVrms | 165.7 | 210.7 | 147.6 | 143.7 | model |
 | search logic, self-checking bench failures | 0 | 0 | | | | sar |
 | search logic, unknown outputs after reset | 0 | 0 | | | | sar |
-| search logic through the flow: violations, setup and hold slack with 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 497.06 ns, 0.101 ns | | | | flow |
-| search logic through the flow: cell area and cells | recorded | 1219.92 um2, 132 | | | | flow |
+| search logic through the flow: violations, setup and hold slack with 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 495.76 ns, 0.0996 ns | | | | flow |
+| search logic through the flow: cell area and cells | recorded | 2367.27 um2, 294 | | | | flow |
 
 Every row of the specification is met at every corner, with gain and PSRR on the extracted `apf`, and so are the stretch rows (phase within 88 to 92 degrees and PSRR of at least 40 dB at every corner). The one own row that misses is the filter residue, which is out of reach with sections of about 2 us as the specification asks (three attempts, design notes), and stands in `signoff/pending` with two crossing items (the held-code drift and the code range at the hot crossings, doc/crossings.rst). The four planted faults are caught: the DAC gate filter returned to `vss` by the PSRR row with the signal present, the swapped capacitor plates by LVS in `signoff/apf.toml`, a StrongARM input device drawn at a tenth of its width by the model's phase at typical (69.0 degrees at code 2), and the previous-period activity term dropped from the search logic by its self-checking bench. The figures that sit closest to their limits are THD at fast_cold (1.92 % against the 2 % budget), the held-code phase at fast_cold warmed and at slow_hot cooled (94.4 and 93.1 degrees on transistors, 94.98 and 94.91 in the model's worst draws, against 95), and the PSRR stretch at slow_hot (40.2 dB against 40).
 
@@ -235,15 +257,15 @@ In `signoff/bhira_phase.toml` `apf` has its layout key, so every bench of the wh
 
 ## Logic through the flow
 
-`bhira_sar` is taken through the stock OpenROAD-flow-scripts on sky130hd by `flow/run_flow.py` (`make flow`), which writes every output to build/flow, or to the run folder when signoff runs it as the `flow` bench. `flow/config.mk` reads the RTL through slang, sizes the core for 40 % utilization, and has the flow repair setup and hold at two corners, ss_100C_1v60 and ff_n40C_1v95, with a hold margin of 0.1 ns. `flow/constraint.sdc` defines `clk` with a 16 us period and its falling edge at 15 us, and `sq_in` and `sq_out` as 500 ns clocks asynchronous to it. `cmp` arrives at most 500 ns after the falling edge of `clk`, and `en` and the outputs have 5 ns budgets at the rising edge, with 20 fF on each output. After routing, the script times the final database again in OpenSTA with the extracted parasitics, one corner at a time, with derates of 0.95 early and 1.05 late. The violations are the detailed router's DRC count plus the net count of its last antenna check. The figures below are from `signoff sim signoff/bhira_phase.toml flow`, which took 1.5 minutes with two cores.
+`bhira_sar` is taken through the stock OpenROAD-flow-scripts on sky130hd by `flow/run_flow.py` (`make flow`), which writes every output to build/flow, or to the run folder when signoff runs it as the `flow` bench. `flow/config.mk` reads the RTL through slang, sizes the core for 40 % utilization, and has the flow repair setup and hold at two corners, ss_100C_1v60 and ff_n40C_1v95, with a hold margin of 0.1 ns. `flow/constraint.sdc` defines `clk` with a 16 us period and its falling edge at 15 us, and `sq_in` and `sq_out` as 500 ns clocks asynchronous to it. `cmp` arrives at most 500 ns after the falling edge of `clk`, and `en` and the outputs have 5 ns budgets at the rising edge, with 20 fF on each output. `track` is a static level taken through a two-flop synchronizer and is a false path. After routing, the script times the final database again in OpenSTA with the extracted parasitics, one corner at a time, with derates of 0.95 early and 1.05 late. The violations are the detailed router's DRC count plus the net count of its last antenna check. The figures below are from `signoff sim signoff/bhira_phase.toml flow`, which took 2 minutes with two cores.
 
 | figure | value | worst path |
 |---|---|---|
 | routing and antenna violations | 0 | |
-| setup slack, worst of both corners | 497.06 ns | `cmp` to `cal_error`, slow corner |
-| hold slack, worst of both corners | 0.101 ns (0.1 ns of it is clock uncertainty) | `enable_sync[0]` to `enable_sync[1]`, fast corner |
-| cell area, tap cells included, fillers excluded | 1219.92 um2 | |
-| cells, tap cells included, fillers excluded | 132 | |
+| setup slack, worst of both corners | 495.76 ns | `cmp` to `cal_error`, slow corner |
+| hold slack, worst of both corners | 0.0996 ns (0.1 ns of clock uncertainty is taken before it) | `track_sync[0]` to `track_sync[1]`, fast corner |
+| cell area, tap cells included, fillers excluded | 2367.27 um2 | |
+| cells, tap cells included, fillers excluded | 294 | |
 
 ## Building and testing
 
@@ -255,7 +277,7 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make layout` | draws `apf` with Magic into build/layout/apf.gds |
 | `make layout-png` | redraws doc/apf_layout.png from the GDS |
 | `make cal` | runs the whole circuit at typical and prints the phase before and after calibration |
-| `make crossings` | runs each block's shortest bench at the crossings of the ranges and one cal run, outside CI (doc/crossings.rst) |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, cal runs at fast and hot and at fast and cold at low supply, and the model at fast and hot, outside CI (doc/crossings.rst) |
 | `make model` | runs the model bench at the four corners into build/model and prints its figures (about 6 minutes a corner on one thread) |
 | `make flow` | takes `bhira_sar` through the OpenROAD flow into build/flow and prints its violations, slacks, area and cell count |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` of both configurations in build/signoff |
