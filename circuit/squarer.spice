@@ -22,13 +22,12 @@ xminn cas_p inn tail1 vss sky130_fd_pr__nfet_01v8 w=7 l=1.5 ad=2.03 as=2.03 pd=1
 xmcasn pre_n vdd cas_n vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmcasp pre_p vdd cas_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * cascodes keep the pair's gate-drain capacitance out of the miller multiplication
-xcnp inp pre_p sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
+xcnp inp pre_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcnn inn pre_n sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 * each gate to the opposite preamp output cancels most of the charge that the gate draws
-* as the tail follows the signal. inp takes the larger unit because its charge is
-* distortion on vout (thd 1.98 % at ff, 1.62 v, -40 c); inn takes the unit at which the
-* ripple on vcm is least, since a larger one overshoots (0.24 mv at slow_cold with 2.8 um)
-* against 0.206 with 6 ff and 0.152 with no squarer on vcm; top plates on the gates
+* as the tail follows the signal; top plates on the gates. inn takes the unit at which the
+* ripple on vcm is least (2.8 um overshoots, 0.24 mv at slow_cold). inp stays smaller,
+* because the preamp output carries the supply ripple onto vout through it
 xrloadn vdd pre_n vss sky130_fd_pr__res_high_po w=0.5 l=103.7
 xrloadp vdd pre_p vss sky130_fd_pr__res_high_po w=0.5 l=103.7
 * 70k: gain near 6, and the 5 uA per side keeps the cascodes in saturation at 1.62 v

@@ -226,8 +226,8 @@ Tracking mode
 -------------
 
 With the tracking mode built and the squarer's neutralization units changed, fast_hot_low and
-fast_cold_low were run again with ``make crossings``' command form (``--out
-build/crossings5/BENCH_CROSSING``), and only the benches below. The model finds, for each of its
+fast_cold_low were run again in the command form of ``make crossings`` (``--out
+build/crossings6/BENCH_CROSSING``), and only the benches below. The model finds, for each of its
 1000 draws and at each of -40, 0, 40, 85 and 125 C, the code that tracking rests on and the code
 above it that tracking probes, and judges the phase at both.
 
@@ -241,15 +241,15 @@ above it that tracking probes, and judges the phase at both.
    * - tuning
      - phase at the landing code; held there, die at -40 C
      - fast_hot_low
-     - 89.51 degrees (code 9); 82.74 degrees
+     - 89.46 degrees (code 9); 82.69 degrees
    * - model
      - code held from 125 C: draws within 85 to 95 degrees, worst draw
      - fast_hot_low
-     - 1.4 %, 81.15 degrees
+     - 1.9 %, 81.97 degrees
    * - model
      - ``track`` high: draws within 85 to 95 degrees (88 to 92), worst draw, codes
      - fast_hot_low
-     - 100 % (97.6 %), 92.44 degrees, codes 8 to 15
+     - 100 % (96 %), 92.50 degrees, codes 8 to 15
    * - model
      - ``track`` high: codes on which tracking can rest, most in any draw
      - fast_hot_low
@@ -257,10 +257,11 @@ above it that tracking probes, and judges the phase at both.
    * - cal
      - code, phase, THD, ripple on ``vcm``
      - fast_cold_low
-     - 14, 89.45 degrees, 1.98 %, 0.180 mV
+     - 14, 89.39 degrees, 2.02 %, 0.179 mV
 
 At -40 C the model's draws rest on codes near 14, and the cal run at fast_cold_low lands on
-code 14 with 89.45 degrees, which is where tracking takes a part calibrated at 125 C. Before the
-squarer change that cal run gave 0.202 mV of ripple on ``vcm`` and 2.02 % THD, over the row of
-0.2 mV and the 2 % budget (design notes). With ``track`` low the held code still reads 82.74
+code 14 with 89.39 degrees, which is where tracking takes a part calibrated at 125 C. Before the
+squarer's ``inn`` unit grew from 2 to 2.4 um that run gave 0.202 mV of ripple on ``vcm``, over
+the row of 0.2 mV. Its THD of 2.02 % is over the 2 % budget and stands in ``signoff/pending`` as
+``crossing_thd_budget`` (design notes). With ``track`` low the held code still reads 82.69
 degrees at -40 C, which stays in ``signoff/pending`` as ``crossing_held_code``.

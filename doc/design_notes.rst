@@ -190,11 +190,15 @@ THD and ripple on vcm at fast and cold at low supply
    The cal run at ff, 1.62 V, -40 C with the passives low, added to show where tracking rests,
    gave 0.202 mV of ripple on ``vcm`` (row 0.2 mV) and 2.02 % THD (budget 2 %). Both come partly
    from the charge that the squarer input gates draw as their tails follow the signal, on ``vcm``
-   for ``inn`` and on ``vout`` for the output squarer's ``inp``. Equal neutralization units of
-   2.4 um gave 0.179 mV and 2.008 %, and of 2.8 um 0.153 mV and 1.994 %, but then slow_cold's
-   ripple rose to 0.236 mV, because ``inn`` was over-neutralized there. Fix: the two units are
-   sized apart, 3.2 um on ``inp`` and 2.4 um on ``inn``, which gave 0.180 mV and 1.98 % at that
-   crossing, and 0.163 mV at slow_cold and 0.133 mV at tt (cal bench, ``apf`` extracted).
+   for ``inn`` and on ``vout`` for the output squarer's ``inp``. Fix for the ripple: the
+   neutralization unit on ``inn`` from 2 to 2.4 um, which gave 0.179 mV there, 0.150 mV at fast_cold
+   and 0.156 mV at slow_cold; 2.8 um overshoots (0.236 mV at slow_cold). The THD was not mended. Larger units on
+   ``inp`` lower it, 2.008, 1.996 and 1.981 % with 2.4, 2.8 and 3.2 um, but the preamp outputs
+   sit on resistors from ``vdd`` and carry the supply ripple onto ``vout`` through that unit, and
+   PSRR at slow_hot fell to 39.99, 39.82 and 39.68 dB against the specification's stretch of
+   40 dB (40.13 dB with 2 um). Most of the THD is the allpass's own gm law at 150 mV (1.92 % at
+   fast_cold), so ``inp`` keeps 2 um and the crossing stands in ``signoff/pending``
+   (``crossing_thd_budget``). Figures from cal and psrr benches with ``apf`` extracted.
 
 One divider ratio cannot centre every corner
    The LSB of phase at the landing code runs from 0.28 degree at slow_hot to 1.21 degrees at

@@ -380,10 +380,10 @@ of the earlier rows are from the schematic of the first release where they were 
      - high
      - A tracking mode. With ``track`` high the detector keeps running after ``done`` and the code
        steps by one LSB after four agreeing decisions. At the crossing the model's draws then stay
-       within 85 to 95 degrees from -40 to 125 C in every case (worst 92.44 degrees, against 1.4 %
+       within 85 to 95 degrees from -40 to 125 C in every case (worst 92.50 degrees, against 1.9 %
        of draws with the code held), and a cal run at the cooled end (ff, 1.62 V, -40 C, passives
-       low), where tracking settles, lands on code 14 with 89.45 degrees. With ``track`` low the
-       held code still reads 82.74 degrees there, which stays in ``signoff/pending``.
+       low), where tracking settles, lands on code 14 with 89.39 degrees. With ``track`` low the
+       held code still reads 82.69 degrees there, which stays in ``signoff/pending``.
      - ``held_code_far`` (``tuning``), own rows ``model_held_yield`` and ``model_tracked_yield``
        (``model``); the crossing with ``make crossings`` (``model`` at fast_hot_low, ``cal`` at
        fast_cold_low); ``crossing_held_code`` in ``signoff/pending``

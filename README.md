@@ -143,7 +143,7 @@ The model prints each term of the phase budget at each corner, from its own bloc
 | calibrated phase, worst of 1000 draws | 91.35 | 91.84 | 91.59 | 88.56 |
 | held code over -40 to 125 C, worst of 1000 draws | 87.33 | 94.91 | 87.68 | 94.98 |
 
-The model's trip point comes from its own transient of squarers, XOR and filter, and sits 0.3 degree above the 90.49 to 90.55 degrees that the detector bench finds with the same cells, and the model's phase at its own code reads from 0.02 degree below to 0.70 degree above the cal bench's (90.61 against 89.91 at tt); the difference has not been traced. The squarer offsets (2.1 to 2.3 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92 (rows model_yield and model_yield_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C come within 0.1 degree of 95 in the worst draw, and every draw holds within 85 to 95 (row model_held_yield). At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C with the code held reads 82.7 degrees on transistors, and 1.4 % of the model's draws stay within 85 to 95 degrees there. With `track` high every draw stays within 85 to 95 degrees from -40 to 125 C at the crossing too (worst 92.44 degrees at the probed code), and a cal run at the cooled end, where tracking rests, lands on code 14 (doc/crossings.rst).
+The model's trip point comes from its own transient of squarers, XOR and filter, and sits 0.3 degree above the 90.49 to 90.55 degrees that the detector bench finds with the same cells, and the model's phase at its own code reads from 0.02 degree below to 0.70 degree above the cal bench's (90.61 against 89.91 at tt); the difference has not been traced. The squarer offsets (2.1 to 2.3 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92 (rows model_yield and model_yield_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C come within 0.1 degree of 95 in the worst draw, and every draw holds within 85 to 95 (row model_held_yield). At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C with the code held reads 82.7 degrees on transistors, and 1.9 % of the model's draws stay within 85 to 95 degrees there. With `track` high every draw stays within 85 to 95 degrees from -40 to 125 C at the crossing too (worst 92.50 degrees at the probed code), and a cal run at the cooled end, where tracking rests, lands on code 14 (doc/crossings.rst).
 
 ## Results
 
@@ -200,7 +200,7 @@ Every figure below comes from `signoff run signoff/bhira_phase.toml` (about 31 m
 | search logic through the flow: violations, setup and hold slack with 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 495.76 ns, 0.0996 ns | | | | flow |
 | search logic through the flow: cell area and cells | recorded | 2367.27 um2, 294 | | | | flow |
 
-Every row of the specification is met at every corner, with gain and PSRR on the extracted `apf`, and so are the stretch rows (phase within 88 to 92 degrees and PSRR of at least 40 dB at every corner). The one own row that misses is the filter residue, which is out of reach with sections of about 2 us as the specification asks (three attempts, design notes), and stands in `signoff/pending` with two crossing items (the held-code drift and the code range at the hot crossings, doc/crossings.rst). The four planted faults are caught: the DAC gate filter returned to `vss` by the PSRR row with the signal present, the swapped capacitor plates by LVS in `signoff/apf.toml`, a StrongARM input device drawn at a tenth of its width by the model's phase at typical (69.0 degrees at code 2), and the previous-period activity term dropped from the search logic by its self-checking bench. The figures that sit closest to their limits are THD at fast_cold (1.92 % against the 2 % budget), the held-code phase at fast_cold warmed and at slow_hot cooled (94.4 and 93.1 degrees on transistors, 94.98 and 94.91 in the model's worst draws, against 95), and the PSRR stretch at slow_hot (40.2 dB against 40).
+Every row of the specification is met at every corner, with gain and PSRR on the extracted `apf`, and so are the stretch rows (phase within 88 to 92 degrees and PSRR of at least 40 dB at every corner). The one own row that misses is the filter residue, which is out of reach with sections of about 2 us as the specification asks (three attempts, design notes), and stands in `signoff/pending` with two crossing items (the held-code drift with `track` low at fast and hot at low supply, which `track` high removes, and the code range at the hot crossings, doc/crossings.rst). The four planted faults are caught: the DAC gate filter returned to `vss` by the PSRR row with the signal present, the swapped capacitor plates by LVS in `signoff/apf.toml`, a StrongARM input device drawn at a tenth of its width by the model's phase at typical (69.0 degrees at code 2), and the previous-period activity term dropped from the search logic by its self-checking bench. The figures that sit closest to their limits are THD at fast_cold (1.92 % against the 2 % budget), the held-code phase at fast_cold warmed and at slow_hot cooled (94.4 and 93.1 degrees on transistors, 94.98 and 94.91 in the model's worst draws, against 95), and the PSRR stretch at slow_hot (40.2 dB against 40).
 
 ### Tuning range
 
