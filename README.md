@@ -130,38 +130,39 @@ The model prints each term of the phase budget at each corner, from its own bloc
 
 | term, degrees | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| one LSB of phase at the model's code (quantization) | 0.66 | 0.26 | 0.41 | 1.15 |
+| one LSB of phase at the model's code (quantization) | 0.67 | 0.26 | 0.41 | 1.15 |
 | harmonic bias, fundamental less edge phase | -0.17 | -0.01 | -0.15 | -0.60 |
-| detector trip point above 90 (divider ratio 0.50311, XOR and squarers) | 0.89 | 0.89 | 0.89 | 0.83 |
-| StrongARM offset, sigma | 0.21 | 0.24 | 0.22 | 0.20 |
-| squarer delay skew, sigma | 0.14 | 0.18 | 0.20 | 0.10 |
+| detector trip point above 90 (divider ratio 0.50311, XOR and squarers) | 0.74 | 0.95 | 0.75 | 0.84 |
+| StrongARM offset, sigma | 0.21 | 0.23 | 0.22 | 0.19 |
+| squarer delay skew, sigma | 0.25 | 0.18 | 0.17 | 0.16 |
 | divider ratio, sigma | 0.04 | 0.04 | 0.04 | 0.04 |
-| filter ripple at the strobe, peak to peak | 0.17 | 0.10 | 0.10 | 0.29 |
+| filter ripple at the strobe, peak to peak | 0.16 | 0.09 | 0.11 | 0.29 |
 | filter residue 15 us after a step of 32 LSB (twice the first step of the search, so a bound) | 0.03 | 0.08 | 0.08 | 0.01 |
 | noise per decision, sigma (estimate for the clocked parts) | 0.06 | 0.08 | 0.06 | 0.06 |
-| phase at the model's code, no mismatch | 90.61 | 90.70 | 90.39 | 90.13 |
-| calibrated phase, worst of 1000 draws | 91.35 | 91.84 | 91.59 | 88.56 |
-| held code over -40 to 125 C, worst of 1000 draws | 87.33 | 94.91 | 87.68 | 94.98 |
+| phase at the model's code, no mismatch | 89.94 | 90.70 | 90.39 | 90.13 |
+| calibrated phase, worst of 1000 draws | 91.47 | 91.89 | 91.43 | 88.32 |
+| held code over -40 to 125 C, worst of 1000 draws | 86.70 | 94.97 | 87.67 | 95.10 |
+| `track` high, over -40 to 125 C, worst of 1000 draws at the resting or probed code | 92.42 | 92.22 | 92.03 | 92.45 |
 
-The model's trip point comes from its own transient of squarers, XOR and filter, and sits 0.3 degree above the 90.49 to 90.55 degrees that the detector bench finds with the same cells, and the model's phase at its own code reads from 0.02 degree below to 0.70 degree above the cal bench's (90.61 against 89.91 at tt); the difference has not been traced. The squarer offsets (2.1 to 2.3 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92 (rows model_yield and model_yield_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C come within 0.1 degree of 95 in the worst draw, and every draw holds within 85 to 95 (row model_held_yield). At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C with the code held reads 82.7 degrees on transistors, and 1.9 % of the model's draws stay within 85 to 95 degrees there. With `track` high every draw stays within 85 to 95 degrees from -40 to 125 C at the crossing too (worst 92.50 degrees at the probed code), and a cal run at the cooled end, where tracking rests, lands on code 14 (doc/crossings.rst).
+The model's trip point comes from its own transient of squarers, XOR and filter, and sits 0.2 to 0.5 degree above the 90.47 to 90.55 degrees that the detector bench finds with the same cells, and the model's phase at its own code reads from 0.02 degree below to 0.29 degree above the cal bench's (89.94 against 89.91 at tt, 90.70 against 90.41 at slow_hot); the difference has not been traced. The squarer offsets (2.1 to 2.3 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92 (rows model_yield and model_yield_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C reach 95 in the worst draws: one draw of 1000 at fast_cold reads 95.10 degrees, so the held-code yield there is 99.9 %, exactly its limit (row model_held_yield), and slow_hot's worst reads 94.97. With `track` high every draw at every corner stays within 85 to 95 degrees, the worst at 92.45 (row model_tracked_yield). At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C with the code held reads 82.7 degrees on transistors, and 1.9 % of the model's draws stay within 85 to 95 degrees there. With `track` high every draw stays within 85 to 95 degrees from -40 to 125 C at the crossing too (worst 92.50 degrees at the probed code), and a cal run at the cooled end, where tracking rests, lands on code 14 (doc/crossings.rst).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bhira_phase.toml` (about 31 minutes on 8 cores), in which every bench simulates `apf` from its extracted layout (capacitance only) and the other cells from their schematics, and the model takes its parameters from block simulations on the same netlists. The corners are those of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt, and the model 1000 fixed-seed draws at each corner. Rows marked (own) are the project's own; the rest are the specification's. The datasheet gives every row with its margin.
+Every figure below comes from `signoff run signoff/bhira_phase.toml` (about 33 minutes on 8 cores, in the CI run on a clean clone of commit 59e4891), in which every bench simulates `apf` from its extracted layout (capacitance only) and the other cells from their schematics, and the model takes its parameters from block simulations on the same netlists. The corners are those of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt, and the model 1000 fixed-seed draws at each corner. Rows marked (own) are the project's own; the rest are the specification's. The datasheet gives every row with its margin.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| phase after calibration | 85 to 95 deg (stretch 88 to 92) | 89.91 | 90.41 | 90.41 | 90.05 | cal |
-| phase, 8 mismatch samples | 85 to 95 deg | 89.74 to 90.80 | | | | cal |
+| phase after calibration | 85 to 95 deg (stretch 88 to 92) | 89.91 | 90.41 | 90.41 | 90.06 | cal |
+| phase, 8 mismatch samples | 85 to 95 deg | 89.57 to 90.52 | | | | cal |
 | code after calibration | recorded | 21 | 47 | 40 | 14 | cal |
-| distance of the phase from 90 | recorded (own) | -0.09 | +0.41 | +0.41 | +0.05 | cal |
-| phase before calibration (code 32) | recorded | 96.16 | 85.64 | 86.60 | 104.97 | cal |
-| gain at the calibrated code | -1 to 1 dB | 0.23 | 0.08 | 0.22 | 0.27 | cal |
+| distance of the phase from 90 | recorded (own) | -0.09 | +0.41 | +0.41 | +0.06 | cal |
+| phase before calibration (code 32) | recorded | 96.16 | 85.65 | 86.60 | 104.97 | cal |
+| gain at the calibrated code | -1 to 1 dB | 0.23 | 0.07 | 0.21 | 0.27 | cal |
 | gain, 8 mismatch samples | -1 to 1 dB | 0.19 to 0.26 | | | | cal |
 | THD at 150 mV | at most 3 % (own budget 2 % at fast_cold) | 0.60 | 0.21 | 0.53 | 1.92 | cal |
 | calibration time from `en` | at most 150 us | 124.0 | 124.0 | 124.0 | 124.0 | cal |
 | supply current | at most 350 uA at 1.8 V, tt | 179.0 | | | | cal |
-| ripple on `vcm` after calibration | at most 0.2 mV (own) | 0.153 | 0.129 | 0.152 | 0.179 | cal |
+| ripple on `vcm` after calibration | at most 0.2 mV (own) | 0.130 | 0.114 | 0.156 | 0.150 | cal |
 | phase with the input 70 us after `en` | 85 to 95 deg (own) | 89.91 | 90.41 | 90.41 | 90.05 | cal_late_input |
 | `cal_error` with the input 70 us after `en` | 0 (own) | 0 | 0 | 0 | 0 | cal_late_input |
 | phase with a 50 mV supply step 2 us before the last strobe | 85 to 95 deg (own) | 89.86 | | | | cal_supply_step |
@@ -169,9 +170,9 @@ Every figure below comes from `signoff run signoff/bhira_phase.toml` (about 31 m
 | `track` high, phase after `iref` steps up 6 % following `done` | 85 to 95 deg (own) | 90.04 | | | | cal_track |
 | `track` high, code steps after the `iref` step | at least 1 (own) | 2 | | | | cal_track |
 | `track` high, phase back from the calibrated one | at most 1.5 deg (own) | 0.13 | | | | cal_track |
-| `track` high, gain, THD and supply current with the detector running | -1 to 1 dB, at most 3 %, at most 350 uA (own) | 0.23, 0.60, 178.7 | | | | cal_track |
-| PSRR at 1 MHz, no signal | at least 26 dB (stretch 40) | 45.2 | 40.2 | 44.4 | 45.8 | psrr |
-| PSRR at 1 MHz with the 150 mV signal present | at least 26 dB (own) | 39.0 | 40.6 | 38.0 | 31.6 | psrr_tran |
+| `track` high, gain, THD and supply current with the detector running | -1 to 1 dB, at most 3 %, at most 350 uA (own) | 0.23, 0.60, 178.8 | | | | cal_track |
+| PSRR at 1 MHz, no signal | at least 26 dB (stretch 40) | 45.1 | 40.1 | 44.3 | 45.7 | psrr |
+| PSRR at 1 MHz with the 150 mV signal present | at least 26 dB (own) | 39.0 | 40.5 | 38.0 | 31.6 | psrr_tran |
 | input-referred noise, 10 kHz to 10 MHz, with the 1 kOhm source resistance | at most 200 uVrms | 163.2 | | | | noise |
 | phase margin of the z-node loop | at least 60 deg | 91.5 | 92.8 | 92.2 | 91.0 | loop |
 | tails above saturation at the troughs | at least 100 mV (own) | | 113 | 174 | | headroom |
@@ -185,22 +186,23 @@ Every figure below comes from `signoff run signoff/bhira_phase.toml` (about 31 m
 | squarer offset on `vout`, sigma of 8 samples | at most 2 mV (own) | 1.74 | | | | squarer_offset |
 | filter residue 14 us after a step | at most 0.5 % (own), out of reach | 0.27 | 1.42 | 0.89 | 0.02 | filter_step |
 | model against transistors, 0.5 to 8 MHz at the model's code | at most 2 deg | 0.99 | | | | model |
-| model, phase at its own code | 85 to 95 deg at tt (own) | 90.61 | 90.70 | 90.39 | 90.13 | model |
+| model, phase at its own code | 85 to 95 deg at tt (own) | 89.94 | 90.70 | 90.39 | 90.13 | model |
 | model, draws within 85 to 95 deg | at least 99.9 % (own) | 100 | 100 | 100 | 100 | model |
 | model, draws within 88 to 92 deg | stretch, 99.9 % (own) | 100 | 100 | 100 | 100 | model |
-| model, draws within 85 to 95 deg with the code held over -40 to 125 C | at least 99.9 % (own) | 100 | 100 | 100 | 100 | model |
-| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 94.6 | 0 | 97.9 | 0 | model |
-| model, `track` high, resting and probed codes within 85 to 95 deg over -40 to 125 C | at least 99.9 % (own) | 100 | | | | model |
-| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 99.6 | | | | model |
-| model, alpha = gm1/I_B and beta = gm2/I_B | recorded, 1/V | 4.86, 4.44 | 2.39, 2.18 | 4.83, 4.41 | 7.48, 6.82 | model |
-| model, C*/C and G*/gm2 at `z` | recorded, % | 1.28, 2.73 | 1.99, 5.13 | 1.83, 2.79 | 0.98, 2.40 | model |
-| model, input-referred noise of `apf` and its DAC | recorded, uVrms | 165.7 | 210.7 | 147.6 | 143.7 | model |
+| model, draws within 85 to 95 deg with the code held over -40 to 125 C | at least 99.9 % (own) | 100 | 100 | 100 | 99.9 | model |
+| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 83.5 | 0 | 95.0 | 0 | model |
+| model, `track` high, resting and probed codes within 85 to 95 deg over -40 to 125 C | at least 99.9 % (own) | 100 | 100 | 100 | 100 | model |
+| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 99.4 | 99.6 | 99.9 | 95.4 | model |
+| model, `track` high, worst draw over -40 to 125 C | recorded, deg (own) | 92.42 | 92.22 | 92.03 | 92.45 | model |
+| model, alpha = gm1/I_B and beta = gm2/I_B | recorded, 1/V | 4.94, 4.51 | 2.39, 2.18 | 4.83, 4.41 | 7.48, 6.82 | model |
+| model, C*/C and G*/gm2 at `z` | recorded, % | 1.26, 2.72 | 1.99, 5.13 | 1.83, 2.80 | 0.98, 2.40 | model |
+| model, input-referred noise of `apf` and its DAC | recorded, uVrms | 165.2 | 210.7 | 147.6 | 143.8 | model |
 | search logic, self-checking bench failures | 0 | 0 | | | | sar |
 | search logic, unknown outputs after reset | 0 | 0 | | | | sar |
 | search logic through the flow: violations, setup and hold slack with 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 495.76 ns, 0.0996 ns | | | | flow |
 | search logic through the flow: cell area and cells | recorded | 2367.27 um2, 294 | | | | flow |
 
-Every row of the specification is met at every corner, with gain and PSRR on the extracted `apf`, and so are the stretch rows (phase within 88 to 92 degrees and PSRR of at least 40 dB at every corner). The one own row that misses is the filter residue, which is out of reach with sections of about 2 us as the specification asks (three attempts, design notes), and stands in `signoff/pending` with two crossing items (the held-code drift with `track` low at fast and hot at low supply, which `track` high removes, and the code range at the hot crossings, doc/crossings.rst). The four planted faults are caught: the DAC gate filter returned to `vss` by the PSRR row with the signal present, the swapped capacitor plates by LVS in `signoff/apf.toml`, a StrongARM input device drawn at a tenth of its width by the model's phase at typical (69.0 degrees at code 2), and the previous-period activity term dropped from the search logic by its self-checking bench. The figures that sit closest to their limits are THD at fast_cold (1.92 % against the 2 % budget), the held-code phase at fast_cold warmed and at slow_hot cooled (94.4 and 93.1 degrees on transistors, 94.98 and 94.91 in the model's worst draws, against 95), and the PSRR stretch at slow_hot (40.2 dB against 40).
+Every row of the specification is met at every corner, with gain and PSRR on the extracted `apf`, and so are the stretch rows (phase within 88 to 92 degrees and PSRR of at least 40 dB at every corner). The one own row that misses is the filter residue, which is out of reach with sections of about 2 us as the specification asks (three attempts, design notes), and stands in `signoff/pending` with three crossing items (the held-code drift with `track` low at fast and hot at low supply, which `track` high removes, the code range at the hot crossings, and THD of 2.02 % against the 2 % budget at fast and cold at low supply, doc/crossings.rst). The four planted faults are caught: the DAC gate filter returned to `vss` by the PSRR row with the signal present, the swapped capacitor plates by LVS in `signoff/apf.toml`, a StrongARM input device drawn at a tenth of its width by the model's phase at typical (69.0 degrees at code 2), and the previous-period activity term dropped from the search logic by its self-checking bench. The figures that sit closest to their limits are THD at fast_cold (1.92 % against the 2 % budget), the held-code phase at fast_cold warmed and at slow_hot cooled (94.44 and 93.12 degrees on transistors, 95.10 and 94.97 in the model's worst draws, against 95, so the model's held-code yield at fast_cold is 99.9 %, at its limit), and the PSRR stretch at slow_hot (40.1 dB against 40). With `track` high the held-code drift does not apply.
 
 ### Tuning range
 
@@ -213,7 +215,7 @@ The tuning bench searches at each corner, as the calibration does, for the last 
 | slow_cold | 40 | 12.5 uA | 56.6 deg | 86.6 deg | 97.3 deg | 88.41 deg at 125 C |
 | fast_cold | 14 | 6.9 uA | 71.0 deg | 105.0 deg | 116.2 deg | 94.44 deg at 125 C |
 
-Every corner lands between codes 14 and 47, and the model's 1000 draws between codes 12 and 53, so at least 8 codes stay free at each end of the DAC after mismatch. The hot crossings with the passives low land on code 9 (doc/crossings.rst), 7 codes above code 2: the current that the crossings and slow_hot need spans more than the DAC leaves between its margins once slow_hot's spread of eight codes is counted, and a wider bias diode that lifts the crossings pushes slow_hot's draws past code 53 (design notes).
+Every corner lands between codes 14 and 47, and the model's 1000 draws between codes 12 and 53, so at least 8 codes stay free at each end of the DAC after mismatch. With `track` high the codes that the draws rest on over -40 to 125 C span 8 to 53 (fast_cold warmed to 125 C reaches code 8). The hot crossings with the passives low land on code 9 (doc/crossings.rst), 7 codes above code 2: the current that the crossings and slow_hot need spans more than the DAC leaves between its margins once slow_hot's spread of eight codes is counted, and a wider bias diode that lifts the crossings pushes slow_hot's draws past code 53 (design notes).
 
 ### Noise budget
 
@@ -278,12 +280,12 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make layout-png` | redraws doc/apf_layout.png from the GDS |
 | `make cal` | runs the whole circuit at typical and prints the phase before and after calibration |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, cal runs at fast and hot and at fast and cold at low supply, and the model at fast and hot, outside CI (doc/crossings.rst) |
-| `make model` | runs the model bench at the four corners into build/model and prints its figures (about 6 minutes a corner on one thread) |
+| `make model` | runs the model bench at the four corners into build/model and prints its figures (7 to 9 minutes a corner on one thread) |
 | `make flow` | takes `bhira_sar` through the OpenROAD flow into build/flow and prints its violations, slacks, area and cell count |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` of both configurations in build/signoff |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items and runs `make` and `make test`. On a fresh clone with an empty HOME, on 8 cores, `.ci/run` of commit 4a0b9be took 30 minutes 15 seconds, just over the 30 minutes that CI aims at, and ended with SIGNOFF PASS for `apf` and SIGNOFF OPEN for `bhira_phase`, with every figure equal to the run that the results above come from. The eighteen cal runs take most of it, 4 to 13 minutes each on one thread, the model about 6 minutes a corner, and the planted faults another 7 minutes.
+The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items and runs `make` and `make test`. On a fresh clone with an empty HOME, on 8 cores, `.ci/run` of commit 59e4891 took 33 minutes 42 seconds, over the 30 minutes that CI aims at, and ended with SIGNOFF PASS for `apf` and SIGNOFF OPEN for `bhira_phase`; the results above and the datasheet come from that run. The nineteen cal runs take most of it, 5 to 13 minutes each on one thread (cal_track 13 minutes), the model 7 to 9 minutes a corner, and the planted faults another 9 minutes.
 
 ## Documents
 

@@ -6,7 +6,7 @@ bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130. I
 
 One voltage differencing transconductance amplifier (VDTA) and one MIM capacitor of about 3.9 pF form the allpass V0/Vin = (sC - gm1)/(sC + gm2). The capacitor lies between `vin` and the high-impedance node `z`, which is `vout`. The gm1 stage drives `z` from `vin`, and the x- output of gm2 is tied back to `z`. The phase is 90 degrees where gm = 2 pi f C. A copy of gm2 (z - vcm) is brought out at `iout` (the x+ output).
 
-At start-up a successive-approximation search sets the bias current I_B = iref (1 + code/18) of both transconductors through a 6-bit current DAC. Two limiting comparators square `vin` and `vout`, and an XOR of the squared signals has a duty cycle of phase/180 degrees. Two RC sections average the duty cycle into `filt`, and a StrongARM comparator compares `filt` once a clock period with a divider near VDD/2 behind an identical ladder. The search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises and the code holds.
+At start-up a successive-approximation search sets the bias current I_B = iref (1 + code/18) of both transconductors through a 6-bit current DAC. Two limiting comparators square `vin` and `vout`, and an XOR of the squared signals has a duty cycle of phase/180 degrees. Two RC sections average the duty cycle into `filt`, and a StrongARM comparator compares `filt` once a clock period with a divider near VDD/2 behind an identical ladder. The search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises. With `track` low the code then holds and the detector stops. With `track` high the detector keeps running and the code follows the phase one LSB at a time.
 
 ## Block diagram
 
@@ -21,7 +21,7 @@ At start-up a successive-approximation search sets the bias current I_B = iref (
         |                               | I_B = iref (1 + code/18)     |
         |               iref ----> cal_dac (6 bits)                    |
         |                               ^ code0 to code5               |
-        |        clk, en ---------> bhira_sar ----> done, cal_error    |
+        |   clk, en, track -------> bhira_sar ----> done, cal_error    |
         |                          ^ cmp    ^ sq_in, sq_out            |
         |          strongarm, filt against ref, clk low                |
         |              ^ filt                 ^ ref                    |
@@ -46,27 +46,37 @@ At start-up a successive-approximation search sets the bias current I_B = iref (
 | iref | input | reference current, drawn to vss, sets I_B through the DAC | 5 uA x T / 300.15 K (PTAT), 10 MOhm parallel 1 pF |
 | clk | input | calibration clock, the StrongARM evaluates while it is low | 62.5 kHz, low for the last 1 us of each period, 5 ns edges, through 1 kOhm |
 | en | input | asynchronous enable, low resets the search | low across at least one clk edge after power-up, raised once iref is valid, 5 ns edges, through 1 kOhm |
-| done | output | calibration finished, code held | CMOS, to the chip's logic |
-| cal_error | output | calibration ended on code 0 or 63, or without input | CMOS, to the chip's logic |
+| track | input | high: the code follows the phase after done; low: the code holds and the detector stops | static CMOS level through 1 kOhm; low on every testbench but cal_track |
+| done | output | calibration finished; the code then holds, or follows the phase with track high | CMOS, to the chip's logic |
+| cal_error | output | calibration ended on code 0 or 63, or without input; with track high, also while tracking holds the code at 0 or 63 | CMOS, to the chip's logic |
 | code0 to code5 | output | DAC code, from bhira_sar to cal_dac | CMOS, to the chip's logic |
 | cmp | internal | StrongARM decision, to bhira_sar | CMOS |
 | sq_in, sq_out | internal | squarer outputs of vin and vout, to bhira_sar for the input-activity rule | CMOS, 2.000 MHz, parked low while the detector is off |
+| run | internal | en and (not done or track), from cal_enable, runs the squarers' output stages, the XOR and the StrongARM | CMOS |
 
 ## Reference current
 
 `iref` must be proportional to absolute temperature, 5 uA x T / 300.15 K (3.88 uA at -40 C, 5.00 uA at 27 C, 6.63 uA at 125 C), drawn from the pin to `vss` by the chip's bias generator. The code is found once, at start-up, and then held. At a held code gm falls with mobility as the die warms, and with a fixed reference the phase drifts by about -0.1 degree per kelvin (80.3 degrees at 125 C and 97.4 degrees at -40 C after calibrating at 27 C). A PTAT reference raises I_B with temperature about as fast as the current that keeps gm, so at the four corners the phase at a held code stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows `held_code_hot`, `held_code_cold`, `held_code_far` and `model_held_yield`). The DAC then only has to cover the process and capacitor spread. The pin sits on a PMOS diode from `vdd`, so the current through a finite source impedance moves with the supply. The testbench source is 10 MOhm parallel 1 pF, and `iref` must be valid before `en` rises.
 
-The held-code phase does not stay within 90 +/- 5 degrees everywhere in the ranges: at ff and 1.62 V, calibrated at 125 C and cooled to -40 C, the phase reads 82.7 degrees on transistors, because the PTAT reference over-compensates at ff. Recalibrate by taking `en` low and high again after a large fall of the die temperature.
+The held-code phase does not stay within 90 +/- 5 degrees everywhere in the ranges: at ff and 1.62 V, calibrated at 125 C and cooled to -40 C, the phase reads 82.7 degrees on transistors, because the PTAT reference over-compensates at ff. Where the die can cool far after start-up, tie `track` high, or recalibrate by taking `en` low and high again.
 
 ## Enable and clock
 
 The search runs on `clk`, 62.5 kHz (a 16 us period), and the StrongARM evaluates while `clk` is low, during the last 1 us of each period. While `en` is low the search is held at reset, with code 32 (the first trial) and `done` and `cal_error` low. The logic also loads that state on every `clk` edge while `en` is low, so `en` must stay low across at least one `clk` edge after power-up. `en` must rise only once `iref` is valid, because the search measures gm at the current that `iref` sets.
 
-`en` is asynchronous and passes a two-flop synchronizer. The first decision is taken at the first rising `clk` edge after the synchronizer, and each decision keeps or clears one trial bit. `done` rises with the sixth decision, the code then holds, and the XOR and StrongARM stop. The squarers' input pairs stay biased, so the load on `vout` does not step. With the input present from `en` the time from `en` to `done` is at most 16 + 16 + 6 x 16 = 128 us (row `cal_time`).
+`en` is asynchronous and passes a two-flop synchronizer. The first decision is taken at the first rising `clk` edge after the synchronizer, and each decision keeps or clears one trial bit. `done` rises with the sixth decision. With `track` low the code then holds and the XOR and StrongARM stop. The squarers' input pairs stay biased, so the load on `vout` does not step. With the input present from `en` the time from `en` to `done` is at most 16 + 16 + 6 x 16 = 128 us (row `cal_time`).
 
 A decision is taken only when both squarer outputs (`sq_in` and `sq_out`) have toggled in the period that ends at the edge and in the period before it, so the filter has seen the input for at least 15 us before the strobe. At any other edge after the synchronizer the search waits, and the code holds. Waited periods are counted over the whole search, and the eighth ends the search with `done` and `cal_error` high and the code held. With no input this happens at the tenth rising edge after `en`, at most 160 us after it. The worst case from `en` to `done` is 2 periods of synchronizer and 13 periods of search (seven waits and six decisions, or eight waits and five decisions), 15 periods or 240 us. An input that starts 70 us after `en` gives `done` 188 us after `en`, so the 150 us limit of `cal_time` holds only with the input present from `en`. `cal_error` also rises with `done` when the final code is 0 or 63. A fall of `en` at any time restarts the search from reset.
 
 The input must be continuous from its start until `done`. A gap of a whole period or more is seen and waited out, but a gap that starts after the squarers' first edges in a period and ends before its strobe is not seen, and the decision of that period is then taken on a decayed `filt`.
+
+## Tracking
+
+With `track` high the squarers, XOR and StrongARM keep running after `done`, and the logic goes on taking decisions under the same activity rule as the search. Four decisions in a row that read above the trip point step the code down by one LSB, and four that read below step it up by one. After `done` and after every step down, steps up are held off for 60 decisions, because the search ends on the highest code that reads below the trip point and the code above it read above when it was last tried. The code therefore rests where a new search would land, and tries the code above it for four periods (64 us) about once a millisecond, coming back when that code reads above. During that probe the phase lies up to one LSB above the trip point. Steps up that follow a step up are not held off, so the code follows the phase at one LSB per 64 us in either direction.
+
+At code 0 or 63 `cal_error` stays high while the code stays there, and tracking goes on. A search that ended for lack of input is not tracked. While the input is missing no decision is taken, the code holds, and no flag rises. `track` may be tied high or changed at any time. It passes a two-flop synchronizer, so tracking stops at the second rising `clk` edge after `track` falls, while the detector stops at once. A decision in between reads the StrongARM's latch, which holds the previous decision. A code reached by a step up that no decision has yet confirmed goes back to the code below when tracking stops.
+
+With `track` high the phase stays within about one LSB of the trip point while the die moves over -40 to 125 C (rows `model_tracked_yield`, `track_phase`, `track_return` and `track_steps`). The cal_track testbench calibrates at tt with `track` high and then raises `iref` by 6 %, which stands in for a change of die temperature, because a transient cannot change the temperature. Steps up and the probe come about 1 ms after `done` and are shown by the logic testbench and the model, not on transistors.
 
 ## Conditions
 
@@ -81,11 +91,11 @@ The rows are judged at the corners below, which span the supply and temperature 
 
 ## Characteristics
 
-The figures come from `signoff run signoff/bhira_phase.toml` of 2026-12-25 14:12 UTC, ending SIGNOFF OPEN, and from `signoff run signoff/apf.toml` of 2026-12-25 13:18 UTC, ending SIGNOFF PASS. Every row gives its limit, its value at each corner where it is judged, and its margin to the limit, which is positive where the limit is met. Mismatch rows give the least and greatest of their samples and the least margin. Rows without a limit are recorded. The source says whether a figure comes from the model, from transistors or from the extracted layout.
+The figures come from `signoff run signoff/bhira_phase.toml` of 2026-12-25 19:14 UTC, ending SIGNOFF OPEN, and from `signoff run signoff/apf.toml` of 2026-12-25 18:50 UTC, ending SIGNOFF PASS. Every row gives its limit, its value at each corner where it is judged, and its margin to the limit, which is positive where the limit is met. Mismatch rows give the least and greatest of their samples and the least margin. Rows without a limit are recorded. The source says whether a figure comes from the model, from transistors or from the extracted layout.
 
 ### Whole circuit
 
-Of its 61 rows, 42 are met, 2 are unmet and 17 are recorded without a limit. The unmet rows are `filter_residue`, `model_held_yield_stretch`.
+Of its 70 rows, 49 are met, 3 are unmet and 18 are recorded without a limit. The unmet rows are `filter_residue`, `model_held_yield_stretch`, `model_tracked_yield_stretch`.
 
 | Row | Unit | Limit | Where | Value | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -93,33 +103,33 @@ Of its 61 rows, 42 are met, 2 are unmet and 17 are recorded without a limit. The
 | Phase at 2.000 MHz after calibration (`phase`) | deg | 85 to 95 | tt | 89.91 | +4.91 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 90.41 | +4.59 | met | |
 | | | | slow_cold | 90.41 | +4.59 | met | |
-| | | | fast_cold | 90.05 | +4.95 | met | |
-| Phase at 2.000 MHz after calibration, mismatch samples (`phase_mismatch`) | deg | 85 to 95 | tt, 8 mismatch samples | 89.74 to 90.80 | +4.20 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | fast_cold | 90.06 | +4.94 | met | |
+| Phase at 2.000 MHz after calibration, mismatch samples (`phase_mismatch`) | deg | 85 to 95 | tt, 8 mismatch samples | 89.57 to 90.52 | +4.48 | met | transistors, apf extracted (C), other blocks schematic |
 | Phase at 2.000 MHz after calibration, stretch (`phase_stretch`) | deg | 88 to 92 | tt | 89.91 | +1.91 | met (stretch) | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 90.41 | +1.59 | met (stretch) | |
 | | | | slow_cold | 90.41 | +1.59 | met (stretch) | |
-| | | | fast_cold | 90.05 | +1.95 | met (stretch) | |
+| | | | fast_cold | 90.06 | +1.94 | met (stretch) | |
 | Phase at 2.000 MHz at the reset code, before calibration (recorded) (`phase_uncalibrated`) | deg | none | tt | 96.2 |  | recorded | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 85.6 |  | recorded | |
 | | | | slow_cold | 86.6 |  | recorded | |
 | | | | fast_cold | 105.0 |  | recorded | |
-| Gain at 2.000 MHz at the calibrated code (`gain`) | dB | -1 to 1 | tt | 0.2307 | +0.7693 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0.0763 | +0.9237 | met | |
-| | | | slow_cold | 0.2159 | +0.7841 | met | |
-| | | | fast_cold | 0.2705 | +0.7295 | met | |
-| Gain at 2.000 MHz at the calibrated code, mismatch samples (`gain_mismatch`) | dB | -1 to 1 | tt, 8 mismatch samples | 0.1897 to 0.2607 | +0.7393 | met | transistors, apf extracted (C), other blocks schematic |
+| Gain at 2.000 MHz at the calibrated code (`gain`) | dB | -1 to 1 | tt | 0.2287 | +0.7713 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.0744 | +0.9256 | met | |
+| | | | slow_cold | 0.2139 | +0.7861 | met | |
+| | | | fast_cold | 0.2686 | +0.7314 | met | |
+| Gain at 2.000 MHz at the calibrated code, mismatch samples (`gain_mismatch`) | dB | -1 to 1 | tt, 8 mismatch samples | 0.1878 to 0.2565 | +0.7435 | met | transistors, apf extracted (C), other blocks schematic |
 | THD at 2.000 MHz, 150 mV amplitude, at the calibrated code (`thd`) | % | at most 3 | tt | 0.600 | +2.400 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 0.205 | +2.795 | met | |
-| | | | slow_cold | 0.531 | +2.469 | met | |
+| | | | slow_cold | 0.532 | +2.468 | met | |
 | | | | fast_cold | 1.920 | +1.080 | met | |
-| PSRR at 1 MHz (`psrr`) | dB | at least 26 | tt | 45.22 | +19.22 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 40.16 | +14.16 | met | |
-| | | | slow_cold | 44.37 | +18.37 | met | |
-| | | | fast_cold | 45.76 | +19.76 | met | |
-| PSRR at 1 MHz, stretch (`psrr_stretch`) | dB | at least 40 | tt | 45.22 | +5.22 | met (stretch) | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 40.16 | +0.16 | met (stretch) | |
-| | | | slow_cold | 44.37 | +4.37 | met (stretch) | |
-| | | | fast_cold | 45.76 | +5.76 | met (stretch) | |
+| PSRR at 1 MHz (`psrr`) | dB | at least 26 | tt | 45.14 | +19.14 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 40.13 | +14.13 | met | |
+| | | | slow_cold | 44.28 | +18.28 | met | |
+| | | | fast_cold | 45.68 | +19.68 | met | |
+| PSRR at 1 MHz, stretch (`psrr_stretch`) | dB | at least 40 | tt | 45.14 | +5.14 | met (stretch) | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 40.13 | +0.13 | met (stretch) | |
+| | | | slow_cold | 44.28 | +4.28 | met (stretch) | |
+| | | | fast_cold | 45.68 | +5.68 | met (stretch) | |
 | Calibration time from enable (`cal_time`) | us | at most 150 | tt | 124.0 | +26.0 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 124.0 | +26.0 | met | |
 | | | | slow_cold | 124.0 | +26.0 | met | |
@@ -130,12 +140,12 @@ Of its 61 rows, 42 are met, 2 are unmet and 17 are recorded without a limit. The
 | | | | slow_hot | 92.77 | +32.77 | met | |
 | | | | slow_cold | 92.23 | +32.23 | met | |
 | | | | fast_cold | 90.99 | +30.99 | met | |
-| Model against transistors, calibrated phase from 0.5 to 8 MHz (`model_agreement`) | deg | at most 2 | tt | 0.9921 | +1.0079 | met | model |
+| Model against transistors, calibrated phase from 0.5 to 8 MHz (`model_agreement`) | deg | at most 2 | tt | 0.9928 | +1.0072 | met | model |
 | SAR logic, self-checking bench failures (`logic_bench`) |  | at most 0 | tt | 0 | +0 | met | logic simulation |
 | SAR logic, unknown outputs after reset in Icarus (`logic_reset`) |  | at most 0 | tt | 0 | +0 | met | logic simulation |
 | SAR logic through the stock OpenROAD flow, routing violations (`flow_violations`) |  | at most 0 | tt | 0 | +0 | met | OpenROAD flow |
-| SAR logic, worst setup slack at slow and fast corners with 5 % derate (`flow_setup_slack`) | ns | at least 0 | tt | 497.1 | +497.1 | met | OpenROAD flow |
-| SAR logic, worst hold slack at slow and fast corners with 5 % derate (`flow_hold_slack`) | ns | at least 0 | tt | 0.1010 | +0.1010 | met | OpenROAD flow |
+| SAR logic, worst setup slack at slow and fast corners with 5 % derate (`flow_setup_slack`) | ns | at least 0 | tt | 495.8 | +495.8 | met | OpenROAD flow |
+| SAR logic, worst hold slack at slow and fast corners with 5 % derate (`flow_hold_slack`) | ns | at least 0 | tt | 0.09960 | +0.09960 | met | OpenROAD flow |
 | Calibration with no input ends with cal_error (`no_input_flagged`) |  | at least 1 | tt | 1 | +0 | met | transistors, apf extracted (C), other blocks schematic |
 | Phase after calibration with the input starting 70 us after en (`late_input_phase`) | deg | 85 to 95 | tt | 89.91 | +4.91 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 90.41 | +4.59 | met | |
@@ -145,19 +155,25 @@ Of its 61 rows, 42 are met, 2 are unmet and 17 are recorded without a limit. The
 | | | | slow_hot | 0 | +0 | met | |
 | | | | slow_cold | 0 | +0 | met | |
 | | | | fast_cold | 0 | +0 | met | |
-| Ripple on vcm after calibration (`vcm_ripple`) | mV | at most 0.2 | tt | 0.1533 | +0.0467 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0.1293 | +0.0707 | met | |
-| | | | slow_cold | 0.1520 | +0.0480 | met | |
-| | | | fast_cold | 0.1789 | +0.0211 | met | |
-| SAR logic through the stock OpenROAD flow, placed cell area (recorded) (`flow_area`) | um2 | none | tt | 1220 |  | recorded | OpenROAD flow |
-| SAR logic through the stock OpenROAD flow, placed cells (recorded) (`flow_cells`) |  | none | tt | 132 |  | recorded | OpenROAD flow |
-| PSRR at 1 MHz with the 150 mV, 2.000 MHz signal present (`psrr_signal`) | dB | at least 26 | tt | 38.95 | +12.95 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 40.55 | +14.55 | met | |
-| | | | slow_cold | 38.02 | +12.02 | met | |
-| | | | fast_cold | 31.64 | +5.64 | met | |
+| Phase with track high, after iref stepped up 6 % following done (`track_phase`) | deg | 85 to 95 | tt | 90.04 | +4.96 | met | transistors, apf extracted (C), other blocks schematic |
+| Code steps taken by tracking after the iref step (`track_steps`) |  | at least 1 | tt | 2 | +1 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase with track high after the iref step, distance from the phase calibrated before it (`track_return`) | deg | at most 1.5 | tt | 0.1270 | +1.3730 | met | transistors, apf extracted (C), other blocks schematic |
+| Gain with track high, at the end of the tracking run (`track_gain`) | dB | -1 to 1 | tt | 0.2292 | +0.7708 | met | transistors, apf extracted (C), other blocks schematic |
+| THD with track high, at the end of the tracking run (`track_thd`) | % | at most 3 | tt | 0.5977 | +2.4023 | met | transistors, apf extracted (C), other blocks schematic |
+| Supply current with track high, detector running (`track_supply`) | uA | at most 350 | tt | 178.8 | +171.2 | met | transistors, apf extracted (C), other blocks schematic |
+| Ripple on vcm after calibration (`vcm_ripple`) | mV | at most 0.2 | tt | 0.1301 | +0.0699 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.1135 | +0.0865 | met | |
+| | | | slow_cold | 0.1557 | +0.0443 | met | |
+| | | | fast_cold | 0.1500 | +0.0500 | met | |
+| SAR logic through the stock OpenROAD flow, placed cell area (recorded) (`flow_area`) | um2 | none | tt | 2367 |  | recorded | OpenROAD flow |
+| SAR logic through the stock OpenROAD flow, placed cells (recorded) (`flow_cells`) |  | none | tt | 294 |  | recorded | OpenROAD flow |
+| PSRR at 1 MHz with the 150 mV, 2.000 MHz signal present (`psrr_signal`) | dB | at least 26 | tt | 38.97 | +12.97 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 40.54 | +14.54 | met | |
+| | | | slow_cold | 38.04 | +12.04 | met | |
+| | | | fast_cold | 31.65 | +5.65 | met | |
 | StrongARM input offset with the filter impedances, sigma over mismatch samples (`strongarm_offset`) | mV | at most 3 | tt, sigma of 8 samples | 1.313 | +1.687 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase at code 2 lies below 90 degrees, 150 mV (`range_low_end`) | deg | at most 90 | tt | 68.93 | +21.07 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 64.30 | +25.70 | met | |
+| Phase at code 2 lies below 90 degrees, 150 mV (`range_low_end`) | deg | at most 90 | tt | 68.94 | +21.06 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 64.31 | +25.69 | met | |
 | | | | slow_cold | 56.58 | +33.42 | met | |
 | | | | fast_cold | 70.99 | +19.01 | met | |
 | Phase at code 61 lies above 90 degrees, 150 mV (`range_high_end`) | deg | at least 90 | tt | 105.6 | +15.6 | met | transistors, apf extracted (C), other blocks schematic |
@@ -170,10 +186,10 @@ Of its 61 rows, 42 are met, 2 are unmet and 17 are recorded without a limit. The
 | | | | slow_hot | 93.12 | +1.88 | met | |
 | | | | slow_cold | 88.41 | +3.41 | met | |
 | | | | fast_cold | 94.44 | +0.56 | met | |
-| Phase after calibration less 90 degrees (recorded) (`landing_error`) | deg | none | tt | -0.0911 |  | recorded | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0.4070 |  | recorded | |
-| | | | slow_cold | 0.4069 |  | recorded | |
-| | | | fast_cold | 0.0520 |  | recorded | |
+| Phase after calibration less 90 degrees (recorded) (`landing_error`) | deg | none | tt | -0.0898 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.4085 |  | recorded | |
+| | | | slow_cold | 0.4087 |  | recorded | |
+| | | | fast_cold | 0.0552 |  | recorded | |
 | THD at 150 mV at the calibrated code, budget at fast_cold (`thd_budget`) | % | at most 2 | fast_cold | 1.920 | +0.080 | met | transistors, apf extracted (C), other blocks schematic |
 | gm1 tail, Vds - Vdsat with vin at its trough (`tail1_headroom`) | mV | at least 100 | slow_cold | 173.7 | +73.7 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 112.7 | +12.7 | met | |
@@ -198,18 +214,18 @@ Of its 61 rows, 42 are met, 2 are unmet and 17 are recorded without a limit. The
 | | | | slow_hot | 85.7 |  | recorded | |
 | | | | slow_cold | 86.6 |  | recorded | |
 | | | | fast_cold | 105.0 |  | recorded | |
-| Phase lag at which filt equals ref, detector chain alone (recorded) (`detector_zero`) | deg | none | tt | 90.55 |  | recorded | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 90.52 |  | recorded | |
-| | | | slow_cold | 90.49 |  | recorded | |
+| Phase lag at which filt equals ref, detector chain alone (recorded) (`detector_zero`) | deg | none | tt | 90.54 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 90.47 |  | recorded | |
+| | | | slow_cold | 90.48 |  | recorded | |
 | | | | fast_cold | 90.55 |  | recorded | |
 | Ripple on filt at 90 degrees, detector chain alone (recorded) (`filter_ripple`) | mV | none | tt | 1.597 |  | recorded | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0.886 |  | recorded | |
-| | | | slow_cold | 0.980 |  | recorded | |
-| | | | fast_cold | 3.085 |  | recorded | |
+| | | | slow_hot | 0.887 |  | recorded | |
+| | | | slow_cold | 0.985 |  | recorded | |
+| | | | fast_cold | 3.075 |  | recorded | |
 | Phase after calibration with a 50 mV supply step 2 us before the last strobe (`supply_step_cal`) | deg | 85 to 95 | tt | 89.86 | +4.86 | met | transistors, apf extracted (C), other blocks schematic |
 | Input squarer offset on vin, sigma over mismatch samples (`squarer_in_offset`) | mV | at most 2 | tt, sigma of 8 samples | 1.655 | +0.345 | met | transistors, apf extracted (C), other blocks schematic |
 | Output squarer offset on vout, sigma over mismatch samples (`squarer_out_offset`) | mV | at most 2 | tt, sigma of 8 samples | 1.742 | +0.258 | met | transistors, apf extracted (C), other blocks schematic |
-| Model, phase at 2.000 MHz and 150 mV at the code of its own search, typical (`model_phase_typical`) | deg | 85 to 95 | tt | 90.61 | +4.39 | met | model |
+| Model, phase at 2.000 MHz and 150 mV at the code of its own search, typical (`model_phase_typical`) | deg | 85 to 95 | tt | 89.94 | +4.94 | met | model |
 | Model, calibrated phase within 85 to 95 degrees, share of 1000 mismatch draws (`model_yield`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
 | | | | slow_hot | 100.0 | +0.1 | met | |
 | | | | slow_cold | 100.0 | +0.1 | met | |
@@ -217,51 +233,63 @@ Of its 61 rows, 42 are met, 2 are unmet and 17 are recorded without a limit. The
 | Model, phase within 85 to 95 degrees at the calibrated code held from -40 to 125 C, share of 1000 draws (`model_held_yield`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
 | | | | slow_hot | 100.0 | +0.1 | met | |
 | | | | slow_cold | 100.0 | +0.1 | met | |
-| | | | fast_cold | 100.0 | +0.1 | met | |
-| Model, parasitic capacitance at z against C, at the model's code (recorded) (`model_c_star`) | % | none | tt | 1.278 |  | recorded | model |
-| | | | slow_hot | 1.988 |  | recorded | |
-| | | | slow_cold | 1.831 |  | recorded | |
-| | | | fast_cold | 0.984 |  | recorded | |
-| Model, parasitic conductance at z against gm2, at the model's code (recorded) (`model_g_star`) | % | none | tt | 2.731 |  | recorded | model |
-| | | | slow_hot | 5.127 |  | recorded | |
-| | | | slow_cold | 2.794 |  | recorded | |
+| | | | fast_cold | 99.9 | +0.0 | met | |
+| Model, parasitic capacitance at z against C, at the model's code (recorded) (`model_c_star`) | % | none | tt | 1.262 |  | recorded | model |
+| | | | slow_hot | 1.989 |  | recorded | |
+| | | | slow_cold | 1.832 |  | recorded | |
+| | | | fast_cold | 0.985 |  | recorded | |
+| Model, parasitic conductance at z against gm2, at the model's code (recorded) (`model_g_star`) | % | none | tt | 2.715 |  | recorded | model |
+| | | | slow_hot | 5.128 |  | recorded | |
+| | | | slow_cold | 2.795 |  | recorded | |
 | | | | fast_cold | 2.401 |  | recorded | |
-| Model, code of the six-step search without mismatch (recorded) (`model_code`) |  | none | tt | 22 |  | recorded | model |
+| Model, code of the six-step search without mismatch (recorded) (`model_code`) |  | none | tt | 21 |  | recorded | model |
 | | | | slow_hot | 48 |  | recorded | |
 | | | | slow_cold | 40 |  | recorded | |
 | | | | fast_cold | 14 |  | recorded | |
-| Model, phase at 2.000 MHz and 150 mV at that code (recorded) (`model_phase`) | deg | none | tt | 90.61 |  | recorded | model |
+| Model, phase at 2.000 MHz and 150 mV at that code (recorded) (`model_phase`) | deg | none | tt | 89.94 |  | recorded | model |
 | | | | slow_hot | 90.70 |  | recorded | |
 | | | | slow_cold | 90.39 |  | recorded | |
 | | | | fast_cold | 90.13 |  | recorded | |
-| Model, calibrated phase of the worst of 1000 draws (recorded) (`model_worst`) | deg | none | tt | 91.35 |  | recorded | model |
-| | | | slow_hot | 91.84 |  | recorded | |
-| | | | slow_cold | 91.59 |  | recorded | |
-| | | | fast_cold | 88.56 |  | recorded | |
-| Model, phase of the worst draw with the code held from -40 to 125 C (recorded) (`model_held_worst`) | deg | none | tt | 87.33 |  | recorded | model |
-| | | | slow_hot | 94.91 |  | recorded | |
-| | | | slow_cold | 87.68 |  | recorded | |
-| | | | fast_cold | 94.98 |  | recorded | |
+| Model, calibrated phase of the worst of 1000 draws (recorded) (`model_worst`) | deg | none | tt | 91.47 |  | recorded | model |
+| | | | slow_hot | 91.89 |  | recorded | |
+| | | | slow_cold | 91.43 |  | recorded | |
+| | | | fast_cold | 88.32 |  | recorded | |
+| Model, phase of the worst draw with the code held from -40 to 125 C (recorded) (`model_held_worst`) | deg | none | tt | 86.70 |  | recorded | model |
+| | | | slow_hot | 94.97 |  | recorded | |
+| | | | slow_cold | 87.67 |  | recorded | |
+| | | | fast_cold | 95.10 |  | recorded | |
 | Model, calibrated phase within 88 to 92 degrees, share of 1000 draws (`model_yield_stretch`) | % | at least 99.9 | tt | 100.0 | +0.1 | met (stretch) | model |
 | | | | slow_hot | 100.0 | +0.1 | met (stretch) | |
 | | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
 | | | | fast_cold | 100.0 | +0.1 | met (stretch) | |
-| Model, phase within 88 to 92 degrees with the code held from -40 to 125 C, share of 1000 draws (`model_held_yield_stretch`) | % | at least 99.9 | tt | 94.60 | -5.30 | unmet (stretch) | model |
+| Model, phase within 88 to 92 degrees with the code held from -40 to 125 C, share of 1000 draws (`model_held_yield_stretch`) | % | at least 99.9 | tt | 83.50 | -16.40 | unmet (stretch) | model |
 | | | | slow_hot | 0.00 | -99.90 | unmet (stretch) | |
-| | | | slow_cold | 97.90 | -2.00 | unmet (stretch) | |
+| | | | slow_cold | 95.00 | -4.90 | unmet (stretch) | |
 | | | | fast_cold | 0.00 | -99.90 | unmet (stretch) | |
-| Model, gm1 over I_B at the model's code (recorded) (`model_alpha`) | 1/V | none | tt | 4.865 |  | recorded | model |
+| Model, with track high, phase at the settled code and at the probed code above it within 85 to 95 degrees from -40 to 125 C, share of 1000 draws (`model_tracked_yield`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, with track high, the same within 88 to 92 degrees (`model_tracked_yield_stretch`) | % | at least 99.9 | tt | 99.40 | -0.50 | unmet (stretch) | model |
+| | | | slow_hot | 99.60 | -0.30 | unmet (stretch) | |
+| | | | slow_cold | 99.90 | +0.00 | met (stretch) | |
+| | | | fast_cold | 95.40 | -4.50 | unmet (stretch) | |
+| Model, with track high, phase of the worst draw at the settled or probed code from -40 to 125 C (recorded) (`model_tracked_worst`) | deg | none | tt | 92.42 |  | recorded | model |
+| | | | slow_hot | 92.22 |  | recorded | |
+| | | | slow_cold | 92.03 |  | recorded | |
+| | | | fast_cold | 92.45 |  | recorded | |
+| Model, gm1 over I_B at the model's code (recorded) (`model_alpha`) | 1/V | none | tt | 4.939 |  | recorded | model |
 | | | | slow_hot | 2.386 |  | recorded | |
 | | | | slow_cold | 4.831 |  | recorded | |
 | | | | fast_cold | 7.477 |  | recorded | |
-| Model, gm2 over I_B at the model's code (recorded) (`model_beta`) | 1/V | none | tt | 4.440 |  | recorded | model |
+| Model, gm2 over I_B at the model's code (recorded) (`model_beta`) | 1/V | none | tt | 4.508 |  | recorded | model |
 | | | | slow_hot | 2.181 |  | recorded | |
 | | | | slow_cold | 4.406 |  | recorded | |
 | | | | fast_cold | 6.822 |  | recorded | |
-| Model, input-referred noise of apf and its dac from .noise, 10 kHz to 10 MHz (recorded) (`model_noise`) | uV | none | tt | 165.7 |  | recorded | model |
+| Model, input-referred noise of apf and its dac from .noise, 10 kHz to 10 MHz (recorded) (`model_noise`) | uV | none | tt | 165.2 |  | recorded | model |
 | | | | slow_hot | 210.7 |  | recorded | |
 | | | | slow_cold | 147.6 |  | recorded | |
-| | | | fast_cold | 143.7 |  | recorded | |
+| | | | fast_cold | 143.8 |  | recorded | |
 
 ### apf alone
 
@@ -278,31 +306,35 @@ Its one row is met.
 
 ![Phase against frequency](datasheet_tracking.png)
 
-Figure 1. Phase against frequency at the calibrated code at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-25 14:12 UTC.
+Figure 1. Phase against frequency at the calibrated code at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
 
 ![Calibration at tt](cal_tt.png)
 
-Figure 2. Calibration at tt (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal bench of the bhira_phase sign-off run of 2026-12-25 14:12 UTC.
+Figure 2. Calibration at tt (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal bench of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
 
 ![Phase against code](datasheet_phase_code.png)
 
-Figure 3. Phase against code at each corner, model (lines) and transistors (dots at codes 2, 32, 61 and the landing code, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-25 14:12 UTC.
+Figure 3. Phase against code at each corner, model (lines) and transistors (dots at codes 2, 32, 61 and the landing code, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
 
 ![Held-code phase against temperature](datasheet_held.png)
 
-Figure 4. Phase with the code calibrated at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-25 14:12 UTC.
+Figure 4. Phase with the code calibrated at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
+
+![Tracked phase against temperature](datasheet_tracked.png)
+
+Figure 5. Phase with `track` high while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
 
 ![Phase against input amplitude](datasheet_amplitude.png)
 
-Figure 5. Phase against input amplitude at the held calibrated code at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-25 14:12 UTC.
+Figure 6. Phase against input amplitude at the held calibrated code at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
 
 ![Calibrated phase over mismatch draws](datasheet_draws.png)
 
-Figure 6. Histogram of the calibrated phase over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-25 14:12 UTC.
+Figure 7. Histogram of the calibrated phase over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
 
 ![Layout of apf](apf_layout.png)
 
-Figure 7. The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. The apf sign-off run of 2026-12-25 13:18 UTC checks this layout with DRC, LVS and extraction and simulates its rows on the extracted netlist.
+Figure 8. The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. The apf sign-off run of 2026-12-25 18:50 UTC checks this layout with DRC, LVS and extraction and simulates its rows on the extracted netlist.
 
 ## Not characterised
 
@@ -313,6 +345,7 @@ Figure 7. The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scrip
 - ESD, latch-up and pad behaviour are not characterised. The block has no pads of its own.
 - Only `apf` is drawn. cal_dac, cal_enable, the squarers, phase_xor, phase_filter and the StrongARM are simulated from their schematics with estimated wire loads. The search logic is placed and routed on its own by the flow, and the two are not joined in one layout.
 - Mismatch is simulated on transistors with 8 fixed-seed samples at tt only. The spread at the other corners rests on the model's draws.
+- With `track` high, PSRR and noise are not measured, and gain, THD and supply current are measured at tt only (cal_track). The model takes the detector's trip point, offsets and ripple at the corner's temperature when it finds the tracked code at the other temperatures.
 - PSRR is given at 1 MHz only, supply current at tt only, and the input frequency and amplitude on transistors only at 2.000 MHz and 150 mV, apart from the model agreement and amplitude figures.
 
 The rows below are judged at fewer corners than the others, for the reason given.
@@ -329,6 +362,12 @@ The rows below are judged at fewer corners than the others, for the reason given
 | `flow_setup_slack` | tt | the flow runs its own slow and fast corners |
 | `flow_hold_slack` | tt | the flow runs its own slow and fast corners |
 | `no_input_flagged` | tt | a search without input waits out its timeout at every corner alike; one corner shows the flag |
+| `track_phase` | tt | tracking repeats the search's own decisions, which the cal bench shows at every corner; the model gives the tracked phase over temperature at every corner |
+| `track_steps` | tt | one corner shows the loop acting |
+| `track_return` | tt | one corner shows the loop acting |
+| `track_gain` | tt | one corner shows that the running detector leaves the output as it is |
+| `track_thd` | tt | one corner shows that the running detector leaves the output as it is |
+| `track_supply` | tt | the specification gives the supply current at typical |
 | `flow_area` | tt | the flow runs its own slow and fast corners |
 | `flow_cells` | tt | the flow runs its own slow and fast corners |
 | `held_code_hot` | tt | calibrated at 27 C and warmed to the top of the range |
