@@ -17,7 +17,7 @@ biref iref 0 i = 5u*(temper+273.15)/300.15
 riref iref 0 10meg
 ciref iref 0 1p
 
-* code from the bench; detector held off by en low and done high
+* code from the bench; detector held off by en low, done high and track low
 vcode0 code0 0 {vdd*(floor(dac_code/1) - 2*floor(dac_code/2))}
 vcode1 code1 0 {vdd*(floor(dac_code/2) - 2*floor(dac_code/4))}
 vcode2 code2 0 {vdd*(floor(dac_code/4) - 2*floor(dac_code/8))}

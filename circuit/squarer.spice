@@ -25,9 +25,9 @@ xmcasp pre_p vdd cas_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=
 xcnp inp pre_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcnn inn pre_n sky130_fd_pr__cap_mim_m3_1 w=2.4 l=2.4
 * each gate to the opposite preamp output cancels most of the charge that the gate draws
-* as the tail follows the signal; top plates on the gates. inn takes the unit at which the
-* ripple on vcm is least (2.8 um overshoots, 0.24 mv at slow_cold). inp stays smaller,
-* because the preamp output carries the supply ripple onto vout through it
+* as the tail follows the signal; top plates on the gates. inn takes 2.4 um, the least
+* ripple on vcm of the units tried (2.8 um on both gates gave 0.24 mv at slow_cold). inp
+* stays smaller, because the preamp output carries the supply ripple onto vout through it
 xrloadn vdd pre_n vss sky130_fd_pr__res_high_po w=0.5 l=103.7
 xrloadp vdd pre_p vss sky130_fd_pr__res_high_po w=0.5 l=103.7
 * 70k: gain near 6, and the 5 uA per side keeps the cascodes in saturation at 1.62 v

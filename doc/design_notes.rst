@@ -191,14 +191,15 @@ THD and ripple on vcm at fast and cold at low supply
    gave 0.202 mV of ripple on ``vcm`` (row 0.2 mV) and 2.02 % THD (budget 2 %). Both come partly
    from the charge that the squarer input gates draw as their tails follow the signal, on ``vcm``
    for ``inn`` and on ``vout`` for the output squarer's ``inp``. Fix for the ripple: the
-   neutralization unit on ``inn`` from 2 to 2.4 um, which gave 0.179 mV there, 0.150 mV at fast_cold
-   and 0.156 mV at slow_cold; 2.8 um overshoots (0.236 mV at slow_cold). The THD was not mended. Larger units on
-   ``inp`` lower it, 2.008, 1.996 and 1.981 % with 2.4, 2.8 and 3.2 um, but the preamp outputs
-   sit on resistors from ``vdd`` and carry the supply ripple onto ``vout`` through that unit, and
-   PSRR at slow_hot fell to 39.99, 39.82 and 39.68 dB against the specification's stretch of
-   40 dB (40.13 dB with 2 um). Most of the THD is the allpass's own gm law at 150 mV (1.92 % at
-   fast_cold), so ``inp`` keeps 2 um and the crossing stands in ``signoff/pending``
-   (``crossing_thd_budget``). Figures from cal and psrr benches with ``apf`` extracted.
+   neutralization unit on ``inn`` from 2 to 2.4 um, which gave 0.179 mV there, 0.150 mV at
+   fast_cold and 0.156 mV at slow_cold; 2.8 um on both gates overshot (0.236 mV at slow_cold). The
+   THD was not mended. Larger units on ``inp`` lower it, 2.008, 1.996 and 1.981 % with 2.4, 2.8
+   and 3.2 um, but the preamp outputs sit on resistors from ``vdd`` and carry the supply ripple
+   onto ``vout`` through that unit, and PSRR at slow_hot fell to 39.99, 39.82 and 39.68 dB against
+   the specification's stretch of 40 dB (40.13 dB with 2 um). Most of the THD is the allpass's own
+   gm law at 150 mV (1.92 % at fast_cold), so ``inp`` keeps 2 um and the crossing stands in
+   ``signoff/pending`` (``crossing_thd_budget``). Figures from cal and psrr benches with ``apf``
+   extracted.
 
 One divider ratio cannot centre every corner
    The LSB of phase at the landing code runs from 0.28 degree at slow_hot to 1.21 degrees at
