@@ -409,10 +409,11 @@ of the earlier rows are from the schematic of the first release where they were 
        hold-off, which come about 1 ms after ``done``.
      - medium
      - Partly. Own rows require at least one step (``track_steps``) and the phase back within 1.5
-       degrees of the calibrated one (``track_return``); with the code held they read 0 steps and
-       1.52 degrees. Steps up, the hold-off and the probe are shown in the logic bench and judged
-       in the model only, because 1 ms at the transistor level takes more than an hour. The
-       cal_track run takes about 22 minutes on one thread at tt.
+       degrees of the calibrated one (``track_return``); before its first step the code held
+       reads 1.52 degrees from it. Steps up, the hold-off and the probe are shown in the logic
+       bench and judged in the model only, because they need about 1.3 ms of transient, some 50
+       minutes on one thread by scaling the cal_track run, which takes 13 minutes for 340 us at
+       tt (CI run of 59e4891).
      - ``track_steps``, ``track_return``, ``track_phase`` (``cal_track``); ``logic_bench``;
        ``model_tracked_yield``
    * - R33
@@ -421,8 +422,9 @@ of the earlier rows are from the schematic of the first release where they were 
        rows.
      - medium
      - Partly. The cal_track run gives gain, THD, supply current and ripple on ``vcm`` with the
-       detector running (0.23 dB, 0.60 %, 178.7 uA and 0.153 mV at tt, against 0.23 dB, 0.60 %,
-       179.0 uA and 0.153 mV with it stopped). PSRR and noise with the detector running are not
+       detector running (0.23 dB, 0.60 %, 178.8 uA and 0.132 mV at tt, against 0.23 dB, 0.60 %,
+       179.0 uA and 0.130 mV with it stopped, cal_track and cal benches of the CI run of
+       59e4891). PSRR and noise with the detector running are not
        measured, which the datasheet states.
      - ``track_gain``, ``track_thd``, ``track_supply`` (``cal_track``)
    * - R34

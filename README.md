@@ -67,7 +67,7 @@ The capacitor is four cap_mim_m3_1 units of 21.3 x 21.3 um from `vin` (bottom pl
 
 ### Reference current and drift
 
-The reference current is PTAT, 5 uA x T / 300.15 K, from the chip's bandgap. At a held code gm falls with mobility as the die warms, and a reference that rises with temperature holds it: with a fixed reference the phase at a held code drifted by about -0.1 degree per kelvin (80.3 and 97.4 degrees at 125 C and -40 C after calibrating at 27 C, first release). The DAC then covers the process and capacitor spread only. The part is calibrated once at start-up, and at the four corners the phase stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows held_code_hot, held_code_cold, held_code_far and model_held_yield). At ff and 1.62 V, calibrated at 125 C and cooled to -40 C, a held code reads 82.7 degrees, so a part whose die can cool far after start-up runs with `track` high, or is recalibrated by taking `en` low and high again.
+The reference current is PTAT, 5 uA x T / 300.15 K, from the chip's bandgap. At a held code gm falls with mobility as the die warms, and a reference that rises with temperature holds it: with a fixed reference the phase at a held code drifted by about -0.1 degree per kelvin (80.3 and 97.4 degrees at 125 C and -40 C after calibrating at 27 C, first release). The DAC then covers the process and capacitor spread only. The part is calibrated once at start-up, and at the four corners the phase stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows held_code_hot, held_code_cold, held_code_far and model_held_yield). At ff and 1.62 V, calibrated at 125 C and cooled to -40 C, a held code reads 82.7 degrees (tuning bench at the crossing, `apf` extracted, doc/crossings.rst), so a part whose die can cool far after start-up runs with `track` high, or is recalibrated by taking `en` low and high again.
 
 ### Search logic
 
@@ -97,7 +97,7 @@ With `track` high, `cal_enable` keeps the squarers, XOR and StrongARM running af
 | `probing` | the code was stepped up and no decision has yet read below there |
 | `timed_out` | the search ended for lack of input; such a search is not tracked |
 
-At code 0 or 63 `cal_error` stays high while the code stays there, and tracking goes on. While the input is missing no decision is taken, the code holds, and no flag rises. When `track` falls the detector stops at once and the logic stops at the second rising edge of `clk`; a decision in between reads the StrongARM's latch, which holds the previous decision, and a code stepped up but not yet confirmed goes back to the one below. The logic bench drives every one of these cases. On transistors the cal_track bench calibrates at tt with `track` high and then raises `iref` by 6 % (a transient cannot change the temperature): the phase at the held code rises from 89.91 to 91.43 degrees, and two steps down, 80 and 144 us after `done`, bring it back to 90.04 degrees (`signoff sim signoff/bhira_phase.toml cal_track --corner tt`, `apf` extracted). Steps up and the probe come about 1 ms after `done`, longer than a transistor run, and are shown in the logic bench and in the model only.
+At code 0 or 63 `cal_error` stays high while the code stays there, and tracking goes on. While the input is missing no decision is taken, the code holds, and no flag rises. When `track` falls the detector stops at once and the logic stops at the second rising edge of `clk`; a decision in between reads the StrongARM's latch, which holds the previous decision, and a code stepped up but not yet confirmed goes back to the one below. The logic bench drives every one of these cases. On transistors the cal_track bench calibrates at tt with `track` high and then raises `iref` by 6 % (a transient cannot change the temperature): the phase at the held code rises from 89.91 to 91.43 degrees, and two steps down, 80 and 144 us after `done`, bring it back to 90.04 degrees (cal_track bench of the CI run of 59e4891, `apf` extracted). Steps up and the probe come about 1 ms after `done`, longer than a transistor run, and are shown in the logic bench and in the model only.
 
 ### Model of errors and noise
 
@@ -126,7 +126,7 @@ Each mismatch figure is drawn on its own, about the mean of its eight samples, w
 
 ### Phase budget
 
-The model prints each term of the phase budget at each corner, from its own block simulations (`signoff run signoff/bhira_phase.toml`, bench `model`, `apf` extracted). The mismatch terms are one sigma at the 90 % upper bound of eight samples.
+The model prints each term of the phase budget at each corner, from its own block simulations (`signoff run signoff/bhira_phase.toml` in the CI run of commit 59e4891, bench `model`, `apf` extracted). The mismatch terms are one sigma at the 90 % upper bound of eight samples.
 
 | term, degrees | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
