@@ -19,17 +19,22 @@ $(COSIM_LIB): $(SAR_SOURCES)
 clean:
 	rm -rf $(COSIM_DIR)
 
-.PHONY: cal test pytest signoff
+.PHONY: cal test pytest signoff python-packages
+
+# the python packages of requirements.txt, installed only when one of them is missing
+python-packages:
+	@python3 -c "import numpy, pytest, matplotlib" 2>/dev/null || \
+	  python3 -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
 # whole circuit at typical, phase before and after calibration
-cal: cosim
+cal: cosim python-packages
 	signoff sim signoff/bhira_phase.toml cal --corner tt --samples 0
 
-pytest:
+pytest: python-packages
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff: cosim
+signoff: cosim python-packages
 	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config; \
@@ -43,8 +48,9 @@ test: pytest signoff
 # and outside CI; every run goes on after a failure or a missed row, and the target fails at the
 # end if any had one
 CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
-CROSSING_BENCHES := loop headroom psrr detector filter_step sa_offset squarer_offset
+CROSSING_BENCHES := loop headroom psrr detector detector60 filter_step sa_offset squarer_offset switch
 CROSSING_CAL := fast_hot_low fast_cold_low
+CROSSING_CAL60 := fast_hot_low slow_cold
 CROSSING_MODEL := fast_hot_low
 CROSSING_JOBS := 2
 CROSSING_DIR := build/crossings
@@ -52,9 +58,9 @@ CROSSING_DIR := build/crossings
 crossings: cosim
 	@mkdir -p $(CROSSING_DIR); failed=""; \
 	for run in $(foreach c,$(CROSSINGS),$(addsuffix @$(c),$(CROSSING_BENCHES))) $(addprefix cal@,$(CROSSING_CAL)) \
-	    $(addprefix model@,$(CROSSING_MODEL)); do \
+	    $(addprefix cal60@,$(CROSSING_CAL60)) $(addprefix model@,$(CROSSING_MODEL)); do \
 	  bench=$${run%@*}; corner=$${run#*@}; samples=""; \
-	  if [ $$bench = cal ] || [ $$bench = model ]; then samples="--samples 0"; fi; \
+	  case $$bench in cal|cal60|model) samples="--samples 0" ;; esac; \
 	  echo "== $$bench at $$corner"; \
 	  signoff sim crossings/crossings.toml $$bench --corner $$corner $$samples -j $(CROSSING_JOBS) \
 	    --out $(CROSSING_DIR)/$${bench}_$$corner > $(CROSSING_DIR)/$${bench}_$$corner.log 2>&1 \

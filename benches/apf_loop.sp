@@ -23,7 +23,7 @@ vxp xpsrc 0 1.0
 iib 0 ib {ib_bias}
 rib ib 0 10meg
 cib ib 0 1p
-xclosed vin vcm z z xp ib vdd 0 apf
+xclosed vin vcm z z xp ib vdd 0 0 apf
 
 * loop broken at x-
 vsignal_open sig_open 0 1.0
@@ -35,7 +35,7 @@ vxp_open xpsrc_open 0 1.0
 iib_open 0 ib_open {ib_bias}
 rib_open ib_open 0 10meg
 cib_open ib_open 0 1p
-xopen vin_open vcm_open z_open xm_open xp_open ib_open vdd 0 apf
+xopen vin_open vcm_open z_open xm_open xp_open ib_open vdd 0 0 apf
 
 * test source at z, its dc taken from the replica node so that the operating point is the closed loop's
 etest zdc 0 zr 0 1

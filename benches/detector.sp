@@ -20,8 +20,8 @@ ren ensrc en 1k
 
 xsquarera vin vcm en a vdd vss squarer
 xsquarerb vout vcm en b vdd vss squarer
-xxor a b x en vdd vss phase_xor
-xfilter x filt ref vdd vss phase_filter
+xxor a b x en vdd vss 0 phase_xor
+xfilter x filt ref vdd vss 0 phase_filter
 xcomparator filt ref clk en cmp vdd vss strongarm
 
 * start the ladder near its final level to keep the run short

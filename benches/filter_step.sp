@@ -5,7 +5,7 @@ vss vss 0 0
 
 * full-scale step at x, 1 us into the run
 vx x 0 pulse(0 {vdd} 1u 5n 5n 1 2)
-xfilter x filt ref vdd vss phase_filter
+xfilter x filt ref vdd vss 0 phase_filter
 
 * idle comparator, so its gates load filt and ref as in the chip
 vclk clk 0 {vdd}

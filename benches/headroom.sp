@@ -25,7 +25,7 @@ biref_search iref_search 0 i = 5u*(temper+273.15)/300.15
 riref_search iref_search 0 10meg
 ciref_search iref_search 0 1p
 xdac_search iref_search ib_search bit0 bit1 bit2 bit3 bit4 bit5 vdd 0 cal_dac
-xapf_search vin_search vcm_search z_search z_search xp_search ib_search vdd 0 apf
+xapf_search vin_search vcm_search z_search z_search xp_search ib_search vdd 0 0 apf
 cload_search z_search 0 80f
 rxp_search xp_search xp_search_src 10k
 vxp_search xp_search_src 0 1.0
@@ -41,7 +41,7 @@ biref iref 0 i = 5u*(temper+273.15)/300.15
 riref iref 0 10meg
 xdac iref ibdac bit0 bit1 bit2 bit3 bit4 bit5 vdd 0 cal_dac
 vmeas ibdac ib 0
-xapf vin vcm z xm xp ib vdd 0 apf
+xapf vin vcm z xm xp ib vdd 0 0 apf
 
 * replicas
 ftail1 vdd rtail1 vmeas 0.605

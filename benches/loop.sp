@@ -28,7 +28,7 @@ biref iref 0 i = 5u*(temper+273.15)/300.15
 riref iref 0 10meg
 ciref iref 0 1p
 xdac_closed iref ib bit0 bit1 bit2 bit3 bit4 bit5 vdd 0 cal_dac
-xclosed vin vcm z z xp ib vdd 0 apf
+xclosed vin vcm z z xp ib vdd 0 0 apf
 cload z 0 80f
 rxp xp xp_src 10k
 vxp xp_src 0 1.0
@@ -43,7 +43,7 @@ biref_open iref_open 0 i = 5u*(temper+273.15)/300.15
 riref_open iref_open 0 10meg
 ciref_open iref_open 0 1p
 xdac_open iref_open ib_open bit0 bit1 bit2 bit3 bit4 bit5 vdd 0 cal_dac
-xopen vin_open vcm_open z_open xm_open xp_open ib_open vdd 0 apf
+xopen vin_open vcm_open z_open xm_open xp_open ib_open vdd 0 0 apf
 rxp_open xp_open xp_open_src 10k
 vxp_open xp_open_src 0 1.0
 

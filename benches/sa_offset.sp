@@ -5,7 +5,7 @@ vss vss 0 0
 
 * filt side held by a dc source at x, so the operating point settles both ladders
 vx x 0 {vdd/2}
-xfilter x filt ref vdd vss phase_filter
+xfilter x filt ref vdd vss 0 phase_filter
 
 * one strobe: clk falls at 50 ns, and the decision is read 100 ns later
 vclk clksrc 0 pulse({vdd} 0 50n 5n 5n 1u 16u)

@@ -21,8 +21,8 @@ ren en_src en 1k
 
 xsquare_in vin vcm en sq_in vdd vss squarer
 xsquare_out vout vcm en sq_out vdd vss squarer
-xxor sq_in sq_out duty en vdd vss phase_xor
-xfilter duty filt ref vdd vss phase_filter
+xxor sq_in sq_out duty en vdd vss 0 phase_xor
+xfilter duty filt ref vdd vss 0 phase_filter
 
 .control
 set num_threads=1

@@ -1,40 +1,16 @@
-bhira_phase tuning at 150 mV, landing code and drift at a held code
+bhira_phase tuning at 150 mV, landing code and drift at a held code, at either target
 
 .include circuit/bhira_phase.spice
 
-.param dac_code=0
+.param dac_code=0 target_high=0
 
 vdd vdd 0 {vdd}
 
-* signal and common mode, each through 1 kOhm
+* signal through 1 kOhm
 vsignal signal_src 0 sin(1.0 0.15 2e6)
 rsignal signal_src vin 1k
-vcommon vcm_src 0 1.0
-rcommon vcm_src vcm 1k
 
-* reference current, ptat, 10 MOhm parallel 1 pF
-biref iref 0 i = 5u*(temper+273.15)/300.15
-riref iref 0 10meg
-ciref iref 0 1p
-
-* code from the bench; detector held off by en low, done high and track low
-vcode0 code0 0 {vdd*(floor(dac_code/1) - 2*floor(dac_code/2))}
-vcode1 code1 0 {vdd*(floor(dac_code/2) - 2*floor(dac_code/4))}
-vcode2 code2 0 {vdd*(floor(dac_code/4) - 2*floor(dac_code/8))}
-vcode3 code3 0 {vdd*(floor(dac_code/8) - 2*floor(dac_code/16))}
-vcode4 code4 0 {vdd*(floor(dac_code/16) - 2*floor(dac_code/32))}
-vcode5 code5 0 {vdd*(floor(dac_code/32) - 2*floor(dac_code/64))}
-venable en 0 0
-vdone done 0 {vdd}
-vtrack track 0 0
-vclock clk 0 {vdd}
-
-* loads
-cload vout 0 50f
-riout iout iout_src 10k
-viout iout_src 0 1.0
-
-xdut vdd 0 vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp sq_in sq_out track bhira_phase
+.include benches/held_code.inc
 
 * die temperature, read back to pick the far end of the range
 btemperature die_temp 0 v = temper
@@ -59,10 +35,16 @@ let far_temp = 125
 
 * the search keeps the last code whose edge phase is at or below the detector's trip point, as the
 * calibration does, so the held-code runs hold the code that a cal run lands on. the trip is
-* 180 x 0.50311 degrees, the ratio of the phase_filter reference divider
+* 180 x 0.50311 degrees at 90, the ratio of the phase_filter reference divider, and
+* 180 x (1 - 0.66394) at 60, where the xnor's duty falls as the phase rises
 let trip = 180*0.50311
 let code = 0
 let weight = 32
+let trial = 0
+op
+if v(target_held) gt v(vdd)/2
+  let trip = 180*(1 - 0.66394)
+end
 while weight >= 1
   let trial = code + weight
   alterparam dac_code = $&trial

@@ -1,5 +1,5 @@
 * vdta allpass core, gm1 and gm2 as degenerated nfet_01v8_lvt pairs with the mim capacitor
-.subckt apf vin vcm z xm xp ib vdd vss
+.subckt apf vin vcm z xm xp ib vdd vss sel
 
 * bias from ib
 xbias_diode ib ib vss vss sky130_fd_pr__nfet_01v8 w=76 l=1 ad=22.04 as=22.04 pd=152.58 ps=152.58 $ i_b reference, wide so ib sits low for the dac
@@ -46,13 +46,40 @@ xsource2pf mirror2p pbias2 vdd vdd sky130_fd_pr__pfet_01v8 w=62.8 l=4 ad=18.212 
 xmirror2p_diode mirror2p mirror2p vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ w/l 1/2 lifts mirror2p, so xin2p stays saturated at the z crest at ff, 1.62 v and 125 c
 xmirror2p_out xp mirror2p vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the diode
 
-* allpass capacitor, four equal units with the bottom plate on vin
+* allpass capacitor, four fixed units with the bottom plate on vin
 * the mim generator draws at most 30 x 30 um, so the schematic splits the capacitor as the layout does.
 * the model leaves out the 44 ff of edge capacitance that extraction finds on each drawn unit, and
-* z carries about 60 ff of wiring, so the units are sized for 3.9 pf in all as drawn
-xcap1 z vin sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3 $ 0.92 pf each in the model, 0.97 pf extracted
-xcap2 z vin sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
-xcap3 z vin sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
-xcap4 z vin sky130_fd_pr__cap_mim_m3_1 w=21.3 l=21.3
+* z carries about 60 ff of wiring. the units are 2.4 % smaller than 3.9 pf as drawn, which pays for what
+* the disabled switched units add at z, so c x sqrt(1 + c*/c) at slow_hot keeps its value
+xcap1 z vin sky130_fd_pr__cap_mim_m3_1 w=21.04 l=21.04 $ 0.90 pf each in the model
+xcap2 z vin sky130_fd_pr__cap_mim_m3_1 w=21.04 l=21.04
+xcap3 z vin sky130_fd_pr__cap_mim_m3_1 w=21.04 l=21.04
+xcap4 z vin sky130_fd_pr__cap_mim_m3_1 w=21.04 l=21.04
+
+* switched units for 60 degrees, each on a plate node of its own
+* a disabled unit is held shorted by its keeper, so only its plate's parasitics load z
+xcap5 z plate5 sky130_fd_pr__cap_mim_m3_1 w=21.05 l=21.05 $ about a fixed unit; seven units give 1.70 c extracted at slow_hot
+xcap6 z plate6 sky130_fd_pr__cap_mim_m3_1 w=21.05 l=21.05
+xcap7 z plate7 sky130_fd_pr__cap_mim_m3_1 w=21.05 l=21.05
+
+* series switches, on with sel high; the n-well rides on vin, so there is no body effect at the vin trough
+xswitch5 plate5 gate vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ near 1 kohm at 0.85 v and slow_cold, 1 ns with its unit
+xswitch6 plate6 gate vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xswitch5
+xswitch7 plate7 gate vin vin sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xswitch5
+
+* keepers from each plate to z, on with sel low
+xkeeper5 plate5 gate z vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ dc only; leakage at the plate is picoamperes, so even weak inversion at 1.62 v holds it
+xkeeper6 plate6 gate z vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xkeeper5
+xkeeper7 plate7 gate z vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xkeeper5
+
+* sel buffer, gate high at 90 degrees
+* the off gates face z through the switch overlap, so the pull-up and the gate capacitor filter the
+* vdd ripple on the gate to about 4 % at 1 mhz. the gate then settles about 20 us after sel falls
+xsel_up1 pullup1 sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ four in series, near 2 mohm at slow_hot; the model has no longer pfet
+xsel_up2 pullup2 sel pullup1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xsel_up1
+xsel_up3 pullup3 sel pullup2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xsel_up1
+xsel_up4 gate sel pullup3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matches xsel_up1
+xgate_filter vss gate vss vss sky130_fd_pr__nfet_01v8 w=60 l=5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ about 2 pf in inversion, a pole near 40 khz at slow_hot with the pull-up
+xsel_down gate sel vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the gates at vss against the vin swing at 60 degrees
 
 .ends apf

@@ -20,15 +20,17 @@ set_input_delay -clock clk -clock_fall -min 2 [get_ports cmp]
 set_input_delay -clock clk -max 5 [get_ports en]
 set_input_delay -clock clk -min 0.5 [get_ports en]
 
-# track is a static strap, taken through a two-flop synchronizer
-set_false_path -from [get_ports track]
+# track and target are static straps; track passes a two-flop synchronizer,
+# and target is followed only while the first en flop is low
+set_false_path -from [get_ports {track target}]
 
-# code, done and cal_error go to the DAC switches and the chip's logic
-set outputs [get_ports {code[*] done cal_error}]
+# code, done and cal_error go to the DAC switches and the chip's logic, and
+# target_held to the switched units, the detector sense and the divider tap
+set outputs [get_ports {code[*] done cal_error target_held}]
 set_output_delay -clock clk -max 5 $outputs
 set_output_delay -clock clk -min 0 $outputs
 
 # electrical
-set_input_transition 0.3 [get_ports {clk en track}]
+set_input_transition 0.3 [get_ports {clk en track target}]
 set_input_transition 1.0 [get_ports {cmp sq_in sq_out}]
 set_load 0.02 $outputs

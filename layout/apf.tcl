@@ -34,10 +34,29 @@ set devices {
     xsource2mf          pfet_01v8        15.7  4     2  mirror2m  pbias     vdd
     xsource2pz          pfet_01v8        15.7  4     4  xp        pbias2    vdd
     xsource2pf          pfet_01v8        15.7  4     4  mirror2p  pbias2    vdd
+    xswitch5            pfet_01v8_lvt    5     0.35  4  plate5    gate      vin
+    xswitch6            pfet_01v8_lvt    5     0.35  4  plate6    gate      vin
+    xswitch7            pfet_01v8_lvt    5     0.35  4  plate7    gate      vin
+    xkeeper5            nfet_01v8_lvt    0.42  0.5   1  plate5    gate      z
+    xkeeper6            nfet_01v8_lvt    0.42  0.5   1  plate6    gate      z
+    xkeeper7            nfet_01v8_lvt    0.42  0.5   1  plate7    gate      z
+    xsel_down           nfet_01v8_lvt    1     0.5   1  gate      sel       vss
+    xsel_up1            pfet_01v8        0.42  8     1  pullup1   sel       vdd
+    xsel_up2            pfet_01v8        0.42  8     1  pullup2   sel       pullup1
+    xsel_up3            pfet_01v8        0.42  8     1  pullup3   sel       pullup2
+    xsel_up4            pfet_01v8        0.42  8     1  gate      sel       pullup3
+    xgate_filter        nfet_01v8        10    5     6  vss       gate      vss
 }
+
+# bodies other than the rails; the switches' n-well rides on vin
+set bodies {xswitch5 vin xswitch6 vin xswitch7 vin}
 
 # rows from the bottom: fingers a unit, then the units from the left, dummies as d
 set rows {
+    {1 xgate_filter xgate_filter xgate_filter xgate_filter xgate_filter xgate_filter}
+    {1 d xkeeper5 xkeeper6 xkeeper7 xsel_down d}
+    {2 d xswitch5 xswitch6 xswitch7 xswitch7 xswitch6 xswitch5 d}
+    {1 d xsel_up1 xsel_up2 xsel_up3 xsel_up4 d}
     {1 d xbias_diode xtail1a xtail1b xbias_diode xbias_source_sink xbias2_sink xbias_diode xtail1a xtail1b xbias_diode
        xbias_diode xtail1b xtail1a xbias_diode xbias2_sink xbias_source_sink xbias_diode xtail1b xtail1a xbias_diode d}
     {1 d xtail2ma xtail2mb xtail2pa xtail2pb xtail2ma xtail2mb xtail2pa xtail2pb
@@ -53,11 +72,13 @@ set rows {
 }
 
 # allpass capacitor units and the nets of their plates
-set capacitor {w 21.3 l 21.3 nx 1 ny 4}
+set capacitor {w 21.04 l 21.04 nx 1 ny 4}
+set switched {w 21.05 l 21.05 nx 1 ny 3}
+set switched_plates {plate5 plate6 plate7}
 set top_plate z
 set bottom_plate vin
 
-set ports {vin vcm z xm xp ib vdd vss}
+set ports {vin vcm z xm xp ib vdd vss sel}
 
 # drawing pitches in um
 set unit_gap 0.7
@@ -99,6 +120,12 @@ proc read_rects {cell} {
     }
     close $handle
     return $rects
+}
+
+proc body_of {name model} {
+    global bodies
+    if {[dict exists $bodies $name]} { return [dict get $bodies $name] }
+    return [expr {[string match p* $model] ? "vdd" : "vss"}]
 }
 
 proc device_geometry {cell} {
@@ -214,7 +241,7 @@ foreach row $rows {
         if {$token eq "d"} {
             set neighbour [lindex $tokens [expr {$i == 0 ? 1 : $i - 1}]]
             set info [dict get $device_table $neighbour]
-            set rail [expr {[string match p* [dict get $info model]] ? "vdd" : "vss"}]
+            set rail [body_of $neighbour [dict get $info model]]
             set info [dict merge $info [dict create drain $rail gate $rail source $rail]]
         } else {
             set info [dict get $device_table $token]
@@ -230,7 +257,8 @@ foreach row $rows {
         lappend units [list $token $info $cell $geometry]
     }
     set pmos [string match p* $model]
-    set rail [expr {$pmos ? "vdd" : "vss"}]
+    set rail [body_of [lindex $units 0 0] $model]
+    if {[lindex $units 0 0] eq "d"} { set rail [body_of [lindex $units 1 0] $model] }
 
     set gate_nets {}
     set diffusion_nets {}
@@ -318,7 +346,7 @@ set order {}
 foreach net $nets {
     set ys [lsort -unique -real [lmap point [dict get $tracks $net] {lindex $point 0}]]
     if {[llength $ys] > 1 || $net in $ports} {
-        if {$net ni [list $top_plate $bottom_plate]} { lappend order $net }
+        if {$net ni [list $top_plate $bottom_plate] && $net ni $switched_plates} { lappend order $net }
     }
 }
 lappend order $top_plate $bottom_plate
@@ -330,27 +358,7 @@ foreach net $order {
     incr k
 }
 
-# metal 2 tracks
 set trunk_span [dict create]
-dict for {net points} $tracks {
-    set by_y [dict create]
-    foreach point $points {
-        lassign $point y x
-        dict lappend by_y $y $x
-    }
-    dict for {y xs} $by_y {
-        set xs [lsort -real $xs]
-        set x1 [expr {[lindex $xs 0] - 0.2}]
-        set x2 [expr {[lindex $xs end] + 0.2}]
-        if {[dict exists $trunk_x $net]} {
-            set tx [dict get $trunk_x $net]
-            set x2 [expr {$tx + 0.2}]
-            via_at via2 $tx $y 0.28
-            dict lappend trunk_span $net $y
-        }
-        paint_box m2 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
-    }
-}
 
 # capacitor array east of the trunks
 set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$capacitor bconnect 0 tconnect 1]
@@ -374,7 +382,56 @@ paint_box m3 [expr {$cx + $p1}] [expr {$cy + $p2}] [expr {$cx + $p3}] [expr {$cy
 paint_box m3 [expr {$bottom_x - 0.2}] [expr {$cy - 1.0}] [expr {$cx + $p1}] [expr {$cy + 1.0}]
 dict lappend trunk_span $bottom_plate $cy
 
-# top plate stubs joined above the array, then west to their trunk
+# switched units in a column of their own east of the fixed ones, tops level with theirs
+set switched_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$switched bconnect 0 tconnect 1]
+writeall force $switched_cell
+set switched_rects [read_rects $switched_cell]
+load apf
+set splate [list 1e9 1e9 -1e9 -1e9]
+foreach r [dict get $switched_rects metal3] {
+    lassign $r a b c d
+    lassign $splate q1 q2 q3 q4
+    set splate [list [expr {min($q1, $a)}] [expr {min($q2, $b)}] [expr {max($q3, $c)}] [expr {max($q4, $d)}]]
+}
+lassign $splate q1 q2 q3 q4
+set sx [expr {$cx + $p3 + 2.0 - $q1}]
+set sy [expr {$cy + $p4 - $q4}]
+getcell $switched_cell child 0 0 parent [internal $sx] [internal $sy]
+
+# plate trunks east of the column, the lowest unit's nearest so that no strap crosses a trunk
+set unit_ys [lsort -real -decreasing [lmap r [dict get $switched_rects mimcapcontact] \
+    {expr {$sy + ([lindex $r 1] + [lindex $r 3]) / 2.0}}]]
+set k 0
+foreach net [lreverse $switched_plates] y [lreverse $unit_ys] {
+    set x [expr {$sx + $q3 + 1.5 + $k * $trunk_pitch}]
+    dict set trunk_x $net $x
+    paint_box m3 [expr {$sx + $q3 - 0.1}] [expr {$y - 1.0}] [expr {$x + 0.2}] [expr {$y + 1.0}]
+    dict lappend trunk_span $net $y
+    incr k
+}
+
+# metal 2 tracks
+dict for {net points} $tracks {
+    set by_y [dict create]
+    foreach point $points {
+        lassign $point y x
+        dict lappend by_y $y $x
+    }
+    dict for {y xs} $by_y {
+        set xs [lsort -real $xs]
+        set x1 [expr {[lindex $xs 0] - 0.2}]
+        set x2 [expr {[lindex $xs end] + 0.2}]
+        if {[dict exists $trunk_x $net]} {
+            set tx [dict get $trunk_x $net]
+            set x2 [expr {$tx + 0.2}]
+            via_at via2 $tx $y 0.28
+            dict lappend trunk_span $net $y
+        }
+        paint_box m2 $x1 [expr {$y - 0.18}] $x2 [expr {$y + 0.18}]
+    }
+}
+
+# top plate stubs of both columns joined above them, then west to their trunk
 set stubs {}
 foreach r [dict get $cap_rects metal4] {
     lassign $r a b c d
@@ -382,7 +439,14 @@ foreach r [dict get $cap_rects metal4] {
 }
 set bar_y1 [expr {$cy + [lindex $stubs 0 3]}]
 set bar_y2 [expr {$bar_y1 + 0.6}]
-set bar_x2 [expr {$cx + [tcl::mathfunc::max {*}[lmap r $stubs {lindex $r 2}]]}]
+set switched_stubs {}
+foreach r [dict get $switched_rects metal4] {
+    lassign $r a b c d
+    if {$d > $q4 + 0.05} { lappend switched_stubs $r }
+}
+set bar_x2 [expr {$sx + [tcl::mathfunc::max {*}[lmap r $switched_stubs {lindex $r 2}]]}]
+set stub_top [expr {$sy + [lindex $switched_stubs 0 3]}]
+if {abs($stub_top - $bar_y1) > 0.001} { error "the top plate stubs of the two columns end at $bar_y1 and $stub_top" }
 set top_x [dict get $trunk_x $top_plate]
 paint_box m4 [expr {$top_x - 0.3}] $bar_y1 $bar_x2 $bar_y2
 via_at via3 $top_x [expr {($bar_y1 + $bar_y2) / 2.0}] 0.32
@@ -403,6 +467,14 @@ foreach net $ports {
     label $net c metal3
     port make $index
     incr index
+}
+
+# plate nets named for the benches
+foreach net $switched_plates {
+    set x [dict get $trunk_x $net]
+    set y [lindex [lsort -real [dict get $trunk_span $net]] end]
+    box values [internal [expr {$x - 0.2}]] [internal [expr {$y - 0.1}]] [internal [expr {$x + 0.2}]] [internal [expr {$y + 0.3}]]
+    label $net c metal3
 }
 
 select top cell

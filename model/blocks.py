@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,10 @@ import numpy as np
 DECKS = Path(__file__).resolve().parent / "decks"
 TWO_PI_F = 2 * np.pi * 2e6
 ECHO = re.compile(r"^(\w+) = (\S+)$")
+
+# the phase targets, and the node that sel, sense and tap are tied to for each
+TARGETS = {90: "0", 60: "vdd"}
+SENSE = {90: 1, 60: -1}
 
 
 class BlockError(Exception):
@@ -64,9 +69,16 @@ def run(corner, deck, folder, fill=None, temp=None, seed=None):
     (folder / "run.sp").write_text(
         f"{deck} for the model\n.include header.spice\n.include {corner.netlist}\n{body}\n.end\n")
 
+    start = time.monotonic()
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, text=True)
+    elapsed = time.monotonic() - start
+
+    # seconds of each block simulation, for the model's own cost
+    place = folder.relative_to(corner.folder) if folder.is_relative_to(corner.folder) else folder
+    with open(corner.folder / "model_timing.csv", "a") as timing:
+        timing.write(f"{place},{deck},{elapsed:.1f}\n")
     text = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise BlockError(f"ngspice failed on {deck} in {folder} (exit {result.returncode})")
@@ -120,56 +132,84 @@ def squarer_load(corner, folder, temp=None):
 def apf_tables(corner, folder, codes, temp=None):
     """Static curves, bias current and 2 MHz admittances of apf at each code, with the squarer load at z.
 
+    The result holds under each target (90, 60) the static curves and bias, which both
+    share because the switched units block dc, and that target's admittances, taken with
+    sel low and high. gm2 alone comes from a second copy in a deck of its own, which keeps
+    that copy out of the dc sweeps.
+
     The squarer is simulated on its own because a comparator held at its threshold makes
     every point of a dc sweep start again from gmin stepping.
     """
     folder = Path(folder)
     load_conductance, load_capacitance = squarer_load(corner, folder / "load", temp=temp)
-    run(corner, "apf_block.sp", folder, {"CODES": " ".join(str(code) for code in codes)}, temp=temp)
-    result = {"code": np.array(codes), "voltage": None, "sink_vin": [], "sink_z": [],
-              "bias": [], "gm1": [], "c": [], "gm2": [], "gm2_total": [], "c_total": []}
+    fill = {"CODES": " ".join(str(code) for code in codes)}
+    run(corner, "apf_block.sp", folder, fill, temp=temp)
+    run(corner, "apf_gm2.sp", folder / "gm2", fill, temp=temp)
+    shared = {"code": np.array(codes), "voltage": None, "sink_vin": [], "sink_z": [], "bias": []}
+    targets = {target: {"gm1": [], "c": [], "gm2": [], "gm2_total": [], "c_total": []} for target in TARGETS}
     for code in codes:
         vin_curve = table(folder / f"apf_vin_{code}.txt", 2)
-        z_curve = table(folder / f"apf_z_{code}.txt", 3)
-        if result["voltage"] is None:
-            result["voltage"] = vin_curve[:, 0]
-        if not (np.allclose(vin_curve[:, 0], result["voltage"]) and np.allclose(z_curve[:, 0], result["voltage"])):
+        z_curve = table(folder / f"apf_z_{code}.txt", 2)
+        if shared["voltage"] is None:
+            shared["voltage"] = vin_curve[:, 0]
+        if not (np.allclose(vin_curve[:, 0], shared["voltage"]) and np.allclose(z_curve[:, 0], shared["voltage"])):
             raise BlockError(f"code {code}: the sweeps do not share one voltage grid")
-        result["sink_vin"].append(vin_curve[:, 1])
-        result["sink_z"].append(z_curve[:, 1])
+        shared["sink_vin"].append(vin_curve[:, 1])
+        shared["sink_z"].append(z_curve[:, 1])
 
         operating = table(folder / f"apf_op_{code}.txt", 3)
-        result["bias"].append(operating[0, 1])
+        shared["bias"].append(operating[0, 1])
 
         # columns: frequency, then real and imaginary part of each current
-        from_vin = table(folder / f"apf_ac_vin_{code}.txt", 3)[0]
-        from_z = table(folder / f"apf_ac_z_{code}.txt", 5)[0]
-        if abs(from_vin[0] - 2e6) > 1 or abs(from_z[0] - 2e6) > 1:
-            raise BlockError(f"code {code}: the admittances are not at 2 MHz")
-        result["gm1"].append(from_vin[1])
-        result["c"].append(-from_vin[2] / TWO_PI_F)
-        result["gm2_total"].append(from_z[1] + load_conductance)
-        result["c_total"].append(from_z[2] / TWO_PI_F + load_capacitance)
-        result["gm2"].append(-from_z[3])
-    for key in result:
+        for target, result in targets.items():
+            from_vin = table(folder / f"apf_ac_vin_{target}_{code}.txt", 3)[0]
+            from_z = table(folder / f"apf_ac_z_{target}_{code}.txt", 3)[0]
+            alone = table(folder / "gm2" / f"apf_gm2_{target}_{code}.txt", 3)[0]
+            if abs(from_vin[0] - 2e6) > 1 or abs(from_z[0] - 2e6) > 1 or abs(alone[0] - 2e6) > 1:
+                raise BlockError(f"code {code}: the admittances at {target} degrees are not at 2 MHz")
+            result["gm1"].append(from_vin[1])
+            result["c"].append(-from_vin[2] / TWO_PI_F)
+            result["gm2_total"].append(from_z[1] + load_conductance)
+            result["c_total"].append(from_z[2] / TWO_PI_F + load_capacitance)
+            result["gm2"].append(-alone[1])
+    for key in shared:
         if key != "voltage":
-            result[key] = np.array(result[key])
-    if np.any(result["bias"] <= 0) or np.any(result["gm1"] <= 0) or np.any(result["c"] <= 0):
-        raise BlockError("apf block: a bias current, gm1 or C is not positive")
-    result["g_star"] = result["gm2_total"] - result["gm2"]
-    result["c_star"] = result["c_total"] - result["c"]
-    result["bias_voltage"] = table(folder / f"apf_op_{codes[len(codes) // 2]}.txt", 3)[0, 2]
-    return result
+            shared[key] = np.array(shared[key])
+    if np.any(shared["bias"] <= 0):
+        raise BlockError("apf block: a bias current is not positive")
+    shared["bias_voltage"] = table(folder / f"apf_op_{codes[len(codes) // 2]}.txt", 3)[0, 2]
+
+    tables = {}
+    for target, result in targets.items():
+        result = {key: np.array(value) for key, value in result.items()}
+        if np.any(result["gm1"] <= 0) or np.any(result["c"] <= 0):
+            raise BlockError(f"apf block: gm1 or C at {target} degrees is not positive")
+        result["g_star"] = result["gm2_total"] - result["gm2"]
+        result["c_star"] = result["c_total"] - result["c"]
+        tables[target] = {**shared, **result}
+
+    # sel adds three units to the four, so C must grow by about 1.75 at 60 degrees
+    growth = tables[60]["c"] / tables[90]["c"]
+    if np.any(growth < 1.5) or np.any(growth > 2.0):
+        raise BlockError(f"apf block: C grows by {growth.min():.3g} to {growth.max():.3g} with sel high, "
+                         "not by about 1.75")
+    return tables
 
 
-def detector(corner, folder):
-    """Trip point and slope of the detector chain, its ripple, and the filter residue 15 us after a step."""
-    run(corner, "detector.sp", folder)
+def detector(corner, folder, target):
+    """Trip point and slope of the detector chain, its ripple, and the filter residue 15 us after a step.
+
+    The slope is that of filt - ref against the phase lead, so it is negative at 60 degrees,
+    where the XNOR's duty falls as the phase rises.
+    """
+    leads = (target - 2, target + 2)
+    run(corner, "detector.sp", folder, {"TARGET": TARGETS[target], "LEAD_LOW": str(leads[0]),
+                                        "LEAD_HIGH": str(leads[1])})
     folder = Path(folder)
     window = (22e-6, 26e-6)
-    leads = {}
+    means = {}
     ripple = []
-    for lead in (88, 92):
+    for lead in leads:
         data = table(folder / f"detector_lead{lead}.txt", 4)
         time = data[:, 0]
         if time[-1] < window[1] * 0.999:
@@ -177,14 +217,17 @@ def detector(corner, folder):
         grid = np.linspace(*window, 8001)
         filt = np.interp(grid, time, data[:, 1])
         ref = np.interp(grid, time, data[:, 2])
-        leads[lead] = float(np.mean(filt - ref))
+        means[lead] = float(np.mean(filt - ref))
         cycles = filt[:-1].reshape(8, 1000)
         ripple.append(float(np.mean(cycles.max(axis=1) - cycles.min(axis=1))))
         step = data
-    slope = (leads[92] - leads[88]) / 4
-    if slope <= 0:
-        raise BlockError("the detector's output does not rise with the phase lead")
-    trip = 88 - leads[88] / slope
+    slope = (means[leads[1]] - means[leads[0]]) / (leads[1] - leads[0])
+    if np.sign(slope) != SENSE[target]:
+        raise BlockError(f"the detector's output at {target} degrees does not "
+                         f"{'rise' if SENSE[target] > 0 else 'fall'} with the phase lead")
+    trip = leads[0] - means[leads[0]] / slope
+    if abs(trip - target) > 5:
+        raise BlockError(f"the detector at {target} degrees trips at {trip:.4g} degrees")
     step_time, step_value = step[:, 0], step[:, 3]
     supply = corner.vdd
     residue = (supply - float(np.interp(16e-6, step_time, step_value))) / supply
@@ -193,21 +236,28 @@ def detector(corner, folder):
 
 
 def strongarm_offset(corner, folder, seed=None):
+    """StrongARM offset between the filter's ladders, with ref on the tap of each target."""
     values = run(corner, "strongarm.sp", folder, seed=seed)
-    offset = echoed(values, "strongarm_offset_v", "strongarm.sp")
-    if abs(offset) > 0.399:
-        raise BlockError(f"the strongarm offset in {folder} lies outside the searched +/- 400 mV")
-    return offset
+    offsets = {}
+    for target in TARGETS:
+        offset = echoed(values, f"strongarm_offset{target}_v", "strongarm.sp")
+        if abs(offset) > 0.0999:
+            raise BlockError(f"the strongarm offset at {target} degrees in {folder} lies outside the searched "
+                             "+/- 100 mV")
+        offsets[target] = offset
+    return offsets
 
 
 def mismatch_draw(corner, folder, seed, bias_voltage):
     """Squarer offsets and delays, divider ratio and dac bit currents of one mismatch draw."""
     run(corner, "mismatch.sp", folder, {"BIAS": f"{bias_voltage:.6g}"}, seed=seed)
+    return read_mismatch(folder, seed, corner.vdd)
+
+
+def read_mismatch(folder, seed, supply, ramp_end=3.4e-6, tone_start=3.5e-6):
     folder = Path(folder)
     wave = table(folder / "mismatch_squarer_tran.txt", 6)
     time = wave[:, 0]
-    supply = corner.vdd
-    ramp_end, tone_start = 6.4e-6, 6.5e-6
 
     # offset: the input against vcm where the output crosses half the supply, ramping up and down
     offsets = []
@@ -230,12 +280,15 @@ def mismatch_draw(corner, folder, seed, bias_voltage):
             edges.append(edge - crossing)
         delays.append(sum(edges) / 2)
 
-    divider = table(folder / "mismatch_divider.txt", 3)[0]
+    ratios = {}
+    for target in TARGETS:
+        divider = table(folder / f"mismatch_divider{target}.txt", 3)[0]
+        ratios[target] = divider[1] / divider[2]
     bits = {}
     for code in (0, 1, 2, 4, 8, 16, 32, 63):
         bits[code] = table(folder / f"mismatch_dac_{code}.txt", 2)[0, 1]
     return {"offset_in": offsets[0], "offset_out": offsets[1], "delay_in": delays[0],
-            "delay_out": delays[1], "ratio": divider[1] / divider[2], "dac": bits}
+            "delay_out": delays[1], "ratio": ratios, "dac": bits}
 
 
 def _first_crossing(time, value, level, rising, after):
@@ -259,15 +312,16 @@ def _last_crossing(time, value, level, rising, before):
     return found
 
 
-def noise(corner, folder, code):
-    values = run(corner, "noise.sp", folder, {"CODE": str(code)})
+def noise(corner, folder, code, target):
+    values = run(corner, "noise.sp", folder, {"CODE": str(code), "TARGET": TARGETS[target]})
     return {name: echoed(values, name, "noise.sp") for name in ("apf_noise_in_v", "apf_noise_out_v", "filter_noise_v")}
 
 
-def tracking(corner, folder, code, frequencies, amplitudes):
+def tracking(corner, folder, code, target, frequencies, amplitudes):
     """Transistor waveforms of apf at one code over frequency at 150 mV, and over amplitude at 2 MHz."""
     run(corner, "tracking.sp", folder, {
         "CODE": str(code),
+        "TARGET": TARGETS[target],
         "FREQUENCIES": " ".join(f"{frequency:g}" for frequency in frequencies),
         "AMPLITUDES": " ".join(f"{amplitude:g}" for amplitude in amplitudes)})
     folder = Path(folder)

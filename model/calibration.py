@@ -35,21 +35,27 @@ def dac_current(code, base, bits):
     return total
 
 
-def search(detected, threshold):
+def search(detected, threshold, sense=1, keep_when_high=None):
     """Six decisions, most significant bit first.
 
     detected(trial, previous) gives the phase that the detector sees at the strobe for
-    each draw, and threshold(step) the phase at which it flips; a trial bit is cleared
-    when the phase is above it, as the logic does.
+    each draw, and threshold(step) the phase at which it flips. sense is the sign of
+    filt - ref against that phase: +1 with the XOR at 90 degrees, -1 with the XNOR at 60.
+    The StrongARM is high when filt is above ref; the logic clears the trial bit on a high
+    decision at 90 degrees and keeps it at 60, so keep_when_high follows the sense unless
+    it is given.
     """
+    if keep_when_high is None:
+        keep_when_high = sense < 0
     first = 1 << (BITS - 1)
     code = np.zeros(np.shape(threshold(0)), dtype=int)
     previous = np.full_like(code, first)
     for step in range(BITS):
         weight = first >> step
         trial = code | weight
-        above = detected(trial, previous) > threshold(step)
-        code = np.where(above, code, trial)
+        high = sense * (detected(trial, previous) - threshold(step)) > 0
+        keep = high if keep_when_high else ~high
+        code = np.where(keep, trial, code)
         previous = trial
     return code
 

@@ -7,7 +7,9 @@ module bhira_sar (
     input  logic       track,
     output logic [5:0] code,
     output logic       done,
-    output logic       cal_error
+    output logic       cal_error,
+    input  logic       target,
+    output logic       target_held
 );
 
   // every register is zero in the reset state, so the code is stored with
@@ -28,6 +30,8 @@ module bhira_sar (
   localparam int HOLDOFF_BITS = $clog2(PROBE_WAIT + 1);
 
   logic [1:0] enable_sync;
+  logic       target_taken;
+  logic       above;
   logic [5:0] code_stored;
   logic [2:0] step;
   logic [WAIT_BITS-1:0] waited;
@@ -94,10 +98,24 @@ module bhira_sar (
   assign matched = (in_sampled == request) && (out_sampled == request);
   assign active  = matched && matched_before;
 
+  // target, followed while the first en flop is low and frozen from the edge
+  // that sets it until en falls. The copy is loaded on that same edge, so the
+  // mux changes over between equal levels, and it needs no reset because the
+  // mux passes the pin while the copy may be stale.
+  always_ff @(posedge clk) begin
+    if (!enable_sync[0]) target_taken <= target;
+  end
+
+  assign target_held = enable_sync[0] ? target_taken : target;
+
+  // the 60 degree detector compares the xnor, so cmp high means the phase is
+  // below the trip point there
+  assign above = cmp ^ target_held;
+
   // decision
   always_comb begin
     trial     = FIRST_TRIAL >> step;
-    decided   = cmp ? (code & ~trial) : code;
+    decided   = above ? (code & ~trial) : code;
     next_code = decided | (trial >> 1);
     rail      = (next_code == 6'd0) || (next_code == 6'd63);
   end
@@ -113,10 +131,10 @@ module bhira_sar (
   // tracking step, one lsb after TRACK_AGREE decisions of one sense; a code
   // stepped up is a probe until a decision below confirms it, and a probe left
   // when tracking stops goes back to the code below
-  assign agreeing  = (agreed != '0) && (agreed_above == cmp);
+  assign agreeing  = (agreed != '0) && (agreed_above == above);
   assign step_due  = agreeing && (agreed == AGREE_BITS'(TRACK_AGREE - 1));
-  assign step_down = follow && step_due && cmp && (code != 6'd0);
-  assign step_up   = follow && step_due && !cmp && (holdoff == '0) && (code != 6'd63);
+  assign step_down = follow && step_due && above && (code != 6'd0);
+  assign step_up   = follow && step_due && !above && (holdoff == '0) && (code != 6'd63);
   always_comb begin
     tracked_code = code;
     if (step_down || restore) tracked_code = code - 6'd1;
@@ -159,8 +177,8 @@ module bhira_sar (
         code_stored  <= tracked_code ^ FIRST_TRIAL;
         cal_error    <= (tracked_code == 6'd0) || (tracked_code == 6'd63);
         agreed       <= step_due ? '0 : (agreeing ? agreed + 1'b1 : AGREE_BITS'(1));
-        agreed_above <= cmp;
-        probing      <= step_up || (probing && cmp && !step_down);
+        agreed_above <= above;
+        probing      <= step_up || (probing && above && !step_down);
         if (step_down) holdoff <= HOLDOFF_BITS'(PROBE_WAIT);
         else if (holdoff != '0) holdoff <= holdoff - 1'b1;
       end else if (restore) begin

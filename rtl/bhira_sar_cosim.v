@@ -1,8 +1,8 @@
 // d_cosim lists vector bits most significant first:
-// inputs [track sq_out sq_in cmp en clk], outputs [cal_error done code5 .. code0]
+// inputs [target track sq_out sq_in cmp en clk], outputs [target_held cal_error done code5 .. code0]
 module bhira_sar_cosim (
-    input  wire [5:0] in,
-    output wire [7:0] out
+    input  wire [6:0] in,
+    output wire [8:0] out
 );
 
   bhira_sar sar (
@@ -14,7 +14,9 @@ module bhira_sar_cosim (
       .track(in[5]),
       .code(out[5:0]),
       .done(out[6]),
-      .cal_error(out[7])
+      .cal_error(out[7]),
+      .target(in[6]),
+      .target_held(out[8])
   );
 
 endmodule

@@ -7,20 +7,22 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, crossing, mean, peak_to_peak, read_wrdata, transfer
+from measure import MeasureError, band_limited_peak_to_peak, crossing, mean, read_wrdata, transfer
 
 FREQUENCY = 2e6
-TARGET_PHASE = 90.0
 BEFORE_START = 4e-6     # after en; the first decision comes 32 us after en at the earliest
 BEFORE_CYCLES = 16
 AFTER_SETTLE = 3e-6     # after done
 AFTER_CYCLES = 12
 SEARCH_START = 32e-6    # after en, once the synchronizer has passed it
 CODE_BITS = 6
+RIPPLE_BANDWIDTH = 20e6  # ten harmonics of the input; the squarers see nothing faster
+STROBE_SETTLE = 0.5e-6  # after the clk fall, for the latch and the bridge to the logic
+DECISION_MARGIN = 10e-3  # filt - ref beyond any strongarm offset of the mismatch samples
 TRACK_CYCLES = 12      # windows of a tracking run, each at one code
 
 
-def figures(wave, vdd, with_input=True, input_start=0.0):
+def figures(wave, vdd, with_input=True, input_start=0.0, target_deg=90.0):
     time = wave["time"]
     half = vdd / 2
     result = {}
@@ -36,6 +38,8 @@ def figures(wave, vdd, with_input=True, input_start=0.0):
     result["code"] = code
     result["cal_error"] = int(wave["v(cal_error)"][-1] > half)
     result["idd_ua"] = -mean(time, wave["i(vdd)"], enable + SEARCH_START, done) * 1e6
+    if with_input:
+        result["strobes_checked"], result["wrong_decisions"] = wrong_decisions(wave, vdd, done)
 
     if with_input:
         before_start = enable + input_start + BEFORE_START
@@ -43,12 +47,43 @@ def figures(wave, vdd, with_input=True, input_start=0.0):
         after = transfer(time, wave["v(vin)"], wave["v(vout)"], FREQUENCY, done + AFTER_SETTLE, AFTER_CYCLES)
         result["phase_before_deg"] = before["phase_deg"]
         result["phase_deg"] = after["phase_deg"]
-        result["phase_error_deg"] = after["phase_deg"] - TARGET_PHASE
+        result["phase_error_deg"] = after["phase_deg"] - target_deg
         result["gain_db"] = after["gain_db"]
         result["thd_pct"] = after["thd_pct"]
-        stop = done + AFTER_SETTLE + AFTER_CYCLES / FREQUENCY
-        result["vcm_ripple_mv"] = peak_to_peak(time, wave["v(vcm)"], done + AFTER_SETTLE, stop) * 1e3
+        result["vcm_ripple_mv"] = band_limited_peak_to_peak(
+            time, wave["v(vcm)"], FREQUENCY, done + AFTER_SETTLE, AFTER_CYCLES, RIPPLE_BANDWIDTH) * 1e3
     return result
+
+
+def wrong_decisions(wave, vdd, stop=None):
+    """Strobes whose latched decision contradicts filt - ref by more than DECISION_MARGIN.
+
+    The strongarm sets cmp high when filt is above ref. A decision against a difference of
+    tens of mV can only come from a time step too coarse for the latch's regeneration, so
+    every strobe from en to `stop` (done, or the end of a tracking run) is checked.
+    """
+    time = wave["time"]
+    half = vdd / 2
+    enable = crossing(time, wave["v(en)"], half)
+    stop = time[-1] - STROBE_SETTLE if stop is None else stop
+    checked = wrong = 0
+    strobe = enable
+    while True:
+        try:
+            strobe = crossing(time, wave["v(clk)"], half, rising=False, after=strobe)
+        except MeasureError:
+            break
+        if strobe > stop:
+            break
+        difference = np.interp(strobe, time, wave["v(xdut.filt)"] - wave["v(xdut.ref)"])
+        latched = np.interp(strobe + STROBE_SETTLE, time, wave["v(cmp)"]) > half
+        if abs(difference) > DECISION_MARGIN:
+            checked += 1
+            wrong += int(latched != (difference > 0))
+        strobe += STROBE_SETTLE
+    if checked == 0:
+        raise MeasureError("no strobe between en and done had a clear difference between filt and ref")
+    return checked, wrong
 
 
 def code_trace(wave, half):
@@ -99,9 +134,11 @@ def tracking_figures(wave, vdd, step_at):
         "return_deg": abs(final["phase_deg"] - held["phase_deg"]),
         "gain_db": final["gain_db"],
         "thd_pct": final["thd_pct"],
-        "vcm_ripple_mv": peak_to_peak(time, wave["v(vcm)"], final_start, time[-1]) * 1e3,
+        "vcm_ripple_mv": band_limited_peak_to_peak(
+            time, wave["v(vcm)"], FREQUENCY, final_start, TRACK_CYCLES, RIPPLE_BANDWIDTH) * 1e3,
         "idd_ua": -mean(time, wave["i(vdd)"], final_start, time[-1]) * 1e6,
     }
+    result["strobes_checked"], result["wrong_decisions"] = wrong_decisions(wave, vdd)
     if changes:
         result["last_step_us"] = (changes[-1] - done) * 1e6
     return result
@@ -115,6 +152,8 @@ def main():
                         help="time from en to the start of the signal at vin, in us")
     parser.add_argument("--track-step", type=float, metavar="US",
                         help="a tracking run whose iref steps at this time, in us")
+    parser.add_argument("--target", type=float, default=90.0, choices=(60.0, 90.0), metavar="DEG",
+                        help="the phase that the run calibrates to, 90 or 60 degrees")
     arguments = parser.parse_args()
 
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -128,7 +167,8 @@ def main():
         if arguments.track_step is not None:
             result = tracking_figures(wave, vdd, arguments.track_step * 1e-6)
         else:
-            result = figures(wave, vdd, with_input=not arguments.no_input, input_start=arguments.input_start * 1e-6)
+            result = figures(wave, vdd, with_input=not arguments.no_input, input_start=arguments.input_start * 1e-6,
+                             target_deg=arguments.target)
     except MeasureError as error:
         print(f"cal_post: {error}", file=sys.stderr)
         return 1

@@ -174,3 +174,20 @@ def peak_to_peak(time, value, start, stop):
     if inside.size < 2:
         raise MeasureError("fewer than two samples in the window")
     return float(inside.max() - inside.min())
+
+
+def band_limited_peak_to_peak(time, value, fundamental, start, cycles, bandwidth, points_per_cycle=2048):
+    """Largest minus smallest of a waveform with its content above `bandwidth` removed.
+
+    The window holds whole cycles of `fundamental`, so its harmonics fall on the bins of the
+    discrete transform and nothing below `bandwidth` leaks past the cut.
+    """
+    points = int(cycles * points_per_cycle)
+    _, samples = resample(time, value, start, start + cycles / fundamental, points)
+    spectrum = np.fft.rfft(samples)
+    frequency = np.fft.rfftfreq(points, d=1 / (fundamental * points_per_cycle))
+    if bandwidth >= frequency[-1]:
+        raise MeasureError(f"bandwidth {bandwidth:g} Hz lies above the resampled band")
+    spectrum[frequency > bandwidth] = 0
+    kept = np.fft.irfft(spectrum, points)
+    return float(kept.max() - kept.min())

@@ -31,7 +31,28 @@ def calibration_wave(code=25, lead_before=70.0, lead_after=90.5, done_at=144e-6,
     }
     for bit in range(6):
         wave[f"v(code{bit})"] = np.full_like(time, VDD if code >> bit & 1 else 0.0)
+    add_strobes(wave)
     return wave
+
+
+def add_strobes(wave, differences=None, flip=()):
+    """Clock low for the last 1 us of each 16 us, filt - ref alternating in sign and 20 mV apart,
+    and cmp latching its sign at each fall, except at the strobes in flip."""
+    time = wave["time"]
+    falls = np.arange(15e-6, time[-1], 16e-6)
+    if differences is None:
+        differences = [0.02 * (-1) ** k for k in range(falls.size)]
+    wave["v(clk)"] = np.where((time % 16e-6) >= 15e-6, 0.0, VDD)
+    difference = np.zeros_like(time)
+    latched = np.zeros_like(time)
+    for k, fall in enumerate(falls):
+        after = time >= fall - 8e-6
+        difference[after] = differences[k]
+        high = (differences[k] > 0) != (k in flip)
+        latched[time >= fall + 50e-9] = VDD if high else 0.0
+    wave["v(xdut.ref)"] = np.full_like(time, VDD / 2)
+    wave["v(xdut.filt)"] = VDD / 2 + difference
+    wave["v(cmp)"] = latched
 
 
 def test_figures_of_a_calibration():
@@ -52,6 +73,43 @@ def test_phase_error_is_signed_distance_from_90(lead, error):
     result = cal_post.figures(calibration_wave(lead_after=lead), VDD)
     assert result["phase_error_deg"] == pytest.approx(error, abs=0.05)
     assert result["phase_error_deg"] == pytest.approx(result["phase_deg"] - 90.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("lead, error", [(60.4, 0.4), (58.9, -1.1)])
+def test_phase_error_at_60_is_signed_distance_from_60(lead, error):
+    result = cal_post.figures(calibration_wave(lead_after=lead), VDD, target_deg=60.0)
+    assert result["phase_deg"] == pytest.approx(lead, abs=0.05)
+    assert result["phase_error_deg"] == pytest.approx(error, abs=0.05)
+
+
+def test_target_other_than_60_or_90_is_refused(monkeypatch, capsys):
+    monkeypatch.setattr("sys.argv", ["cal_post.py", "--target", "45"])
+    with pytest.raises(SystemExit):
+        cal_post.main()
+    assert "--target" in capsys.readouterr().err
+
+
+def test_decisions_that_follow_filt_and_ref_pass():
+    result = cal_post.figures(calibration_wave(), VDD)
+    assert result["strobes_checked"] == 8
+    assert result["wrong_decisions"] == 0
+
+
+@pytest.mark.parametrize("flip", [(2,), (3, 5)])
+def test_decision_against_filt_and_ref_is_counted(flip):
+    wave = calibration_wave()
+    add_strobes(wave, flip=flip)
+    assert cal_post.figures(wave, VDD)["wrong_decisions"] == len(flip)
+
+
+def test_decision_within_the_margin_is_not_judged():
+    wave = calibration_wave()
+    add_strobes(wave, differences=[0.002] * 10, flip=(4,))
+    with pytest.raises(MeasureError):
+        cal_post.figures(wave, VDD)
+    add_strobes(wave, differences=[0.002] * 4 + [0.03] + [0.002] * 5, flip=(2,))
+    result = cal_post.figures(wave, VDD)
+    assert (result["strobes_checked"], result["wrong_decisions"]) == (1, 0)
 
 
 @pytest.mark.parametrize("code", [0, 1, 32, 63])

@@ -5,6 +5,7 @@ import pytest
 
 import cal_post
 from measure import MeasureError
+from test_cal_post import add_strobes
 
 VDD = 1.8
 DONE = 144e-6
@@ -33,11 +34,13 @@ def tracking_wave(steps=((208e-6, 20), (272e-6, 19)), first_code=21, leads=(89.6
     }
     for bit in range(6):
         wave[f"v(code{bit})"] = np.where((code >> bit) & 1, VDD, 0.0)
+    add_strobes(wave)
     return wave
 
 
 def test_figures_of_a_tracking_run():
     result = cal_post.tracking_figures(tracking_wave(), VDD, STEP)
+    assert (result["strobes_checked"], result["wrong_decisions"]) == (20, 0)
     assert result["code_at_done"] == 21
     assert result["code"] == 19
     assert result["code_steps"] == 2

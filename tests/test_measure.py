@@ -195,3 +195,20 @@ def test_flat_input_fails():
     flat = np.full_like(time, 1.0)
     with pytest.raises(MeasureError, match="no component"):
         measure.transfer(time, flat, tone(time, 0.15, 90), FREQUENCY, 1e-6, 8)
+
+
+def test_band_limited_peak_to_peak_keeps_the_tone_and_drops_a_spike():
+    time = np.arange(0, 6e-6, 0.1e-9)
+    tone = 50e-6 * np.sin(2 * np.pi * 2e6 * time) + 20e-6 * np.sin(2 * np.pi * 6e6 * time)
+    spike = np.where(np.abs(time - 1.1e-6) < 0.5e-9, 200e-6, 0.0)
+    clean = measure.band_limited_peak_to_peak(time, tone, 2e6, 0.0, 10, 20e6)
+    assert clean == pytest.approx(np.ptp(tone), rel=2e-3)
+    spiked = measure.band_limited_peak_to_peak(time, tone + spike, 2e6, 0.0, 10, 20e6)
+    assert spiked == pytest.approx(clean, rel=0.05)
+    assert measure.peak_to_peak(time, tone + spike, 0.0, 5.9e-6) > 2 * clean
+
+
+def test_band_limited_peak_to_peak_refuses_a_short_waveform():
+    time = np.arange(0, 3e-6, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.band_limited_peak_to_peak(time, np.sin(2 * np.pi * 2e6 * time), 2e6, 0.0, 12, 20e6)

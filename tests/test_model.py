@@ -7,6 +7,7 @@ from model.calibration import Table, chi_square_quantile, dac_current, independe
 C = 4e-12
 FREQUENCY = 2e6
 GM = 2 * np.pi * FREQUENCY * C
+GM60 = GM * np.tan(np.radians(30))
 
 
 def linear_curves(gm1, gm2, cases=1):
@@ -28,6 +29,26 @@ def test_ideal_vdta_in_time_domain_gives_90_degrees_fundamental_and_edges():
     assert allpass.fundamental_phase_deg(time, vin, z, FREQUENCY)[0] == pytest.approx(90, abs=0.01)
     assert allpass.fundamental_gain_db(time, vin, z, FREQUENCY)[0] == pytest.approx(0, abs=0.01)
     assert allpass.edge_phase_deg(time, vin[0], z[0], FREQUENCY) == pytest.approx(90, abs=0.05)
+
+
+def test_ideal_vdta_gives_60_degrees_at_gm_equal_to_2_pi_f_c_tan_30():
+    response = allpass.transfer(FREQUENCY, C, 0, GM60, GM60, 0)
+    assert allpass.phase_deg(response) == pytest.approx(60, abs=1e-9)
+    assert abs(response) == pytest.approx(1, abs=1e-12)
+
+
+def test_seven_units_for_four_give_about_60_degrees_at_the_gm_of_90():
+    response = allpass.transfer(FREQUENCY, 1.75 * C, 0, GM, GM, 0)
+    assert allpass.phase_deg(response) == pytest.approx(180 - 2 * np.degrees(np.arctan(1.75)), abs=1e-9)
+    assert allpass.phase_deg(response) == pytest.approx(60, abs=1)
+
+
+def test_ideal_vdta_in_time_domain_gives_60_degrees_fundamental_and_edges():
+    curves = linear_curves(GM60, GM60)
+    time, vin, z = allpass.steady_state(curves, [C], [C], FREQUENCY, 0.15)
+    assert allpass.fundamental_phase_deg(time, vin, z, FREQUENCY)[0] == pytest.approx(60, abs=0.01)
+    assert allpass.fundamental_gain_db(time, vin, z, FREQUENCY)[0] == pytest.approx(0, abs=0.01)
+    assert allpass.edge_phase_deg(time, vin[0], z[0], FREQUENCY) == pytest.approx(60, abs=0.05)
 
 
 def test_phase_rises_with_gm_and_halving_gm_is_not_missed():
@@ -95,6 +116,28 @@ def test_search_lands_on_the_last_code_at_or_below_the_trip_point():
     assert search(phase_of_code, lambda step: np.full(1, 1e3))[0] == 63
 
 
+def test_search_with_the_inverted_sense_lands_on_the_last_code_at_or_below_the_trip_point():
+    phase_of_code = lambda trial, previous: 1.5 * trial
+    assert search(phase_of_code, lambda step: np.full(1, 60.5), sense=-1)[0] == 40
+    assert search(phase_of_code, lambda step: np.full(1, 59.9), sense=-1)[0] == 39
+    assert search(phase_of_code, lambda step: np.full(1, -1.0), sense=-1)[0] == 0
+    assert search(phase_of_code, lambda step: np.full(1, 1e3), sense=-1)[0] == 63
+
+
+def test_search_agrees_at_both_senses_on_the_same_part():
+    phase_of_code = lambda trial, previous: 1.5 * trial + 0.1 * (trial - previous)
+    thresholds = np.array([10.3, 33.3, 60.2, 88.8])
+    assert list(search(phase_of_code, lambda step: thresholds, sense=-1)) == list(
+        search(phase_of_code, lambda step: thresholds, sense=1))
+
+
+def test_search_whose_logic_ignores_the_inverted_sense_runs_to_a_rail():
+    phase_of_code = lambda trial, previous: 1.5 * trial
+    for sense in (1, -1):
+        assert search(phase_of_code, lambda step: np.full(1, 60.5), sense=sense, keep_when_high=sense > 0)[0] == 0
+        assert search(phase_of_code, lambda step: np.full(1, 20.5), sense=sense, keep_when_high=sense > 0)[0] == 63
+
+
 def test_search_follows_each_draw():
     phase_of_code = lambda trial, previous: 2.0 * trial
     codes = search(phase_of_code, lambda step: np.array([40.0, 100.0]))
@@ -157,6 +200,16 @@ def test_garbled_block_result_fails(tmp_path):
     garbled.write_text(" v-sweep i(vsense_a)\n")
     with pytest.raises(blocks.BlockError):
         blocks.table(garbled, 2)
+
+
+def test_missing_admittance_at_60_degrees_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        blocks.table(tmp_path / "apf_ac_vin_60_16.txt", 3)
+
+
+def test_strongarm_result_missing_at_one_tap_fails():
+    with pytest.raises(blocks.BlockError):
+        blocks.echoed({"strongarm_offset90_v": 1e-3}, "strongarm_offset60_v", "strongarm.sp")
 
 
 def test_missing_echoed_figure_fails():

@@ -9,9 +9,9 @@ venable en_src 0 {vdd}
 renable en_src en 1k
 
 * squarers with the chip's source impedances: a slow ramp up and down through vcm for the
-* offsets, then one 150 mv tone in phase on both for the delays
-vramp ramp 0 pwl(0 0.98 0.2u 0.98 3.2u 1.02 6.2u 0.98 6.4u 1.0)
-vtone signal_src ramp sin(0 0.15 2e6 6.5u)
+* offsets, then one 150 mv tone in phase on both, whose first edges after 0.6 us give the delays
+vramp ramp 0 pwl(0 0.98 0.2u 0.98 1.7u 1.02 3.2u 0.98 3.4u 1.0)
+vtone signal_src ramp sin(0 0.15 2e6 3.5u)
 rvin signal_src vin 1k
 rvout signal_src vout 20k
 xsquare_in vin vcm en sq_in vdd 0 squarer
@@ -21,7 +21,8 @@ csq_out sq_out 0 5f
 
 * divider, the filter's own ladder on a quiet input
 vquiet quiet 0 0
-xfilter quiet filt ref vdd 0 phase_filter
+vtap tap 0 0
+xfilter quiet filt ref vdd 0 tap phase_filter
 
 * dac into the bias node of apf, held at its operating voltage
 .param dac_code=0
@@ -46,12 +47,16 @@ option numdgt=9
 * squarer trip points on the ramp and delays on the tone, in one transient because a dc sweep
 * through a comparator's threshold falls back on gmin stepping at every point
 save v(vin) v(vout) v(vcm) v(sq_in) v(sq_out) v(ref) v(vdd)
-tran 0.5n 9.6u 0 0.5n
+tran 0.5n 5u 0 0.5n
 wrdata mismatch_squarer_tran.txt v(vin) v(vout) v(vcm) v(sq_in) v(sq_out)
 
-* divider and the dac's bits one at a time
+* divider at the 1/2 and the 2/3 tap, and the dac's bits one at a time
 op
-wrdata mismatch_divider.txt v(ref) v(vdd)
+wrdata mismatch_divider90.txt v(ref) v(vdd)
+let level = v(vdd)
+alter vtap dc = $&level
+op
+wrdata mismatch_divider60.txt v(ref) v(vdd)
 foreach code 0 1 2 4 8 16 32 63
   alterparam dac_code = $code
   reset

@@ -1,4 +1,4 @@
-* input-referred noise of apf with its dac at one code, and the noise on filt against ref
+* input-referred noise of apf with its dac at one code, and the noise on filt against ref, at one phase target
 
 .param dac_code=0
 vcode0 bit0 0 {vdd*(floor(dac_code/1) - 2*floor(dac_code/2))}
@@ -18,7 +18,7 @@ biref iref 0 i = 5u*(temper+273.15)/300.15
 riref iref 0 10meg
 ciref iref 0 1p
 xdac iref ib bit0 bit1 bit2 bit3 bit4 bit5 vdd 0 cal_dac
-xapf vin vcm z z xp ib vdd 0 apf
+xapf vin vcm z z xp ib vdd 0 @TARGET@ apf
 rxp xp xp_src 10k
 vxp xp_src 0 1.0
 xsquare_in vin vcm 0 sq_in vdd 0 squarer
@@ -27,7 +27,7 @@ cload z 0 50f
 
 * filter and divider with the xor output held at vdd/2
 vduty duty 0 dc {vdd/2} ac 1
-xfilter duty filt ref vdd 0 phase_filter
+xfilter duty filt ref vdd 0 @TARGET@ phase_filter
 vclock clk 0 {vdd}
 venable en 0 {vdd}
 xcompare filt ref clk en cmp vdd 0 strongarm

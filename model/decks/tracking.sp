@@ -1,4 +1,4 @@
-* apf at one dac code, driven at 150 mv through the 1 kohm pin resistance at each frequency
+* apf at one dac code and phase target, driven at 150 mv through the 1 kohm pin resistance at each frequency
 
 .param dac_code=0
 vcode0 bit0 0 {vdd*(floor(dac_code/1) - 2*floor(dac_code/2))}
@@ -18,7 +18,7 @@ biref iref 0 i = 5u*(temper+273.15)/300.15
 riref iref 0 10meg
 ciref iref 0 1p
 xdac iref ib bit0 bit1 bit2 bit3 bit4 bit5 vdd 0 cal_dac
-xapf vin vcm z z xp ib vdd 0 apf
+xapf vin vcm z z xp ib vdd 0 @TARGET@ apf
 rxp xp xp_src 10k
 vxp xp_src 0 1.0
 

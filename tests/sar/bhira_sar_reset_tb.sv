@@ -9,9 +9,11 @@ module bhira_sar_reset_tb;
   logic       sq_out = 1'b0;
   logic       running = 1'b1;
   logic       track = 1'b1;
+  logic       target = 1'b1;
   logic [5:0] code;
   logic       done;
   logic       cal_error;
+  logic       target_held;
 
   int unknowns = 0;
 
@@ -24,7 +26,9 @@ module bhira_sar_reset_tb;
       .track(track),
       .code(code),
       .done(done),
-      .cal_error(cal_error)
+      .cal_error(cal_error),
+      .target(target),
+      .target_held(target_held)
   );
 
   always begin
@@ -43,9 +47,9 @@ module bhira_sar_reset_tb;
   end
 
   task automatic count_unknowns();
-    logic [7:0] outputs;
-    outputs = {cal_error, done, code};
-    for (int i = 0; i < 8; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknowns++;
+    logic [8:0] outputs;
+    outputs = {target_held, cal_error, done, code};
+    for (int i = 0; i < 9; i++) if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) unknowns++;
   endtask
 
   // registers are unknown until en falls
@@ -66,9 +70,10 @@ module bhira_sar_reset_tb;
       #1 count_unknowns();
     end
 
-    // a search without activity, to the timeout
+    // a search without activity, to the timeout, at the other target
     en = 1'b0;
     running = 1'b0;
+    target = 1'b0;
     @(posedge clk);
     #1 count_unknowns();
     en = 1'b1;

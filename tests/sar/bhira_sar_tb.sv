@@ -30,9 +30,11 @@ module bhira_sar_tb;
   logic       sq_in;
   logic       sq_out;
   logic       track;
+  logic       target;
   logic [5:0] code;
   logic       done;
   logic       cal_error;
+  logic       target_held;
 
   // squarer and comparator model
   logic    input_in;
@@ -41,6 +43,7 @@ module bhira_sar_tb;
   logic    idle_out;
   logic    idle_cmp;
   logic    alternate;
+  logic    expected_target;
   logic    detector_on;
   logic    toggling_in;
   logic    toggling_out;
@@ -65,7 +68,9 @@ module bhira_sar_tb;
       .track(track),
       .code(code),
       .done(done),
-      .cal_error(cal_error)
+      .cal_error(cal_error),
+      .target(target),
+      .target_held(target_held)
   );
 
   // clock, low for the last microsecond of each period
@@ -102,18 +107,19 @@ module bhira_sar_tb;
   always @(posedge signal_on) signal_since = $realtime;
 
   // comparator, decided while the clock is low; without a settled input it
-  // follows the idle XOR
+  // follows the idle XOR. The detector's sense is set by target_held, and at
+  // 60 degrees it reads high below the trip point.
   always @(negedge clk) begin
     if (alternate) cmp <= !cmp;
-    else if (signal_on && $realtime - signal_since >= SETTLE) cmp <= (int'(code) > threshold);
+    else if (signal_on && $realtime - signal_since >= SETTLE) cmp <= (int'(code) > threshold) ^ target_held;
     else cmp <= idle_cmp;
   end
 
   task automatic check(input bit ok, input string what);
     if (!ok) begin
       failures++;
-      $display("FAIL at %.3f us: %s (code %0d, done %0b, cal_error %0b)", $realtime / 1us, what, code, done,
-               cal_error);
+      $display("FAIL at %.3f us: %s (code %0d, done %0b, cal_error %0b, target_held %0b)", $realtime / 1us, what,
+               code, done, cal_error, target_held);
     end
   endtask
 
@@ -125,6 +131,12 @@ module bhira_sar_tb;
 
   task automatic check_reset(input string where);
     check(code == 6'd32 && !done && !cal_error, {"reset state ", where});
+    check(target_held == target, {"target_held not following target in the reset state ", where});
+  endtask
+
+  task automatic check_target(input string what);
+    check(target_held == expected_target, $sformatf("%s: target_held %0b, expected %0b", what, target_held,
+                                                    expected_target));
   endtask
 
   task automatic raise_en();
@@ -145,6 +157,7 @@ module bhira_sar_tb;
       @(posedge clk);
       edge_time = $realtime;
       #1;
+      check_target("search");
       if (done) done_time = edge_time;
     end
   endtask
@@ -178,6 +191,7 @@ module bhira_sar_tb;
     check_done_time(earliest, latest, what);
     check(int'(code) == expected, $sformatf("%s: final code, expected %0d", what, expected));
     check(cal_error == (expected == 0 || expected == 63), {what, ": cal_error"});
+    check_target(what);
     check_hold(limit, what);
   endtask
 
@@ -193,6 +207,7 @@ module bhira_sar_tb;
     check_done_time(earliest, latest, what);
     check(int'(code) == held, $sformatf("%s: code moved from %0d", what, held));
     check(cal_error, {what, ": cal_error low"});
+    check_target(what);
     check_hold(held, what);
   endtask
 
@@ -207,9 +222,7 @@ module bhira_sar_tb;
     end
   endtask
 
-  task automatic search(input int limit, input realtime phase);
-    string what;
-    what = $sformatf("threshold %0d", limit);
+  task automatic search(input int limit, input realtime phase, input string what);
     en = 1'b0;
     #1;
     check_reset(what);
@@ -245,6 +258,7 @@ module bhira_sar_tb;
         check(since_step >= TRACK_AGREE, {what, ": step before TRACK_AGREE decisions"});
         since_step = 0;
       end
+      check_target(what);
     end
   endtask
 
@@ -275,10 +289,11 @@ module bhira_sar_tb;
     check_search(45, "en rising before the first clock edge");
 
     // every threshold, en rising at varied phases of the clock
-    for (int limit = 0; limit <= 64; limit++) search(limit, 1us + (limit * 7 % 15) * 1us + 0.3us);
+    for (int limit = 0; limit <= 64; limit++)
+      search(limit, 1us + (limit * 7 % 15) * 1us + 0.3us, $sformatf("threshold %0d", limit));
 
     // comparator stuck high with both squarers toggling
-    search(-1, 3us);
+    search(-1, 3us, "threshold -1");
 
     // en pulsed low for 2 us inside a period, mid-search
     en = 1'b0;
@@ -468,6 +483,127 @@ module bhira_sar_tb;
     track_hold(PROBE_WAIT + 2 * TRACK_AGREE, "timed out with track high, input back");
     check(cal_error, "timed out with track high, input back: cal_error low");
     track = 1'b0;
+
+    // target high: every threshold with the comparator inverted
+    target = 1'b1;
+    expected_target = 1'b1;
+    for (int limit = 0; limit <= 64; limit++)
+      search(limit, 1.5us + (limit * 5 % 15) * 1us, $sformatf("target high, threshold %0d", limit));
+
+    // comparator stuck low with both squarers toggling
+    search(-1, 3us, "target high, threshold -1");
+
+    // target high, tracking
+    track = 1'b1;
+    start(30, 1'b1, 3.3us);
+    wait_done();
+    check(int'(code) == 30 && done && !cal_error, "target high, tracking: landing");
+    since_step = 0;
+    track_hold(8, "target high, tracking, threshold unchanged");
+    threshold = 27;
+    track_to(27, 3 * TRACK_AGREE + 2, "target high, tracking down");
+    track_hold(PROBE_WAIT - 8, "target high, held off after a step down");
+    track_to(28, 16, "target high, probe");
+    track_hold(TRACK_AGREE - 1, "target high, probe");
+    track_to(27, 2, "target high, back from the probe");
+
+    // target lowered after done; tracking keeps the sense of its calibration
+    target = 1'b0;
+    track_hold(PROBE_WAIT - 8, "target lowered while tracking, held off");
+    threshold = 31;
+    track_to(28, 16, "target lowered while tracking, first step up");
+    track_to(31, 3 * TRACK_AGREE + 1, "target lowered while tracking, up");
+    threshold = -3;
+    track_to(0, 32 * TRACK_AGREE + 2, "target lowered while tracking, to the lower rail");
+    check(done && cal_error, "target lowered while tracking, at the lower rail: cal_error low");
+    track = 1'b0;
+
+    // target raised mid-search; the search keeps its sense and the next one takes the new target
+    expected_target = 1'b0;
+    start(41, 1'b0, 2.3us);
+    repeat (4) @(posedge clk);
+    #3us;
+    target = 1'b1;
+    #1;
+    check_target("target raised mid-search");
+    check_search(41, "target raised mid-search");
+    expected_target = 1'b1;
+    search(22, 4.3us, "target raised, next calibration");
+
+    // target lowered mid-search
+    start(50, 1'b1, 5.3us);
+    repeat (3) @(posedge clk);
+    #7us;
+    target = 1'b0;
+    #1;
+    check_target("target lowered mid-search");
+    check_search(50, "target lowered mid-search");
+    expected_target = 1'b0;
+    search(13, 6.3us, "target lowered, next calibration");
+
+    // target_held follows the pin while en is low, across clock edges too
+    en = 1'b0;
+    @(posedge clk);
+    for (int toggle = 0; toggle < 6; toggle++) begin
+      #3us;
+      target = !target;
+      #1;
+      check(target_held == target, $sformatf("en low, toggle %0d: target_held not following target", toggle));
+    end
+    @(posedge clk);
+    #1;
+    check(target_held == target, "en low, after an edge: target_held not following target");
+
+    // and after en rises until the first clock edge, then it is frozen
+    threshold = 35;
+    #2us;
+    raise_en();
+    #1us;
+    target = !target;
+    #1;
+    check(target_held == target, "en high before the first edge: target_held not following target");
+    expected_target = target;
+    @(posedge clk);
+    #2us;
+    target = !target;
+    #1;
+    check_target("target toggled after the first edge with en high");
+    check_search(35, "target toggled after the first edge with en high");
+    en = 1'b0;
+    #1;
+    check(target_held == target, "en fell after done: target_held not following target");
+
+    // target raised after done with track high: tracking keeps the 90 degree sense and the code stays
+    target = 1'b0;
+    expected_target = 1'b0;
+    track = 1'b1;
+    start(30, 1'b0, 3.3us);
+    wait_done();
+    check(int'(code) == 30 && done && !cal_error, "target raised after done, tracking: landing");
+    since_step = 0;
+    target = 1'b1;
+    repeat (2 * PROBE_WAIT) begin
+      track_edges(1, "target raised after done, tracking");
+      check(int'(code) == 30 || int'(code) == 31, "target raised after done, tracking: code walked from 30");
+    end
+    check(!cal_error, "target raised after done, tracking: cal_error high");
+
+    // target lowered after done with track high, at 60 degrees
+    track = 1'b0;
+    expected_target = 1'b1;
+    search(30, 3.3us, "target raised, next calibration from tracking");
+    threshold = 30;
+    track = 1'b1;
+    target = 1'b0;
+    since_step = 0;
+    repeat (2 * PROBE_WAIT) begin
+      track_edges(1, "target lowered after done, tracking at 30");
+      check(int'(code) == 30 || int'(code) == 31, "target lowered after done, tracking at 30: code walked from 30");
+    end
+    check(!cal_error, "target lowered after done, tracking at 30: cal_error high");
+    track = 1'b0;
+    expected_target = 1'b0;
+    search(30, 5.3us, "target lowered, next calibration from tracking");
 
     $display("failures = %0d", failures);
     $finish;

@@ -1,0 +1,33 @@
+bhira_phase calibration to 60 degrees at 150 mV, 2.000 MHz, SAR logic in d_cosim
+
+.include circuit/bhira_phase.spice
+
+.param track_high=0 target_high=1
+
+* supply
+vdd vdd 0 {vdd}
+
+* signal, 150 mV on 1.0 V through 1 kOhm
+vsignal signal_src 0 sin(1.0 0.15 2e6)
+rsignal signal_src vin 1k
+
+* reference current drawn out of iref, ptat, 10 MOhm parallel 1 pF
+biref iref 0 i = 5u*(temper+273.15)/300.15
+riref iref 0 10meg
+ciref iref 0 1p
+
+.include benches/calibration.inc
+
+.control
+* the co-simulated logic makes ngspice tighten trtol from 7 to 1 for the whole circuit; 7 takes
+* about a third of the time points, and the strobe grid keeps the strongarm resolved
+set xtrtol=7
+tran 5n 155u 0 5n
+let iref_ua = 1e6*@biref[i]
+echo "iref_ua = $&iref_ua"
+set wr_singlescale
+set wr_vecnames
+wrdata cal60_wave.txt v(vin) v(vout) v(vcm) i(vdd) v(en) v(done) v(cal_error) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(clk) v(cmp) v(xdut.filt) v(xdut.ref)
+.endc
+
+.end

@@ -1,0 +1,70 @@
+phase detector chain at the 60 degree target, from the sines to the strobed decision
+
+.param lag=58
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+
+* sources through 1 kohm, as the chip's pins see them
+vvin vinsrc 0 sin(1.0 0.15 2meg 0 0 0)
+rvin vinsrc vin 1k
+vvout voutsrc 0 sin(1.0 0.15 2meg 0 0 {-lag})
+rvout voutsrc vout 1k
+vvcm vcmsrc 0 1.0
+rvcm vcmsrc vcm 1k
+* clk low for the last 1 us of each 16 us period
+vclk clksrc 0 pulse({vdd} 0 15u 5n 5n 1u 16u)
+rclk clksrc clk 1k
+ven ensrc 0 pulse(0 {vdd} 20n 5n 5n 1 2)
+ren ensrc en 1k
+* target high: xnor and the 2/3 tap
+vtarget targetsrc 0 {vdd}
+rtarget targetsrc target 1k
+
+xsquarera vin vcm en a vdd vss squarer
+xsquarerb vout vcm en b vdd vss squarer
+xxor a b x en vdd vss target phase_xor
+xfilter x filt ref vdd vss target phase_filter
+xcomparator filt ref clk en cmp vdd vss strongarm
+
+* start the ladder near its final level to keep the run short
+.ic v(xfilter.mid)={2*vdd/3} v(filt)={2*vdd/3}
+
+.control
+set num_threads=1
+* tight truncation control, so the strobe's regeneration is resolved in every run
+option trtol=1
+save v(filt) v(ref) v(cmp) v(vdd) i(vdd)
+
+tran 0.5n 16.3u
+let difference = v(filt) - v(ref)
+meas tran offset_low avg difference from=12u to=15u
+meas tran filt_max max v(filt) from=14u to=15u
+meas tran filt_min min v(filt) from=14u to=15u
+meas tran idd avg i(vdd) from=2u to=15u
+meas tran decision_low find v(cmp) at=16.2u
+set idd = "$&idd"
+set offset_low = "$&offset_low"
+let ripple = 1e3 * (filt_max - filt_min)
+set ripple = "$&ripple"
+let cmp_low = decision_low gt v(vdd)[0] / 2
+set cmp_low = "$&cmp_low"
+
+alterparam lag=62
+reset
+tran 0.5n 16.3u
+let difference = v(filt) - v(ref)
+meas tran offset_high avg difference from=12u to=15u
+meas tran decision_high find v(cmp) at=16.2u
+let cmp_high = decision_high gt v(vdd)[0] / 2
+
+let zero = 58 + 4 * $offset_low / ($offset_low - offset_high)
+let idd_ua = -1e6 * $idd
+echo "cmp_58deg = $cmp_low"
+echo "cmp_62deg = $&cmp_high"
+echo "detector_zero60_deg = $&zero"
+echo "ripple60_mv = $ripple"
+echo "idd_detector60_ua = $&idd_ua"
+.endc
+
+.end
