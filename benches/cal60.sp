@@ -19,9 +19,13 @@ ciref iref 0 1p
 .include benches/calibration.inc
 
 .control
-* the co-simulated logic makes ngspice tighten trtol from 7 to 1 for the whole circuit; 7 takes
-* about a third of the time points, and the strobe grid keeps the strongarm resolved
-set xtrtol=7
+* the co-simulated logic makes ngspice tighten trtol from 7 to 1 for the whole circuit. 2 halves
+* the time points and keeps every code; 3 and 7 move filt at the strobes by up to 3 mV. At 1.98 V
+* the squarers' edges set the cost in newton iterations, and 2 only adds rejected points there.
+* the supply is read from the clock source, whose high level is vdd in every cal bench
+if @vclock[pulse][0] lt 1.9
+  set xtrtol=2
+end
 tran 5n 155u 0 5n
 let iref_ua = 1e6*@biref[i]
 echo "iref_ua = $&iref_ua"

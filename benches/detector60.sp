@@ -1,34 +1,8 @@
 phase detector chain at the 60 degree target, from the sines to the strobed decision
 
-.param lag=58
+.param lag=58 target_high=1
 
-vdd vdd 0 {vdd}
-vss vss 0 0
-
-* sources through 1 kohm, as the chip's pins see them
-vvin vinsrc 0 sin(1.0 0.15 2meg 0 0 0)
-rvin vinsrc vin 1k
-vvout voutsrc 0 sin(1.0 0.15 2meg 0 0 {-lag})
-rvout voutsrc vout 1k
-vvcm vcmsrc 0 1.0
-rvcm vcmsrc vcm 1k
-* clk low for the last 1 us of each 16 us period
-vclk clksrc 0 pulse({vdd} 0 15u 5n 5n 1u 16u)
-rclk clksrc clk 1k
-ven ensrc 0 pulse(0 {vdd} 20n 5n 5n 1 2)
-ren ensrc en 1k
-* target high: xnor and the 2/3 tap
-vtarget targetsrc 0 {vdd}
-rtarget targetsrc target 1k
-
-xsquarera vin vcm en a vdd vss squarer
-xsquarerb vout vcm en b vdd vss squarer
-xxor a b x en vdd vss target phase_xor
-xfilter x filt ref vdd vss target phase_filter
-xcomparator filt ref clk en cmp vdd vss strongarm
-
-* start the ladder near its final level to keep the run short
-.ic v(xfilter.mid)={2*vdd/3} v(filt)={2*vdd/3}
+.include benches/detector.inc
 
 .control
 set num_threads=1

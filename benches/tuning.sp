@@ -15,7 +15,7 @@ rsignal signal_src vin 1k
 * die temperature, read back to pick the far end of the range
 btemperature die_temp 0 v = temper
 
-.save v(vin) v(vout) v(vcm) v(die_temp)
+.save v(vin) v(vout) v(vcm) v(die_temp) v(vdd) v(target_held)
 
 .control
 let omega = 2*pi*2e6
@@ -36,14 +36,14 @@ let far_temp = 125
 * the search keeps the last code whose edge phase is at or below the detector's trip point, as the
 * calibration does, so the held-code runs hold the code that a cal run lands on. the trip is
 * 180 x 0.50311 degrees at 90, the ratio of the phase_filter reference divider, and
-* 180 x (1 - 0.66394) at 60, where the xnor's duty falls as the phase rises
+* 180 x (1 - 0.66533) at 60, where the xnor's duty falls as the phase rises
 let trip = 180*0.50311
 let code = 0
 let weight = 32
 let trial = 0
 op
 if v(target_held) gt v(vdd)/2
-  let trip = 180*(1 - 0.66394)
+  let trip = 180*(1 - 0.66533)
 end
 while weight >= 1
   let trial = code + weight

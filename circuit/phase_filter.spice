@@ -29,13 +29,14 @@ xmbottom90 bottom90 tapbar vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=
 * l=0.5 keeps the off leakage under 50 pA at slow_hot, 10 uV on the 200k
 
 * divider for 60 degrees
-* 301.2k over 595.1k with the switches: thevenin 200k, 2 uA at 1.8 v
-* ratio 0.66394 is the xnor duty at 60.49 deg, the 0.56 deg of the 90 degree tap scaled by
-* 0.50/0.57, since half an lsb and the harmonic bias both follow the phase slope against gm
+* 300.6k over 597.6k with the switches: thevenin 200k, 2 uA at 1.8 v
+* ratio 0.66533 is the xnor duty at 60.24 deg. 0.66394 (60.49 deg, the 90 degree tap's 0.56 deg
+* scaled by 0.50/0.57) landed 0.2 deg above 60 at tt and the slow corners and left the model's
+* held code at fast_cold warmed to 125 c at 65.2 deg, so the tap is centred on the landings
 * w=1.41, the drawable width with at least the 90 degree divider's matching
 xmtop60 top60 tapbar vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xrtop60 top60 half vss sky130_fd_pr__res_high_po w=1.41 l=1303.59
-xrbot60 half bottom60 vss sky130_fd_pr__res_high_po w=1.41 l=2577.81
+xrtop60 top60 half vss sky130_fd_pr__res_high_po w=1.41 l=1301.01
+xrbot60 half bottom60 vss sky130_fd_pr__res_high_po w=1.41 l=2588.66
 xmbottom60 bottom60 tap vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * lengths less the switches' 265 ohm at tt
 

@@ -19,6 +19,7 @@ xmup3 xnor bbar up2 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 xmup4 up2 abar vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * sense select
+* y is en and (a xor b) with sense low, for 90 degrees, and en and (a xnor b) with sense high
 xmsenseinvn sensebar sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmsenseinvp sensebar sense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * minimum, the only load that the 60 degree path adds to the xnor node
@@ -27,7 +28,7 @@ xmxorp xor xnor vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * enable gates
 * each target has its own nor, and a transmission gate after it picks one for the driver.
-* A selector ahead of the nor loaded the xnor node and moved the 90 degree zero by -0.07
+* a selector ahead of the nor loaded the xnor node and moved the 90 degree zero by -0.07
 * at slow_cold; after the nor the node is driven hard and the shift stays under 0.02.
 xmeninvn enbar en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmeninvp enbar en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

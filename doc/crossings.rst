@@ -265,3 +265,46 @@ squarer's ``inn`` unit grew from 2 to 2.4 um that run gave 0.202 mV of ripple on
 the row of 0.2 mV. Its THD of 2.02 % is over the 2 % budget and stands in ``signoff/pending`` as
 ``crossing_thd_budget`` (design notes). With ``track`` low the held code still reads 82.69
 degrees at -40 C, which stays in ``signoff/pending`` as ``crossing_held_code``.
+
+The 60-degree target
+--------------------
+
+The 60-degree calibration, the series switch of the switched capacitor units and the detector at
+60 degrees were run once at fast_hot_low with
+``signoff sim crossings/crossings.toml cal60 switch detector60 --corner fast_hot_low --samples 0``
+(``apf`` extracted, the cal bench at ``xtrtol=2`` with the strobe grid), and ``make crossings``
+now runs them there too. Slow and cold is the locked corner slow_cold, where the sign-off run
+itself calibrates to 60 degrees and runs the switch bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - crossing
+     - value
+   * - cal60
+     - code, phase, gain, THD, calibration time, strobes against ``filt - ref``
+     - fast_hot_low
+     - 8, 60.19 degrees, +0.06 dB, 0.47 %, 124.0 us, none wrong of 6
+   * - switch
+     - R_on x C of one unit at the 0.85 V trough, overdrive
+     - fast_hot_low
+     - 0.52 ns, 569 mV
+   * - detector60
+     - zero of the detector, ``cmp`` at 58 and 62 degrees
+     - fast_hot_low
+     - 60.51 degrees, 1 and 0
+   * - switch
+     - R_on x C of one unit at the 0.85 V trough, lowest overdrive
+     - slow_cold
+     - SWITCH_SLOW_COLD
+   * - cal60
+     - code, phase, gain, THD
+     - slow_cold
+     - CAL60_SLOW_COLD
+
+At fast_hot_low the 60-degree search lands on code 8, one code below the 90-degree landing there
+(code 9), because the seven units give about 1.70 C rather than 1.732 C. That is 6 codes above
+code 2 against 8 to spare, and it adds to ``crossing_range_spare`` in ``signoff/pending``. The
+lowest overdrive of the series switch at the ``vin`` trough is at slow_cold.

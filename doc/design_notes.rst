@@ -328,3 +328,144 @@ Capacitor plates of the array left apart
    runs on metal 4 beside the top-plate straps. Fix: ``bconnect 0``, metal 3 painted over the whole
    array to join the bottom plates on ``vin``, and a metal 4 bar above the array joining the top
    plates on ``z``.
+
+Phase target
+------------
+
+Fixed capacitor units sized by the plan were too large once extracted
+   The four fixed units were first shrunk by 1 % in area (21.2 um), so that C x sqrt(1 + C*/C) at
+   slow_hot would keep its built value with the disabled switched units at ``z``. Extracted, the
+   switches' junctions and the plate wiring add to C as well as to C*, and the product came out
+   1.3 % above the built value. Fix: 21.04 um (2.4 % less area), which keeps it within 0.1 %
+   (4.465 against 4.469 pF at code 47, slow_hot, ``apf`` extracted). Seven units then give
+   about 1.70 C rather than 1.732 C, so a 60-degree landing sits about 2.4 % lower in gm than
+   the 90-degree one at the same corner.
+
+The off switches carried supply ripple into ``z``
+   With the three series switches off at 90 degrees, their gate node followed ``vdd`` at 95 % at
+   1 MHz (one long pull-up of about 450 kOhm against some 50 fF), and the gate overlap passed the
+   ripple to the plates and on to ``z``. PSRR at slow_hot fell from 40.13 to 39.83 dB, below the
+   specification's 40 dB stretch (``psrr``, ``apf`` extracted). Fix: four pull-ups in series
+   (about 2 MOhm; the kit has no bin for a single pfet of that length) and a 2 pF nfet capacitor
+   on the gate node, a pole near 40 kHz. PSRR at slow_hot is then 40.23 dB.
+
+A second set of XOR stacks moved the 90-degree detector
+   The XNOR for 60 degrees was first built as a second set of input stacks with the pull-up and
+   pull-down exchanged. It doubled the gate load on both inputs and their complements, and the
+   90-degree zero moved by about -0.1 degree at the slow corners. Fix: the sense is applied after
+   the enable NOR, by a copy of that NOR on the inverted XNOR node and a pair of transmission
+   gates in front of the driver. A delay that is equal on both edges does not move the duty, and
+   the 90-degree zero moves by at most 0.014 degree at any corner on a bench that runs the old
+   and new cells side by side.
+
+Transmission gates in the reference ladder were too weak
+   The first tap select put a transmission gate in series with each ladder's first resistor, with
+   a matching one on the ``filt`` side. At slow_cold near 0.9 V it measured about 100 kOhm, half of
+   the 200 kOhm Thevenin resistance. Fix: two complete dividers, each switched at its rail ends
+   (about 265 Ohm on), and the one that is off floats on ``half`` with no current.
+
+The analog cells followed ``target`` while the logic held it
+   ``sel``, ``sense`` and ``tap`` first came straight from the pin while the logic took the target
+   at the start of a calibration. With ``track`` high, a change of ``target`` after ``done`` made
+   every decision read with the wrong sense, and the code walked to a rail (from code 30 at 90
+   to 60 degrees, up to code 63 in 528 us, 69.4 degrees). Fix: ``bhira_sar`` drives
+   ``target_held`` to the analog cells and decides with the same signal. It follows the pin until
+   ``en`` has passed the first synchronizer flop and is then frozen until ``en`` falls.
+
+Testbenches
+-----------
+
+The co-simulated logic tightened the time-step control of the whole circuit
+   ngspice sets trtol to 1 for the whole circuit when any XSPICE device is present, seven times
+   tighter than its default. The cal bench at tt then took 18,200 accepted and 5,660 rejected time
+   points in its first 40 us, 4.3 Newton iterations a point, and 400 s for the whole run on one
+   thread. Fix: ``set xtrtol=2`` in every cal bench, and a source whose corners put time points on
+   every strobe. The run at tt takes 250 s.
+
+A looser time step latched decisions against tens of millivolts
+   With ``xtrtol=7`` the solver stepped across the StrongARM's regeneration in 1 to 2 ns, and some
+   strobes latched the wrong way: at tt with the KLU solver a strobe with ``filt`` 14.7 mV above
+   ``ref`` kept its bit, and a 60-degree run latched against 65 mV. Fix: the strobe grid, a
+   zero-valued PWL source with a corner every 0.2 ns from 2 to 17 ns after each ``clk`` fall
+   (``benches/strobe_grid.inc``, written by ``scripts/gen_strobe_grid.py``), and a row that counts
+   every strobe whose decision contradicts ``filt - ref`` by more than 10 mV.
+
+A looser time step moved ``filt`` at the strobes
+   Against a run with reltol 1e-4, the default run's ``filt - ref`` at the last four strobes at tt
+   agreed within 0.36 mV. With ``xtrtol`` 3 and 7 it moved by up to 3.1 and 4.3 mV (0.3 and 0.4
+   degree), enough to flip the trial at code 22, which reads 1.34 mV above the trip point, and
+   ``xtrtol=7`` with the strobe grid landed on code 22 at tt and code 16 instead of 14 at
+   fast_cold. With ``xtrtol=2`` it moved by at most 1.6 mV, and every corner keeps its code.
+   The KLU solver ran 25 % faster with ``xtrtol=2`` but landed slow_hot on code 46 instead of 47,
+   solver bypass raised the ripple on ``vcm`` by 4 %, and a 10 ns maximum step moved the codes at
+   tt and slow_hot; none of them was kept.
+
+Peak-to-peak ripple on ``vcm`` read numerical spikes
+   The ripple on ``vcm`` was the largest minus the smallest sample over twelve cycles after
+   ``done``. It moved with the time-step control (0.130 mV at tt by default, 0.150 with
+   ``xtrtol=2``, 0.172 with 7), while every harmonic below 20 MHz agreed to 0.1 uV. Fix: the
+   ripple is taken with its content above 20 MHz (ten harmonics of the input) removed, which reads
+   0.1241 mV by default and 0.1243 mV with ``xtrtol=2``.
+
+fast_cold is bound by Newton iterations
+   The cal run at fast_cold needs 6.6 Newton iterations a time point by default and about 10 with
+   a looser time step, against 4.3 at tt, so a looser step saves it nothing. The first 20 us,
+   before ``en``, cost the same at tt and fast_cold; with the squarers' output stages held off the
+   iterations after ``en`` halve (102,000 to 48,000 in 30 us), so their fast edges at ff, 1.98 V
+   and -40 C set the cost. A larger Newton iteration limit, vntol, abstol, gmin and rshunt changed
+   it by less than 5 %, and the gear method raised it by 15 %. With ``xtrtol=2`` the whole run took
+   1.07 million iterations against 0.92 million with the default step, because the looser step
+   only adds rejected points there. Fix: the cal benches loosen the step only below 1.9 V, read
+   from the high level of their clock source, so the runs at 1.98 V keep the default step and their
+   release-3 run time, and their time-outs are set from it.
+
+The figures of the calibration before and after these changes, on the design of release 3 with
+``apf`` extracted, one run at each corner (before: the cal bench of release 3, ``signoff sim
+signoff/bhira_phase.toml cal --corner X``; after: the same netlist with ``xtrtol=2`` below 1.9 V
+and the strobe grid; the ripple on ``vcm`` below 20 MHz in both):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - phase, deg
+     - gain, dB
+     - THD, %
+     - ripple on ``vcm``, mV
+     - run time, s
+   * - tt
+     - 21, 21
+     - 89.910, 89.910
+     - 0.2287, 0.2287
+     - 0.600, 0.600
+     - 0.124, 0.124
+     - 400, 249
+   * - slow_hot
+     - 47, 47
+     - 90.409, 90.408
+     - 0.0744, 0.0744
+     - 0.205, 0.205
+     - 0.101 (after)
+     - 244 (after)
+   * - slow_cold
+     - 40, 40
+     - 90.409, 90.408
+     - 0.2139, 0.2138
+     - 0.532, 0.531
+     - 0.128 (after)
+     - 261 (after)
+   * - fast_cold
+     - 14, 14
+     - 90.055, 90.055
+     - 0.2686, 0.2686
+     - 1.920, 1.920
+     - 0.148 (after)
+     - 727 (after)
+
+Every code is the same, the phase moves by at most 0.001 degree, the gain by at most 0.0001 dB
+and the THD by at most 0.001 % absolute. The run times are wall times on one thread with four to
+eight other simulations on the machine; the release-3 run at tt took 400 s in the same way, and the
+before runs at the other corners were not timed. The waveforms of the before runs at slow_hot,
+slow_cold and fast_cold were not kept, so their ripple below 20 MHz is given for the after runs
+only (the peak-to-peak ripple of release 3 there was 0.114, 0.156 and 0.150 mV).

@@ -16,7 +16,11 @@ errors and noise), and that plan went, with the specification alone, to a review
 cases by short calculation and found R23 to R27. R28 comes from the crossings and R29 from the
 model. R29 led to a tracking mode after ``done`` (an input ``track``), and the plan with that mode
 went, with the specification alone, to one more reviewer, who traced the logic edge by edge and
-recomputed its figures by short calculation, and found R30 to R39.
+recomputed its figures by short calculation, and found R30 to R39. The plan was then extended
+by a 60-degree target and a second cascaded section; the review of that plan found rows 24 to 29.
+The 60-degree target as built (its switched units, switches, keepers, detector and logic) went,
+with the specification and the plan alone, to one more reviewer, who worked cases by hand and by
+single-device simulation and found R40 to R45.
 
 Each row gives the failing case, its severity, the fix or the reason for none, and the bench or
 test that covers it. A bench named here is a configured bench of ``signoff/bhira_phase.toml``,
@@ -470,3 +474,97 @@ of the earlier rows are from the schematic of the first release where they were 
      - The model counts the resting points of every draw at every temperature
        (``tracked_rests_max``): one at every corner and at the crossing.
      - ``model``
+   * - 24
+     - One reference for two sections. A single ``iref`` pin on the multiphase reference puts two
+       DAC diodes on one 5 uA sink, so each gets about half, and slow_hot ends near 81 degrees
+       with ``cal_error``.
+     - high
+     - One ``iref`` pin for each section, each with its own PTAT source. For the second section,
+       which is not built in this release.
+     - the multiphase cal run at slow_hot, when the second section is built (``signoff/pending``)
+   * - 25
+     - The buffer's lag inside the second section's loop. Its section must make its target plus
+       the lag, and at slow_hot a lag near 3 degrees leaves no codes.
+     - high
+     - A lag budget for the buffer, and the second section's capacitor scaled by
+       tan(T/2)/tan((T + L)/2). For the second section, which is not built in this release.
+     - the second section's landing codes in the model and on transistors, when it is built
+       (``signoff/pending``)
+   * - 26
+     - The series switch with its n-well on ``vdd`` has no overdrive at the ``vin`` trough at
+       slow_cold, and the width that would make up for it loads the disabled plates.
+     - high
+     - The switch's n-well rides on ``vin``. Three pfet_01v8_lvt of 20 um give R_on x C of 1.12 ns
+       at slow_cold at the 0.85 V trough (limit 1.5 ns); with the well on ``vdd`` it is 2.19 ns,
+       which the planted fault shows. The disabled units add 1.6 % of C to C* and 0.02 % of gm2
+       to G* at slow_hot, and the off gates are filtered, so PSRR at slow_hot is 40.2 dB.
+     - ``switch_rc`` (``switch``), the planted fault ``apf_switch_well_on_vdd``, ``psrr`` and
+       ``psrr_stretch``, ``gain``
+   * - 27
+     - Codes at slow_hot. Each 1 % of gm costs 2.2 codes there, and the switched units and seven
+       units for 1.732 C could push the draws past code 53.
+     - medium
+     - Fixed units of 21.04 um keep C x sqrt(1 + C*/C) at slow_hot within 0.1 % of the built value
+       with the disabled units present; the switched units give about 1.70 C, so a 60-degree
+       landing needs about 2.4 % less gm than a 90-degree one. G*/gm2 is recorded at both targets.
+     - ``model_code_high``, ``model_code60_high``, ``model_code_low``, ``model_code60_low``,
+       ``model_g_star``, ``model_g_star60`` (``model``)
+   * - 28
+     - CPU. Release 3 took 239 CPU-minutes in CI, more than a machine of 2 cores finishes in 120
+       minutes, and its fast_cold cal run took 9.5 of its 15-minute time-out.
+     - medium
+     - The cal benches run at ``xtrtol=2`` with the KLU solver and a strobe grid, about twice as
+       fast at tt and the slow corners, with the same codes and figures (design notes); time-outs
+       are at least 2.5 times the measured run times; ``.ci/run`` prints its CPU-minutes.
+     - the README's table of run times and the CPU-minutes of the clean-clone CI run
+   * - 29
+     - Amplitude after calibration. A code held after calibrating at 150 mV moves about 6.7
+       degrees if the input doubles.
+     - low
+     - The datasheet gives the input amplitude over which a held code stays within its target
+       +/- 5 degrees, at both targets, and ``track`` high for an input whose amplitude moves.
+     - the datasheet's phase against amplitude (``model``, transistors at tt)
+   * - R40
+     - The analog cells followed ``target`` at once while the logic held the target of the last
+       calibration. With ``track`` high a change of ``target`` after ``done`` read every decision
+       with the wrong sense and walked the code to a rail; a change during a search ended at a
+       wrong code with ``cal_error`` low.
+     - high
+     - ``bhira_sar`` drives ``target_held`` to ``sel``, ``sense`` and ``tap`` and decides with the
+       same signal. It follows the pin until ``en`` has passed the first synchronizer flop, which
+       leaves at least 31 us to settle before the first strobe, and is frozen until ``en`` falls.
+     - ``logic_bench`` (``sar``: target toggled in mid-search and after ``done`` with ``track``
+       high, mutants of both halves of the fix fail it)
+   * - R41
+     - The function at ``y`` of ``phase_xor`` was not stated, and an enable gate that does not
+       invert would give every search the wrong sense at both targets.
+     - high as written
+     - Stated: ``y`` is ``en`` and (``a`` xor ``b``) with ``sense`` low and ``en`` and (``a`` xnor ``b``)
+       with ``sense`` high.
+     - ``detector`` (``cmp`` at 88 and 92 degrees) and ``detector60`` (58 and 62 degrees)
+   * - R42
+     - CPU and time-outs, with the 60-degree runs in CI.
+     - medium
+     - As row 28. The 60-degree target runs on transistors at every corner in CI, with the run
+       times of the README.
+     - the README's table of run times
+   * - R43
+     - The 60-degree landing with 1.70 C sits 1 to 3 codes below the 90-degree one at fast_cold,
+       closer to the 8 codes that must stay free above code 2.
+     - medium
+     - Kept, and judged: the model prints the lowest code of its draws at both targets at every
+       corner.
+     - ``model_code_low``, ``model_code60_low`` (``model``)
+   * - R44
+     - A change of ``target`` just before ``en`` has passed the synchronizer leaves the detector
+       about 1 degree from settled at the first strobe.
+     - low
+     - Covered by R40: the held target freezes at the first synchronizer flop.
+     - ``logic_bench`` (``sar``)
+   * - R45
+     - The keeper is not a short at slow_cold: 77 kOhm with ``z`` at 0.85 V and 1.25 GOhm at
+       1.15 V, against 82 kOhm for one unit at 2 MHz.
+     - low
+     - Stated. It only holds the plate's DC, near the signal trough. The load on ``z`` is the
+       plate's parasitic either way, within 2 %.
+     - ``model_c_star`` (``model``), ``gain``

@@ -241,9 +241,9 @@ def strongarm_offset(corner, folder, seed=None):
     offsets = {}
     for target in TARGETS:
         offset = echoed(values, f"strongarm_offset{target}_v", "strongarm.sp")
-        if abs(offset) > 0.0999:
+        if abs(offset) > 0.3999:
             raise BlockError(f"the strongarm offset at {target} degrees in {folder} lies outside the searched "
-                             "+/- 100 mV")
+                             "+/- 400 mV")
         offsets[target] = offset
     return offsets
 

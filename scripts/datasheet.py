@@ -24,6 +24,7 @@ VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 NOT_MEASURED = "not measured in this run"
 NOT_IN_RUN = "not in the table of this run"
 TRANSISTORS = "transistors, apf extracted (C), other blocks schematic"
+SCHEMATIC = "transistors, every block schematic"
 EXTRACTED = "extracted layout"
 
 # values.csv says "schematic" for every bhira_phase row, although each transistor bench there
@@ -34,12 +35,25 @@ NAMED_SOURCES = {
 }
 CONFIGURED_SOURCE = {"bhira_phase": TRANSISTORS, "apf": EXTRACTED}
 
-SAMPLE = re.compile(r"^(?P<corner>.+) sample (?P<number>\d+)$")
+# signoff names a place as the corner, then each condition of the row's `at` as NAME=VALUE, then either
+# "sample SEED" or ", STATISTIC of N samples"
+PLACE = re.compile(r"(?P<corner>[^\s,=]+)(?P<changes>(?: [A-Za-z_]\w*=[^\s,]+)*)"
+                   r"(?: sample (?P<seed>\d+)|, (?P<statistic>\S+ of \d+ samples))?")
+CONDITION_WORDS = {"target_high": {0.0: "target low (90 degrees)", 1.0: "target high (60 degrees)"}}
+TARGET_HIGH = (("target_high", 1.0),)
 RELATIVE_TOLERANCE = 1e-4
 
 
 class DatasheetError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Place:
+    corner: str
+    changes: tuple = ()
+    seed: int | None = None
+    statistic: str = ""
 
 
 @dataclass
@@ -48,6 +62,7 @@ class Value:
     value: float
     unit: str
     netlist: str
+    place: Place | None = None
 
 
 @dataclass
@@ -70,6 +85,7 @@ class Configuration:
     specs: dict
     benches: set
     corners: list
+    transistors: str = ""
 
 
 @dataclass
@@ -200,7 +216,7 @@ def source_of(configuration_name, bench, configuration):
     if bench in named:
         return named[bench]
     if bench in configuration.benches:
-        return CONFIGURED_SOURCE[configuration_name]
+        return configuration.transistors or CONFIGURED_SOURCE[configuration_name]
     raise DatasheetError(f"{configuration_name}: bench {bench!r} is neither configured nor known to the datasheet")
 
 
@@ -234,6 +250,36 @@ def parse_status(text, limited, where):
     raise DatasheetError(f"{where}: status {text!r} is not known to the datasheet")
 
 
+def number_of_condition(text):
+    try:
+        return float(text)
+    except ValueError:
+        return text
+
+
+def parse_place(text, corners, where):
+    match = PLACE.fullmatch(text)
+    if match is None or match["corner"] not in corners:
+        raise DatasheetError(f"{where}: place {text!r} is not a corner of the configuration with optional "
+                             f"NAME=VALUE conditions and a sample")
+    changes = tuple((name, number_of_condition(value))
+                    for name, value in (change.split("=", 1) for change in match["changes"].split()))
+    seed = int(match["seed"]) if match["seed"] else None
+    return Place(match["corner"], changes, seed, match["statistic"] or "")
+
+
+def condition_text(name, value):
+    words = CONDITION_WORDS.get(name, {}).get(value)
+    if words:
+        return words
+    return f"{name} = {value:g}" if isinstance(value, float) else f"{name} = {value}"
+
+
+def place_text(place):
+    return ", ".join([place.corner, *(condition_text(name, value) for name, value in place.changes)]
+                     + [place.statistic] * bool(place.statistic))
+
+
 def close(first, second):
     return abs(first - second) <= RELATIVE_TOLERANCE * max(abs(first), abs(second)) + 1e-12
 
@@ -255,6 +301,11 @@ def place_rows(configuration_name, records, values, configuration, table_path):
     # table.md names a row only by its about text, which may have changed since the run, so
     # measured rows are paired in order with the rows of values.csv and checked against them
     names = list(values)
+    corners = {corner["name"] for corner in configuration.corners}
+    values_path = table_path.with_name("values.csv")
+    for name in names:
+        for value in values[name]:
+            value.place = parse_place(value.where, corners, f"{values_path}, row {name}")
     by_about = {spec.get("about", spec["name"]): spec["name"] for spec in configuration.specs.values()}
     rows, position = [], 0
 
@@ -345,18 +396,21 @@ def row_lines(row):
     places = decimals(row)
     groups = []
     for value in row.values:
-        match = SAMPLE.match(value.where)
-        if match and groups and groups[-1][0] == match["corner"] and groups[-1][1]:
-            groups[-1][2].append(value.value)
-        elif match:
-            groups.append((match["corner"], True, [value.value]))
+        place = value.place or Place(value.where)
+        if place.seed is not None:
+            unsampled = Place(place.corner, place.changes)
+            if groups and groups[-1][0] == unsampled and groups[-1][1]:
+                groups[-1][2].append(value.value)
+            else:
+                groups.append((unsampled, True, [value.value]))
         else:
-            groups.append((value.where, False, [value.value]))
+            groups.append((place, False, [value.value]))
 
     lines = []
-    for where, samples, numbers in groups:
+    for place, samples, numbers in groups:
         distances = [margin(number, row.low, row.high) for number in numbers]
         distance = None if distances[0] is None else min(distances)
+        where = place_text(place)
         if samples:
             where = f"{where}, {len(numbers)} mismatch samples"
             shown = f"{min(numbers):.{places}f} to {max(numbers):.{places}f}"
@@ -385,6 +439,14 @@ def rows_table(rows):
     return "\n".join(lines)
 
 
+def transistor_source(folder):
+    # a run made with --schematic leaves apf.schematic.spice in place of the extracted apf.spice
+    netlists = folder / "netlists"
+    if (netlists / "apf.schematic.spice").is_file() and not (netlists / "apf.spice").is_file():
+        return SCHEMATIC
+    return TRANSISTORS
+
+
 def read_run(run, configuration_root):
     runs = {}
     for name in CONFIGURATIONS:
@@ -393,6 +455,8 @@ def read_run(run, configuration_root):
         records = read_table(table_path)
         values = read_values(folder / "spec" / "values.csv")
         configuration = read_configuration(configuration_root / "signoff" / f"{name}.toml", configuration_root)
+        if name == "bhira_phase":
+            configuration.transistors = transistor_source(folder)
         rows = place_rows(name, records, values, configuration, table_path)
         stamp = datetime.datetime.fromtimestamp(table_path.stat().st_mtime, datetime.timezone.utc)
         runs[name] = {
@@ -407,11 +471,49 @@ def read_run(run, configuration_root):
 
 # figures
 
-def values_at(rows, name):
+TARGETS = (90.0, 60.0)
+
+
+def ending(target):
+    return "" if target == 90.0 else f"{target:g}"
+
+
+def degrees(target):
+    return f"{target:g} degrees"
+
+
+def values_at(rows, name, changes=()):
     for row in rows:
         if row.name == name:
-            return {value.where: value.value for value in row.values}
+            return {value.place.corner: value.value for value in row.values
+                    if value.place is not None and value.place.seed is None and not value.place.statistic
+                    and value.place.changes == changes}
     return {}
+
+
+def printed(path):
+    """Figures that a bench or its post script printed as "name = number" into a log."""
+    figures = {}
+    if not path.is_file():
+        return figures
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                continue
+    return figures
+
+
+def run_folder(spec, bench, corner, changes):
+    # signoff names the folder after the place with its spaces and equals signs as underscores, and keeps
+    # the value as it was given, so both spellings of a number are tried
+    for texts in ((f"{value:g}" for _, value in changes), (str(value) for _, value in changes)):
+        name = corner + "".join(f"_{condition}_{text}" for (condition, _), text in zip(changes, texts))
+        if (spec / bench / name).is_dir():
+            return spec / bench / name
+    return spec / bench / corner
 
 
 def far_end(temperature):
@@ -430,8 +532,29 @@ def code_points(rows, corners):
     return points
 
 
-def held_points(rows, corners, temperatures):
-    hot, cold, far = values_at(rows, "held_code_hot"), values_at(rows, "held_code_cold"), values_at(rows, "held_code_far")
+def code_points60(rows, corners, spec):
+    # the tuning run at target high has no rows for codes 2, 32 and 61, so they are read from its log, and only
+    # where signoff took a value of that run, because an error voids a run after it has printed
+    phase, accepted = values_at(rows, "phase60"), values_at(rows, "held_code_far60", TARGET_HIGH)
+    points = {}
+    for corner in corners:
+        tuning = {}
+        if corner in accepted:
+            tuning = printed(run_folder(spec, "tuning", corner, TARGET_HIGH) / "run.log")
+        marks = [(code, tuning[f"phase_code{code}_deg"]) for code in (2, 32, 61) if f"phase_code{code}_deg" in tuning]
+        landing = printed(spec / "cal60" / corner / "post.log").get("code")
+        if landing is not None and corner in phase:
+            marks.append((landing, phase[corner]))
+        points[corner] = marks
+    return points
+
+
+def held_points(rows, corners, temperatures, target):
+    if target == 90.0:
+        hot, cold, far = (values_at(rows, "held_code_hot"), values_at(rows, "held_code_cold"),
+                          values_at(rows, "held_code_far"))
+    else:
+        hot, cold, far = {}, {}, values_at(rows, "held_code_far60", TARGET_HIGH)
     points = {}
     for corner in corners:
         marks = []
@@ -445,62 +568,100 @@ def held_points(rows, corners, temperatures):
     return points
 
 
-def draw_figures(runs, scratch, allow_missing_model):
+def figure_plans(runs):
     main = runs["bhira_phase"]
     spec = main["folder"] / "spec"
     corners = [corner["name"] for corner in main["configuration"].corners]
     temperatures = {corner["name"]: float(corner["temp"]) for corner in main["configuration"].corners}
     rows = main["rows"]
     run_name = f"bhira_phase sign-off run of {main['stamp']}"
+    transistors = main["configuration"].transistors or TRANSISTORS
 
     def model(corner, name):
         return spec / "model" / corner / name
 
-    plans = [
-        ("Phase against frequency", "datasheet_tracking.png",
-         lambda out: plot_datasheet.tracking(model("tt", "model_tracking.csv"), out),
-         f"Phase against frequency at the calibrated code at tt, model (line) and transistors (dots, {TRANSISTORS}). "
-         f"Model bench of the {run_name}."),
-        ("Calibration at tt", "cal_tt.png",
-         lambda out: calibration(spec / "cal" / "tt" / "cal_wave.txt", out),
-         f"Calibration at tt ({TRANSISTORS}): the phase of each four-cycle window of vout "
-         f"against vin, and the code. Cal bench of the {run_name}."),
-        ("Phase against code", "datasheet_phase_code.png",
-         lambda out: plot_datasheet.phase_against_code({c: model(c, "model_code.csv") for c in corners},
-                                                       code_points(rows, corners), out),
-         f"Phase against code at each corner, model (lines) and transistors (dots at codes 2, 32, 61 and the "
-         f"landing code, {TRANSISTORS}). Model and tuning benches of the {run_name}."),
-        ("Held-code phase against temperature", "datasheet_held.png",
-         lambda out: plot_datasheet.held_code({c: model(c, "model_held.csv") for c in corners},
-                                              held_points(rows, corners, temperatures), out),
-         f"Phase with the code calibrated at the corner temperature held while the die moves over -40 to 125 C, "
-         f"model (lines) and transistors (dots at the far end of the range, {TRANSISTORS}). "
-         f"Model and tuning benches of the {run_name}."),
-        ("Tracked phase against temperature", "datasheet_tracked.png",
-         lambda out: plot_datasheet.tracked({c: model(c, "model_tracked.csv") for c in corners}, out),
-         f"Phase with `track` high while the die moves over -40 to 125 C, model only: for each corner the "
-         f"lowest phase at the code that tracking rests on (solid) and the highest at the code above it while "
-         f"that code is probed (dashed), over the 1000 draws. Model bench of the {run_name}."),
-        ("Phase against input amplitude", "datasheet_amplitude.png",
-         lambda out: plot_datasheet.amplitude(model("tt", "model_amplitude.csv"), out),
-         f"Phase against input amplitude at the held calibrated code at tt, model (line) and transistors "
-         f"(dots, {TRANSISTORS}). Model bench of the {run_name}."),
-        ("Calibrated phase over mismatch draws", "datasheet_draws.png",
-         lambda out: plot_datasheet.draws({c: model(c, "model_draws.csv") for c in corners}, out),
-         f"Histogram of the calibrated phase over the model's mismatch draws at each corner (model only). "
-         f"Model bench of the {run_name}."),
-    ]
+    def each(name):
+        return {corner: model(corner, name) for corner in corners}
 
+    plans = []
+    for target in TARGETS:
+        end = ending(target)
+        plans.append((
+            f"Phase against frequency, {degrees(target)}", f"datasheet_tracking{end}.png",
+            lambda out, end=end, target=target: plot_datasheet.tracking(model("tt", f"model_tracking{end}.csv"),
+                                                                        out, target),
+            f"Phase against frequency at the code calibrated to {degrees(target)} at tt, model (line) and "
+            f"transistors (dots, {transistors}). Model bench of the {run_name}."))
+    plans += [
+        ("Calibration at tt", "cal_tt.png",
+         lambda out: calibration(spec / "cal" / "tt" / "cal_wave.txt", out, 90.0, transistors),
+         f"Calibration to 90 degrees at tt ({transistors}): the phase of each four-cycle window of vout "
+         f"against vin, and the code. Cal bench of the {run_name}."),
+        ("Calibration to 60 degrees at tt", "cal60_tt.png",
+         lambda out: calibration(spec / "cal60" / "tt" / "cal60_wave.txt", out, 60.0, transistors),
+         f"Calibration to 60 degrees at tt with `target` high ({transistors}): the phase of each four-cycle "
+         f"window of vout against vin, and the code. Cal60 bench of the {run_name}."),
+        ("Phase against code, 90 degrees", "datasheet_phase_code.png",
+         lambda out: plot_datasheet.phase_against_code(each("model_code.csv"), code_points(rows, corners), out, 90.0),
+         f"Phase against code with `target` low at each corner, model (lines) and transistors (dots at codes 2, "
+         f"32, 61 and the landing code, {transistors}). Model, tuning and cal benches of the {run_name}."),
+        ("Phase against code, 60 degrees", "datasheet_phase_code60.png",
+         lambda out: plot_datasheet.phase_against_code(each("model_code60.csv"), code_points60(rows, corners, spec),
+                                                       out, 60.0),
+         f"Phase against code with `target` high at each corner, model (lines) and transistors (dots at codes 2, "
+         f"32 and 61 from the tuning bench at target high and at the landing code of the cal60 bench, "
+         f"{transistors}). Model, tuning and cal60 benches of the {run_name}."),
+    ]
+    for target in TARGETS:
+        end = ending(target)
+        plans.append((
+            f"Held-code phase against temperature, {degrees(target)}", f"datasheet_held{end}.png",
+            lambda out, end=end, target=target: plot_datasheet.held_code(
+                each(f"model_held{end}.csv"), held_points(rows, corners, temperatures, target), out, target),
+            f"Phase with the code calibrated to {degrees(target)} at the corner temperature held while the die "
+            f"moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, "
+            f"{transistors}). Model and tuning benches of the {run_name}."))
+    for target in TARGETS:
+        end = ending(target)
+        plans.append((
+            f"Tracked phase against temperature, {degrees(target)}", f"datasheet_tracked{end}.png",
+            lambda out, end=end, target=target: plot_datasheet.tracked(each(f"model_tracked{end}.csv"), out, target),
+            f"Phase with `track` high at {degrees(target)} while the die moves over -40 to 125 C, model only: for "
+            f"each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code "
+            f"above it while that code is probed (dashed), over the 1000 draws. Model bench of the {run_name}."))
+    for target in TARGETS:
+        end = ending(target)
+        plans.append((
+            f"Phase against input amplitude, {degrees(target)}", f"datasheet_amplitude{end}.png",
+            lambda out, end=end, target=target: plot_datasheet.amplitude(model("tt", f"model_amplitude{end}.csv"),
+                                                                         out, target),
+            f"Phase against input amplitude at the code calibrated to {degrees(target)} at 150 mV and held, at tt, "
+            f"model (line) and transistors (dots, {transistors}). Model bench of the {run_name}."))
+    for target in TARGETS:
+        end = ending(target)
+        plans.append((
+            f"Calibrated phase over mismatch draws, {degrees(target)}", f"datasheet_draws{end}.png",
+            lambda out, end=end, target=target: plot_datasheet.draws(each(f"model_draws{end}.csv"), out, target),
+            f"Histogram of the phase calibrated to {degrees(target)} over the model's mismatch draws at each "
+            f"corner (model only). Model bench of the {run_name}."))
+    return plans
+
+
+def missing_model(error, title, allow_missing_model):
+    if not allow_missing_model:
+        raise DatasheetError(f"{error}; the model bench has not written it "
+                             f"(run with --allow-missing-model to leave the figure out)") from None
+    print(f"datasheet: {title[0].lower() + title[1:]} left out, {error}", file=sys.stderr)
+    return f"model/{error.path.parent.name}/{error.path.name}"
+
+
+def draw_figures(runs, scratch, allow_missing_model):
     figures = []
-    for title, name, draw, caption in plans:
+    for title, name, draw, caption in figure_plans(runs):
         try:
             draw(scratch / name)
         except MissingModelFile as error:
-            if not allow_missing_model:
-                raise DatasheetError(f"{error}; the model bench has not written it "
-                                     f"(run with --allow-missing-model to leave the figure out)") from None
-            print(f"datasheet: {title.lower()} left out, {error}", file=sys.stderr)
-            figures.append(Figure(title, name, caption, missing=f"model/{error.path.parent.name}/{error.path.name}"))
+            figures.append(Figure(title, name, caption, missing=missing_model(error, title, allow_missing_model)))
             continue
         except PlotError as error:
             raise DatasheetError(str(error)) from None
@@ -510,16 +671,18 @@ def draw_figures(runs, scratch, allow_missing_model):
     figures.append(Figure("Layout of apf", "apf_layout.png",
                           f"The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. "
                           f"The apf sign-off run of {layout['stamp']} checks this layout with DRC, LVS and "
-                          f"extraction and simulates its rows on the extracted netlist."))
+                          f"extraction and simulates its rows on the extracted netlist (extracted layout)."))
     return figures
 
 
-def calibration(wave, output):
+def calibration(wave, output, target, transistors=TRANSISTORS):
     if not wave.is_file():
         raise PlotError(f"{wave}: no such file")
     script = pathlib.Path(__file__).with_name("plot_cal.py")
-    result = subprocess.run([sys.executable, str(script), str(wave), str(output),
-                             "--title", "Calibration at tt, apf extracted"],
+    title = "Calibration at tt" if target == 90.0 else f"Calibration to {degrees(target)} at tt"
+    netlist = "schematic" if transistors == SCHEMATIC else "apf extracted"
+    result = subprocess.run([sys.executable, str(script), str(wave), str(output), "--target", f"{target:g}",
+                             "--title", f"{title}, {netlist}"],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise PlotError(f"plot_cal.py failed on {wave}: {result.stderr.strip()}")
@@ -528,29 +691,113 @@ def calibration(wave, output):
         raise PlotError(f"{output}: {size} bytes, over the {plot_datasheet.SIZE_LIMIT} byte limit")
 
 
+# amplitude range
+
+@dataclass
+class AmplitudeRange:
+    low: float | None
+    high: float | None
+    low_crossed: bool
+    high_crossed: bool
+    span: tuple
+    reference: tuple
+
+
+def band_range(amplitudes, phases, target, reference=150.0):
+    """Amplitudes about the reference over which the phase stays within the target +/- the tolerance."""
+    points = sorted((amplitude, phase) for amplitude, phase in zip(amplitudes, phases) if math.isfinite(phase))
+    if len(points) < 2:
+        return None
+    low_limit, high_limit = plot_datasheet.phase_limits(target)
+    inside = [low_limit <= phase <= high_limit for _, phase in points]
+    start = min(range(len(points)), key=lambda index: abs(points[index][0] - reference))
+    span = (points[0][0], points[-1][0])
+    if not inside[start]:
+        return AmplitudeRange(None, None, False, False, span, points[start])
+
+    def crossing(inner, outer):
+        (amplitude, phase), (next_amplitude, next_phase) = points[inner], points[outer]
+        limit = high_limit if next_phase > high_limit else low_limit
+        return amplitude + (limit - phase) * (next_amplitude - amplitude) / (next_phase - phase)
+
+    first = start
+    while first > 0 and inside[first - 1]:
+        first -= 1
+    last = start
+    while last < len(points) - 1 and inside[last + 1]:
+        last += 1
+    low = crossing(first, first - 1) if first > 0 else points[0][0]
+    high = crossing(last, last + 1) if last < len(points) - 1 else points[-1][0]
+    return AmplitudeRange(low, high, first > 0, last < len(points) - 1, span, points[start])
+
+
+def range_text(found):
+    if found is None:
+        return "not measured"
+    if found.low is None:
+        return f"none, {found.reference[1]:.2f} deg at {found.reference[0]:.1f} mV"
+    text = f"{found.low:.1f} to {found.high:.1f} mV"
+    if found.low_crossed and found.high_crossed:
+        return text
+    if not (found.low_crossed or found.high_crossed):
+        return f"at least {text}, not crossed within the table"
+    end = f"below {found.low:.1f} mV" if not found.low_crossed else f"above {found.high:.1f} mV"
+    return f"at least {text}, not crossed {end}"
+
+
+def amplitude_ranges(runs, allow_missing_model):
+    spec = runs["bhira_phase"]["folder"] / "spec"
+    transistors = runs["bhira_phase"]["configuration"].transistors or TRANSISTORS
+    lines = []
+    for target in TARGETS:
+        path = spec / "model" / "tt" / f"model_amplitude{ending(target)}.csv"
+        try:
+            table = plot_datasheet.read_columns(path, ("amplitude_mv", "model_deg", "transistor_deg"),
+                                                optional=("transistor_deg",))
+        except MissingModelFile as error:
+            missing = missing_model(error, f"Amplitude range at {degrees(target)}", allow_missing_model)
+            lines.append((target, "model and transistors", f"not in this run, no {missing}", ""))
+            continue
+        except PlotError as error:
+            raise DatasheetError(str(error)) from None
+        span = f"{min(table['amplitude_mv']):.1f} to {max(table['amplitude_mv']):.1f} mV"
+        for column, source in (("model_deg", "model"), ("transistor_deg", transistors)):
+            lines.append((target, source, range_text(band_range(table["amplitude_mv"], table[column], target)), span))
+    return lines
+
+
+def amplitude_table(lines):
+    table = ["| Target | Source | Input amplitude within the target +/- 5 deg | Table |", "|---|---|---|---|"]
+    table += [f"| {target:g} deg | {source} | {text} | {span} |" for target, source, text, span in lines]
+    return "\n".join(table)
+
+
 # text
 
 DIAGRAM = r"""
   vin --+----------------------------+
         |                            |
-        |      +---------------------+------ apf ----------------+
-        |      |  C 3.9 pF, vin to z                              |
+        |      +---------------------+------ apf -----------------+
+        |      |  C 3.9 pF, vin to z (4 units)                    |
+        |      |  3 more units, joined to vin while sel is high   |
         |      |  gm1: vin against vcm, into z                    +----+---- vout (z)
         |      |  gm2: z against vcm, x- tied to z, x+ out        +----|---- iout (x+)
-        |      +------------------------^-------------------------+    |
-        |                               | I_B = iref (1 + code/18)     |
-        |               iref ----> cal_dac (6 bits)                    |
-        |                               ^ code0 to code5               |
-        |   clk, en, track -------> bhira_sar ----> done, cal_error    |
-        |                          ^ cmp    ^ sq_in, sq_out            |
-        |          strongarm, filt against ref, clk low                |
-        |              ^ filt                 ^ ref                    |
-        |      two RC sections       VDD/2 divider, two RC sections    |
-        |              ^ duty                                          |
-        |          phase_xor                                           |
-        |          ^         ^                                         |
-        +--> squarer         squarer <---------------------------------+
-             (sq_in)         (sq_out)
+        |      +---^--------------------^-------------------------+    |
+        |      sel |                    | I_B = iref (1 + code/18)     |
+        |          |    iref ----> cal_dac (6 bits)                    |
+        |          |                    ^ code0 to code5               |
+        |          |                bhira_sar <--- clk, en, track,     |
+        |          |                 |  |  |       target              |
+        |          +-- target_held --+  |  +---> done, cal_error       |
+        |          |                    ^ cmp, sq_in, sq_out           |
+        |          |     strongarm, filt against ref, clk low          |
+        |          |     ^ filt                 ^ ref                  |
+        |      tap +---> two RC sections    divider 0.50311 or 0.66533 |
+        |          |     ^ duty             (tap), two RC sections     |
+        |    sense +---> phase_xor, XOR or XNOR                        |
+        |                ^         ^                                   |
+        +--> squarer ----+         +---- squarer <---------------------+
+             (sq_in)                     (sq_out)
 """
 
 PINS = """| Pin | Direction | Function | Value on the testbench |
@@ -565,20 +812,22 @@ PINS = """| Pin | Direction | Function | Value on the testbench |
 | clk | input | calibration clock, the StrongARM evaluates while it is low | 62.5 kHz, low for the last 1 us of each period, 5 ns edges, through 1 kOhm |
 | en | input | asynchronous enable, low resets the search | low across at least one clk edge after power-up, raised once iref is valid, 5 ns edges, through 1 kOhm |
 | track | input | high: the code follows the phase after done; low: the code holds and the detector stops | static CMOS level through 1 kOhm; low on every testbench but cal_track |
+| target | input | low: calibrate to 90 degrees; high: calibrate to 60 degrees. Taken by bhira_sar at the next calibration | static CMOS level through 1 kOhm; low on every testbench but cal60 and the 60-degree runs of psrr and tuning |
 | done | output | calibration finished; the code then holds, or follows the phase with track high | CMOS, to the chip's logic |
 | cal_error | output | calibration ended on code 0 or 63, or without input; with track high, also while tracking holds the code at 0 or 63 | CMOS, to the chip's logic |
 | code0 to code5 | output | DAC code, from bhira_sar to cal_dac | CMOS, to the chip's logic |
+| target_held | internal | target of the calibration under way or last done, from bhira_sar to `sel` of apf, `sense` of phase_xor and `tap` of phase_filter | CMOS |
 | cmp | internal | StrongARM decision, to bhira_sar | CMOS |
 | sq_in, sq_out | internal | squarer outputs of vin and vout, to bhira_sar for the input-activity rule | CMOS, 2.000 MHz, parked low while the detector is off |
 | run | internal | en and (not done or track), from cal_enable, runs the squarers' output stages, the XOR and the StrongARM | CMOS |"""
 
-DESIGN = """bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130. It holds 90 degrees at 2.000 MHz and makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor. It runs from 1.62 to 1.98 V over a die temperature of -40 to 125 C.
+DESIGN = """bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130. It calibrates to 90 degrees at 2.000 MHz, or to 60 degrees with its input `target` high. At 90 degrees it makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor, and at 60 degrees the first half of a reference for three receive coils at 120 degrees. It runs from 1.62 to 1.98 V over a die temperature of -40 to 125 C.
 
-One voltage differencing transconductance amplifier (VDTA) and one MIM capacitor of about 3.9 pF form the allpass V0/Vin = (sC - gm1)/(sC + gm2). The capacitor lies between `vin` and the high-impedance node `z`, which is `vout`. The gm1 stage drives `z` from `vin`, and the x- output of gm2 is tied back to `z`. The phase is 90 degrees where gm = 2 pi f C. A copy of gm2 (z - vcm) is brought out at `iout` (the x+ output).
+One voltage differencing transconductance amplifier (VDTA) and one MIM capacitor of about 3.9 pF form the allpass V0/Vin = (sC - gm1)/(sC + gm2). The capacitor lies between `vin` and the high-impedance node `z`, which is `vout`. The gm1 stage drives `z` from `vin`, and the x- output of gm2 is tied back to `z`. The phase is 90 degrees where gm = 2 pi f C, and 60 degrees where gm = 2 pi f C tan(30 degrees). A copy of gm2 (z - vcm) is brought out at `iout` (the x+ output).
 
-At start-up a successive-approximation search sets the bias current I_B = iref (1 + code/18) of both transconductors through a 6-bit current DAC. Two limiting comparators square `vin` and `vout`, and an XOR of the squared signals has a duty cycle of phase/180 degrees. Two RC sections average the duty cycle into `filt`, and a StrongARM comparator compares `filt` once a clock period with a divider near VDD/2 behind an identical ladder. The search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises. With `track` low the code then holds and the detector stops. With `track` high the detector keeps running and the code follows the phase one LSB at a time."""
+At start-up a successive-approximation search sets the bias current I_B = iref (1 + code/18) of both transconductors through a 6-bit current DAC. Two limiting comparators square `vin` and `vout`, and an XOR of the squared signals has a duty cycle of phase/180 degrees. Two RC sections average the duty cycle into `filt`, and a StrongARM comparator compares `filt` once a clock period with a divider near VDD/2 behind an identical ladder. The search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises. With `track` low the code then holds and the detector stops. With `track` high the detector keeps running and the code follows the phase one LSB at a time. The 60-degree target uses the same search with more capacitance and an inverted detector, as described below."""
 
-REFERENCE = """`iref` must be proportional to absolute temperature, 5 uA x T / 300.15 K (3.88 uA at -40 C, 5.00 uA at 27 C, 6.63 uA at 125 C), drawn from the pin to `vss` by the chip's bias generator. The code is found once, at start-up, and then held. At a held code gm falls with mobility as the die warms, and with a fixed reference the phase drifts by about -0.1 degree per kelvin (80.3 degrees at 125 C and 97.4 degrees at -40 C after calibrating at 27 C, tuning bench of the first release). A PTAT reference raises I_B with temperature about as fast as the current that keeps gm, so at the four corners the phase at a held code stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows `held_code_hot`, `held_code_cold`, `held_code_far` and `model_held_yield`). The DAC then only has to cover the process and capacitor spread. The pin sits on a PMOS diode from `vdd`, so the current through a finite source impedance moves with the supply. The testbench source is 10 MOhm parallel 1 pF, and `iref` must be valid before `en` rises.
+REFERENCE = """`iref` must be proportional to absolute temperature, 5 uA x T / 300.15 K (3.88 uA at -40 C, 5.00 uA at 27 C, 6.63 uA at 125 C), drawn from the pin to `vss` by the chip's bias generator. The code is found once, at start-up, and then held. At a held code gm falls with mobility as the die warms, and with a fixed reference the phase drifts by about -0.1 degree per kelvin (80.3 degrees at 125 C and 97.4 degrees at -40 C after calibrating at 27 C, tuning bench of the first release). A PTAT reference raises I_B with temperature about as fast as the current that keeps gm, so at the four corners the phase at a held code stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows `held_code_hot`, `held_code_cold`, `held_code_far` and `model_held_yield`). The DAC then only has to cover the process and capacitor spread. The pin sits on a PMOS diode from `vdd`, so the current through a finite source impedance moves with the supply. The testbench source is 10 MOhm parallel 1 pF, and `iref` must be valid before `en` rises. At 60 degrees the rows `held_code_far60` and `model_held_yield60` give the held-code phase against 60 +/- 5 degrees.
 
 The held-code phase does not stay within 90 +/- 5 degrees everywhere in the ranges: at ff and 1.62 V, calibrated at 125 C and cooled to -40 C, the phase reads 82.7 degrees on transistors (tuning bench at that crossing, outside the sign-off run), because the PTAT reference over-compensates at ff. Where the die can cool far after start-up, tie `track` high, or recalibrate by taking `en` low and high again."""
 
@@ -588,13 +837,23 @@ TIMING = """The search runs on `clk`, 62.5 kHz (a 16 us period), and the StrongA
 
 A decision is taken only when both squarer outputs (`sq_in` and `sq_out`) have toggled in the period that ends at the edge and in the period before it, so the filter has seen the input for at least 15 us before the strobe. At any other edge after the synchronizer the search waits, and the code holds. Waited periods are counted over the whole search, and the eighth ends the search with `done` and `cal_error` high and the code held. With no input this happens at the tenth rising edge after `en`, at most 160 us after it. The worst case from `en` to `done` is 2 periods of synchronizer and 13 periods of search (seven waits and six decisions, or eight waits and five decisions), 15 periods or 240 us. An input that starts 70 us after `en` gives `done` 188 us after `en`, so the 150 us limit of `cal_time` holds only with the input present from `en`. `cal_error` also rises with `done` when the final code is 0 or 63. A fall of `en` at any time restarts the search from reset.
 
-The input must be continuous from its start until `done`. A gap of a whole period or more is seen and waited out, but a gap that starts after the squarers' first edges in a period and ends before its strobe is not seen, and the decision of that period is then taken on a decayed `filt`."""
+The input must be continuous from its start until `done`. A gap of a whole period or more is seen and waited out, but a gap that starts after the squarers' first edges in a period and ends before its strobe is not seen, and the decision of that period is then taken on a decayed `filt`.
+
+`target` reaches the analog cells only through bhira_sar, as `target_held`. While `en` is low and until `en` has passed the first synchronizer flop, `target_held` follows the pin. From that rising `clk` edge on, it is held in a register until `en` falls. A change of `target` therefore takes effect at the next calibration, after `en` has been taken low across at least one `clk` edge and raised again, and a search or a tracking loop under way keeps its own target. `target` should be at its level before `en` rises. The search to 60 degrees has the same timing as the search to 90 degrees (row `cal_time60`)."""
 
 TRACKING = """With `track` high the squarers, XOR and StrongARM keep running after `done`, and the logic goes on taking decisions under the same activity rule as the search. Four decisions in a row that read above the trip point step the code down by one LSB, and four that read below step it up by one. After `done` and after every step down, steps up are held off for 60 decisions, because the search ends on the highest code that reads below the trip point and the code above it read above when it was last tried. The code therefore rests where a new search would land, and tries the code above it for four periods (64 us) about once a millisecond, coming back when that code reads above. During that probe the phase lies up to one LSB above the trip point. Steps up that follow a step up are not held off, so the code follows the phase at one LSB per 64 us in either direction.
 
 At code 0 or 63 `cal_error` stays high while the code stays there, and tracking goes on. A search that ended for lack of input is not tracked. While the input is missing no decision is taken, the code holds, and no flag rises. `track` may be tied high or changed at any time. It passes a two-flop synchronizer, so tracking stops at the second rising `clk` edge after `track` falls, while the detector stops at once. A decision in between reads the StrongARM's latch, which holds the previous decision. A code reached by a step up that no decision has yet confirmed goes back to the code below when tracking stops.
 
 With `track` high the phase stays within about one LSB of the trip point while the die moves over -40 to 125 C (rows `model_tracked_yield`, `track_phase`, `track_return` and `track_steps`). The cal_track testbench calibrates at tt with `track` high and then raises `iref` by 6 %, which stands in for a change of die temperature, because a transient cannot change the temperature. Steps up and the probe come about 1 ms after `done` and are shown by the logic testbench and the model, not on transistors."""
+
+TARGET = """With `target` high the search calibrates to 60 degrees at 2.000 MHz. 60 degrees at the same gm needs 1.732 times the capacitance, so `apf` holds three more cap_mim_m3_1 units beside the four fixed ones, each with its top plate on `z` and its bottom plate on a node of its own. With `sel` high a pfet_01v8_lvt switch of 20 um joins each bottom plate to `vin`. The n-well of the switch rides on `vin`, so the switch has no body effect at the `vin` trough, and R_on x C of one unit is judged at 0.85 V against a limit of 1.5 ns (row `switch_rc`). The gate of the switches is driven through a pole near 40 kHz, which keeps the ripple of `vdd` off the gates and out of `z`. With `sel` low a small keeper holds each bottom plate at the DC level of `z`, so a disabled unit loads `z` only with its plate's parasitics. The seven units give about 1.70 C, so a 60-degree landing needs about 2.4 % less gm than a 90-degree one at the same corner, and sits one to three codes lower.
+
+The detector is turned over with the capacitance. phase_xor takes the XNOR of the squared signals (`sense` high), whose duty cycle of 1 - phase/180 is 2/3 at 60 degrees, and phase_filter compares `filt` with a second divider of ratio 0.66533 (`tap` high), which trips the detector at about 60.24 degrees, centred on the 60-degree landings. The divider is chosen by switches at its rail ends, which carry only its DC, so neither RC ladder has a switch in it. The duty cycle now falls as the phase rises, so bhira_sar reads each decision as `cmp` exclusive-or `target_held`. At 60 degrees `filt` above `ref` means that the phase is below the trip point, and the trial bit is kept. Tracking reads its decisions the same way.
+
+`sel`, `sense` and `tap` are all driven by `target_held`, so the capacitance and the sense of the detector cannot change during a search or while tracking. The rows of the 60-degree target carry the suffix 60 (`phase60`, `gain60`, `thd60`, `cal_time60`, `held_code_far60`, `psrr60`, `model_yield60` and others), and their phase limits are 55 to 65 degrees, with 58 to 62 degrees as the stretch."""
+
+AMPLITUDE = """At a held code the phase moves with the input amplitude, because gm falls at large signal. The table gives the range of input amplitude at tt over which the phase at the code calibrated at 150 mV stays within its target +/- 5 degrees. It is read from the model bench's amplitude tables, which hold the model and transistor transients at the same code, and the crossing of a limit is interpolated linearly between their points. Where the phase stays within the limits up to an end of a table, the range reaches at least that end."""
 
 NOT_CHARACTERISED = [
     "The x+ output `iout` has no row of the specification. Its transconductance, linearity and compliance "
@@ -613,6 +872,10 @@ NOT_CHARACTERISED = [
     "With `track` high, PSRR and noise are not measured, and gain, THD and supply current are measured at tt "
     "only (cal_track). The model takes the detector's trip point, offsets and ripple at the corner's "
     "temperature when it finds the tracked code at the other temperatures.",
+    "At 60 degrees the transistor benches are cal60 at the four corners, psrr and the held-code phase of "
+    "tuning with `target` high, detector60 and switch. Mismatch samples, noise, PSRR with the signal present, "
+    "headroom, the late input, the supply step and tracking are simulated at 90 degrees only, and the spread at "
+    "60 degrees rests on the model's draws.",
     "PSRR is given at 1 MHz only, supply current at tt only, and the input frequency and amplitude on "
     "transistors only at 2.000 MHz and 150 mV, apart from the model agreement and amplitude figures.",
 ]
@@ -672,7 +935,7 @@ def figure_text(figures, relative):
     return "\n\n".join(parts)
 
 
-def render(runs, figures, relative):
+def render(runs, figures, relative, amplitude_lines=()):
     main, layout = runs["bhira_phase"], runs["apf"]
     verdicts = []
     for name in CONFIGURATIONS:
@@ -697,10 +960,15 @@ def render(runs, figures, relative):
         TIMING,
         "## Tracking",
         TRACKING,
+        "## 60-degree target",
+        TARGET,
         "## Conditions",
         "The rows are judged at the corners below, which span the supply and temperature ranges. Rows judged at "
-        "fewer corners are listed at the end with their reasons. `apf` is simulated from its extracted layout "
-        "(capacitance only) in every transistor bench of the whole circuit.",
+        "fewer corners are listed at the end with their reasons. " + (
+            "Every block is simulated from its schematic in this run."
+            if main["configuration"].transistors == SCHEMATIC else
+            "`apf` is simulated from its extracted layout (capacitance only) in every transistor bench of the "
+            "whole circuit."),
         corners_table(main["configuration"]),
         "## Characteristics",
         f"The figures come from {verdicts[0]}, and from {verdicts[1]}. {limits_note}",
@@ -710,6 +978,9 @@ def render(runs, figures, relative):
         "### apf alone",
         summary(layout["rows"]),
         rows_table(layout["rows"]),
+        "### Input amplitude",
+        AMPLITUDE,
+        amplitude_table(amplitude_lines),
         "## Curves",
         figure_text(figures, relative),
         "## Not characterised",
@@ -752,10 +1023,11 @@ def build(run, out, configuration_root, allow_missing_model):
     scratch = pathlib.Path(tempfile.mkdtemp(prefix=".datasheet-", dir=out.parent))
     try:
         figures = draw_figures(runs, scratch, allow_missing_model)
+        amplitude_lines = amplitude_ranges(runs, allow_missing_model)
         layout = out.parent / "apf_layout.png"
         if not layout.is_file():
             raise DatasheetError(f"{layout}: no such file; make layout-png draws it")
-        text = render(runs, figures, "")
+        text = render(runs, figures, "", amplitude_lines)
         write(out, text, figures, scratch)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)

@@ -35,10 +35,11 @@ def code_track(wave, vdd):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("wave", help="cal_wave.txt written by benches/cal.sp")
+    parser.add_argument("wave", help="cal_wave.txt written by benches/cal.sp, or cal60_wave.txt by benches/cal60.sp")
     parser.add_argument("output", help="PNG to write")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--title", default="Calibration at tt, schematic")
+    parser.add_argument("--target", type=float, default=90.0, help="target phase in degrees, drawn as a dashed line")
     arguments = parser.parse_args()
 
     try:
@@ -51,7 +52,7 @@ def main():
 
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     upper.plot(starts, phases, color="tab:blue")
-    upper.axhline(90, color="grey", linewidth=0.8, linestyle="--")
+    upper.axhline(arguments.target, color="grey", linewidth=0.8, linestyle="--")
     upper.set_ylabel("phase (deg)")
     upper.set_title(arguments.title)
     lower.step(time, code, where="post", color="tab:red")

@@ -14,7 +14,7 @@ FIGURE_SIZE = (5.0, 3.5)
 DPI = 100
 SIZE_LIMIT = 100_000
 CORNER_COLOURS = {"tt": "tab:blue", "slow_hot": "tab:red", "slow_cold": "tab:purple", "fast_cold": "tab:green"}
-PHASE_LIMITS = (85.0, 95.0)
+TOLERANCE = 5.0
 
 
 class PlotError(Exception):
@@ -73,13 +73,21 @@ def finish(figure, axis, output):
         raise PlotError(f"{output}: {size} bytes, over the {SIZE_LIMIT} byte limit of a datasheet figure")
 
 
-def mark_limits(axis):
-    for limit in PHASE_LIMITS:
+def phase_limits(target):
+    return target - TOLERANCE, target + TOLERANCE
+
+
+def target_words(target):
+    return f"{target:g} degrees"
+
+
+def mark_limits(axis, target):
+    for limit in phase_limits(target):
         axis.axhline(limit, color="grey", linewidth=0.8, linestyle=":")
-    axis.axhline(90.0, color="grey", linewidth=0.8, linestyle="--")
+    axis.axhline(target, color="grey", linewidth=0.8, linestyle="--")
 
 
-def tracking(path, output):
+def tracking(path, output, target=90.0):
     table = read_columns(path, ("frequency_mhz", "model_deg", "transistor_deg"), optional=("transistor_deg",))
     figure, axis = new_figure()
     axis.plot(table["frequency_mhz"], table["model_deg"], color="tab:blue", label="model")
@@ -92,12 +100,12 @@ def tracking(path, output):
     axis.axvline(2.0, color="grey", linewidth=0.8, linestyle="--")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("phase (deg)")
-    axis.set_title("Phase at the calibrated code, tt")
+    axis.set_title(f"Phase at the code calibrated to {target_words(target)}, tt", fontsize=10)
     axis.legend(fontsize=8)
     finish(figure, axis, output)
 
 
-def model_with_points(paths, points, column, limits, label, title, output):
+def model_with_points(paths, points, column, limits, label, title, output, target):
     """Model lines of each corner against `column`, with the transistor points as dots."""
     tables = {corner: read_columns(path, (column, "phase_deg")) for corner, path in paths.items()}
     figure, axis = new_figure()
@@ -105,24 +113,26 @@ def model_with_points(paths, points, column, limits, label, title, output):
         axis.plot(table[column], table["phase_deg"], color=colour(corner), linewidth=1.2, label=corner)
         axis.plot([x for x, _ in points.get(corner, [])], [phase for _, phase in points.get(corner, [])],
                   "o", color=colour(corner), markersize=4)
-    mark_limits(axis)
+    mark_limits(axis, target)
     axis.set_xlim(*limits)
     axis.set_xlabel(label)
     axis.set_ylabel("phase (deg)")
-    axis.set_title(title + ", lines model, dots transistors")
+    axis.set_title(title + ", lines model, dots transistors", fontsize=10)
     axis.legend(fontsize=8)
     finish(figure, axis, output)
 
 
-def phase_against_code(paths, points, output):
-    model_with_points(paths, points, "code", (0, 63), "code", "Phase against code", output)
+def phase_against_code(paths, points, output, target=90.0):
+    model_with_points(paths, points, "code", (0, 63), "code", f"Phase against code, {target:g} deg", output,
+                      target)
 
 
-def held_code(paths, points, output):
-    model_with_points(paths, points, "temp_c", (-40, 125), "die temperature (C)", "Phase at the held code", output)
+def held_code(paths, points, output, target=90.0):
+    model_with_points(paths, points, "temp_c", (-40, 125), "die temperature (C)",
+                      f"Held code, {target:g} deg", output, target)
 
 
-def tracked(paths, output):
+def tracked(paths, output, target=90.0):
     """Band of each corner from the lowest resting phase to the highest probe phase of its draws."""
     columns = ("temp_c", "median_code", "settled_min_deg", "probe_max_deg")
     tables = {corner: read_columns(path, columns) for corner, path in paths.items()}
@@ -132,44 +142,47 @@ def tracked(paths, output):
                           alpha=0.25, linewidth=0)
         axis.plot(table["temp_c"], table["settled_min_deg"], color=colour(corner), linewidth=1.0, label=corner)
         axis.plot(table["temp_c"], table["probe_max_deg"], color=colour(corner), linewidth=1.0, linestyle="--")
-    mark_limits(axis)
+    mark_limits(axis, target)
     axis.set_xlim(-40, 125)
     axis.set_xlabel("die temperature (C)")
     axis.set_ylabel("phase (deg)")
-    axis.set_title("Phase with track high, model")
+    axis.set_title(f"Phase with track high, {target_words(target)}, model", fontsize=10)
     axis.legend(fontsize=8)
     finish(figure, axis, output)
 
 
-def amplitude(path, output):
+def amplitude(path, output, target=90.0):
     table = read_columns(path, ("amplitude_mv", "model_deg", "transistor_deg"), optional=("transistor_deg",))
     figure, axis = new_figure()
     axis.plot(table["amplitude_mv"], table["model_deg"], color="tab:blue", label="model")
     axis.plot(table["amplitude_mv"], table["transistor_deg"], "o", color="tab:red", markersize=4,
               label="transistors")
     axis.axvline(150.0, color="grey", linewidth=0.8, linestyle="--")
+    for limit in phase_limits(target):
+        axis.axhline(limit, color="grey", linewidth=0.8, linestyle=":")
     axis.set_xlabel("input amplitude (mV)")
     axis.set_ylabel("phase (deg)")
-    axis.set_title("Phase at the held calibrated code, tt")
+    axis.set_title(f"Held code calibrated to {target_words(target)}, tt", fontsize=10)
     axis.legend(fontsize=8)
     finish(figure, axis, output)
 
 
-def draws(paths, output):
+def draws(paths, output, target=90.0):
     columns = ("draw", "code", "phase_deg", "held_min_deg", "held_max_deg")
     tables = {corner: read_columns(path, columns) for corner, path in paths.items()}
     phases = [phase for table in tables.values() for phase in table["phase_deg"]]
-    low = min(min(phases), PHASE_LIMITS[0]) - 0.5
-    high = max(max(phases), PHASE_LIMITS[1]) + 0.5
+    limits = phase_limits(target)
+    low = min(min(phases), limits[0]) - 0.5
+    high = max(max(phases), limits[1]) + 0.5
     bins = [low + (high - low) * index / 80 for index in range(81)]
     figure, axis = new_figure()
     for corner, table in tables.items():
         axis.hist(table["phase_deg"], bins=bins, histtype="step", color=colour(corner),
                   label=f"{corner} ({len(table['phase_deg'])})")
-    for limit in PHASE_LIMITS:
+    for limit in limits:
         axis.axvline(limit, color="grey", linewidth=0.8, linestyle=":")
     axis.set_xlabel("phase after calibration (deg)")
     axis.set_ylabel("draws")
-    axis.set_title("Calibrated phase over mismatch draws, model")
+    axis.set_title(f"Calibrated to {target_words(target)}, mismatch draws, model", fontsize=10)
     axis.legend(fontsize=8)
     finish(figure, axis, output)

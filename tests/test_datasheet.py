@@ -75,6 +75,14 @@ min = 26
 unit = "dB"
 
 [[spec]]
+name = "psrr60"
+about = "PSRR at 60 degrees"
+figure = "cal.psrr_db"
+min = 26
+unit = "dB"
+at = {target_high = 1}
+
+[[spec]]
 name = "gain_mismatch"
 about = "Gain, mismatch samples"
 figure = "cal.gain_db"
@@ -132,6 +140,7 @@ MAIN_TABLE = HEADER + """\
 | Phase after calibration | at least 85, at most 95 | 89.5 | deg | fast_cold | 89.5 | 90.4 | met on the schematic |
 | THD | at most 3 | 3.4 | % | fast_cold | 1.5 | 3.4 | missed on the schematic |
 | PSRR | at least 26 | 20 | dB | slow_hot | 20 | 30 | missed on the schematic |
+| PSRR at 60 degrees | at least 26 | 28 | dB | slow_hot target_high=1.0 | 28 | 31 | met on the schematic |
 | Gain, mismatch samples | at least -1, at most 1 | 0.3 | dB | tt sample 2 | 0.1 | 0.3 | met on the schematic |
 | Model against transistors | at most 2 |  | deg |  |  |  | not measured |
 | SAR logic failures | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -148,6 +157,8 @@ thd,tt,1.5,%,schematic
 thd,fast_cold,3.4,%,schematic
 psrr,tt,30,dB,schematic
 psrr,slow_hot,20,dB,schematic
+psrr60,tt target_high=1.0,31,dB,schematic
+psrr60,slow_hot target_high=1.0,28,dB,schematic
 gain_mismatch,tt sample 1,0.1,dB,schematic
 gain_mismatch,tt sample 2,0.3,dB,schematic
 logic_bench,tt,0.0,,configured
@@ -161,35 +172,43 @@ APF_TABLE = HEADER + "| Phase margin, apf alone | at least 60 | 90.8 | deg | tt 
 APF_VALUES = "row,where,value,unit,netlist\nstability,tt,90.8,deg,layout\n"
 
 
-def calibration_wave(path):
+def calibration_wave(path, phase=1.5708):
     lines = ["time v(vin) v(vout) " + " ".join(f"v(code{bit})" for bit in range(6))]
     for step in range(4000):
         time = step * 5e-9
         angle = 2 * math.pi * 2e6 * time
         code = 32 if time < 10e-6 else 21
         bits = " ".join(f"{1.8 * (code >> bit & 1):g}" for bit in range(6))
-        lines.append(f"{time:.6e} {1 + 0.15 * math.cos(angle):.6f} {1 + 0.15 * math.cos(angle + 1.5708):.6f} {bits}")
+        lines.append(f"{time:.6e} {1 + 0.15 * math.cos(angle):.6f} {1 + 0.15 * math.cos(angle + phase):.6f} {bits}")
     path.write_text("\n".join(lines) + "\n")
 
 
 def model_files(spec):
-    for corner, temperature in CORNERS.items():
-        folder = spec / "model" / corner
-        folder.mkdir(parents=True)
-        (folder / "model_code.csv").write_text(
-            "code,phase_deg\n" + "".join(f"{code},{60 + code * 0.8:.2f}\n" for code in range(64)))
-        (folder / "model_held.csv").write_text(
-            "temp_c,phase_deg\n" + "".join(f"{t},{90 + (t - temperature) * 0.02:.2f}\n" for t in range(-40, 130, 5)))
-        (folder / "model_tracked.csv").write_text(
-            "temp_c,median_code,settled_min_deg,probe_max_deg\n"
-            + "".join(f"{t},21,{89 + (t - temperature) * 0.002:.3f},{91.5:.3f}\n" for t in (-40, 0, 40, 85, 125)))
-        (folder / "model_draws.csv").write_text(
-            "draw,code,phase_deg,held_min_deg,held_max_deg\n"
-            + "".join(f"{draw},21,{90 + math.sin(draw) * 1.5:.3f},88,92\n" for draw in range(200)))
-    (spec / "model" / "tt" / "model_tracking.csv").write_text(
-        "frequency_mhz,model_deg,transistor_deg\n0.5,30.1,30.5\n1.0,55.0,\n2.0,90.0,90.1\n4.0,126.9,127.5\n8.0,151.9,152.0\n")
+    for ending, target in (("", 90), ("60", 60)):
+        for corner, temperature in CORNERS.items():
+            folder = spec / "model" / corner
+            folder.mkdir(parents=True, exist_ok=True)
+            (folder / f"model_code{ending}.csv").write_text(
+                "code,phase_deg\n" + "".join(f"{code},{target - 30 + code * 0.8:.2f}\n" for code in range(64)))
+            (folder / f"model_held{ending}.csv").write_text(
+                "temp_c,phase_deg\n"
+                + "".join(f"{t},{target + (t - temperature) * 0.02:.2f}\n" for t in range(-40, 130, 5)))
+            (folder / f"model_tracked{ending}.csv").write_text(
+                "temp_c,median_code,settled_min_deg,probe_max_deg\n"
+                + "".join(f"{t},21,{target - 1 + (t - temperature) * 0.002:.3f},{target + 1.5:.3f}\n"
+                          for t in (-40, 0, 40, 85, 125)))
+            (folder / f"model_draws{ending}.csv").write_text(
+                "draw,code,phase_deg,held_min_deg,held_max_deg\n"
+                + "".join(f"{draw},21,{target + math.sin(draw) * 1.5:.3f},{target - 2},{target + 2}\n"
+                          for draw in range(200)))
+        (spec / "model" / "tt" / f"model_tracking{ending}.csv").write_text(
+            "frequency_mhz,model_deg,transistor_deg\n0.5,30.1,30.5\n1.0,55.0,\n2.0,90.0,90.1\n4.0,126.9,127.5\n"
+            "8.0,151.9,152.0\n")
     (spec / "model" / "tt" / "model_amplitude.csv").write_text(
-        "amplitude_mv,model_deg,transistor_deg\n50,90.2,90.3\n100,90.1,\n150,90.0,90.1\n200,89.8,89.7\n")
+        "amplitude_mv,model_deg,transistor_deg\n50,92.9,93.0\n100,92.0,\n150,90.2,90.1\n200,87.5,87.4\n250,83.0,83.2\n")
+    (spec / "model" / "tt" / "model_amplitude60.csv").write_text(
+        "amplitude_mv,model_deg,transistor_deg\n50,62.4,62.4\n100,61.6,61.5\n150,60.1,60.0\n200,57.9,57.8\n"
+        "250,54.8,54.6\n")
 
 
 @pytest.fixture
@@ -206,6 +225,9 @@ def project(tmp_path):
     wave = tmp_path / "run" / "bhira_phase" / "spec" / "cal" / "tt"
     wave.mkdir(parents=True)
     calibration_wave(wave / "cal_wave.txt")
+    wave60 = tmp_path / "run" / "bhira_phase" / "spec" / "cal60" / "tt"
+    wave60.mkdir(parents=True)
+    calibration_wave(wave60 / "cal60_wave.txt", phase=math.radians(60))
     (tmp_path / "doc").mkdir()
     (tmp_path / "doc" / "apf_layout.png").write_bytes(b"\x89PNG\r\n\x1a\n")
     return tmp_path
@@ -262,6 +284,18 @@ def test_sources(project):
     assert runs["apf"]["rows"][0].source == "extracted layout"
 
 
+def test_run_on_the_schematic_says_so(project):
+    netlists = project / "run" / "bhira_phase" / "netlists"
+    netlists.mkdir()
+    (netlists / "apf.schematic.spice").write_text("* apf\n")
+    runs, figures = build(project)
+    sources = {row.name: row.source for row in runs["bhira_phase"]["rows"]}
+    assert sources["phase"] == "transistors, every block schematic"
+    caption = next(figure.caption for figure in figures if figure.file == "cal_tt.png")
+    assert "transistors, every block schematic" in caption
+    assert "Every block is simulated from its schematic in this run." in (project / "doc" / "datasheet.md").read_text()
+
+
 def test_unknown_bench_fails(project):
     config = project / "signoff" / "bhira_phase.toml"
     config.write_text(config.read_text().replace('"cal.thd_pct"', '"fft.thd_pct"'))
@@ -306,7 +340,7 @@ def test_missing_model_fails_unless_allowed(project):
 
     build(project)
     text = (project / "doc" / "datasheet.md").read_text()
-    assert "Figure 1 (phase against frequency) is missing from this run" in text
+    assert "Figure 1 (phase against frequency, 90 degrees) is missing from this run" in text
     assert not (project / "doc" / "datasheet_tracking.png").exists()
 
 
@@ -318,7 +352,12 @@ def test_figures_from_model_files(project):
         size = (project / "doc" / figure.file).stat().st_size
         assert 0 < size < 100_000
     text = (project / "doc" / "datasheet.md").read_text()
-    assert "![Phase against code](datasheet_phase_code.png)" in text
+    assert "![Phase against code, 90 degrees](datasheet_phase_code.png)" in text
+    assert "![Phase against code, 60 degrees](datasheet_phase_code60.png)" in text
+    assert "![Calibration to 60 degrees at tt](cal60_tt.png)" in text
+    for figure in figures:
+        assert "run of" in figure.caption
+        assert any(word in figure.caption for word in ("model only", "extracted", "schematic"))
 
 
 def test_garbled_model_file_fails_even_when_missing_files_are_allowed(project):
@@ -326,3 +365,108 @@ def test_garbled_model_file_fails_even_when_missing_files_are_allowed(project):
     (project / "run" / "bhira_phase" / "spec" / "model" / "tt" / "model_code.csv").write_text("code,phase\n1,2\n")
     with pytest.raises(DatasheetError, match="missing column phase_deg"):
         build(project)
+
+
+def test_row_with_a_condition_is_placed_and_shown(project):
+    row, lines = lines_of(project, "psrr60")
+    assert row.verdict == "met"
+    assert lines == [("tt, target high (60 degrees)", "31.00", "+5.00", "met"),
+                     ("slow_hot, target high (60 degrees)", "28.00", "+2.00", "met")]
+    text = (project / "doc" / "datasheet.md").read_text()
+    assert "| PSRR at 60 degrees (`psrr60`) | dB | at least 26 | tt, target high (60 degrees) | 31.00 |" in text
+
+
+@pytest.mark.parametrize("text, place", [
+    ("tt", datasheet.Place("tt")),
+    ("slow_hot target_high=1", datasheet.Place("slow_hot", (("target_high", 1.0),))),
+    ("tt target_high=1.0 sample 30001", datasheet.Place("tt", (("target_high", 1.0),), 30001)),
+    ("tt, sigma of 8 samples", datasheet.Place("tt", (), None, "sigma of 8 samples")),
+])
+def test_places_are_read(text, place):
+    assert datasheet.parse_place(text, {"tt", "slow_hot"}, "here") == place
+
+
+@pytest.mark.parametrize("where", ["typical", "tt at 60 degrees", "tt target_high"])
+def test_place_that_cannot_be_read_fails(project, where):
+    values = project / "run" / "bhira_phase" / "spec" / "values.csv"
+    values.write_text(values.read_text().replace("psrr60,tt target_high=1.0,", f"psrr60,{where},"))
+    with pytest.raises(DatasheetError, match="place"):
+        build(project)
+
+
+def test_samples_with_a_condition_are_grouped(project):
+    row = datasheet.Row("bhira_phase", "gain60", "Gain", -1.0, 1.0, "dB", "met", False, "cal", "model")
+    for seed, value in ((1, 0.2), (2, 0.4)):
+        where = f"tt target_high=1 sample {seed}"
+        row.values.append(datasheet.Value(where, value, "dB", "schematic", datasheet.parse_place(where, {"tt"}, "")))
+    assert datasheet.row_lines(row) == [("tt, target high (60 degrees), 2 mismatch samples", "0.2000 to 0.4000",
+                                         "+0.6000", "met")]
+
+
+@pytest.mark.parametrize("target, phases, low, high", [
+    (90.0, [96.0, 93.0, 90.0, 86.0, 83.0], 60.0, 216.667),
+    (60.0, [52.0, 57.0, 60.0, 64.0, 67.0], 80.0, 216.667),
+])
+def test_amplitude_range_is_interpolated_at_both_crossings(target, phases, low, high):
+    found = datasheet.band_range([40.0 if target == 90 else 50.0, 100.0, 150.0, 200.0, 250.0], phases, target)
+    assert found.low_crossed and found.high_crossed
+    assert found.low == pytest.approx(low, abs=1e-3)
+    assert found.high == pytest.approx(high, abs=1e-3)
+    assert datasheet.range_text(found) == f"{low:.1f} to {high:.1f} mV"
+
+
+def test_amplitude_range_not_crossed_says_at_least():
+    found = datasheet.band_range([50.0, 100.0, 150.0, 200.0, 250.0], [92.9, 92.0, 90.2, 87.5, 83.0], 90.0)
+    assert not found.low_crossed and found.high_crossed
+    assert datasheet.range_text(found) == "at least 50.0 to 227.8 mV, not crossed below 50.0 mV"
+    found = datasheet.band_range([50.0, 150.0, 250.0], [61.0, 60.0, 59.0], 60.0)
+    assert datasheet.range_text(found) == "at least 50.0 to 250.0 mV, not crossed within the table"
+    found = datasheet.band_range([50.0, 150.0, 250.0], [80.0, 84.0, 86.0], 90.0)
+    assert datasheet.range_text(found) == "none, 84.00 deg at 150.0 mV"
+
+
+def test_amplitude_table_in_the_datasheet(project):
+    model_files(project / "run" / "bhira_phase" / "spec")
+    build(project, allow_missing_model=False)
+    text = (project / "doc" / "datasheet.md").read_text()
+    assert "| 90 deg | model | at least 50.0 to 227.8 mV, not crossed below 50.0 mV | 50.0 to 250.0 mV |" in text
+    assert "| 60 deg | model | at least 50.0 to 246.8 mV, not crossed below 50.0 mV | 50.0 to 250.0 mV |" in text
+
+
+@pytest.mark.parametrize("name", ["model_code60.csv", "model_amplitude60.csv"])
+def test_missing_60_degree_model_file_fails_unless_allowed(project, name):
+    spec = project / "run" / "bhira_phase" / "spec"
+    model_files(spec)
+    (spec / "model" / "tt" / name).unlink()
+    with pytest.raises(DatasheetError, match=name):
+        build(project, allow_missing_model=False)
+    assert not (project / "doc" / "datasheet.md").exists()
+
+    _, figures = build(project)
+    text = (project / "doc" / "datasheet.md").read_text()
+    if name == "model_code60.csv":
+        missing = [figure for figure in figures if figure.missing]
+        assert [figure.file for figure in missing] == ["datasheet_phase_code60.png"]
+        assert "(phase against code, 60 degrees) is missing from this run" in text
+        assert (project / "doc" / "datasheet_phase_code.png").exists()
+    else:
+        assert "| 60 deg | model and transistors | not in this run, no model/tt/model_amplitude60.csv |" in text
+        assert "| 90 deg | model |" in text
+
+
+def test_60_degree_code_points_from_tuning_and_cal60(project):
+    spec = project / "run" / "bhira_phase" / "spec"
+    tuning = spec / "tuning" / "tt_target_high_1"
+    tuning.mkdir(parents=True)
+    (tuning / "run.log").write_text("code = 12\nphase_code2_deg = 44.1\nphase_code32_deg = 70.5\n"
+                                    "phase_code61_deg = 80.2\n")
+    (spec / "cal60" / "tt" / "post.log").write_text("code = 13\nphase_deg = 60.4\n")
+    rows = [datasheet.Row("bhira_phase", "phase60", "Phase", 55.0, 65.0, "deg", "met", False, "cal60", "",
+                          [datasheet.Value("tt", 60.4, "deg", "schematic", datasheet.Place("tt"))])]
+    assert datasheet.code_points60(rows, ["tt"], spec) == {"tt": [(13.0, 60.4)]}
+
+    place = datasheet.Place("tt", (("target_high", 1.0),))
+    rows.append(datasheet.Row("bhira_phase", "held_code_far60", "Held", 55.0, 65.0, "deg", "met", False, "tuning", "",
+                              [datasheet.Value("tt target_high=1", 61.0, "deg", "schematic", place)]))
+    points = datasheet.code_points60(rows, ["tt", "slow_hot"], spec)
+    assert points == {"tt": [(2, 44.1), (32, 70.5), (61, 80.2), (13.0, 60.4)], "slow_hot": []}

@@ -5,7 +5,7 @@ venable en_src 0 {vdd}
 renable en_src en 1k
 vtap tap 0 0
 
-* strongarm between the filter's two ladders, one strobe 50 ns into each run, read 25 ns after it
+* strongarm between the filter's two ladders, one strobe 50 ns into each run, read 100 ns after it
 vsa_x sa_x 0 {vdd/2}
 xsa_filter sa_x sa_filt sa_ref vdd 0 tap phase_filter
 vsa_clock sa_clock_src 0 pulse({vdd} 0 50n 5n 5n 1u 16u)
@@ -26,14 +26,14 @@ foreach target 90 60
   set vcenter = "$&level"
   let level = v(vdd)
   set vsupply = "$&level"
-  set low = -0.1
-  set high = 0.1
-  repeat 13
+  set low = -0.4
+  set high = 0.4
+  repeat 15
     let middle = ($low + $high) / 2
     set middle = "$&middle"
     let level = $vcenter + $middle
     alter vsa_x dc = $&level
-    tran 50p 80n
+    tran 50p 150n
     let decision = v(sa_cmp)[length(v(sa_cmp)) - 1] gt $vsupply / 2
     if decision
       set high = $middle

@@ -1,45 +1,45 @@
 # bhira-phase
 
-bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130 that holds 90 degrees at 2.000 MHz. It makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor. One voltage differencing transconductance amplifier (VDTA) and one MIM capacitor of about 3.9 pF form the allpass V0/Vin = (sC - gm1)/(sC + gm2), which gives 90 degrees where gm = 2 pi f C. At start-up a successive-approximation search sets the bias current of both transconductors through a 6-bit current DAC until a phase detector reads 90 degrees.
+bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130 that holds 90 degrees, or 60 degrees with its input `target` high, at 2.000 MHz. It makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor, and at 60 degrees the first half of a reference for three receive coils at 120 degrees. One voltage differencing transconductance amplifier (VDTA) and a MIM capacitor of about 3.9 pF (6.6 pF at 60 degrees) form the allpass V0/Vin = (sC - gm1)/(sC + gm2), which gives 90 degrees where gm = 2 pi f C and 60 degrees where gm = 2 pi f C tan(30 degrees). At start-up a successive-approximation search sets the bias current of both transconductors through a 6-bit current DAC until a phase detector reads the target.
 
-This is release 3. Every block exists on transistors, the whole circuit calibrates at every corner and over mismatch with the search logic co-simulated, and the VDTA with its capacitor (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`. A Python model of errors and noise, built from block simulations at each corner, judges the calibrated phase over 1000 mismatch draws and agrees with the transistors, the search logic decides only while the input is present and goes through the OpenROAD flow, and the datasheet (`doc/datasheet.md`) is generated from the sign-off run. With the input `track` high the detector keeps running after calibration and the code follows the phase as the die temperature moves.
+This is release 4. Every block exists on transistors, the whole circuit calibrates to either target at every corner and over mismatch with the search logic co-simulated, and the VDTA with its capacitor and its switched capacitor units (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`. A Python model of errors and noise, built from block simulations at each corner, judges the calibrated phase at both targets over 1000 mismatch draws and agrees with the transistors, the search logic decides only while the input is present and goes through the OpenROAD flow, and the datasheet (`doc/datasheet.md`) is generated from the sign-off run. With the input `track` high the detector keeps running after calibration and the code follows the phase as the die temperature moves. The calibration testbenches run about twice as fast as in release 3 with the same codes and figures (Testbench run times, below).
 
 ## Block diagram
 
 ```
             +-------------------------- apf -----------------------------+
- vin ---+---|- C 3.9 pF -+-- z ------------------------------------------|--+-- vout
-        |   |            |                                               |  |
+ vin ---+---|- C, 4 units -+-- z ----------------------------------------|--+-- vout
+        |   |- 3 units, switched in by sel (60 degrees) -+               |  |
         |   |  gm1 (vin - vcm) -> z     gm2 (z - vcm) -> xm = z, xp = iout|  |
         |   +------------------------------^-----------------------------+  |
         |                                  | I_B = iref (1 + code/18)       |
         |                         cal_dac <-- iref                          |
         |                            ^ code[5:0]                            |
         |                            |                                      |
-        |                bhira_sar <-- clk, en, track --> done, cal_error   |
-        |                            ^ cmp                                  |
-        |                       strongarm (filt against ref, clk low)       |
-        |                            ^                                      |
-        |                 phase_filter (two RC sections, VDD/2 ladder)      |
-        |                            ^                                      |
-        |                        phase_xor                                  |
+        |   bhira_sar <-- clk, en, track, target --> done, cal_error        |
+        |        |                   ^ cmp                                  |
+        |        | target_held  strongarm (filt against ref, clk low)       |
+        |        |                   ^                                      |
+        |        +---> sel, tap  phase_filter (two RC sections, tap 1/2 or 2/3)
+        |        |                   ^                                      |
+        |        +---> sense     phase_xor (XOR or XNOR)                    |
         |                       ^         ^                                 |
         +-------- squarer (vin) |         | squarer (vout) -----------------+
 ```
 
-The XOR of the two squared signals has a duty cycle of phase/180 degrees. The filtered duty cycle is compared with a divider near VDD/2 behind an identical RC ladder, once per 16 us clock period, and the search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises, the code holds, and the XOR and StrongARM stop (`cal_enable` gates them). The squarers' input pairs stay biased, so the load on `vout` does not step. With `track` high the detector keeps running after `done`, and the code follows the phase one LSB at a time (tracking mode, below).
+The XOR of the two squared signals has a duty cycle of phase/180 degrees. The filtered duty cycle is compared with a divider near VDD/2 behind an identical RC ladder, once per 16 us clock period, and the search clears a trial bit when the phase is above 90 degrees. At 60 degrees three more capacitor units are switched in, so the same range of gm gives 60 degrees, the detector takes the XNOR, whose duty of 1 - phase/180 is 2/3 at 60 degrees, against a tap near 2/3 of VDD, and the search clears a trial bit when `filt` is below `ref`. After six decisions `done` rises, the code holds, and the XOR and StrongARM stop (`cal_enable` gates them). The squarers' input pairs stay biased, so the load on `vout` does not step. With `track` high the detector keeps running after `done`, and the code follows the phase one LSB at a time (tracking mode, below).
 
 | cell | file | function |
 |---|---|---|
-| apf | `circuit/apf.spice`, drawn by `layout/apf.tcl` | VDTA: three degenerated nfet_01v8_lvt pairs (gm1, gm2 to x- and gm2 to x+), each with a tail on each source, a res_high_po between the sources, and one drain into the output and the other into a mirror to it; the x+ sources on a bias of their own; four cap_mim_m3_1 units from `vin` (bottom plate) to `z` |
+| apf | `circuit/apf.spice`, drawn by `layout/apf.tcl` | VDTA: three degenerated nfet_01v8_lvt pairs (gm1, gm2 to x- and gm2 to x+), each with a tail on each source, a res_high_po between the sources, and one drain into the output and the other into a mirror to it; the x+ sources on a bias of their own; four cap_mim_m3_1 units from `vin` (bottom plate) to `z`, and three more joined to `vin` by pfet_01v8_lvt switches when `sel` is high |
 | cal_dac | `circuit/cal_dac.spice` (written by `scripts/gen_cal_dac.py`) | PMOS array: 1 x iref base plus 63 units of iref/18, steered to `ib` or dumped |
 | squarer | `circuit/squarer.spice` | limiting comparator with a cascoded 10.5 um2 input pair (offset 1.7 mV sigma); `en` low parks the output low and keeps the input pair biased |
-| phase_xor | `circuit/phase_xor.spice` | XOR with matched pull-up and pull-down |
-| phase_filter | `circuit/phase_filter.spice` | two RC sections of 1.5 us to `filt`, identical ladder from a divider to `ref`, whose ratio of 0.50311 trips the detector 0.56 degree above 90 to centre the landing |
+| phase_xor | `circuit/phase_xor.spice` | XOR (`sense` low) or XNOR (`sense` high) with matched pull-up and pull-down |
+| phase_filter | `circuit/phase_filter.spice` | two RC sections of 1.5 us to `filt`, identical ladder from a divider to `ref`; with `tap` low the divider ratio of 0.50311 trips the detector 0.56 degree above 90, with `tap` high a second divider of 0.66533 trips it 0.24 degree above 60, to centre the landing |
 | strongarm | `circuit/strongarm.spice` | clocked comparator with SR latch, evaluates while `clk` is low |
 | cal_enable | `circuit/cal_enable.spice` | `en` and (not `done` or `track`), which runs the detector |
 | bhira_phase | `circuit/bhira_phase.spice` | analog top |
-| bhira_sar | `rtl/bhira_sar.sv` | search logic, co-simulated in ngspice through `rtl/bhira_sar_cosim.v` |
+| bhira_sar | `rtl/bhira_sar.sv` | search logic, co-simulated in ngspice through `rtl/bhira_sar_cosim.v`; holds the target of each calibration and drives it to the analog cells as `target_held` |
 
 ## Interface
 
@@ -54,7 +54,8 @@ The XOR of the two squared signals has a duty cycle of phase/180 degrees. The fi
 | clk | input | 62.5 kHz, low for the last 1 us of each period, 5 ns edges, through 1 kOhm |
 | en | input | low resets the search; low across at least one `clk` edge after power-up |
 | track | input | high: the code follows the phase after `done`; low: it holds. A static level through 1 kOhm, low on every bench but cal_track |
-| code0 to code5, done, cmp, sq_in, sq_out | logic | between the analog top and `bhira_sar` (`sq_in` and `sq_out` are the squarer outputs, 2.000 MHz, parked low while the detector is off) |
+| target | input of `bhira_sar` | low: 90 degrees; high: 60 degrees. A static level through 1 kOhm, taken by the next calibration; low on every bench but cal60 and the 60-degree runs of psrr and tuning |
+| code0 to code5, target_held, done, cmp, sq_in, sq_out | logic | between the analog top and `bhira_sar` (`target_held` is the target of the calibration under way or last done, `sq_in` and `sq_out` are the squarer outputs, 2.000 MHz, parked low while the detector is off) |
 | cal_error | output of `bhira_sar` | high with `done` when the final code is 0 or 63, or when the search ends for lack of input; with `track` high, high while tracking holds the code at 0 or 63 |
 
 ## Design
@@ -63,7 +64,15 @@ The XOR of the two squared signals has a duty cycle of phase/180 degrees. The fi
 
 Each transconductor of the VDTA is one cell: two nfet_01v8_lvt devices, each source with its own NMOS tail mirrored from `ib`, and a res_high_po resistor between the two sources (10.8 kOhm for gm1, 11.7 kOhm for gm2, gm R/2 near 0.4). The resistor carries no DC and lowers the overdrive that the pair needs for its gm, which keeps the tails above saturation at the `vin` trough at slow_hot and THD under 2 % at fast_cold. The input device drains into the output node, which also has a PMOS current source from `vdd`. The reference device drains into an NMOS mirror diode, which takes an equal PMOS source, and the mirror output sinks from the output node. Each PMOS source carries 1.05 times its stage's whole tail, so the mirror never starves, and neither node has a cascode: both PMOS sources then see `vdd` against a node near 1 V, and supply ripple on them cancels at the output. gm2 is built twice, one cell for x- (tied to `z`) and one for x+ (`iout`), so the `iout` load and that copy's noise stay off `z`. In the x+ cell the `z`-gated device drains into the mirror diode, so that diode is W/L 2/4 to keep the device in saturation at the `z` crest at ff, 1.62 V and 125 C, and its two PMOS sources are twice as wide on a bias diode of their own, which keeps them above saturation at slow_hot with the taller diode. gm1/gm2 is near 1.1 by the pair ratio, which centres the gain.
 
-The capacitor is four cap_mim_m3_1 units of 21.3 x 21.3 um from `vin` (bottom plate) to `z` (top plate). The model gives 0.92 pF a unit; extraction adds 44 fF of edge capacitance a unit and about 60 fF of wiring at `z`, so the allpass sees about 3.9 pF as drawn, and the extracted block lands on the same codes as the schematic.
+The capacitor is four cap_mim_m3_1 units of 21.04 x 21.04 um from `vin` (bottom plate) to `z` (top plate). The model gives 0.90 pF a unit, and extraction adds edge capacitance and wiring, so the allpass sees about 3.9 pF as drawn.
+
+### Phase target
+
+60 degrees at the same gm needs 1.732 times the capacitance, so `apf` has three more units of 21.05 x 21.05 um, each with its top plate on `z` and its bottom plate on a node of its own. With `sel` high (`target_held` high) a pfet_01v8_lvt of 20 um, gated to `vss`, joins each plate to `vin`. Its n-well rides on `vin`, so it has no body effect at the `vin` trough: R_on x C of one unit is 1.12 ns at slow_cold with `vin` at 0.85 V (limit 1.5 ns, bench `switch`), against 2.19 ns with the well on `vdd`. With `sel` low a small nfet keeper holds each plate at the DC of `z`, so a disabled unit only loads `z` with its plate's parasitics. The gate of the switches is driven from `sel` by an inverter whose pull-up is about 2 MOhm and whose output carries a 2 pF nfet capacitor, a pole near 40 kHz, so the ripple of `vdd` stays off the off gates and out of `z`.
+
+The four fixed units are 2.4 % smaller in area than in release 3, which pays for what the disabled units add at `z`: at slow_hot C x sqrt(1 + C*/C) keeps its built value within 0.1 %, and the disabled units add 1.6 % of C to C* and 0.02 % of gm2 to G* (`apf` extracted). The seven units give about 1.70 C, so a 60-degree landing needs about 2.4 % less gm than a 90-degree one at the same corner, and sits one to three codes lower.
+
+The detector compares the XNOR of the squared signals at 60 degrees (`sense` high), whose duty falls from 2/3 as the phase rises, with a second divider of ratio 0.66533 (`tap` high), which trips it at 60.24 degrees, centred on the 60-degree landings. The divider is chosen by switches at its rail ends, where they carry only its DC, so neither ladder has a switch in it, and `filt` and `ref` sit between 1/2 and 2/3 of VDD at both targets. `target` reaches the analog cells only through the search logic, as `target_held`, so a change of `target` takes effect at the next calibration and cannot turn the sense of a search or of tracking under way.
 
 ### Reference current and drift
 
@@ -73,6 +82,8 @@ The reference current is PTAT, 5 uA x T / 300.15 K, from the chip's bandgap. At 
 
 `bhira_sar` takes each decision at a rising edge of `clk` from `cmp`, which the StrongARM latched while `clk` was low. `en` passes a two-flop synchronizer first. A decision is taken only when both squarer outputs have toggled in the period that ends at the edge and in the period before it, so the filter has seen the input for at least 15 us before the strobe. At any other edge after the synchronizer the search waits, and the code and step stay as they are. The eighth waited period ends the search with `done` and `cal_error` high and the code held. Waited periods are counted over the whole search, not only in a row.
 
+`target` is taken by the register `target_taken` at every rising edge of `clk` while `en` has not passed the first synchronizer flop, and `target_held` follows the pin until then and `target_taken` from then on, until `en` falls. Each decision reads `cmp` exclusive-or `target_held`: at 60 degrees `cmp` high (`filt` above `ref`) means the phase is below the trip point, and the bit is kept. Tracking after `done` reads its decisions the same way.
+
 | register | clocked by | function |
 |---|---|---|
 | `request` | `clk` rising | toggles on every edge |
@@ -80,6 +91,7 @@ The reference current is PTAT, 5 uA x T / 300.15 K, from the chip's bandgap. At 
 | `in_sampled`, `out_sampled` | `clk` falling | first synchronizer stage, with the 1 us low phase to resolve |
 | `matched_before`, `active_before` | `clk` rising | match and activity of the period before |
 | `waited` | `clk` rising | waited periods, 0 to 7 |
+| `target_taken` | `clk` rising | `target`, loaded until `en` has passed the first synchronizer flop |
 
 A period matches when both samples equal `request`, that is when each squarer has risen at least once between the rising edge that began the period and the falling edge. A squarer that has stopped keeps its copy, which matches the toggling request in every other period. A period is therefore active only when it matches and the period before it matched too, and a decision needs two active periods in a row. Every register is reset asynchronously by `en` low and loads its reset state again on every clock edge while `en` stays low. The reset state is all zeros and is not active, which also holds for a co-simulated model that starts at zero without a reset edge.
 
@@ -123,6 +135,8 @@ where sink(vin, z) is the static current that `apf` draws from `z`, tabulated by
 | tracking | the same tables at each temperature, with each draw's offsets, trip point and ripple from the corner | the highest code that reads below the trip point, and the code above it, which is probed |
 
 Each mismatch figure is drawn on its own, about the mean of its eight samples, with its sigma at the 90 % upper confidence bound of those samples (1.57 times the sample sigma), because eight samples fix a sigma only to within about 0.6 to 1.4. The search runs over 1000 fixed-seed draws at each corner and prints the yield within 85 to 95 and 88 to 92 degrees, the worst draw, the range of codes, and the same yields for the phase with the code held while the die moves over -40 to 125 C, and for the phase with `track` high over the same range, where each draw rests on the highest code whose edge phase reads below its trip point and visits the code above it while it is probed. It also counts the codes on which tracking could rest (a code that reads below under one that reads above), which stays one while the DAC and the phase are monotonic. At tt the model's phase at its own code is compared with transistor transients of `apf` at 150 mV from 0.5 to 8 MHz (9 frequencies) and from 50 to 250 mV at 2 MHz, run by the same bench (`model.track_err_deg`).
+
+The model judges both targets at each corner. The DC sweeps of `apf` and the squarer and DAC mismatch runs serve both; the 2 MHz admittances (C, C* and G*) are taken with `sel` low and again with `sel` high, and the detector's trip point, slope, ripple and residue, the divider ratio and the StrongARM's offset are taken at each tap with the XOR or the XNOR. At 60 degrees the search reads its decisions with the inverted sense, and each target has its own 1000 draws (the 90-degree draws come from the same random stream as in release 3). Every 60-degree figure carries the suffix 60 (`phase60_deg`, `yield60_pct`, `held_yield60_pct`, `tracked_yield60_pct`, `code60_min`, `code60_max` and so on), with its yields within 55 to 65 and 58 to 62 degrees. The model stops with an error when C does not grow by 1.5 to 2 times with `sel` high, when the detector's slope has the wrong sign for the target, or when its trip point lies more than 5 degrees from the target.
 
 ### Phase budget
 
@@ -240,20 +254,24 @@ The plot shows the calibration at tt with `apf` extracted (cal bench of the same
 
 ![apf layout](doc/apf_layout.png)
 
-`apf` is drawn by `layout/apf.tcl`, a Magic script that places every device from the kit's generators and draws its own wiring. It is 122.1 x 175.8 um (21,479 um2). The devices stand in eight rows, each in its own guard ring (p-tap around the NMOS rows, n-well and n-tap around the PMOS rows), with dummies at both ends of every row and one substrate ground:
+`apf` is drawn by `layout/apf.tcl`, a Magic script that places every device from the kit's generators and draws its own wiring. It is 152.5 x 230.5 um. The devices stand in twelve rows, each in its own guard ring (p-tap around the NMOS rows, n-well and n-tap around the PMOS rows), with dummies at both ends of the rows that need them and one substrate ground:
 
 | row | devices | matching |
 |---|---|---|
-| 1 | `ib` diode, the two source bias sinks, gm1 tails | symmetric about the centre |
-| 2 | the four gm2 tails | symmetric about the centre |
-| 3 | mirrors of gm1 and of gm2 to x- | diode, output, output, diode |
-| 4 | mirror of gm2 to x+ (W/L 2/4) | diode, output, output, diode |
-| 5 | the three input pairs | common centroid (in, ref, ref, in), dummies between pairs |
-| 6 | the three degeneration resistors | side by side |
-| 7 | gm1 sources and the two source bias diodes | symmetric |
-| 8 | gm2 sources, those of x+ twice as wide | symmetric |
+| 1 | the nfet capacitor on the gate node of the switches, six units | none needed |
+| 2 | the three keepers and the pull-down of the `sel` inverter | dummies at both ends |
+| 3 | the three series switches, two fingers a unit, in an n-well on `vin` | symmetric (5 6 7 7 6 5) |
+| 4 | the four pull-ups of the `sel` inverter, in series | dummies at both ends |
+| 5 | `ib` diode, the two source bias sinks, gm1 tails | symmetric about the centre |
+| 6 | the four gm2 tails | symmetric about the centre |
+| 7 | mirrors of gm1 and of gm2 to x- | diode, output, output, diode |
+| 8 | mirror of gm2 to x+ (W/L 2/4) | diode, output, output, diode |
+| 9 | the three input pairs | common centroid (in, ref, ref, in), dummies between pairs |
+| 10 | the three degeneration resistors | side by side |
+| 11 | gm1 sources and the two source bias diodes | symmetric |
+| 12 | gm2 sources, those of x+ twice as wide | symmetric |
 
-The four capacitor units stand in a column east of a channel of vertical metal 3 wires, with the bottom plates joined on metal 3 to `vin` and the top plates joined on metal 4 to `z`. Every port is labelled on metal 3 in the top cell. `signoff run signoff/apf.toml` ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match under netgen (36 devices after merging), capacitance-only extraction (1453 fF of wiring), the stability row on the extracted block alone at every corner, and the planted layout fault caught. The plot is drawn from the GDS by `scripts/plot_layout.py` (`make layout-png`).
+The four fixed capacitor units stand in a column east of a channel of vertical metal 3 wires, with the bottom plates joined on metal 3 to `vin` and the top plates joined on metal 4 to `z`. The three switched units stand in a column of their own east of the fixed ones, their tops joined to `z` with the fixed ones' and their plates taken to the switches by trunks east of the column, placed so that no strap crosses a trunk; the plate nets are labelled. Every port is labelled on metal 3 in the top cell. `signoff run signoff/apf.toml` ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match under netgen (36 devices after merging), capacitance-only extraction (1453 fF of wiring), the stability row on the extracted block alone at every corner, and the planted layout fault caught. The plot is drawn from the GDS by `scripts/plot_layout.py` (`make layout-png`).
 
 In `signoff/bhira_phase.toml` `apf` has its layout key, so every bench of the whole circuit simulates the extracted `apf`; the other cells are simulated from their schematics with estimated wire loads.
 
@@ -278,9 +296,9 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make` | builds the co-simulation library of the search logic and the `apf` layout (build/layout) from source |
 | `make layout` | draws `apf` with Magic into build/layout/apf.gds |
 | `make layout-png` | redraws doc/apf_layout.png from the GDS |
-| `make cal` | runs the whole circuit at typical and prints the phase before and after calibration |
-| `make crossings` | runs each block's shortest bench at the crossings of the ranges, cal runs at fast and hot and at fast and cold at low supply, and the model at fast and hot, outside CI (doc/crossings.rst) |
-| `make model` | runs the model bench at the four corners into build/model and prints its figures (7 to 9 minutes a corner on one thread) |
+| `make cal` | runs the whole circuit at typical and prints the phase before and after calibration (installs the Python packages of `requirements.txt` first where one is missing, as `make test` does) |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, cal runs at fast and hot and at fast and cold at low supply, cal60 runs at fast and hot at low supply and at slow and cold, and the model at fast and hot, outside CI (doc/crossings.rst) |
+| `make model` | runs the model bench at the four corners into build/model and prints its figures at both targets |
 | `make flow` | takes `bhira_sar` through the OpenROAD flow into build/flow and prints its violations, slacks, area and cell count |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` of both configurations in build/signoff |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
