@@ -372,6 +372,16 @@ The analog cells followed ``target`` while the logic held it
    ``target_held`` to the analog cells and decides with the same signal. It follows the pin until
    ``en`` has passed the first synchronizer flop and is then frozen until ``en`` falls.
 
+The 60-degree tap landed high and left the held code at fast_cold past 65 degrees
+   The 60-degree divider was first set to 0.66394, the 0.56 degree of the 90-degree tap scaled by
+   0.50/0.57, which trips at 60.49 degrees. The cal60 runs then landed 0.20 to 0.27 degree above
+   60 at tt and the slow corners, and in the model at fast_cold, warmed to 125 C with the code held,
+   7 of 1000 draws read above 65 degrees (worst 65.18, row ``model_held_yield60`` at 99.3 %),
+   because the PTAT reference over-compensates at ff as it does at 90 degrees. Fix: 0.66533, which
+   trips at 60.24 degrees; the model at fast_cold then keeps every draw within 55 to 65 degrees with
+   the code held (worst 64.99 degrees, ``signoff sim ... model --corner fast_cold``, ``apf``
+   extracted), and its worst calibrated draw reads 58.58 degrees.
+
 Testbenches
 -----------
 
