@@ -429,6 +429,25 @@ fast_cold is bound by Newton iterations
    from the high level of their clock source, so the runs at 1.98 V keep the default step and their
    release-3 run time, and their time-outs are set from it.
 
+Cheaper cal runs by solver options moved codes
+   On the design of this release, with ``apf`` extracted and one thread a run, solver bypass
+   (``.options bypass=1``) cut the cal run by 24 to 41 % at every corner with the same number of
+   Newton iterations (at fast_cold at 60 degrees 400 s against 678 s for a run with the default's
+   iterations beside it, at slow_cold 175 s against 251 s, eight runs on the machine) and kept
+   the codes at tt, slow_hot and at fast_cold at 60 degrees, but landed slow_cold on code 40
+   instead of 39, 0.43 degree away, and raised the ripple on ``vcm`` by 3 to 4 %. abstol of 1e-10
+   saved 5 % of the iterations at tt and landed it on code 22 instead of 21. A Newton limit of 20
+   left fast_cold's iterations as they were (964,154 in both), and the gear method took 88 % more
+   time points at tt. None of them was kept.
+
+The model's waveforms of ``apf`` took 400 points a period
+   The model's agreement runs (``tracking.sp``, nine frequencies and five amplitudes at each
+   target) took 70 s of the model's 8.5 minutes at each corner and target at a fixed step of 1/400
+   of a period. At 1/200 the phase of every wave moved by at most 0.0037 degree at each of the
+   four corners (the runs of the 90-degree target at the model's code at tt, and at codes 47, 39
+   and 14 at slow_hot, slow_cold and fast_cold, with the model's netlists), and the runs took 35
+   to 44 % less time. Fix: 200 points a period.
+
 The figures of the calibration before and after these changes, on the design of release 3 with
 ``apf`` extracted, one run at each corner (before: the cal bench of release 3, ``signoff sim
 signoff/bhira_phase.toml cal --corner X``; after: the same netlist with ``xtrtol=2`` below 1.9 V

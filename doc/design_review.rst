@@ -505,8 +505,13 @@ of the earlier rows are from the schematic of the first release where they were 
        units for 1.732 C could push the draws past code 53.
      - medium
      - Fixed units of 21.04 um keep C x sqrt(1 + C*/C) at slow_hot within 0.1 % of the built value
-       with the disabled units present; the switched units give about 1.70 C, so a 60-degree
-       landing needs about 2.4 % less gm than a 90-degree one. G*/gm2 is recorded at both targets.
+       with the disabled units present (a deck of ``apf`` alone with and without the switched units,
+       extracted: they add 1.62 % of C to C* and 0.02 % of gm2 to G*). The model's own C*/C at
+       slow_hot reads 4.15 % against 1.99 % in release 3, but its C is 2.4 % smaller and its
+       measurement of C* changed with the second copy of ``apf`` taken out of its deck, so that
+       difference is not the units' share alone, which was not separated further. The switched
+       units give about 1.70 C, so a 60-degree landing needs about 2.4 % less gm than a 90-degree
+       one, and the model's draws at slow_hot reach code 52 at 90 degrees and 48 at 60.
      - ``model_code_high``, ``model_code60_high``, ``model_code_low``, ``model_code60_low``,
        ``model_g_star``, ``model_g_star60`` (``model``)
    * - 28
