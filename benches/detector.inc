@@ -24,5 +24,9 @@ xxor a b x en vdd vss target phase_xor
 xfilter x filt ref vdd vss target phase_filter
 xcomparator filt ref clk en cmp vdd vss strongarm
 
+* time points on the strobe: at fast_cold, trtol=1 alone let the solver step 1.45 ns across the
+* regeneration, and the 60-degree run latched 1 with filt 19 mV under ref
+.include benches/strobe_grid.inc
+
 * start the ladder near its final level to keep the run short
 .ic v(xfilter.mid)={vdd*(0.5 + target_high/6)} v(filt)={vdd*(0.5 + target_high/6)}

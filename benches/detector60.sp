@@ -6,7 +6,8 @@ phase detector chain at the 60 degree target, from the sines to the strobed deci
 
 .control
 set num_threads=1
-* tight truncation control, so the strobe's regeneration is resolved in every run
+* tight truncation control, with the strobe grid of detector.inc, so the strobe's regeneration
+* is resolved in every run
 option trtol=1
 save v(filt) v(ref) v(cmp) v(vdd) i(vdd)
 

@@ -429,6 +429,24 @@ fast_cold is bound by Newton iterations
    from the high level of their clock source, so the runs at 1.98 V keep the default step and their
    release-3 run time, and their time-outs are set from it.
 
+The detector bench latched 1 with ``filt`` 19 mV under ``ref`` at fast_cold
+   In the CI run of commit 29bb039 the 60-degree detector bench at fast_cold read ``cmp`` high at
+   62 degrees, where ``filt`` sat 19.1 mV under ``ref`` and the decision should be low; nothing
+   judged the decision then, and the cal60 run at the same corner latched right at every strobe
+   (-19.4 mV read low). The bench runs with trtol=1 and no co-simulation, and the solver stepped
+   1.45 ns across the StrongARM's regeneration (from 15,002.25 to 15,003.70 ns), as the cal
+   benches did before their strobe grid. Fix: ``detector.inc`` includes the strobe grid, which
+   reads low there and right at every corner at both targets, and four rows now judge the
+   decisions at 88 and 92 degrees and at 58 and 62 degrees (``detector_below``,
+   ``detector_above``, ``detector_below60``, ``detector_above60``). The zero of the detector
+   moved by at most 0.04 degree (recorded rows, CI run against ``signoff sim ... detector`` and
+   ``detector60`` with the grid): 90.552, 90.427, 90.496 and 90.505 degrees became 90.513,
+   90.401, 90.508 and 90.499 at tt, slow_hot, slow_cold and fast_cold, and 60.203, 60.160,
+   60.039 and 60.241 became 60.216, 60.148, 59.998 and 60.235. The planted StrongARM fault (one
+   input device at a tenth of its width) reads ``cmp`` high at 88 degrees at tt and is now caught
+   by ``detector_below`` in about a minute; the model's phase at typical, which caught it before,
+   took seven minutes alone at the end of CI.
+
 Cheaper cal runs by solver options moved codes
    On the design of this release, with ``apf`` extracted and one thread a run, solver bypass
    (``.options bypass=1``) cut the cal run by 24 to 41 % at every corner with the same number of
