@@ -439,7 +439,7 @@ The detector bench latched 1 with ``filt`` 19 mV under ``ref`` at fast_cold
    reads low there and right at every corner at both targets, and four rows now judge the
    decisions at 88 and 92 degrees and at 58 and 62 degrees (``detector_below``,
    ``detector_above``, ``detector_below60``, ``detector_above60``). The zero of the detector
-   moved by at most 0.04 degree (recorded rows, CI run against ``signoff sim ... detector`` and
+   moved by at most 0.041 degree (recorded rows, CI run against ``signoff sim ... detector`` and
    ``detector60`` with the grid): 90.552, 90.427, 90.496 and 90.505 degrees became 90.513,
    90.401, 90.508 and 90.499 at tt, slow_hot, slow_cold and fast_cold, and 60.203, 60.160,
    60.039 and 60.241 became 60.216, 60.148, 59.998 and 60.235. The planted StrongARM fault (one
