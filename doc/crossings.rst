@@ -298,11 +298,11 @@ itself calibrates to 60 degrees and runs the switch bench.
    * - switch
      - R_on x C of one unit at the 0.85 V trough, lowest overdrive
      - slow_cold
-     - SWITCH_SLOW_COLD
+     - 1.12 ns, 204 mV (CI run of commit bf822e1)
    * - cal60
      - code, phase, gain, THD
      - slow_cold
-     - CAL60_SLOW_COLD
+     - 35, 59.86 degrees, +0.04 dB, 0.33 % (CI run of commit bf822e1)
 
 At fast_hot_low the 60-degree search lands on code 8, one code below the 90-degree landing there
 (code 9), because the seven units give about 1.70 C rather than 1.732 C. That is 6 codes above

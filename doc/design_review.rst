@@ -518,9 +518,13 @@ of the earlier rows are from the schematic of the first release where they were 
      - CPU. Release 3 took 239 CPU-minutes in CI, more than a machine of 2 cores finishes in 120
        minutes, and its fast_cold cal run took 9.5 of its 15-minute time-out.
      - medium
-     - The cal benches run at ``xtrtol=2`` with the KLU solver and a strobe grid, about twice as
-       fast at tt and the slow corners, with the same codes and figures (design notes); time-outs
-       are at least 2.5 times the measured run times; ``.ci/run`` prints its CPU-minutes.
+     - The cal benches run at ``xtrtol=2`` below 1.9 V with a strobe grid, about twice as fast at
+       tt and the slow corners, with the same codes and figures; the model's agreement runs take
+       200 points a period; the StrongARM fault is caught by the detector bench in about a minute
+       instead of the model's seven; solver bypass, KLU and a looser abstol were tried and not
+       kept because they moved codes (design notes). Time-outs are at least 2.5 times the
+       measured run times, and ``.ci/run`` prints its CPU-minutes: 172.0 CPU-minutes and 25.8
+       minutes on 8 cores for the clean-clone CI run of commit bf822e1.
      - the README's table of run times and the CPU-minutes of the clean-clone CI run
    * - 29
      - Amplitude after calibration. A code held after calibrating at 150 mV moves about 6.7
@@ -546,7 +550,10 @@ of the earlier rows are from the schematic of the first release where they were 
      - high as written
      - Stated: ``y`` is ``en`` and (``a`` xor ``b``) with ``sense`` low and ``en`` and (``a`` xnor ``b``)
        with ``sense`` high.
-     - ``detector`` (``cmp`` at 88 and 92 degrees) and ``detector60`` (58 and 62 degrees)
+     - ``detector_below`` and ``detector_above`` (``detector``, ``cmp`` at 88 and 92 degrees),
+       ``detector_below60`` and ``detector_above60`` (``detector60``, 58 and 62 degrees); before
+       these rows the benches printed the decisions unjudged, and the 60-degree one read wrong at
+       fast_cold from a time step across the strobe (design notes)
    * - R42
      - CPU and time-outs, with the 60-degree runs in CI.
      - medium

@@ -874,8 +874,9 @@ NOT_CHARACTERISED = [
     "temperature when it finds the tracked code at the other temperatures.",
     "At 60 degrees the transistor benches are cal60 at the four corners, psrr and the held-code phase of "
     "tuning with `target` high, detector60 and switch. Mismatch samples, noise, PSRR with the signal present, "
-    "headroom, the late input, the supply step and tracking are simulated at 90 degrees only, and the spread at "
-    "60 degrees rests on the model's draws.",
+    "headroom, the phase margin of the `z`-node loop (both loop benches hold `sel` low), the late input, the "
+    "supply step and tracking are simulated at 90 degrees only, and the spread at 60 degrees rests on the "
+    "model's draws.",
     "PSRR is given at 1 MHz only, supply current at tt only, and the input frequency and amplitude on "
     "transistors only at 2.000 MHz and 150 mV, apart from the model agreement and amplitude figures.",
 ]

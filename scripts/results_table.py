@@ -19,12 +19,12 @@ HEADER = "| row | limit | tt | slow_hot | slow_cold | fast_cold | bench |\n|---|
 # ("at", row, changes), ("printed", bench, figure, corners) or ("joined", [sources])
 PLAN_90 = [
     ("phase after calibration", "85 to 95 deg (stretch 88 to 92)", "phase", 2),
-    ("phase, 8 mismatch samples", "85 to 95 deg", ("samples", "phase"), 2),
+    ("phase, 8 mismatch samples", "85 to 95 deg", ("samples", "phase_mismatch"), 2),
     ("code after calibration", "recorded", ("printed", "cal", "code", CORNERS), 0),
     ("distance of the phase from 90", "recorded (own)", "landing_error", 2),
     ("phase before calibration (code 32)", "recorded", "phase_uncalibrated", 2),
     ("gain at the calibrated code", "-1 to 1 dB", "gain", 2),
-    ("gain, 8 mismatch samples", "-1 to 1 dB", ("samples", "gain"), 2),
+    ("gain, 8 mismatch samples", "-1 to 1 dB", ("samples", "gain_mismatch"), 2),
     ("THD at 150 mV", "at most 3 % (own budget 2 % at fast_cold)", "thd", 2),
     ("calibration time from `en`", "at most 150 us", "cal_time", 1),
     ("supply current", "at most 350 uA at 1.8 V, tt", "supply_current", 1),
@@ -48,6 +48,8 @@ PLAN_60 = [
     ("series switch, R_on x C of a unit", "at most 1.5 ns (own)", "switch_rc", 2),
     ("series switch, lowest overdrive at the `vin` trough", "recorded, mV (own)", "switch_overdrive", 0),
     ("detector trip point, transient edge phase", "recorded, deg (own)", "detector_zero60", 2),
+    ("detector chain alone, decisions at 58 and 62 degrees", "1 and 0 (own)",
+     ("joined", ["detector_below60", "detector_above60"]), 0),
     ("model, phase at its own code", "recorded, deg (own)", "model_phase60", 2),
     ("model, draws within 55 to 65 deg", "at least 99.9 % (own)", "model_yield60", 1),
     ("model, draws within 58 to 62 deg", "stretch, 99.9 % (own)", "model_yield60_stretch", 1),
@@ -93,6 +95,8 @@ PLAN_SHARED = [
     ("squarer offset on `vout`, sigma of 8 samples", "at most 2 mV (own)", ("statistic", "squarer_out_offset"), 2),
     ("filter residue 14 us after a step", "at most 0.5 % (own), out of reach", "filter_residue", 2),
     ("detector trip point at 90 degrees, transient edge phase", "recorded, deg (own)", "detector_zero", 2),
+    ("detector chain alone, decisions at 88 and 92 degrees", "0 and 1 (own)",
+     ("joined", ["detector_below", "detector_above"]), 0),
     ("model against transistors, 0.5 to 8 MHz at the model's code", "at most 2 deg", "model_agreement", 2),
     ("model, phase at its own code", "85 to 95 deg at tt (own)", "model_phase", 2),
     ("model, draws within 85 to 95 deg", "at least 99.9 % (own)", "model_yield", 1),
@@ -112,10 +116,32 @@ PLAN_SHARED = [
     ("model, input-referred noise of `apf` and its DAC", "recorded, uVrms", "model_noise", 1),
     ("search logic, self-checking bench failures and unknown outputs after reset", "0 and 0",
      ("joined", ["logic_bench", "logic_reset"]), 0),
-    ("search logic through the flow: violations, setup and hold slack (ns) with 5 % derate",
-     "0, at least 0, at least 0", ("joined", ["flow_violations", "flow_setup_slack", "flow_hold_slack"]), 4),
-    ("search logic through the flow: cell area (um2) and cells", "recorded", ("joined", ["flow_area", "flow_cells"]), 2),
+    ("search logic through the flow: routing and antenna violations", "0", "flow_violations", 0),
+    ("search logic through the flow: setup and hold slack with 5 % derate", "at least 0 ns each",
+     ("joined", ["flow_setup_slack", "flow_hold_slack"]), 4),
+    ("search logic through the flow: cell area", "recorded, um2", "flow_area", 2),
+    ("search logic through the flow: cells", "recorded", "flow_cells", 0),
 ]
+
+
+# the model's phase budget at each target: (label, printed figure, digits); the 60-degree figures
+# carry the suffix 60 before their unit, and the squarer skew serves both targets
+BUDGET = [
+    ("one LSB of phase at the model's code (quantization)", "lsb_deg", 2),
+    ("harmonic bias, fundamental less edge phase", "harmonic_bias_deg", 2),
+    ("detector trip point above the target (divider, XOR or XNOR, and squarers)", "trip_deg", 2),
+    ("StrongARM offset, sigma", "sigma_strongarm_deg", 2),
+    ("squarer delay skew, sigma", "sigma_squarer_skew_deg", 2),
+    ("divider ratio, sigma", "sigma_divider_deg", 2),
+    ("filter ripple at the strobe, peak to peak", "ripple_deg", 2),
+    ("filter residue 15 us after a step of 32 LSB (a bound)", "residue_deg", 2),
+    ("noise per decision, sigma (estimate for the clocked parts)", "decision_noise_deg", 2),
+    ("phase at the model's code, no mismatch", "phase_deg", 2),
+    ("calibrated phase, worst of 1000 draws", "worst_deg", 2),
+    ("held code over -40 to 125 C, worst of 1000 draws", "held_worst_deg", 2),
+    ("`track` high, over -40 to 125 C, worst of 1000 draws at the resting or probed code", "tracked_worst_deg", 2),
+]
+SHARED_FIGURES = {"sigma_squarer_skew_deg"}
 
 
 class TableError(Exception):
@@ -202,6 +228,33 @@ def table(rows, spec_folder, plan):
     return "\n".join(lines)
 
 
+def figure_name(name, target):
+    if target == 90 or name in SHARED_FIGURES:
+        return name
+    stem, unit = name.rsplit("_", 1)
+    return f"{stem}60_{unit}"
+
+
+def budget_table(spec_folder, target):
+    printed_at = {}
+    for corner in CORNERS:
+        path = spec_folder / "model" / corner / "command.log"
+        printed_at[corner] = printed(path)
+        if not printed_at[corner]:
+            raise TableError(f"{path}: the model printed nothing there")
+    lines = ["| term, degrees | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for label, name, digits in BUDGET:
+        figure = figure_name(name, target)
+        cells_text = []
+        for corner in CORNERS:
+            if figure not in printed_at[corner]:
+                raise TableError(f"the model printed no {figure} at {corner}")
+            value = printed_at[corner][figure] - (target if name == "trip_deg" else 0)
+            cells_text.append(number(value, digits))
+        lines.append(f"| {label} | " + " | ".join(cells_text) + " |")
+    return "\n".join(lines)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", required=True, type=pathlib.Path, help="folder of the sign-off run (build/signoff)")
@@ -215,6 +268,8 @@ def main():
         sections = [("At 90 degrees (`target` low)", PLAN_90), ("At 60 degrees (`target` high)", PLAN_60),
                     ("Both targets, and the blocks", PLAN_SHARED)]
         text = [f"{title}:\n\n{table(rows, spec_folder, plan)}" for title, plan in sections]
+        text += [f"Phase budget at {target} degrees, from the model:\n\n{budget_table(spec_folder, target)}"
+                 for target in (90, 60)]
     except (DatasheetError, TableError) as error:
         print(f"results_table: {error}", file=sys.stderr)
         return 1

@@ -60,3 +60,39 @@ def test_the_whole_table_fails_on_a_small_run_and_says_why(project, capsys):  # 
     finally:
         sys.argv = argv
     assert capsys.readouterr().err.startswith("results_table: ")
+
+
+def model_logs(spec, skip=None):
+    for corner in results_table.CORNERS:
+        folder = spec / "model" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = []
+        for _, name, _ in results_table.BUDGET:
+            for target in (90, 60):
+                figure = results_table.figure_name(name, target)
+                if figure == skip:
+                    continue
+                value = target + 0.5 if name == "trip_deg" else 0.25
+                lines.append(f"{figure} = {value}")
+        (folder / "command.log").write_text("\n".join(lines) + "\n")
+
+
+def test_budget_names_the_60_degree_figures():
+    assert results_table.figure_name("sigma_strongarm_deg", 60) == "sigma_strongarm60_deg"
+    assert results_table.figure_name("sigma_squarer_skew_deg", 60) == "sigma_squarer_skew_deg"
+    assert results_table.figure_name("lsb_deg", 90) == "lsb_deg"
+
+
+def test_budget_gives_the_trip_point_above_the_target(project):  # noqa: F811
+    model_logs(spec_of(project))
+    for target in (90, 60):
+        lines = results_table.budget_table(spec_of(project), target).splitlines()
+        trip = next(line for line in lines if line.startswith("| detector trip point"))
+        assert trip.endswith("| 0.50 | 0.50 | 0.50 | 0.50 |")
+
+
+def test_budget_without_a_figure_fails(project):  # noqa: F811
+    model_logs(spec_of(project), skip="ripple60_deg")
+    results_table.budget_table(spec_of(project), 90)
+    with pytest.raises(TableError, match="no ripple60_deg"):
+        results_table.budget_table(spec_of(project), 60)

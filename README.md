@@ -2,7 +2,29 @@
 
 bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130 that holds 90 degrees, or 60 degrees with its input `target` high, at 2.000 MHz. It makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor, and at 60 degrees the first half of a reference for three receive coils at 120 degrees. One voltage differencing transconductance amplifier (VDTA) and a MIM capacitor of about 3.9 pF (6.6 pF at 60 degrees) form the allpass V0/Vin = (sC - gm1)/(sC + gm2), which gives 90 degrees where gm = 2 pi f C and 60 degrees where gm = 2 pi f C tan(30 degrees). At start-up a successive-approximation search sets the bias current of both transconductors through a 6-bit current DAC until a phase detector reads the target.
 
-This is release 4. Every block exists on transistors, the whole circuit calibrates to either target at every corner and over mismatch with the search logic co-simulated, and the VDTA with its capacitor and its switched capacitor units (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`. A Python model of errors and noise, built from block simulations at each corner, judges the calibrated phase at both targets over 1000 mismatch draws and agrees with the transistors, the search logic decides only while the input is present and goes through the OpenROAD flow, and the datasheet (`doc/datasheet.md`) is generated from the sign-off run. With the input `track` high the detector keeps running after calibration and the code follows the phase as the die temperature moves. The calibration testbenches run about twice as fast as in release 3 with the same codes and figures (Testbench run times, below).
+This is release 4. Every block exists on transistors, the whole circuit calibrates to either target at every corner and over mismatch with the search logic co-simulated, and the VDTA with its capacitor and its switched capacitor units (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`. A Python model of errors and noise, built from block simulations at each corner, judges the calibrated phase at both targets over 1000 mismatch draws and agrees with the transistors, the search logic decides only while the input is present and goes through the OpenROAD flow, and the datasheet (`doc/datasheet.md`) is generated from the sign-off run. With the input `track` high the detector keeps running after calibration and the code follows the phase as the die temperature moves. The calibration testbenches run about twice as fast as in release 3 with the same codes and figures, and the whole of CI on a clean clone takes 172 CPU-minutes and 25.8 minutes on 8 cores with the 60-degree runs in it (Testbench run times, below).
+
+### At a glance
+
+The main figures at both targets, the range over the four corners (tt, slow_hot, slow_cold, fast_cold) on transistors with `apf` extracted, from the CI run of commit bf822e1 (Results, below, gives every row at every corner):
+
+| figure | limit | 90 degrees (`target` low) | 60 degrees (`target` high) |
+|---|---|---|---|
+| phase after calibration | 85 to 95 deg, or 55 to 65 deg (own) | 89.87 to 90.48 | 59.86 to 60.20 |
+| phase after calibration, 8 mismatch samples at tt | 85 to 95 deg | 89.58 to 90.19 | not run |
+| code after calibration | recorded | 14 to 47 | 12 to 40 |
+| gain at the calibrated code | -1 to 1 dB | -0.01 to 0.14 | -0.02 to 0.06 |
+| THD at 150 mV | at most 3 % | 0.19 to 1.87 | 0.18 to 0.89 |
+| calibration time from `en` | at most 150 us | 124.0 | 124.0 |
+| supply current at tt | at most 350 uA | 179.2 | 176.6 |
+| PSRR at 1 MHz, no signal | at least 26 dB | 40.2 to 45.6 | 42.3 to 47.3 |
+| phase at a held code, die at the far end of -40 to 125 C | 85 to 95 deg, or 55 to 65 deg (own) | 88.17 to 94.22 | 58.55 to 64.01 |
+| model, calibrated draws within the target +/- 5 degrees | at least 99.9 % (own) | 100 at every corner | 100 at every corner |
+| model, draws within the target +/- 5 degrees with the code held over -40 to 125 C | at least 99.9 % (own) | 100 at every corner | 100 at every corner |
+| input-referred noise at tt, 10 kHz to 10 MHz | at most 200 uVrms | 163.9 | not run |
+| phase margin of the `z`-node loop | at least 60 deg | 91.0 to 92.8 | not run |
+
+The whole of CI on a clean clone took 172.0 CPU-minutes and 25.8 minutes on 8 cores (Testbench run times, below, gives each bench's run time on one thread and its time-out).
 
 ## Block diagram
 
@@ -109,7 +131,7 @@ With `track` high, `cal_enable` keeps the squarers, XOR and StrongARM running af
 | `probing` | the code was stepped up and no decision has yet read below there |
 | `timed_out` | the search ended for lack of input; such a search is not tracked |
 
-At code 0 or 63 `cal_error` stays high while the code stays there, and tracking goes on. While the input is missing no decision is taken, the code holds, and no flag rises. When `track` falls the detector stops at once and the logic stops at the second rising edge of `clk`; a decision in between reads the StrongARM's latch, which holds the previous decision, and a code stepped up but not yet confirmed goes back to the one below. The logic bench drives every one of these cases. On transistors the cal_track bench calibrates at tt with `track` high and then raises `iref` by 6 % (a transient cannot change the temperature): the phase at the held code rises from 89.91 to 91.43 degrees, and two steps down, 80 and 144 us after `done`, bring it back to 90.04 degrees (cal_track bench of the CI run of 59e4891, `apf` extracted). Steps up and the probe come about 1 ms after `done`, longer than a transistor run, and are shown in the logic bench and in the model only.
+At code 0 or 63 `cal_error` stays high while the code stays there, and tracking goes on. While the input is missing no decision is taken, the code holds, and no flag rises. When `track` falls the detector stops at once and the logic stops at the second rising edge of `clk`; a decision in between reads the StrongARM's latch, which holds the previous decision, and a code stepped up but not yet confirmed goes back to the one below. The logic bench drives every one of these cases. On transistors the cal_track bench calibrates at tt with `track` high and then raises `iref` by 6 % (a transient cannot change the temperature): the phase at the held code rises from 89.87 to 91.39 degrees, and two steps down, the last 144 us after `done`, bring it back to 89.99 degrees (cal_track bench of the CI run of bf822e1, `apf` extracted). Steps up and the probe come about 1 ms after `done`, longer than a transistor run, and are shown in the logic bench and in the model only.
 
 ### Model of errors and noise
 
@@ -140,100 +162,167 @@ The model judges both targets at each corner. The DC sweeps of `apf` and the squ
 
 ### Phase budget
 
-The model prints each term of the phase budget at each corner, from its own block simulations (`signoff run signoff/bhira_phase.toml` in the CI run of commit 59e4891, bench `model`, `apf` extracted). The mismatch terms are one sigma at the 90 % upper bound of eight samples.
+The model prints each term of the phase budget at each corner and target, from its own block simulations (`signoff run signoff/bhira_phase.toml` in the CI run of commit bf822e1, bench `model`, `apf` extracted; the tables are the output of `scripts/results_table.py` on that run). The mismatch terms are one sigma at the 90 % upper bound of eight samples.
+
+Phase budget at 90 degrees, from the model:
 
 | term, degrees | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| one LSB of phase at the model's code (quantization) | 0.67 | 0.26 | 0.41 | 1.15 |
-| harmonic bias, fundamental less edge phase | -0.17 | -0.01 | -0.15 | -0.60 |
-| detector trip point above 90 (divider ratio 0.50311, XOR and squarers) | 0.74 | 0.95 | 0.75 | 0.84 |
-| StrongARM offset, sigma | 0.21 | 0.23 | 0.22 | 0.19 |
-| squarer delay skew, sigma | 0.25 | 0.18 | 0.17 | 0.16 |
-| divider ratio, sigma | 0.04 | 0.04 | 0.04 | 0.04 |
-| filter ripple at the strobe, peak to peak | 0.16 | 0.09 | 0.11 | 0.29 |
-| filter residue 15 us after a step of 32 LSB (twice the first step of the search, so a bound) | 0.03 | 0.08 | 0.08 | 0.01 |
+| one LSB of phase at the model's code (quantization) | 0.65 | 0.26 | 0.41 | 1.15 |
+| harmonic bias, fundamental less edge phase | -0.16 | -0.01 | -0.15 | -0.57 |
+| detector trip point above the target (divider, XOR or XNOR, and squarers) | 0.84 | 0.83 | 0.83 | 0.78 |
+| StrongARM offset, sigma | 0.25 | 0.31 | 0.30 | 0.25 |
+| squarer delay skew, sigma | 0.25 | 0.18 | 0.17 | 0.13 |
+| divider ratio, sigma | 0.06 | 0.06 | 0.06 | 0.06 |
+| filter ripple at the strobe, peak to peak | 0.15 | 0.09 | 0.11 | 0.28 |
+| filter residue 15 us after a step of 32 LSB (a bound) | 0.03 | 0.08 | 0.08 | 0.01 |
 | noise per decision, sigma (estimate for the clocked parts) | 0.06 | 0.08 | 0.06 | 0.06 |
-| phase at the model's code, no mismatch | 89.94 | 90.70 | 90.39 | 90.13 |
-| calibrated phase, worst of 1000 draws | 91.47 | 91.89 | 91.43 | 88.32 |
-| held code over -40 to 125 C, worst of 1000 draws | 86.70 | 94.97 | 87.67 | 95.10 |
-| `track` high, over -40 to 125 C, worst of 1000 draws at the resting or probed code | 92.42 | 92.22 | 92.03 | 92.45 |
+| phase at the model's code, no mismatch | 90.56 | 90.77 | 90.50 | 90.01 |
+| calibrated phase, worst of 1000 draws | 91.65 | 91.90 | 91.64 | 88.18 |
+| held code over -40 to 125 C, worst of 1000 draws | 87.09 | 94.99 | 87.67 | 94.89 |
+| `track` high, over -40 to 125 C, worst of 1000 draws at the resting or probed code | 92.52 | 92.28 | 92.23 | 92.61 |
 
-The model's trip point comes from its own transient of squarers, XOR and filter, and sits 0.2 to 0.5 degree above the 90.47 to 90.55 degrees that the detector bench finds with the same cells, and the model's phase at its own code reads from 0.02 degree below to 0.29 degree above the cal bench's (89.94 against 89.91 at tt, 90.70 against 90.41 at slow_hot); the difference has not been traced. The squarer offsets (2.1 to 2.3 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92 (rows model_yield and model_yield_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C reach 95 in the worst draws: one draw of 1000 at fast_cold reads 95.10 degrees, so the held-code yield there is 99.9 %, exactly its limit (row model_held_yield), and slow_hot's worst reads 94.97. With `track` high every draw at every corner stays within 85 to 95 degrees, the worst at 92.45 (row model_tracked_yield). At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C with the code held reads 82.7 degrees on transistors, and 1.9 % of the model's draws stay within 85 to 95 degrees there. With `track` high every draw stays within 85 to 95 degrees from -40 to 125 C at the crossing too (worst 92.50 degrees at the probed code), and a cal run at the cooled end, where tracking rests, lands on code 14 (doc/crossings.rst).
+Phase budget at 60 degrees, from the model:
+
+| term, degrees | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| one LSB of phase at the model's code (quantization) | 0.64 | 0.26 | 0.40 | 1.07 |
+| harmonic bias, fundamental less edge phase | -0.01 | 0.00 | -0.01 | -0.03 |
+| detector trip point above the target (divider, XOR or XNOR, and squarers) | 0.48 | 0.56 | 0.48 | 0.57 |
+| StrongARM offset, sigma | 0.29 | 0.33 | 0.30 | 0.26 |
+| squarer delay skew, sigma | 0.25 | 0.18 | 0.17 | 0.13 |
+| divider ratio, sigma | 0.05 | 0.05 | 0.04 | 0.04 |
+| filter ripple at the strobe, peak to peak | 0.14 | 0.08 | 0.10 | 0.25 |
+| filter residue 15 us after a step of 32 LSB (a bound) | 0.03 | 0.08 | 0.07 | 0.00 |
+| noise per decision, sigma (estimate for the clocked parts) | 0.05 | 0.06 | 0.05 | 0.05 |
+| phase at the model's code, no mismatch | 60.26 | 60.51 | 60.30 | 60.06 |
+| calibrated phase, worst of 1000 draws | 61.37 | 61.66 | 61.44 | 58.58 |
+| held code over -40 to 125 C, worst of 1000 draws | 56.97 | 64.10 | 58.01 | 64.99 |
+| `track` high, over -40 to 125 C, worst of 1000 draws at the resting or probed code | 62.20 | 62.00 | 61.88 | 62.55 |
+
+The model's trip point comes from its own transient of squarers, XOR or XNOR and filter, and sits 0.26 to 0.48 degree above the zero that the detector benches find with the same cells (90.40 to 90.51 and 60.00 to 60.24 degrees), and the model's phase at its own code reads up to 0.69 degree above the cal bench's (90.56 against 89.87 at tt) at 90 degrees and within 0.56 degree of it at 60 (60.51 against 59.95 at slow_hot); the model's code is one above the cal bench's at tt (22 against 21), and the difference has not been traced further. The squarer offsets (2.2 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92, and at 60 degrees within 55 to 65 and 58 to 62 (rows model_yield, model_yield_stretch, model_yield60 and model_yield60_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C come nearest the limits in the worst draws (94.89 and 94.99 degrees at 90, 64.99 and 64.10 at 60, against 95 and 65); every draw stays within its limits with the code held at both targets (rows model_held_yield and model_held_yield60). With `track` high every draw at every corner stays within 85 to 95 degrees, the worst at 92.61 (row model_tracked_yield), and within 55 to 65 at 60 degrees, the worst at 62.55. At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C with the code held reads 82.7 degrees on transistors, and 1.9 % of the model's draws stay within 85 to 95 degrees there. With `track` high every draw stays within 85 to 95 degrees from -40 to 125 C at the crossing too (worst 92.50 degrees at the probed code), and a cal run at the cooled end, where tracking rests, lands on code 14 (doc/crossings.rst).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bhira_phase.toml` (about 33 minutes on 8 cores, in the CI run on a clean clone of commit 59e4891), in which every bench simulates `apf` from its extracted layout (capacitance only) and the other cells from their schematics, and the model takes its parameters from block simulations on the same netlists. The corners are those of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt, and the model 1000 fixed-seed draws at each corner. Rows marked (own) are the project's own; the rest are the specification's. The datasheet gives every row with its margin.
+Every figure below comes from `signoff run signoff/bhira_phase.toml` in the CI run on a clean clone of commit bf822e1 (22.9 minutes of its sign-off rows on 8 cores), in which every bench simulates `apf` from its extracted layout (capacitance only) and the other cells from their schematics, and the model takes its parameters from block simulations on the same netlists. The tables are the output of `scripts/results_table.py` on that run. The corners are those of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt, and the model 1000 fixed-seed draws at each corner and target. Rows marked (own) are the project's own; the rest are the specification's, and every 60-degree row is the project's own. The datasheet gives every row with its margin.
+
+At 90 degrees (`target` low):
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| phase after calibration | 85 to 95 deg (stretch 88 to 92) | 89.91 | 90.41 | 90.41 | 90.06 | cal |
-| phase, 8 mismatch samples | 85 to 95 deg | 89.57 to 90.52 | | | | cal |
-| code after calibration | recorded | 21 | 47 | 40 | 14 | cal |
-| distance of the phase from 90 | recorded (own) | -0.09 | +0.41 | +0.41 | +0.06 | cal |
-| phase before calibration (code 32) | recorded | 96.16 | 85.65 | 86.60 | 104.97 | cal |
-| gain at the calibrated code | -1 to 1 dB | 0.23 | 0.07 | 0.21 | 0.27 | cal |
-| gain, 8 mismatch samples | -1 to 1 dB | 0.19 to 0.26 | | | | cal |
-| THD at 150 mV | at most 3 % (own budget 2 % at fast_cold) | 0.60 | 0.21 | 0.53 | 1.92 | cal |
+| phase after calibration | 85 to 95 deg (stretch 88 to 92) | 89.87 | 90.48 | 90.09 | 89.94 | cal |
+| phase, 8 mismatch samples | 85 to 95 deg | 89.58 to 90.19 |  |  |  | cal |
+| code after calibration | recorded | 21 | 47 | 39 | 14 | cal |
+| distance of the phase from 90 | recorded (own) | -0.13 | 0.48 | 0.09 | -0.06 | cal |
+| phase before calibration (code 32) | recorded | 96.10 | 85.72 | 86.72 | 104.78 | cal |
+| gain at the calibrated code | -1 to 1 dB | 0.12 | -0.01 | 0.13 | 0.14 | cal |
+| gain, 8 mismatch samples | -1 to 1 dB | 0.08 to 0.24 |  |  |  | cal |
+| THD at 150 mV | at most 3 % (own budget 2 % at fast_cold) | 0.59 | 0.19 | 0.53 | 1.87 | cal |
 | calibration time from `en` | at most 150 us | 124.0 | 124.0 | 124.0 | 124.0 | cal |
-| supply current | at most 350 uA at 1.8 V, tt | 179.0 | | | | cal |
-| ripple on `vcm` after calibration | at most 0.2 mV (own) | 0.130 | 0.114 | 0.156 | 0.150 | cal |
-| phase with the input 70 us after `en` | 85 to 95 deg (own) | 89.91 | 90.41 | 90.41 | 90.05 | cal_late_input |
-| `cal_error` with the input 70 us after `en` | 0 (own) | 0 | 0 | 0 | 0 | cal_late_input |
-| phase with a 50 mV supply step 2 us before the last strobe | 85 to 95 deg (own) | 89.86 | | | | cal_supply_step |
-| no input: `cal_error` raised | 1 (own) | 1 | | | | cal_noinput |
-| `track` high, phase after `iref` steps up 6 % following `done` | 85 to 95 deg (own) | 90.04 | | | | cal_track |
-| `track` high, code steps after the `iref` step | at least 1 (own) | 2 | | | | cal_track |
-| `track` high, phase back from the calibrated one | at most 1.5 deg (own) | 0.13 | | | | cal_track |
-| `track` high, gain, THD and supply current with the detector running | -1 to 1 dB, at most 3 %, at most 350 uA (own) | 0.23, 0.60, 178.8 | | | | cal_track |
-| PSRR at 1 MHz, no signal | at least 26 dB (stretch 40) | 45.1 | 40.1 | 44.3 | 45.7 | psrr |
-| PSRR at 1 MHz with the 150 mV signal present | at least 26 dB (own) | 39.0 | 40.5 | 38.0 | 31.6 | psrr_tran |
-| input-referred noise, 10 kHz to 10 MHz, with the 1 kOhm source resistance | at most 200 uVrms | 163.2 | | | | noise |
-| phase margin of the z-node loop | at least 60 deg | 91.5 | 92.8 | 92.2 | 91.0 | loop |
-| tails above saturation at the troughs | at least 100 mV (own) | | 113 | 174 | | headroom |
-| sources and mirror outputs above saturation | at least 100 mV (own) | | 141 | 291 | 693 | headroom |
-| x+ pair above saturation at the `z` crest | at least 0 mV (own) | 200 | 420 | 302 | 141 | headroom |
-| phase at a held code, die at 125 C | 85 to 95 deg (own) | 89.63 | | | | tuning |
-| phase at a held code, die at -40 C | 85 to 95 deg (own) | 88.07 | | | | tuning |
-| phase at a held code, die at the far end of the range | 85 to 95 deg (own) | 89.63 | 93.12 | 88.41 | 94.44 | tuning |
-| StrongARM offset, sigma of 8 samples | at most 3 mV (own) | 1.31 | | | | sa_offset |
-| squarer offset on `vin`, sigma of 8 samples | at most 2 mV (own) | 1.66 | | | | squarer_offset |
-| squarer offset on `vout`, sigma of 8 samples | at most 2 mV (own) | 1.74 | | | | squarer_offset |
-| filter residue 14 us after a step | at most 0.5 % (own), out of reach | 0.27 | 1.42 | 0.89 | 0.02 | filter_step |
-| model against transistors, 0.5 to 8 MHz at the model's code | at most 2 deg | 0.99 | | | | model |
-| model, phase at its own code | 85 to 95 deg at tt (own) | 89.94 | 90.70 | 90.39 | 90.13 | model |
-| model, draws within 85 to 95 deg | at least 99.9 % (own) | 100 | 100 | 100 | 100 | model |
-| model, draws within 88 to 92 deg | stretch, 99.9 % (own) | 100 | 100 | 100 | 100 | model |
-| model, draws within 85 to 95 deg with the code held over -40 to 125 C | at least 99.9 % (own) | 100 | 100 | 100 | 99.9 | model |
-| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 83.5 | 0 | 95.0 | 0 | model |
-| model, `track` high, resting and probed codes within 85 to 95 deg over -40 to 125 C | at least 99.9 % (own) | 100 | 100 | 100 | 100 | model |
-| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 99.4 | 99.6 | 99.9 | 95.4 | model |
-| model, `track` high, worst draw over -40 to 125 C | recorded, deg (own) | 92.42 | 92.22 | 92.03 | 92.45 | model |
-| model, alpha = gm1/I_B and beta = gm2/I_B | recorded, 1/V | 4.94, 4.51 | 2.39, 2.18 | 4.83, 4.41 | 7.48, 6.82 | model |
-| model, C*/C and G*/gm2 at `z` | recorded, % | 1.26, 2.72 | 1.99, 5.13 | 1.83, 2.80 | 0.98, 2.40 | model |
-| model, input-referred noise of `apf` and its DAC | recorded, uVrms | 165.2 | 210.7 | 147.6 | 143.8 | model |
-| search logic, self-checking bench failures | 0 | 0 | | | | sar |
-| search logic, unknown outputs after reset | 0 | 0 | | | | sar |
-| search logic through the flow: violations, setup and hold slack with 5 % derate | 0, at least 0 ns, at least 0 ns | 0, 495.76 ns, 0.0996 ns | | | | flow |
-| search logic through the flow: cell area and cells | recorded | 2367.27 um2, 294 | | | | flow |
+| supply current | at most 350 uA at 1.8 V, tt | 179.2 |  |  |  | cal |
+| ripple on `vcm` after calibration | at most 0.2 mV (own) | 0.124 | 0.101 | 0.127 | 0.147 | cal |
+| strobes latched against `filt - ref` by more than 10 mV | 0 (own) | 0 | 0 | 0 | 0 | cal |
+| the same, 8 mismatch samples | 0 (own) | 0 |  |  |  | cal |
 
-Every row of the specification is met at every corner, with gain and PSRR on the extracted `apf`, and so are the stretch rows (phase within 88 to 92 degrees and PSRR of at least 40 dB at every corner). The one own row that misses is the filter residue, which is out of reach with sections of about 2 us as the specification asks (three attempts, design notes), and stands in `signoff/pending` with three crossing items (the held-code drift with `track` low at fast and hot at low supply, which `track` high removes, the code range at the hot crossings, and THD of 2.02 % against the 2 % budget at fast and cold at low supply, doc/crossings.rst). The four planted faults are caught: the DAC gate filter returned to `vss` by the PSRR row with the signal present, the swapped capacitor plates by LVS in `signoff/apf.toml`, a StrongARM input device drawn at a tenth of its width by the model's phase at typical (69.0 degrees at code 2), and the previous-period activity term dropped from the search logic by its self-checking bench. The figures that sit closest to their limits are THD at fast_cold (1.92 % against the 2 % budget), the held-code phase at fast_cold warmed and at slow_hot cooled (94.44 and 93.12 degrees on transistors, 95.10 and 94.97 in the model's worst draws, against 95, so the model's held-code yield at fast_cold is 99.9 %, at its limit), and the PSRR stretch at slow_hot (40.1 dB against 40). With `track` high the held-code drift does not apply.
+At 60 degrees (`target` high):
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
+|---|---|---|---|---|---|---|
+| phase after calibration | 55 to 65 deg (stretch 58 to 62, own) | 60.20 | 59.95 | 59.86 | 59.86 | cal60 |
+| code after calibration | recorded | 19 | 40 | 35 | 12 | cal60 |
+| distance of the phase from 60 | recorded (own) | 0.20 | -0.05 | -0.14 | -0.14 | cal60 |
+| gain at the calibrated code | -1 to 1 dB (own) | 0.05 | -0.02 | 0.04 | 0.06 | cal60 |
+| THD at 150 mV | at most 3 % (own budget 2.5 %) | 0.37 | 0.18 | 0.33 | 0.89 | cal60 |
+| calibration time from `en` | at most 150 us (own) | 124.0 | 124.0 | 124.0 | 124.0 | cal60 |
+| supply current | at most 350 uA at 1.8 V, tt (own) | 176.6 |  |  |  | cal60 |
+| strobes latched against `filt - ref` by more than 10 mV | 0 (own) | 0 | 0 | 0 | 0 | cal60 |
+| phase at a held code, die at the far end of the range | 55 to 65 deg (own) | 60.09 | 62.20 | 58.55 | 64.01 | tuning |
+| PSRR at 1 MHz, no signal | at least 26 dB (own) | 46.9 | 42.3 | 46.2 | 47.3 | psrr |
+| series switch, R_on x C of a unit | at most 1.5 ns (own) | 0.67 | 0.87 | 1.12 | 0.49 | switch |
+| series switch, lowest overdrive at the `vin` trough | recorded, mV (own) | 378 | 453 | 204 | 348 | switch |
+| detector trip point, transient edge phase | recorded, deg (own) | 60.22 | 60.15 | 60.00 | 60.23 | detector60 |
+| detector chain alone, decisions at 58 and 62 degrees | 1 and 0 (own) | 1, 0 | 1, 0 | 1, 0 | 1, 0 | detector60 |
+| model, phase at its own code | recorded, deg (own) | 60.26 | 60.51 | 60.30 | 60.06 | model |
+| model, draws within 55 to 65 deg | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
+| model, draws within 58 to 62 deg | stretch, 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
+| model, draws within 55 to 65 deg with the code held over -40 to 125 C | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
+| model, the same within 58 to 62 deg | stretch, 99.9 % (own) | 80.1 | 20.2 | 100.0 | 0.0 | model |
+| model, `track` high, resting and probed codes within 55 to 65 deg | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
+| model, worst calibrated draw and worst held draw | recorded, deg (own) | 61.37, 56.97 | 61.66, 64.10 | 61.44, 58.01 | 58.58, 64.99 | model |
+| model, lowest and highest code of the draws | 10 to 53 (own) | 17, 21 | 36, 47 | 32, 39 | 11, 13 | model |
+| model, C*/C and G*/gm2 at `z` | recorded, % (own) | 1.08, 3.10 | 1.42, 5.36 | 1.35, 3.31 | 0.97, 2.67 | model |
+
+Both targets, and the blocks:
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
+|---|---|---|---|---|---|---|
+| phase with the input 70 us after `en` | 85 to 95 deg (own) | 89.87 | 90.48 | 90.09 | 89.94 | cal_late_input |
+| `cal_error` with the input 70 us after `en` | 0 (own) | 0 | 0 | 0 | 0 | cal_late_input |
+| strobes latched wrong with the input 70 us after `en` | 0 (own) | 0 | 0 | 0 | 0 | cal_late_input |
+| phase with a 50 mV supply step before the last strobe | 85 to 95 deg (own) | 89.83 |  |  |  | cal_supply_step |
+| no input: `cal_error` raised | 1 (own) | 1 |  |  |  | cal_noinput |
+| `track` high, phase after `iref` steps up 6 % following `done` | 85 to 95 deg (own) | 89.99 |  |  |  | cal_track |
+| `track` high, code steps after the `iref` step | at least 1 (own) | 2 |  |  |  | cal_track |
+| `track` high, phase back from the calibrated one | at most 1.5 deg (own) | 0.13 |  |  |  | cal_track |
+| `track` high, gain, THD and supply current with the detector running | -1 to 1 dB, at most 3 %, at most 350 uA (own) | 0.12, 0.59, 179.09 |  |  |  | cal_track |
+| PSRR at 1 MHz, no signal | at least 26 dB (stretch 40) | 45.2 | 40.2 | 44.4 | 45.6 | psrr |
+| PSRR at 1 MHz with the 150 mV signal present | at least 26 dB (own) | 39.1 | 40.6 | 38.2 | 31.9 | psrr_tran |
+| input-referred noise, 10 kHz to 10 MHz, with the 1 kOhm source resistance | at most 200 uVrms | 163.9 |  |  |  | noise |
+| phase margin of the z-node loop | at least 60 deg | 91.5 | 92.8 | 92.2 | 91.0 | loop |
+| tails above saturation at the troughs | at least 100 mV (own) |  | 113, 115 | 175, 176 |  | headroom |
+| sources and mirror outputs above saturation | at least 100 mV (own) |  | 141 | 292 | 693 | headroom |
+| x+ pair above saturation at the `z` crest | at least 0 mV (own) | 200 | 420 | 298 | 141 | headroom |
+| landing code of the tuning search | recorded | 21 | 47 | 39 | 14 | tuning |
+| phase at code 2 and at code 61 | at most 90 and at least 90 deg (own) | 69.0, 105.6 | 64.4, 93.8 | 56.8, 97.4 | 71.0, 116.0 | tuning |
+| phase at a held code, die at 125 C and at -40 C | 85 to 95 deg (own) | 89.56, 88.07 |  |  |  | tuning |
+| phase at a held code, die at the far end of the range | 85 to 95 deg (own) | 89.56 | 93.23 | 88.17 | 94.22 | tuning |
+| StrongARM offset, sigma of 8 samples | at most 3 mV (own) | 1.73 |  |  |  | sa_offset |
+| squarer offset on `vin`, sigma of 8 samples | at most 2 mV (own) | 1.66 |  |  |  | squarer_offset |
+| squarer offset on `vout`, sigma of 8 samples | at most 2 mV (own) | 1.74 |  |  |  | squarer_offset |
+| filter residue 14 us after a step | at most 0.5 % (own), out of reach | 0.27 | 1.42 | 0.89 | 0.02 | filter_step |
+| detector trip point at 90 degrees, transient edge phase | recorded, deg (own) | 90.51 | 90.40 | 90.51 | 90.50 | detector |
+| detector chain alone, decisions at 88 and 92 degrees | 0 and 1 (own) | 0, 1 | 0, 1 | 0, 1 | 0, 1 | detector |
+| model against transistors, 0.5 to 8 MHz at the model's code | at most 2 deg | 0.96 |  |  |  | model |
+| model, phase at its own code | 85 to 95 deg at tt (own) | 90.56 | 90.77 | 90.50 | 90.01 | model |
+| model, draws within 85 to 95 deg | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
+| model, draws within 88 to 92 deg | stretch, 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
+| model, draws within 85 to 95 deg with the code held over -40 to 125 C | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
+| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 90.1 | 0.2 | 95.0 | 0.0 | model |
+| model, `track` high, resting and probed codes within 85 to 95 deg over -40 to 125 C | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
+| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 97.8 | 99.3 | 99.7 | 97.0 | model |
+| model, worst calibrated draw, worst held draw and worst with `track` high | recorded, deg (own) | 91.65, 87.09, 92.52 | 91.90, 94.99, 92.28 | 91.64, 87.67, 92.23 | 88.18, 94.89, 92.61 | model |
+| model, lowest and highest code of the draws | 10 to 53 (own) | 20, 24 | 44, 52 | 37, 43 | 12, 15 | model |
+| model, alpha = gm1/I_B and beta = gm2/I_B | recorded, 1/V | 4.86, 4.44 | 2.39, 2.18 | 4.83, 4.41 | 7.48, 6.82 | model |
+| model, C*/C and G*/gm2 at `z` | recorded, % | 3.73, 2.78 | 4.15, 5.16 | 3.98, 2.80 | 3.75, 2.42 | model |
+| model, input-referred noise of `apf` and its DAC | recorded, uVrms | 166.4 | 211.7 | 148.3 | 144.3 | model |
+| search logic, self-checking bench failures and unknown outputs after reset | 0 and 0 | 0, 0 |  |  |  | sar |
+| search logic through the flow: routing and antenna violations | 0 | 0 |  |  |  | flow |
+| search logic through the flow: setup and hold slack with 5 % derate | at least 0 ns each | 496.2276, 0.1072 |  |  |  | flow |
+| search logic through the flow: cell area | recorded, um2 | 2549.95 |  |  |  | flow |
+| search logic through the flow: cells | recorded | 315 |  |  |  | flow |
+
+Every row of the specification is met at every corner, with gain and PSRR on the extracted `apf`, and so are its stretch rows (phase within 88 to 92 degrees and PSRR of at least 40 dB at every corner). Every 60-degree row is met at every corner: the phase lands within 59.86 to 60.20 degrees (stretch 58 to 62), THD is at most 0.89 % against the 2.5 % budget, the held code at the far end of the range reads 58.55 to 64.01 degrees against 55 to 65, and the model's draws stay at or below code 47 at slow_hot at 60 degrees and 52 at 90, against 53. The one own row that misses is the filter residue, which is out of reach with sections of about 2 us as the specification asks (three attempts, design notes), and stands in `signoff/pending` with three crossing items (the held-code drift with `track` low at fast and hot at low supply, which `track` high removes, the code range at the hot crossings, and THD of 2.02 % against the 2 % budget at fast and cold at low supply, doc/crossings.rst). The five planted faults are caught: the DAC gate filter returned to `vss` by the PSRR row with the signal present, the swapped capacitor plates by LVS in `signoff/apf.toml`, the series switches' n-well tied to `vdd` by the switch's R_on x C row, a StrongARM input device drawn at a tenth of its width by the detector's decision at 88 degrees, and the previous-period activity term dropped from the search logic by its self-checking bench. The figures that sit closest to their limits are THD at fast_cold (1.87 % against the 2 % budget), the held-code phase at fast_cold warmed and at slow_hot cooled (94.22 and 93.23 degrees on transistors, 94.89 and 94.99 in the model's worst draws, against 95), the 60-degree held code at fast_cold (64.01 degrees on transistors, 64.99 in the model's worst draw, against 65), and the PSRR stretch at slow_hot (40.2 dB against 40). With `track` high the held-code drift does not apply.
 
 ### Tuning range
 
-The tuning bench searches at each corner, as the calibration does, for the last code whose transient edge phase at 150 mV stays at or below the detector's trip point (180 x 0.50311 = 90.56 degrees), so it lands on the cal bench's code, and measures the phase at codes 2, 32 and 61. Then it holds the code and moves the die to the other end of the temperature range, with `iref` following it. The figures below are its rows in the same `signoff run` (landing_code, range_low_end, phase_code32, range_high_end and the held-code rows). The I_B column is computed from the code as iref x (1 + code/18) at the corner's temperature, not measured.
+The tuning bench searches at each corner and target, as the calibration does, for the last code whose transient edge phase at 150 mV reads on the kept side of the detector's trip point (180 x 0.50311 = 90.56 degrees, or 180 x (1 - 0.66533) = 60.24 degrees), and measures the phase at codes 2, 32 and 61. Then it holds the code and moves the die to the other end of the temperature range, with `iref` following it. The figures below are its rows in the same `signoff run` (landing_code, range_low_end, phase_code32, range_high_end and the held-code rows, the 60-degree runs with `target_high=1`). The I_B column is computed from the code as iref x (1 + code/18) at the corner's temperature, not measured.
 
-| corner | landing code | I_B | phase at code 2 | phase at code 32 | phase at code 61 | held code, far end of the range |
+| corner, target | landing code | I_B | phase at code 2 | phase at code 32 | phase at code 61 | held code, far end of the range |
 |---|---|---|---|---|---|---|
-| tt | 21 | 10.8 uA | 68.9 deg | 96.2 deg | 105.6 deg | 89.63 deg at 125 C, 88.07 deg at -40 C |
-| slow_hot | 47 | 24.0 uA | 64.3 deg | 85.7 deg | 93.7 deg | 93.12 deg at -40 C |
-| slow_cold | 40 | 12.5 uA | 56.6 deg | 86.6 deg | 97.3 deg | 88.41 deg at 125 C |
-| fast_cold | 14 | 6.9 uA | 71.0 deg | 105.0 deg | 116.2 deg | 94.44 deg at 125 C |
+| tt, 90 | 21 | 10.8 uA | 69.0 deg | 96.1 deg | 105.6 deg | 89.56 deg at 125 C, 88.07 deg at -40 C |
+| slow_hot, 90 | 47 | 23.9 uA | 64.4 deg | 85.7 deg | 93.8 deg | 93.23 deg at -40 C |
+| slow_cold, 90 | 39 | 12.3 uA | 56.8 deg | 86.7 deg | 97.4 deg | 88.17 deg at 125 C |
+| fast_cold, 90 | 14 | 6.9 uA | 71.0 deg | 104.8 deg | 116.0 deg | 94.22 deg at 125 C |
+| tt, 60 | 19 | 10.3 uA | 44.5 deg | 67.1 deg | 76.2 deg | 60.09 deg at 125 C, 58.53 deg at -40 C |
+| slow_hot, 60 | 41 | 21.7 uA | 40.9 deg | 57.6 deg | 64.6 deg | 62.20 deg at -40 C |
+| slow_cold, 60 | 35 | 11.4 uA | 35.5 deg | 58.6 deg | 68.0 deg | 58.55 deg at 125 C |
+| fast_cold, 60 | 12 | 6.5 uA | 46.3 deg | 75.9 deg | 87.5 deg | 64.01 deg at 125 C |
 
-Every corner lands between codes 14 and 47, and the model's 1000 draws between codes 12 and 53, so at least 8 codes stay free at each end of the DAC after mismatch. With `track` high the codes that the draws rest on over -40 to 125 C span 8 to 53 (fast_cold warmed to 125 C reaches code 8). The hot crossings with the passives low land on code 9 (doc/crossings.rst), 7 codes above code 2: the current that the crossings and slow_hot need spans more than the DAC leaves between its margins once slow_hot's spread of eight codes is counted, and a wider bias diode that lifts the crossings pushes slow_hot's draws past code 53 (design notes).
+Every corner lands between codes 12 and 47, and the model's 1000 draws between codes 11 and 52 (codes 12 to 52 at 90 degrees and 11 to 47 at 60), inside the codes 10 to 53 that the rows model_code_low and model_code_high allow at both targets. With `track` high the codes that the draws rest on over -40 to 125 C span 8 to 52 at 90 degrees and 6 to 47 at 60 (fast_cold warmed to 125 C reaches codes 8 and 6). The hot crossings with the passives low land on code 9 at 90 degrees and 8 at 60 (doc/crossings.rst), 7 and 6 codes above code 2: the current that the crossings and slow_hot need spans more than the DAC leaves between its margins once slow_hot's spread of eight codes is counted, and a wider bias diode that lifts the crossings pushes slow_hot's draws past code 53 (design notes).
 
 ### Noise budget
 
-The noise bench prints its largest device contributions. On the schematic at tt (`signoff sim signoff/bhira_phase.toml noise --corner tt --schematic`, 160.8 uVrms at the AC code 11) they group as below, with a budget for each group. The measured total is 20 % under the limit, and the budgets add to 168 uVrms. The extracted block reads 163.2 uVrms.
+The noise bench prints its largest device contributions. On the schematic at tt (`signoff sim signoff/bhira_phase.toml noise --corner tt --schematic` on the design of release 2, 160.8 uVrms at the AC code 11; not run again since) they group as below, with a budget for each group. The measured total is 20 % under the limit, and the budgets add to 168 uVrms. The extracted block reads 163.9 uVrms (noise bench of the CI run above).
 
 | group | measured, uVrms | budget, uVrms |
 |---|---|---|
@@ -248,7 +337,11 @@ The noise bench prints its largest device contributions. On the schematic at tt 
 
 ![calibration at tt](doc/cal_tt.png)
 
-The plot shows the calibration at tt with `apf` extracted (cal bench of the same `signoff run`, drawn from its waveform by `scripts/plot_cal.py`): the phase of each four-cycle window of `vout` against `vin`, and the code. The search moves 32, 16, 24, 20, 22, 21 and ends at code 21 with 89.91 degrees.
+The plot shows the calibration at tt with `apf` extracted (cal bench of the same `signoff run`, drawn from its waveform by `scripts/plot_cal.py`): the phase of each four-cycle window of `vout` against `vin`, and the code. The search moves 32, 16, 24, 20, 22, 21 and ends at code 21 with 89.87 degrees.
+
+![calibration to 60 degrees at tt](doc/cal60_tt.png)
+
+The same at 60 degrees (cal60 bench of the same run): the search moves 32, 16, 24, 20, 18, 19 and ends at code 19 with 60.20 degrees.
 
 ## Layout
 
@@ -271,21 +364,21 @@ The plot shows the calibration at tt with `apf` extracted (cal bench of the same
 | 11 | gm1 sources and the two source bias diodes | symmetric |
 | 12 | gm2 sources, those of x+ twice as wide | symmetric |
 
-The four fixed capacitor units stand in a column east of a channel of vertical metal 3 wires, with the bottom plates joined on metal 3 to `vin` and the top plates joined on metal 4 to `z`. The three switched units stand in a column of their own east of the fixed ones, their tops joined to `z` with the fixed ones' and their plates taken to the switches by trunks east of the column, placed so that no strap crosses a trunk; the plate nets are labelled. Every port is labelled on metal 3 in the top cell. `signoff run signoff/apf.toml` ends SIGNOFF PASS: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match under netgen (36 devices after merging), capacitance-only extraction (1453 fF of wiring), the stability row on the extracted block alone at every corner, and the planted layout fault caught. The plot is drawn from the GDS by `scripts/plot_layout.py` (`make layout-png`).
+The four fixed capacitor units stand in a column east of a channel of vertical metal 3 wires, with the bottom plates joined on metal 3 to `vin` and the top plates joined on metal 4 to `z`. The three switched units stand in a column of their own east of the fixed ones, their tops joined to `z` with the fixed ones' and their plates taken to the switches by trunks east of the column, placed so that no strap crosses a trunk; the plate nets are labelled. Every port is labelled on metal 3 in the top cell. `signoff run signoff/apf.toml` ends SIGNOFF PASS in the CI run of commit bf822e1: zero DRC errors in KLayout's deck and Magic's full rules, an LVS match under netgen (51 devices and 9 ports), capacitance-only extraction (1983 fF of wiring), the stability row on the extracted block alone at every corner, and the planted layout fault caught. The plot is drawn from the GDS by `scripts/plot_layout.py` (`make layout-png`).
 
 In `signoff/bhira_phase.toml` `apf` has its layout key, so every bench of the whole circuit simulates the extracted `apf`; the other cells are simulated from their schematics with estimated wire loads.
 
 ## Logic through the flow
 
-`bhira_sar` is taken through the stock OpenROAD-flow-scripts on sky130hd by `flow/run_flow.py` (`make flow`), which writes every output to build/flow, or to the run folder when signoff runs it as the `flow` bench. `flow/config.mk` reads the RTL through slang, sizes the core for 40 % utilization, and has the flow repair setup and hold at two corners, ss_100C_1v60 and ff_n40C_1v95, with a hold margin of 0.1 ns. `flow/constraint.sdc` defines `clk` with a 16 us period and its falling edge at 15 us, and `sq_in` and `sq_out` as 500 ns clocks asynchronous to it. `cmp` arrives at most 500 ns after the falling edge of `clk`, and `en` and the outputs have 5 ns budgets at the rising edge, with 20 fF on each output. `track` is a static level taken through a two-flop synchronizer and is a false path. After routing, the script times the final database again in OpenSTA with the extracted parasitics, one corner at a time, with derates of 0.95 early and 1.05 late. The violations are the detailed router's DRC count plus the net count of its last antenna check. The figures below are from `signoff sim signoff/bhira_phase.toml flow`, which took 2 minutes with two cores.
+`bhira_sar` is taken through the stock OpenROAD-flow-scripts on sky130hd by `flow/run_flow.py` (`make flow`), which writes every output to build/flow, or to the run folder when signoff runs it as the `flow` bench. `flow/config.mk` reads the RTL through slang, sizes the core for 40 % utilization, and has the flow repair setup and hold at two corners, ss_100C_1v60 and ff_n40C_1v95, with a hold margin of 0.1 ns. `flow/constraint.sdc` defines `clk` with a 16 us period and its falling edge at 15 us, and `sq_in` and `sq_out` as 500 ns clocks asynchronous to it. `cmp` arrives at most 500 ns after the falling edge of `clk`, and `en` and the outputs have 5 ns budgets at the rising edge, with 20 fF on each output. `track` is a static level taken through a two-flop synchronizer and is a false path. After routing, the script times the final database again in OpenSTA with the extracted parasitics, one corner at a time, with derates of 0.95 early and 1.05 late. The violations are the detailed router's DRC count plus the net count of its last antenna check. The figures below are from the `flow` bench of the CI run of commit bf822e1, which took 1.6 minutes there; the script prints the worst slack of each corner and not its path.
 
-| figure | value | worst path |
+| figure | value | corner |
 |---|---|---|
 | routing and antenna violations | 0 | |
-| setup slack, worst of both corners | 495.76 ns | `cmp` to `cal_error`, slow corner |
-| hold slack, worst of both corners | 0.0996 ns (0.1 ns of clock uncertainty is taken before it) | `track_sync[0]` to `track_sync[1]`, fast corner |
-| cell area, tap cells included, fillers excluded | 2367.27 um2 | |
-| cells, tap cells included, fillers excluded | 294 | |
+| setup slack, worst of both corners | 496.23 ns (498.60 ns at the fast corner) | slow |
+| hold slack, worst of both corners | 0.1072 ns (0.5768 ns at the slow corner; 0.1 ns of clock uncertainty is taken before it) | fast |
+| cell area, tap cells included, fillers excluded | 2549.95 um2 | |
+| cells, tap cells included, fillers excluded | 315 | |
 
 ## Building and testing
 
@@ -303,7 +396,7 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` of both configurations in build/signoff |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items and runs `make` and `make test`. On a fresh clone with an empty HOME, on 8 cores, `.ci/run` of commit 59e4891 took 33 minutes 42 seconds, over the 30 minutes that CI aims at, and ended with SIGNOFF PASS for `apf` and SIGNOFF OPEN for `bhira_phase`; the results above and the datasheet come from that run. The nineteen cal runs take most of it, 5 to 13 minutes each on one thread (cal_track 13 minutes), the model 7 to 9 minutes a corner, and the planted faults another 9 minutes.
+The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items, runs `make` and `make test`, and prints its own CPU-minutes (user and sys of itself and of every process that it waited for, from the shell's `times`) and wall time on the way out. On a fresh clone of commit bf822e1 with ../shared beside it and an empty HOME, on 8 cores, `.ci/run` printed `ci: 172.0 CPU-minutes, 25.8 minutes of wall time` and ended with SIGNOFF PASS for `apf` and SIGNOFF OPEN for `bhira_phase` (its one open row is the filter residue); the results above and the datasheet come from that run. Its sign-off rows took 22.9 minutes and its planted faults 1.6 minutes. Release 3 took 239 CPU-minutes and 33.7 minutes in the same way, with fewer benches. A machine of 2 cores would need about 172 / 2 = 86 minutes for the same work if it ran as fast a core, inside CI's 120 minutes; that was estimated, not run.
 
 ## Documents
 

@@ -2,35 +2,38 @@
 
 # bhira-phase datasheet
 
-bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130. It holds 90 degrees at 2.000 MHz and makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor. It runs from 1.62 to 1.98 V over a die temperature of -40 to 125 C.
+bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130. It calibrates to 90 degrees at 2.000 MHz, or to 60 degrees with its input `target` high. At 90 degrees it makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor, and at 60 degrees the first half of a reference for three receive coils at 120 degrees. It runs from 1.62 to 1.98 V over a die temperature of -40 to 125 C.
 
-One voltage differencing transconductance amplifier (VDTA) and one MIM capacitor of about 3.9 pF form the allpass V0/Vin = (sC - gm1)/(sC + gm2). The capacitor lies between `vin` and the high-impedance node `z`, which is `vout`. The gm1 stage drives `z` from `vin`, and the x- output of gm2 is tied back to `z`. The phase is 90 degrees where gm = 2 pi f C. A copy of gm2 (z - vcm) is brought out at `iout` (the x+ output).
+One voltage differencing transconductance amplifier (VDTA) and one MIM capacitor of about 3.9 pF form the allpass V0/Vin = (sC - gm1)/(sC + gm2). The capacitor lies between `vin` and the high-impedance node `z`, which is `vout`. The gm1 stage drives `z` from `vin`, and the x- output of gm2 is tied back to `z`. The phase is 90 degrees where gm = 2 pi f C, and 60 degrees where gm = 2 pi f C tan(30 degrees). A copy of gm2 (z - vcm) is brought out at `iout` (the x+ output).
 
-At start-up a successive-approximation search sets the bias current I_B = iref (1 + code/18) of both transconductors through a 6-bit current DAC. Two limiting comparators square `vin` and `vout`, and an XOR of the squared signals has a duty cycle of phase/180 degrees. Two RC sections average the duty cycle into `filt`, and a StrongARM comparator compares `filt` once a clock period with a divider near VDD/2 behind an identical ladder. The search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises. With `track` low the code then holds and the detector stops. With `track` high the detector keeps running and the code follows the phase one LSB at a time.
+At start-up a successive-approximation search sets the bias current I_B = iref (1 + code/18) of both transconductors through a 6-bit current DAC. Two limiting comparators square `vin` and `vout`, and an XOR of the squared signals has a duty cycle of phase/180 degrees. Two RC sections average the duty cycle into `filt`, and a StrongARM comparator compares `filt` once a clock period with a divider near VDD/2 behind an identical ladder. The search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises. With `track` low the code then holds and the detector stops. With `track` high the detector keeps running and the code follows the phase one LSB at a time. The 60-degree target uses the same search with more capacitance and an inverted detector, as described below.
 
 ## Block diagram
 
 ```
   vin --+----------------------------+
         |                            |
-        |      +---------------------+------ apf ----------------+
-        |      |  C 3.9 pF, vin to z                              |
+        |      +---------------------+------ apf -----------------+
+        |      |  C 3.9 pF, vin to z (4 units)                    |
+        |      |  3 more units, joined to vin while sel is high   |
         |      |  gm1: vin against vcm, into z                    +----+---- vout (z)
         |      |  gm2: z against vcm, x- tied to z, x+ out        +----|---- iout (x+)
-        |      +------------------------^-------------------------+    |
-        |                               | I_B = iref (1 + code/18)     |
-        |               iref ----> cal_dac (6 bits)                    |
-        |                               ^ code0 to code5               |
-        |   clk, en, track -------> bhira_sar ----> done, cal_error    |
-        |                          ^ cmp    ^ sq_in, sq_out            |
-        |          strongarm, filt against ref, clk low                |
-        |              ^ filt                 ^ ref                    |
-        |      two RC sections       VDD/2 divider, two RC sections    |
-        |              ^ duty                                          |
-        |          phase_xor                                           |
-        |          ^         ^                                         |
-        +--> squarer         squarer <---------------------------------+
-             (sq_in)         (sq_out)
+        |      +---^--------------------^-------------------------+    |
+        |      sel |                    | I_B = iref (1 + code/18)     |
+        |          |    iref ----> cal_dac (6 bits)                    |
+        |          |                    ^ code0 to code5               |
+        |          |                bhira_sar <--- clk, en, track,     |
+        |          |                 |  |  |       target              |
+        |          +-- target_held --+  |  +---> done, cal_error       |
+        |          |                    ^ cmp, sq_in, sq_out           |
+        |          |     strongarm, filt against ref, clk low          |
+        |          |     ^ filt                 ^ ref                  |
+        |      tap +---> two RC sections    divider 0.50311 or 0.66533 |
+        |          |     ^ duty             (tap), two RC sections     |
+        |    sense +---> phase_xor, XOR or XNOR                        |
+        |                ^         ^                                   |
+        +--> squarer ----+         +---- squarer <---------------------+
+             (sq_in)                     (sq_out)
 ```
 
 ## Pins
@@ -47,16 +50,18 @@ At start-up a successive-approximation search sets the bias current I_B = iref (
 | clk | input | calibration clock, the StrongARM evaluates while it is low | 62.5 kHz, low for the last 1 us of each period, 5 ns edges, through 1 kOhm |
 | en | input | asynchronous enable, low resets the search | low across at least one clk edge after power-up, raised once iref is valid, 5 ns edges, through 1 kOhm |
 | track | input | high: the code follows the phase after done; low: the code holds and the detector stops | static CMOS level through 1 kOhm; low on every testbench but cal_track |
+| target | input | low: calibrate to 90 degrees; high: calibrate to 60 degrees. Taken by bhira_sar at the next calibration | static CMOS level through 1 kOhm; low on every testbench but cal60 and the 60-degree runs of psrr and tuning |
 | done | output | calibration finished; the code then holds, or follows the phase with track high | CMOS, to the chip's logic |
 | cal_error | output | calibration ended on code 0 or 63, or without input; with track high, also while tracking holds the code at 0 or 63 | CMOS, to the chip's logic |
 | code0 to code5 | output | DAC code, from bhira_sar to cal_dac | CMOS, to the chip's logic |
+| target_held | internal | target of the calibration under way or last done, from bhira_sar to `sel` of apf, `sense` of phase_xor and `tap` of phase_filter | CMOS |
 | cmp | internal | StrongARM decision, to bhira_sar | CMOS |
 | sq_in, sq_out | internal | squarer outputs of vin and vout, to bhira_sar for the input-activity rule | CMOS, 2.000 MHz, parked low while the detector is off |
 | run | internal | en and (not done or track), from cal_enable, runs the squarers' output stages, the XOR and the StrongARM | CMOS |
 
 ## Reference current
 
-`iref` must be proportional to absolute temperature, 5 uA x T / 300.15 K (3.88 uA at -40 C, 5.00 uA at 27 C, 6.63 uA at 125 C), drawn from the pin to `vss` by the chip's bias generator. The code is found once, at start-up, and then held. At a held code gm falls with mobility as the die warms, and with a fixed reference the phase drifts by about -0.1 degree per kelvin (80.3 degrees at 125 C and 97.4 degrees at -40 C after calibrating at 27 C, tuning bench of the first release). A PTAT reference raises I_B with temperature about as fast as the current that keeps gm, so at the four corners the phase at a held code stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows `held_code_hot`, `held_code_cold`, `held_code_far` and `model_held_yield`). The DAC then only has to cover the process and capacitor spread. The pin sits on a PMOS diode from `vdd`, so the current through a finite source impedance moves with the supply. The testbench source is 10 MOhm parallel 1 pF, and `iref` must be valid before `en` rises.
+`iref` must be proportional to absolute temperature, 5 uA x T / 300.15 K (3.88 uA at -40 C, 5.00 uA at 27 C, 6.63 uA at 125 C), drawn from the pin to `vss` by the chip's bias generator. The code is found once, at start-up, and then held. At a held code gm falls with mobility as the die warms, and with a fixed reference the phase drifts by about -0.1 degree per kelvin (80.3 degrees at 125 C and 97.4 degrees at -40 C after calibrating at 27 C, tuning bench of the first release). A PTAT reference raises I_B with temperature about as fast as the current that keeps gm, so at the four corners the phase at a held code stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows `held_code_hot`, `held_code_cold`, `held_code_far` and `model_held_yield`). The DAC then only has to cover the process and capacitor spread. The pin sits on a PMOS diode from `vdd`, so the current through a finite source impedance moves with the supply. The testbench source is 10 MOhm parallel 1 pF, and `iref` must be valid before `en` rises. At 60 degrees the rows `held_code_far60` and `model_held_yield60` give the held-code phase against 60 +/- 5 degrees.
 
 The held-code phase does not stay within 90 +/- 5 degrees everywhere in the ranges: at ff and 1.62 V, calibrated at 125 C and cooled to -40 C, the phase reads 82.7 degrees on transistors (tuning bench at that crossing, outside the sign-off run), because the PTAT reference over-compensates at ff. Where the die can cool far after start-up, tie `track` high, or recalibrate by taking `en` low and high again.
 
@@ -70,6 +75,8 @@ A decision is taken only when both squarer outputs (`sq_in` and `sq_out`) have t
 
 The input must be continuous from its start until `done`. A gap of a whole period or more is seen and waited out, but a gap that starts after the squarers' first edges in a period and ends before its strobe is not seen, and the decision of that period is then taken on a decayed `filt`.
 
+`target` reaches the analog cells only through bhira_sar, as `target_held`. While `en` is low and until `en` has passed the first synchronizer flop, `target_held` follows the pin. From that rising `clk` edge on, it is held in a register until `en` falls. A change of `target` therefore takes effect at the next calibration, after `en` has been taken low across at least one `clk` edge and raised again, and a search or a tracking loop under way keeps its own target. `target` should be at its level before `en` rises. The search to 60 degrees has the same timing as the search to 90 degrees (row `cal_time60`).
+
 ## Tracking
 
 With `track` high the squarers, XOR and StrongARM keep running after `done`, and the logic goes on taking decisions under the same activity rule as the search. Four decisions in a row that read above the trip point step the code down by one LSB, and four that read below step it up by one. After `done` and after every step down, steps up are held off for 60 decisions, because the search ends on the highest code that reads below the trip point and the code above it read above when it was last tried. The code therefore rests where a new search would land, and tries the code above it for four periods (64 us) about once a millisecond, coming back when that code reads above. During that probe the phase lies up to one LSB above the trip point. Steps up that follow a step up are not held off, so the code follows the phase at one LSB per 64 us in either direction.
@@ -77,6 +84,14 @@ With `track` high the squarers, XOR and StrongARM keep running after `done`, and
 At code 0 or 63 `cal_error` stays high while the code stays there, and tracking goes on. A search that ended for lack of input is not tracked. While the input is missing no decision is taken, the code holds, and no flag rises. `track` may be tied high or changed at any time. It passes a two-flop synchronizer, so tracking stops at the second rising `clk` edge after `track` falls, while the detector stops at once. A decision in between reads the StrongARM's latch, which holds the previous decision. A code reached by a step up that no decision has yet confirmed goes back to the code below when tracking stops.
 
 With `track` high the phase stays within about one LSB of the trip point while the die moves over -40 to 125 C (rows `model_tracked_yield`, `track_phase`, `track_return` and `track_steps`). The cal_track testbench calibrates at tt with `track` high and then raises `iref` by 6 %, which stands in for a change of die temperature, because a transient cannot change the temperature. Steps up and the probe come about 1 ms after `done` and are shown by the logic testbench and the model, not on transistors.
+
+## 60-degree target
+
+With `target` high the search calibrates to 60 degrees at 2.000 MHz. 60 degrees at the same gm needs 1.732 times the capacitance, so `apf` holds three more cap_mim_m3_1 units beside the four fixed ones, each with its top plate on `z` and its bottom plate on a node of its own. With `sel` high a pfet_01v8_lvt switch of 20 um joins each bottom plate to `vin`. The n-well of the switch rides on `vin`, so the switch has no body effect at the `vin` trough, and R_on x C of one unit is judged at 0.85 V against a limit of 1.5 ns (row `switch_rc`). The gate of the switches is driven through a pole near 40 kHz, which keeps the ripple of `vdd` off the gates and out of `z`. With `sel` low a small keeper holds each bottom plate at the DC level of `z`, so a disabled unit loads `z` only with its plate's parasitics. The seven units give about 1.70 C, so a 60-degree landing needs about 2.4 % less gm than a 90-degree one at the same corner, and sits one to three codes lower.
+
+The detector is turned over with the capacitance. phase_xor takes the XNOR of the squared signals (`sense` high), whose duty cycle of 1 - phase/180 is 2/3 at 60 degrees, and phase_filter compares `filt` with a second divider of ratio 0.66533 (`tap` high), which trips the detector at about 60.24 degrees, centred on the 60-degree landings. The divider is chosen by switches at its rail ends, which carry only its DC, so neither RC ladder has a switch in it. The duty cycle now falls as the phase rises, so bhira_sar reads each decision as `cmp` exclusive-or `target_held`. At 60 degrees `filt` above `ref` means that the phase is below the trip point, and the trial bit is kept. Tracking reads its decisions the same way.
+
+`sel`, `sense` and `tap` are all driven by `target_held`, so the capacitance and the sense of the detector cannot change during a search or while tracking. The rows of the 60-degree target carry the suffix 60 (`phase60`, `gain60`, `thd60`, `cal_time60`, `held_code_far60`, `psrr60`, `model_yield60` and others), and their phase limits are 55 to 65 degrees, with 58 to 62 degrees as the stretch.
 
 ## Conditions
 
@@ -91,141 +106,62 @@ The rows are judged at the corners below, which span the supply and temperature 
 
 ## Characteristics
 
-The figures come from `signoff run signoff/bhira_phase.toml` of 2026-12-25 19:14 UTC, ending SIGNOFF OPEN, and from `signoff run signoff/apf.toml` of 2026-12-25 18:50 UTC, ending SIGNOFF PASS. Every row gives its limit, its value at each corner where it is judged, and its margin to the limit, which is positive where the limit is met. Mismatch rows give the least and greatest of their samples and the least margin. Rows without a limit are recorded. The source says whether a figure comes from the model, from transistors or from the extracted layout.
+The figures come from `signoff run signoff/bhira_phase.toml` of 2026-12-26 06:12 UTC, ending SIGNOFF OPEN, and from `signoff run signoff/apf.toml` of 2026-12-26 05:49 UTC, ending SIGNOFF PASS. Every row gives its limit, its value at each corner where it is judged, and its margin to the limit, which is positive where the limit is met. Mismatch rows give the least and greatest of their samples and the least margin. Rows without a limit are recorded. The source says whether a figure comes from the model, from transistors or from the extracted layout.
 
 ### Whole circuit
 
-Of its 70 rows, 49 are met, 3 are unmet and 18 are recorded without a limit. The unmet rows are `filter_residue`, `model_held_yield_stretch`, `model_tracked_yield_stretch`.
+Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. The unmet rows are `model_held_yield_stretch`, `model_tracked_yield_stretch`, `model_held_yield60_stretch`, `filter_residue`.
 
 | Row | Unit | Limit | Where | Value | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
-| Phase at 2.000 MHz after calibration, whole circuit at typical (`phase_typical`) | deg | 85 to 95 | tt | 89.91 | +4.91 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase at 2.000 MHz after calibration (`phase`) | deg | 85 to 95 | tt | 89.91 | +4.91 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 90.41 | +4.59 | met | |
-| | | | slow_cold | 90.41 | +4.59 | met | |
-| | | | fast_cold | 90.06 | +4.94 | met | |
-| Phase at 2.000 MHz after calibration, mismatch samples (`phase_mismatch`) | deg | 85 to 95 | tt, 8 mismatch samples | 89.57 to 90.52 | +4.48 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase at 2.000 MHz after calibration, stretch (`phase_stretch`) | deg | 88 to 92 | tt | 89.91 | +1.91 | met (stretch) | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 90.41 | +1.59 | met (stretch) | |
-| | | | slow_cold | 90.41 | +1.59 | met (stretch) | |
-| | | | fast_cold | 90.06 | +1.94 | met (stretch) | |
-| Phase at 2.000 MHz at the reset code, before calibration (recorded) (`phase_uncalibrated`) | deg | none | tt | 96.2 |  | recorded | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 85.6 |  | recorded | |
-| | | | slow_cold | 86.6 |  | recorded | |
-| | | | fast_cold | 105.0 |  | recorded | |
-| Gain at 2.000 MHz at the calibrated code (`gain`) | dB | -1 to 1 | tt | 0.2287 | +0.7713 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0.0744 | +0.9256 | met | |
-| | | | slow_cold | 0.2139 | +0.7861 | met | |
-| | | | fast_cold | 0.2686 | +0.7314 | met | |
-| Gain at 2.000 MHz at the calibrated code, mismatch samples (`gain_mismatch`) | dB | -1 to 1 | tt, 8 mismatch samples | 0.1878 to 0.2565 | +0.7435 | met | transistors, apf extracted (C), other blocks schematic |
-| THD at 2.000 MHz, 150 mV amplitude, at the calibrated code (`thd`) | % | at most 3 | tt | 0.600 | +2.400 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0.205 | +2.795 | met | |
-| | | | slow_cold | 0.532 | +2.468 | met | |
-| | | | fast_cold | 1.920 | +1.080 | met | |
-| PSRR at 1 MHz (`psrr`) | dB | at least 26 | tt | 45.14 | +19.14 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 40.13 | +14.13 | met | |
-| | | | slow_cold | 44.28 | +18.28 | met | |
-| | | | fast_cold | 45.68 | +19.68 | met | |
-| PSRR at 1 MHz, stretch (`psrr_stretch`) | dB | at least 40 | tt | 45.14 | +5.14 | met (stretch) | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 40.13 | +0.13 | met (stretch) | |
-| | | | slow_cold | 44.28 | +4.28 | met (stretch) | |
-| | | | fast_cold | 45.68 | +5.68 | met (stretch) | |
+| Phase at 2.000 MHz after calibration, whole circuit at typical (`phase_typical`) | deg | 85 to 95 | tt | 89.87 | +4.87 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase at 2.000 MHz after calibration (`phase`) | deg | 85 to 95 | tt | 89.87 | +4.87 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 90.48 | +4.52 | met | |
+| | | | slow_cold | 90.09 | +4.91 | met | |
+| | | | fast_cold | 89.94 | +4.94 | met | |
+| Phase at 2.000 MHz after calibration, mismatch samples (`phase_mismatch`) | deg | 85 to 95 | tt, 8 mismatch samples | 89.58 to 90.19 | +4.58 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase at 2.000 MHz after calibration, stretch (`phase_stretch`) | deg | 88 to 92 | tt | 89.87 | +1.87 | met (stretch) | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 90.48 | +1.52 | met (stretch) | |
+| | | | slow_cold | 90.09 | +1.91 | met (stretch) | |
+| | | | fast_cold | 89.94 | +1.94 | met (stretch) | |
+| Phase at 2.000 MHz at the reset code, before calibration (recorded) (`phase_uncalibrated`) | deg | none | tt | 96.1 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 85.7 |  | recorded | |
+| | | | slow_cold | 86.7 |  | recorded | |
+| | | | fast_cold | 104.8 |  | recorded | |
+| Gain at 2.000 MHz at the calibrated code (`gain`) | dB | -1 to 1 | tt | 0.1238 | +0.8762 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | -0.0119 | +0.9881 | met | |
+| | | | slow_cold | 0.1252 | +0.8748 | met | |
+| | | | fast_cold | 0.1406 | +0.8594 | met | |
+| Gain at 2.000 MHz at the calibrated code, mismatch samples (`gain_mismatch`) | dB | -1 to 1 | tt, 8 mismatch samples | 0.0807 to 0.2384 | +0.7616 | met | transistors, apf extracted (C), other blocks schematic |
+| THD at 2.000 MHz, 150 mV amplitude, at the calibrated code (`thd`) | % | at most 3 | tt | 0.594 | +2.406 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.188 | +2.812 | met | |
+| | | | slow_cold | 0.533 | +2.467 | met | |
+| | | | fast_cold | 1.867 | +1.133 | met | |
+| PSRR at 1 MHz (`psrr`) | dB | at least 26 | tt | 45.19 | +19.19 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 40.23 | +14.23 | met | |
+| | | | slow_cold | 44.37 | +18.37 | met | |
+| | | | fast_cold | 45.65 | +19.65 | met | |
+| PSRR at 1 MHz, stretch (`psrr_stretch`) | dB | at least 40 | tt | 45.19 | +5.19 | met (stretch) | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 40.23 | +0.23 | met (stretch) | |
+| | | | slow_cold | 44.37 | +4.37 | met (stretch) | |
+| | | | fast_cold | 45.65 | +5.65 | met (stretch) | |
 | Calibration time from enable (`cal_time`) | us | at most 150 | tt | 124.0 | +26.0 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 124.0 | +26.0 | met | |
 | | | | slow_cold | 124.0 | +26.0 | met | |
 | | | | fast_cold | 124.0 | +26.0 | met | |
-| Input-referred noise, 10 kHz to 10 MHz (`noise`) | uV | at most 200 | tt | 163.2 | +36.8 | met | transistors, apf extracted (C), other blocks schematic |
-| Supply current at 1.8 V (`supply_current`) | uA | at most 350 | tt | 179.0 | +171.0 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase margin of the loop at the output node (`stability`) | deg | at least 60 | tt | 91.53 | +31.53 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 92.77 | +32.77 | met | |
-| | | | slow_cold | 92.23 | +32.23 | met | |
+| Input-referred noise, 10 kHz to 10 MHz (`noise`) | uV | at most 200 | tt | 163.9 | +36.1 | met | transistors, apf extracted (C), other blocks schematic |
+| Supply current at 1.8 V (`supply_current`) | uA | at most 350 | tt | 179.2 | +170.8 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase margin of the loop at the output node (`stability`) | deg | at least 60 | tt | 91.52 | +31.52 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 92.76 | +32.76 | met | |
+| | | | slow_cold | 92.20 | +32.20 | met | |
 | | | | fast_cold | 90.99 | +30.99 | met | |
-| Model against transistors, calibrated phase from 0.5 to 8 MHz (`model_agreement`) | deg | at most 2 | tt | 0.9928 | +1.0072 | met | model |
+| Model against transistors, calibrated phase from 0.5 to 8 MHz (`model_agreement`) | deg | at most 2 | tt | 0.9642 | +1.0358 | met | model |
 | SAR logic, self-checking bench failures (`logic_bench`) |  | at most 0 | tt | 0 | +0 | met | logic simulation |
 | SAR logic, unknown outputs after reset in Icarus (`logic_reset`) |  | at most 0 | tt | 0 | +0 | met | logic simulation |
 | SAR logic through the stock OpenROAD flow, routing violations (`flow_violations`) |  | at most 0 | tt | 0 | +0 | met | OpenROAD flow |
-| SAR logic, worst setup slack at slow and fast corners with 5 % derate (`flow_setup_slack`) | ns | at least 0 | tt | 495.8 | +495.8 | met | OpenROAD flow |
-| SAR logic, worst hold slack at slow and fast corners with 5 % derate (`flow_hold_slack`) | ns | at least 0 | tt | 0.09960 | +0.09960 | met | OpenROAD flow |
-| Calibration with no input ends with cal_error (`no_input_flagged`) |  | at least 1 | tt | 1 | +0 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase after calibration with the input starting 70 us after en (`late_input_phase`) | deg | 85 to 95 | tt | 89.91 | +4.91 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 90.41 | +4.59 | met | |
-| | | | slow_cold | 90.41 | +4.59 | met | |
-| | | | fast_cold | 90.05 | +4.95 | met | |
-| Calibration with the input starting 70 us after en ends without cal_error (`late_input_flag`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0 | +0 | met | |
-| | | | slow_cold | 0 | +0 | met | |
-| | | | fast_cold | 0 | +0 | met | |
-| Phase with track high, after iref stepped up 6 % following done (`track_phase`) | deg | 85 to 95 | tt | 90.04 | +4.96 | met | transistors, apf extracted (C), other blocks schematic |
-| Code steps taken by tracking after the iref step (`track_steps`) |  | at least 1 | tt | 2 | +1 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase with track high after the iref step, distance from the phase calibrated before it (`track_return`) | deg | at most 1.5 | tt | 0.1270 | +1.3730 | met | transistors, apf extracted (C), other blocks schematic |
-| Gain with track high, at the end of the tracking run (`track_gain`) | dB | -1 to 1 | tt | 0.2292 | +0.7708 | met | transistors, apf extracted (C), other blocks schematic |
-| THD with track high, at the end of the tracking run (`track_thd`) | % | at most 3 | tt | 0.5977 | +2.4023 | met | transistors, apf extracted (C), other blocks schematic |
-| Supply current with track high, detector running (`track_supply`) | uA | at most 350 | tt | 178.8 | +171.2 | met | transistors, apf extracted (C), other blocks schematic |
-| Ripple on vcm after calibration (`vcm_ripple`) | mV | at most 0.2 | tt | 0.1301 | +0.0699 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0.1135 | +0.0865 | met | |
-| | | | slow_cold | 0.1557 | +0.0443 | met | |
-| | | | fast_cold | 0.1500 | +0.0500 | met | |
-| SAR logic through the stock OpenROAD flow, placed cell area (recorded) (`flow_area`) | um2 | none | tt | 2367 |  | recorded | OpenROAD flow |
-| SAR logic through the stock OpenROAD flow, placed cells (recorded) (`flow_cells`) |  | none | tt | 294 |  | recorded | OpenROAD flow |
-| PSRR at 1 MHz with the 150 mV, 2.000 MHz signal present (`psrr_signal`) | dB | at least 26 | tt | 38.97 | +12.97 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 40.54 | +14.54 | met | |
-| | | | slow_cold | 38.04 | +12.04 | met | |
-| | | | fast_cold | 31.65 | +5.65 | met | |
-| StrongARM input offset with the filter impedances, sigma over mismatch samples (`strongarm_offset`) | mV | at most 3 | tt, sigma of 8 samples | 1.313 | +1.687 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase at code 2 lies below 90 degrees, 150 mV (`range_low_end`) | deg | at most 90 | tt | 68.94 | +21.06 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 64.31 | +25.69 | met | |
-| | | | slow_cold | 56.58 | +33.42 | met | |
-| | | | fast_cold | 70.99 | +19.01 | met | |
-| Phase at code 61 lies above 90 degrees, 150 mV (`range_high_end`) | deg | at least 90 | tt | 105.6 | +15.6 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 93.7 | +3.7 | met | |
-| | | | slow_cold | 97.3 | +7.3 | met | |
-| | | | fast_cold | 116.2 | +26.2 | met | |
-| Phase at 125 C with the code found at the corner temperature held (`held_code_hot`) | deg | 85 to 95 | tt | 89.63 | +4.63 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase at -40 C with the code found at the corner temperature held (`held_code_cold`) | deg | 85 to 95 | tt | 88.07 | +3.07 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase with the code found at the corner temperature held, die at the far end of -40 to 125 C (`held_code_far`) | deg | 85 to 95 | tt | 89.63 | +4.63 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 93.12 | +1.88 | met | |
-| | | | slow_cold | 88.41 | +3.41 | met | |
-| | | | fast_cold | 94.44 | +0.56 | met | |
-| Phase after calibration less 90 degrees (recorded) (`landing_error`) | deg | none | tt | -0.0898 |  | recorded | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0.4085 |  | recorded | |
-| | | | slow_cold | 0.4087 |  | recorded | |
-| | | | fast_cold | 0.0552 |  | recorded | |
-| THD at 150 mV at the calibrated code, budget at fast_cold (`thd_budget`) | % | at most 2 | fast_cold | 1.920 | +0.080 | met | transistors, apf extracted (C), other blocks schematic |
-| gm1 tail, Vds - Vdsat with vin at its trough (`tail1_headroom`) | mV | at least 100 | slow_cold | 173.7 | +73.7 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 112.7 | +12.7 | met | |
-| gm2 tail, Vds - Vdsat with z at its trough (`tail2_headroom`) | mV | at least 100 | slow_cold | 174.6 | +74.6 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 114.6 | +14.6 | met | |
-| Current sources and mirror outputs, least Vds - Vdsat over the vin and z sweep (`source_headroom`) | mV | at least 100 | slow_cold | 290.8 | +190.8 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 141.3 | +41.3 | met | |
-| | | | fast_cold | 692.5 | +592.5 | met | |
-| x+ pair, z-gated device, least Vds - Vdsat over the z sweep (`xp_pair_headroom`) | mV | at least 0 | tt | 200.1 | +200.1 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 419.6 | +419.6 | met | |
-| | | | slow_cold | 301.6 | +301.6 | met | |
-| | | | fast_cold | 140.7 | +140.7 | met | |
-| phase_filter residue 14 us after a step (`filter_residue`) | % | at most 0.5 | tt | 0.269 | +0.231 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 1.420 | -0.920 | unmet | |
-| | | | slow_cold | 0.895 | -0.395 | unmet | |
-| | | | fast_cold | 0.025 | +0.475 | met | |
-| Code of the last transient edge phase at or below the detector trip point, 150 mV (recorded) (`landing_code`) |  | none | tt | 21 |  | recorded | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 47 |  | recorded | |
-| | | | slow_cold | 40 |  | recorded | |
-| | | | fast_cold | 14 |  | recorded | |
-| Phase at code 32, 150 mV (recorded) (`phase_code32`) | deg | none | tt | 96.2 |  | recorded | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 85.7 |  | recorded | |
-| | | | slow_cold | 86.6 |  | recorded | |
-| | | | fast_cold | 105.0 |  | recorded | |
-| Phase lag at which filt equals ref, detector chain alone (recorded) (`detector_zero`) | deg | none | tt | 90.54 |  | recorded | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 90.47 |  | recorded | |
-| | | | slow_cold | 90.48 |  | recorded | |
-| | | | fast_cold | 90.55 |  | recorded | |
-| Ripple on filt at 90 degrees, detector chain alone (recorded) (`filter_ripple`) | mV | none | tt | 1.597 |  | recorded | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0.887 |  | recorded | |
-| | | | slow_cold | 0.985 |  | recorded | |
-| | | | fast_cold | 3.075 |  | recorded | |
-| Phase after calibration with a 50 mV supply step 2 us before the last strobe (`supply_step_cal`) | deg | 85 to 95 | tt | 89.86 | +4.86 | met | transistors, apf extracted (C), other blocks schematic |
-| Input squarer offset on vin, sigma over mismatch samples (`squarer_in_offset`) | mV | at most 2 | tt, sigma of 8 samples | 1.655 | +0.345 | met | transistors, apf extracted (C), other blocks schematic |
-| Output squarer offset on vout, sigma over mismatch samples (`squarer_out_offset`) | mV | at most 2 | tt, sigma of 8 samples | 1.742 | +0.258 | met | transistors, apf extracted (C), other blocks schematic |
-| Model, phase at 2.000 MHz and 150 mV at the code of its own search, typical (`model_phase_typical`) | deg | 85 to 95 | tt | 89.94 | +4.94 | met | model |
+| SAR logic, worst setup slack at slow and fast corners with 5 % derate (`flow_setup_slack`) | ns | at least 0 | tt | 496.2 | +496.2 | met | OpenROAD flow |
+| SAR logic, worst hold slack at slow and fast corners with 5 % derate (`flow_hold_slack`) | ns | at least 0 | tt | 0.1072 | +0.1072 | met | OpenROAD flow |
+| Model, phase at 2.000 MHz and 150 mV at the code of its own search, typical (`model_phase_typical`) | deg | 85 to 95 | tt | 90.56 | +4.44 | met | model |
 | Model, calibrated phase within 85 to 95 degrees, share of 1000 mismatch draws (`model_yield`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
 | | | | slow_hot | 100.0 | +0.1 | met | |
 | | | | slow_cold | 100.0 | +0.1 | met | |
@@ -233,63 +169,278 @@ Of its 70 rows, 49 are met, 3 are unmet and 18 are recorded without a limit. The
 | Model, phase within 85 to 95 degrees at the calibrated code held from -40 to 125 C, share of 1000 draws (`model_held_yield`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
 | | | | slow_hot | 100.0 | +0.1 | met | |
 | | | | slow_cold | 100.0 | +0.1 | met | |
-| | | | fast_cold | 99.9 | +0.0 | met | |
-| Model, parasitic capacitance at z against C, at the model's code (recorded) (`model_c_star`) | % | none | tt | 1.262 |  | recorded | model |
-| | | | slow_hot | 1.989 |  | recorded | |
-| | | | slow_cold | 1.832 |  | recorded | |
-| | | | fast_cold | 0.985 |  | recorded | |
-| Model, parasitic conductance at z against gm2, at the model's code (recorded) (`model_g_star`) | % | none | tt | 2.715 |  | recorded | model |
-| | | | slow_hot | 5.128 |  | recorded | |
-| | | | slow_cold | 2.795 |  | recorded | |
-| | | | fast_cold | 2.401 |  | recorded | |
-| Model, code of the six-step search without mismatch (recorded) (`model_code`) |  | none | tt | 21 |  | recorded | model |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, parasitic capacitance at z against C, at the model's code (recorded) (`model_c_star`) | % | none | tt | 3.732 |  | recorded | model |
+| | | | slow_hot | 4.150 |  | recorded | |
+| | | | slow_cold | 3.979 |  | recorded | |
+| | | | fast_cold | 3.746 |  | recorded | |
+| Model, parasitic conductance at z against gm2, at the model's code (recorded) (`model_g_star`) | % | none | tt | 2.781 |  | recorded | model |
+| | | | slow_hot | 5.158 |  | recorded | |
+| | | | slow_cold | 2.803 |  | recorded | |
+| | | | fast_cold | 2.422 |  | recorded | |
+| Model, code of the six-step search without mismatch (recorded) (`model_code`) |  | none | tt | 22 |  | recorded | model |
 | | | | slow_hot | 48 |  | recorded | |
 | | | | slow_cold | 40 |  | recorded | |
 | | | | fast_cold | 14 |  | recorded | |
-| Model, phase at 2.000 MHz and 150 mV at that code (recorded) (`model_phase`) | deg | none | tt | 89.94 |  | recorded | model |
-| | | | slow_hot | 90.70 |  | recorded | |
-| | | | slow_cold | 90.39 |  | recorded | |
-| | | | fast_cold | 90.13 |  | recorded | |
-| Model, calibrated phase of the worst of 1000 draws (recorded) (`model_worst`) | deg | none | tt | 91.47 |  | recorded | model |
-| | | | slow_hot | 91.89 |  | recorded | |
-| | | | slow_cold | 91.43 |  | recorded | |
-| | | | fast_cold | 88.32 |  | recorded | |
-| Model, phase of the worst draw with the code held from -40 to 125 C (recorded) (`model_held_worst`) | deg | none | tt | 86.70 |  | recorded | model |
-| | | | slow_hot | 94.97 |  | recorded | |
+| Model, phase at 2.000 MHz and 150 mV at that code (recorded) (`model_phase`) | deg | none | tt | 90.56 |  | recorded | model |
+| | | | slow_hot | 90.77 |  | recorded | |
+| | | | slow_cold | 90.50 |  | recorded | |
+| | | | fast_cold | 90.01 |  | recorded | |
+| Model, calibrated phase of the worst of 1000 draws (recorded) (`model_worst`) | deg | none | tt | 91.65 |  | recorded | model |
+| | | | slow_hot | 91.90 |  | recorded | |
+| | | | slow_cold | 91.64 |  | recorded | |
+| | | | fast_cold | 88.18 |  | recorded | |
+| Model, phase of the worst draw with the code held from -40 to 125 C (recorded) (`model_held_worst`) | deg | none | tt | 87.09 |  | recorded | model |
+| | | | slow_hot | 94.99 |  | recorded | |
 | | | | slow_cold | 87.67 |  | recorded | |
-| | | | fast_cold | 95.10 |  | recorded | |
+| | | | fast_cold | 94.89 |  | recorded | |
 | Model, calibrated phase within 88 to 92 degrees, share of 1000 draws (`model_yield_stretch`) | % | at least 99.9 | tt | 100.0 | +0.1 | met (stretch) | model |
 | | | | slow_hot | 100.0 | +0.1 | met (stretch) | |
 | | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
 | | | | fast_cold | 100.0 | +0.1 | met (stretch) | |
-| Model, phase within 88 to 92 degrees with the code held from -40 to 125 C, share of 1000 draws (`model_held_yield_stretch`) | % | at least 99.9 | tt | 83.50 | -16.40 | unmet (stretch) | model |
-| | | | slow_hot | 0.00 | -99.90 | unmet (stretch) | |
+| Model, phase within 88 to 92 degrees with the code held from -40 to 125 C, share of 1000 draws (`model_held_yield_stretch`) | % | at least 99.9 | tt | 90.10 | -9.80 | unmet (stretch) | model |
+| | | | slow_hot | 0.20 | -99.70 | unmet (stretch) | |
 | | | | slow_cold | 95.00 | -4.90 | unmet (stretch) | |
 | | | | fast_cold | 0.00 | -99.90 | unmet (stretch) | |
 | Model, with track high, phase at the settled code and at the probed code above it within 85 to 95 degrees from -40 to 125 C, share of 1000 draws (`model_tracked_yield`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
 | | | | slow_hot | 100.0 | +0.1 | met | |
 | | | | slow_cold | 100.0 | +0.1 | met | |
 | | | | fast_cold | 100.0 | +0.1 | met | |
-| Model, with track high, the same within 88 to 92 degrees (`model_tracked_yield_stretch`) | % | at least 99.9 | tt | 99.40 | -0.50 | unmet (stretch) | model |
-| | | | slow_hot | 99.60 | -0.30 | unmet (stretch) | |
-| | | | slow_cold | 99.90 | +0.00 | met (stretch) | |
-| | | | fast_cold | 95.40 | -4.50 | unmet (stretch) | |
-| Model, with track high, phase of the worst draw at the settled or probed code from -40 to 125 C (recorded) (`model_tracked_worst`) | deg | none | tt | 92.42 |  | recorded | model |
-| | | | slow_hot | 92.22 |  | recorded | |
-| | | | slow_cold | 92.03 |  | recorded | |
-| | | | fast_cold | 92.45 |  | recorded | |
-| Model, gm1 over I_B at the model's code (recorded) (`model_alpha`) | 1/V | none | tt | 4.939 |  | recorded | model |
+| Model, with track high, the same within 88 to 92 degrees (`model_tracked_yield_stretch`) | % | at least 99.9 | tt | 97.80 | -2.10 | unmet (stretch) | model |
+| | | | slow_hot | 99.30 | -0.60 | unmet (stretch) | |
+| | | | slow_cold | 99.70 | -0.20 | unmet (stretch) | |
+| | | | fast_cold | 97.00 | -2.90 | unmet (stretch) | |
+| Model, with track high, phase of the worst draw at the settled or probed code from -40 to 125 C (recorded) (`model_tracked_worst`) | deg | none | tt | 92.52 |  | recorded | model |
+| | | | slow_hot | 92.28 |  | recorded | |
+| | | | slow_cold | 92.23 |  | recorded | |
+| | | | fast_cold | 92.61 |  | recorded | |
+| Model, gm1 over I_B at the model's code (recorded) (`model_alpha`) | 1/V | none | tt | 4.864 |  | recorded | model |
 | | | | slow_hot | 2.386 |  | recorded | |
 | | | | slow_cold | 4.831 |  | recorded | |
 | | | | fast_cold | 7.477 |  | recorded | |
-| Model, gm2 over I_B at the model's code (recorded) (`model_beta`) | 1/V | none | tt | 4.508 |  | recorded | model |
+| Model, gm2 over I_B at the model's code (recorded) (`model_beta`) | 1/V | none | tt | 4.440 |  | recorded | model |
 | | | | slow_hot | 2.181 |  | recorded | |
 | | | | slow_cold | 4.406 |  | recorded | |
 | | | | fast_cold | 6.822 |  | recorded | |
-| Model, input-referred noise of apf and its dac from .noise, 10 kHz to 10 MHz (recorded) (`model_noise`) | uV | none | tt | 165.2 |  | recorded | model |
-| | | | slow_hot | 210.7 |  | recorded | |
-| | | | slow_cold | 147.6 |  | recorded | |
-| | | | fast_cold | 143.8 |  | recorded | |
+| Model, input-referred noise of apf and its dac from .noise, 10 kHz to 10 MHz (recorded) (`model_noise`) | uV | none | tt | 166.4 |  | recorded | model |
+| | | | slow_hot | 211.7 |  | recorded | |
+| | | | slow_cold | 148.3 |  | recorded | |
+| | | | fast_cold | 144.3 |  | recorded | |
+| Model, phase at 2.000 MHz and 150 mV at the code of its own search, 60 degrees (recorded) (`model_phase60`) | deg | none | tt | 60.26 |  | recorded | model |
+| | | | slow_hot | 60.51 |  | recorded | |
+| | | | slow_cold | 60.30 |  | recorded | |
+| | | | fast_cold | 60.06 |  | recorded | |
+| Model, phase calibrated to 60 degrees within 55 to 65 degrees, share of 1000 mismatch draws (`model_yield60`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, phase calibrated to 60 degrees within 58 to 62 degrees, share of 1000 draws (`model_yield60_stretch`) | % | at least 99.9 | tt | 100.0 | +0.1 | met (stretch) | model |
+| | | | slow_hot | 100.0 | +0.1 | met (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 100.0 | +0.1 | met (stretch) | |
+| Model, phase within 55 to 65 degrees at the code calibrated to 60 degrees held from -40 to 125 C, share of 1000 draws (`model_held_yield60`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, the same within 58 to 62 degrees (`model_held_yield60_stretch`) | % | at least 99.9 | tt | 80.1 | -19.8 | unmet (stretch) | model |
+| | | | slow_hot | 20.2 | -79.7 | unmet (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 0.0 | -99.9 | unmet (stretch) | |
+| Model, with track high at 60 degrees, phase at the settled and probed codes within 55 to 65 degrees from -40 to 125 C, share of 1000 draws (`model_tracked_yield60`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, phase calibrated to 60 degrees of the worst of 1000 draws (recorded) (`model_worst60`) | deg | none | tt | 61.37 |  | recorded | model |
+| | | | slow_hot | 61.66 |  | recorded | |
+| | | | slow_cold | 61.44 |  | recorded | |
+| | | | fast_cold | 58.58 |  | recorded | |
+| Model, phase of the worst draw with the code for 60 degrees held from -40 to 125 C (recorded) (`model_held_worst60`) | deg | none | tt | 56.97 |  | recorded | model |
+| | | | slow_hot | 64.10 |  | recorded | |
+| | | | slow_cold | 58.01 |  | recorded | |
+| | | | fast_cold | 64.99 |  | recorded | |
+| Model, lowest code of 1000 draws at 90 degrees, 8 codes to spare above code 2 (`model_code_low`) |  | at least 10 | tt | 20 | +10 | met | model |
+| | | | slow_hot | 44 | +34 | met | |
+| | | | slow_cold | 37 | +27 | met | |
+| | | | fast_cold | 12 | +2 | met | |
+| Model, highest code of 1000 draws at 90 degrees, 8 codes to spare below code 61 (`model_code_high`) |  | at most 53 | tt | 24 | +29 | met | model |
+| | | | slow_hot | 52 | +1 | met | |
+| | | | slow_cold | 43 | +10 | met | |
+| | | | fast_cold | 15 | +38 | met | |
+| Model, lowest code of 1000 draws at 60 degrees, 8 codes to spare above code 2 (`model_code60_low`) |  | at least 10 | tt | 17 | +7 | met | model |
+| | | | slow_hot | 36 | +26 | met | |
+| | | | slow_cold | 32 | +22 | met | |
+| | | | fast_cold | 11 | +1 | met | |
+| Model, highest code of 1000 draws at 60 degrees, 8 codes to spare below code 61 (`model_code60_high`) |  | at most 53 | tt | 21 | +32 | met | model |
+| | | | slow_hot | 47 | +6 | met | |
+| | | | slow_cold | 39 | +14 | met | |
+| | | | fast_cold | 13 | +40 | met | |
+| Model, parasitic capacitance at z against C at 60 degrees, at the model's code (recorded) (`model_c_star60`) | % | none | tt | 1.083 |  | recorded | model |
+| | | | slow_hot | 1.422 |  | recorded | |
+| | | | slow_cold | 1.353 |  | recorded | |
+| | | | fast_cold | 0.971 |  | recorded | |
+| Model, parasitic conductance at z against gm2 at 60 degrees, at the model's code (recorded) (`model_g_star60`) | % | none | tt | 3.104 |  | recorded | model |
+| | | | slow_hot | 5.363 |  | recorded | |
+| | | | slow_cold | 3.306 |  | recorded | |
+| | | | fast_cold | 2.667 |  | recorded | |
+| Phase at 2.000 MHz after calibration to 60 degrees (`phase60`) | deg | 55 to 65 | tt | 60.20 | +4.80 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 59.95 | +4.95 | met | |
+| | | | slow_cold | 59.86 | +4.86 | met | |
+| | | | fast_cold | 59.86 | +4.86 | met | |
+| Phase at 2.000 MHz after calibration to 60 degrees, stretch (`phase60_stretch`) | deg | 58 to 62 | tt | 60.20 | +1.80 | met (stretch) | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 59.95 | +1.95 | met (stretch) | |
+| | | | slow_cold | 59.86 | +1.86 | met (stretch) | |
+| | | | fast_cold | 59.86 | +1.86 | met (stretch) | |
+| Phase after calibration to 60 degrees less 60 degrees (recorded) (`landing_error60`) | deg | none | tt | 0.2045 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | -0.0485 |  | recorded | |
+| | | | slow_cold | -0.1427 |  | recorded | |
+| | | | fast_cold | -0.1415 |  | recorded | |
+| Gain at 2.000 MHz at the code calibrated to 60 degrees (`gain60`) | dB | -1 to 1 | tt | 0.05369 | +0.94631 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | -0.02260 | +0.97740 | met | |
+| | | | slow_cold | 0.03607 | +0.96393 | met | |
+| | | | fast_cold | 0.05541 | +0.94459 | met | |
+| THD at 2.000 MHz, 150 mV amplitude, at the code calibrated to 60 degrees (`thd60`) | % | at most 3 | tt | 0.3713 | +2.6287 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.1816 | +2.8184 | met | |
+| | | | slow_cold | 0.3317 | +2.6683 | met | |
+| | | | fast_cold | 0.8946 | +2.1054 | met | |
+| THD at 150 mV at the code calibrated to 60 degrees, own budget (`thd60_budget`) | % | at most 2.5 | tt | 0.3713 | +2.1287 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.1816 | +2.3184 | met | |
+| | | | slow_cold | 0.3317 | +2.1683 | met | |
+| | | | fast_cold | 0.8946 | +1.6054 | met | |
+| Calibration time from enable, 60 degrees (`cal_time60`) | us | at most 150 | tt | 124.0 | +26.0 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 124.0 | +26.0 | met | |
+| | | | slow_cold | 124.0 | +26.0 | met | |
+| | | | fast_cold | 124.0 | +26.0 | met | |
+| Supply current at 1.8 V during calibration to 60 degrees (`supply_current60`) | uA | at most 350 | tt | 176.6 | +173.4 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase with the code found for 60 degrees at the corner temperature held, die at the far end of -40 to 125 C (`held_code_far60`) | deg | 55 to 65 | tt, target high (60 degrees) | 60.09 | +4.91 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot, target high (60 degrees) | 62.20 | +2.80 | met | |
+| | | | slow_cold, target high (60 degrees) | 58.55 | +3.55 | met | |
+| | | | fast_cold, target high (60 degrees) | 64.01 | +0.99 | met | |
+| PSRR at 1 MHz at the code that gives 60 degrees in AC (`psrr60`) | dB | at least 26 | tt, target high (60 degrees) | 46.91 | +20.91 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot, target high (60 degrees) | 42.33 | +16.33 | met | |
+| | | | slow_cold, target high (60 degrees) | 46.18 | +20.18 | met | |
+| | | | fast_cold, target high (60 degrees) | 47.34 | +21.34 | met | |
+| Phase after calibration with the input starting 70 us after en (`late_input_phase`) | deg | 85 to 95 | tt | 89.87 | +4.87 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 90.48 | +4.52 | met | |
+| | | | slow_cold | 90.09 | +4.91 | met | |
+| | | | fast_cold | 89.94 | +4.94 | met | |
+| Calibration with the input starting 70 us after en ends without cal_error (`late_input_flag`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0 | +0 | met | |
+| | | | slow_cold | 0 | +0 | met | |
+| | | | fast_cold | 0 | +0 | met | |
+| Calibration with no input ends with cal_error (`no_input_flagged`) |  | at least 1 | tt | 1 | +0 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase with track high, after iref stepped up 6 % following done (`track_phase`) | deg | 85 to 95 | tt | 89.99 | +4.99 | met | transistors, apf extracted (C), other blocks schematic |
+| Code steps taken by tracking after the iref step (`track_steps`) |  | at least 1 | tt | 2 | +1 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase with track high after the iref step, distance from the phase calibrated before it (`track_return`) | deg | at most 1.5 | tt | 0.1265 | +1.3735 | met | transistors, apf extracted (C), other blocks schematic |
+| Gain with track high, at the end of the tracking run (`track_gain`) | dB | -1 to 1 | tt | 0.1245 | +0.8755 | met | transistors, apf extracted (C), other blocks schematic |
+| THD with track high, at the end of the tracking run (`track_thd`) | % | at most 3 | tt | 0.5924 | +2.4076 | met | transistors, apf extracted (C), other blocks schematic |
+| Supply current with track high, detector running (`track_supply`) | uA | at most 350 | tt | 179.1 | +170.9 | met | transistors, apf extracted (C), other blocks schematic |
+| Ripple on vcm after calibration (`vcm_ripple`) | mV | at most 0.2 | tt | 0.1237 | +0.0763 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.1012 | +0.0988 | met | |
+| | | | slow_cold | 0.1272 | +0.0728 | met | |
+| | | | fast_cold | 0.1474 | +0.0526 | met | |
+| Strobes whose latched decision contradicts filt - ref by more than 10 mV (`strobe_decisions`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0 | +0 | met | |
+| | | | slow_cold | 0 | +0 | met | |
+| | | | fast_cold | 0 | +0 | met | |
+| Strobes whose latched decision contradicts filt - ref by more than 10 mV, mismatch samples (`strobe_decisions_mismatch`) |  | at most 0 | tt, 8 mismatch samples | 0 to 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
+| Strobes whose latched decision contradicts filt - ref by more than 10 mV, 60 degrees (`strobe_decisions60`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0 | +0 | met | |
+| | | | slow_cold | 0 | +0 | met | |
+| | | | fast_cold | 0 | +0 | met | |
+| Strobes whose latched decision contradicts filt - ref by more than 10 mV, input 70 us after en (`strobe_decisions_late_input`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0 | +0 | met | |
+| | | | slow_cold | 0 | +0 | met | |
+| | | | fast_cold | 0 | +0 | met | |
+| Strobes whose latched decision contradicts filt - ref by more than 10 mV, supply step (`strobe_decisions_supply_step`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
+| Strobes whose latched decision contradicts filt - ref by more than 10 mV, tracking run (`strobe_decisions_track`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
+| R_on x C of one switched capacitor unit, vin at the 0.85 V trough, sel high (`switch_rc`) | ns | at most 1.5 | tt | 0.674 | +0.826 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.866 | +0.634 | met | |
+| | | | slow_cold | 1.121 | +0.379 | met | |
+| | | | fast_cold | 0.495 | +1.005 | met | |
+| Series switch overdrive at the vin trough, by linear extrapolation of its conductance (recorded) (`switch_overdrive`) | mV | none | tt | 377.6 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 452.5 |  | recorded | |
+| | | | slow_cold | 203.7 |  | recorded | |
+| | | | fast_cold | 348.1 |  | recorded | |
+| Phase lag at which filt equals ref at the 60-degree target, detector chain alone (recorded) (`detector_zero60`) | deg | none | tt | 60.22 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 60.15 |  | recorded | |
+| | | | slow_cold | 60.00 |  | recorded | |
+| | | | fast_cold | 60.23 |  | recorded | |
+| Decision of the detector chain alone at 58 degrees, below the 60-degree trip point (1: keep the bit) (`detector_below60`) |  | at least 1 | tt | 1 | +0 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 1 | +0 | met | |
+| | | | slow_cold | 1 | +0 | met | |
+| | | | fast_cold | 1 | +0 | met | |
+| Decision of the detector chain alone at 62 degrees, above the 60-degree trip point (0: clear the bit) (`detector_above60`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0 | +0 | met | |
+| | | | slow_cold | 0 | +0 | met | |
+| | | | fast_cold | 0 | +0 | met | |
+| SAR logic through the stock OpenROAD flow, placed cell area (recorded) (`flow_area`) | um2 | none | tt | 2550 |  | recorded | OpenROAD flow |
+| SAR logic through the stock OpenROAD flow, placed cells (recorded) (`flow_cells`) |  | none | tt | 315 |  | recorded | OpenROAD flow |
+| Decision of the detector chain alone at 88 degrees, below the 90-degree trip point (0: keep the bit) (`detector_below`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0 | +0 | met | |
+| | | | slow_cold | 0 | +0 | met | |
+| | | | fast_cold | 0 | +0 | met | |
+| Decision of the detector chain alone at 92 degrees, above the 90-degree trip point (1: clear the bit) (`detector_above`) |  | at least 1 | tt | 1 | +0 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 1 | +0 | met | |
+| | | | slow_cold | 1 | +0 | met | |
+| | | | fast_cold | 1 | +0 | met | |
+| PSRR at 1 MHz with the 150 mV, 2.000 MHz signal present (`psrr_signal`) | dB | at least 26 | tt | 39.14 | +13.14 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 40.63 | +14.63 | met | |
+| | | | slow_cold | 38.18 | +12.18 | met | |
+| | | | fast_cold | 31.89 | +5.89 | met | |
+| StrongARM input offset with the filter impedances, sigma over mismatch samples (`strongarm_offset`) | mV | at most 3 | tt, sigma of 8 samples | 1.729 | +1.271 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase at code 2 lies below 90 degrees, 150 mV (`range_low_end`) | deg | at most 90 | tt | 68.97 | +21.03 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 64.41 | +25.59 | met | |
+| | | | slow_cold | 56.80 | +33.20 | met | |
+| | | | fast_cold | 71.00 | +19.00 | met | |
+| Phase at code 61 lies above 90 degrees, 150 mV (`range_high_end`) | deg | at least 90 | tt | 105.6 | +15.6 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 93.8 | +3.8 | met | |
+| | | | slow_cold | 97.4 | +7.4 | met | |
+| | | | fast_cold | 116.0 | +26.0 | met | |
+| Phase at 125 C with the code found at the corner temperature held (`held_code_hot`) | deg | 85 to 95 | tt | 89.56 | +4.56 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase at -40 C with the code found at the corner temperature held (`held_code_cold`) | deg | 85 to 95 | tt | 88.07 | +3.07 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase with the code found at the corner temperature held, die at the far end of -40 to 125 C (`held_code_far`) | deg | 85 to 95 | tt | 89.56 | +4.56 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 93.23 | +1.77 | met | |
+| | | | slow_cold | 88.17 | +3.17 | met | |
+| | | | fast_cold | 94.22 | +0.78 | met | |
+| Phase after calibration less 90 degrees (recorded) (`landing_error`) | deg | none | tt | -0.1319 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.4805 |  | recorded | |
+| | | | slow_cold | 0.0942 |  | recorded | |
+| | | | fast_cold | -0.0579 |  | recorded | |
+| THD at 150 mV at the calibrated code, budget at fast_cold (`thd_budget`) | % | at most 2 | fast_cold | 1.867 | +0.133 | met | transistors, apf extracted (C), other blocks schematic |
+| gm1 tail, Vds - Vdsat with vin at its trough (`tail1_headroom`) | mV | at least 100 | slow_cold | 175.2 | +75.2 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 112.7 | +12.7 | met | |
+| gm2 tail, Vds - Vdsat with z at its trough (`tail2_headroom`) | mV | at least 100 | slow_cold | 176.2 | +76.2 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 114.6 | +14.6 | met | |
+| Current sources and mirror outputs, least Vds - Vdsat over the vin and z sweep (`source_headroom`) | mV | at least 100 | slow_cold | 292.3 | +192.3 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 141.3 | +41.3 | met | |
+| | | | fast_cold | 692.5 | +592.5 | met | |
+| x+ pair, z-gated device, least Vds - Vdsat over the z sweep (`xp_pair_headroom`) | mV | at least 0 | tt | 200.1 | +200.1 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 419.6 | +419.6 | met | |
+| | | | slow_cold | 298.1 | +298.1 | met | |
+| | | | fast_cold | 140.7 | +140.7 | met | |
+| phase_filter residue 14 us after a step (`filter_residue`) | % | at most 0.5 | tt | 0.269 | +0.231 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 1.420 | -0.920 | unmet | |
+| | | | slow_cold | 0.895 | -0.395 | unmet | |
+| | | | fast_cold | 0.025 | +0.475 | met | |
+| Code of the last transient edge phase at or below the detector trip point, 150 mV (recorded) (`landing_code`) |  | none | tt | 21 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 47 |  | recorded | |
+| | | | slow_cold | 39 |  | recorded | |
+| | | | fast_cold | 14 |  | recorded | |
+| Phase at code 32, 150 mV (recorded) (`phase_code32`) | deg | none | tt | 96.1 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 85.7 |  | recorded | |
+| | | | slow_cold | 86.7 |  | recorded | |
+| | | | fast_cold | 104.8 |  | recorded | |
+| Phase lag at which filt equals ref, detector chain alone (recorded) (`detector_zero`) | deg | none | tt | 90.51 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 90.40 |  | recorded | |
+| | | | slow_cold | 90.51 |  | recorded | |
+| | | | fast_cold | 90.50 |  | recorded | |
+| Ripple on filt at 90 degrees, detector chain alone (recorded) (`filter_ripple`) | mV | none | tt | 1.595 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.888 |  | recorded | |
+| | | | slow_cold | 0.982 |  | recorded | |
+| | | | fast_cold | 3.075 |  | recorded | |
+| Phase after calibration with a 50 mV supply step 2 us before the last strobe (`supply_step_cal`) | deg | 85 to 95 | tt | 89.83 | +4.83 | met | transistors, apf extracted (C), other blocks schematic |
+| Input squarer offset on vin, sigma over mismatch samples (`squarer_in_offset`) | mV | at most 2 | tt, sigma of 8 samples | 1.655 | +0.345 | met | transistors, apf extracted (C), other blocks schematic |
+| Output squarer offset on vout, sigma over mismatch samples (`squarer_out_offset`) | mV | at most 2 | tt, sigma of 8 samples | 1.742 | +0.258 | met | transistors, apf extracted (C), other blocks schematic |
 
 ### apf alone
 
@@ -298,43 +449,82 @@ Its one row is met.
 | Row | Unit | Limit | Where | Value | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
 | Phase margin of the loop at the output node, apf alone at the bias current that gives 90 degrees (`stability`) | deg | at least 60 | tt | 91.41 | +31.41 | met | extracted layout |
-| | | | slow_hot | 92.68 | +32.68 | met | |
+| | | | slow_hot | 92.67 | +32.67 | met | |
 | | | | slow_cold | 92.06 | +32.06 | met | |
-| | | | fast_cold | 90.67 | +30.67 | met | |
+| | | | fast_cold | 90.68 | +30.68 | met | |
+
+### Input amplitude
+
+At a held code the phase moves with the input amplitude, because gm falls at large signal. The table gives the range of input amplitude at tt over which the phase at the code calibrated at 150 mV stays within its target +/- 5 degrees. It is read from the model bench's amplitude tables, which hold the model and transistor transients at the same code, and the crossing of a limit is interpolated linearly between their points. Where the phase stays within the limits up to an end of a table, the range reaches at least that end.
+
+| Target | Source | Input amplitude within the target +/- 5 deg | Table |
+|---|---|---|---|
+| 90 deg | model | at least 47.5 to 237.7 mV, not crossed within the table | 47.5 to 237.7 mV |
+| 90 deg | transistors, apf extracted (C), other blocks schematic | at least 47.5 to 237.7 mV, not crossed within the table | 47.5 to 237.7 mV |
+| 60 deg | model | at least 46.5 to 232.6 mV, not crossed within the table | 46.5 to 232.6 mV |
+| 60 deg | transistors, apf extracted (C), other blocks schematic | at least 46.5 to 232.6 mV, not crossed within the table | 46.5 to 232.6 mV |
 
 ## Curves
 
-![Phase against frequency](datasheet_tracking.png)
+![Phase against frequency, 90 degrees](datasheet_tracking.png)
 
-Figure 1. Phase against frequency at the calibrated code at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
+Figure 1. Phase against frequency at the code calibrated to 90 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+
+![Phase against frequency, 60 degrees](datasheet_tracking60.png)
+
+Figure 2. Phase against frequency at the code calibrated to 60 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
 
 ![Calibration at tt](cal_tt.png)
 
-Figure 2. Calibration at tt (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal bench of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
+Figure 3. Calibration to 90 degrees at tt (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
 
-![Phase against code](datasheet_phase_code.png)
+![Calibration to 60 degrees at tt](cal60_tt.png)
 
-Figure 3. Phase against code at each corner, model (lines) and transistors (dots at codes 2, 32, 61 and the landing code, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
+Figure 4. Calibration to 60 degrees at tt with `target` high (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal60 bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
 
-![Held-code phase against temperature](datasheet_held.png)
+![Phase against code, 90 degrees](datasheet_phase_code.png)
 
-Figure 4. Phase with the code calibrated at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
+Figure 5. Phase against code with `target` low at each corner, model (lines) and transistors (dots at codes 2, 32, 61 and the landing code, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
 
-![Tracked phase against temperature](datasheet_tracked.png)
+![Phase against code, 60 degrees](datasheet_phase_code60.png)
 
-Figure 5. Phase with `track` high while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
+Figure 6. Phase against code with `target` high at each corner, model (lines) and transistors (dots at codes 2, 32 and 61 from the tuning bench at target high and at the landing code of the cal60 bench, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal60 benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
 
-![Phase against input amplitude](datasheet_amplitude.png)
+![Held-code phase against temperature, 90 degrees](datasheet_held.png)
 
-Figure 6. Phase against input amplitude at the held calibrated code at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
+Figure 7. Phase with the code calibrated to 90 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
 
-![Calibrated phase over mismatch draws](datasheet_draws.png)
+![Held-code phase against temperature, 60 degrees](datasheet_held60.png)
 
-Figure 7. Histogram of the calibrated phase over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-25 19:14 UTC.
+Figure 8. Phase with the code calibrated to 60 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+
+![Tracked phase against temperature, 90 degrees](datasheet_tracked.png)
+
+Figure 9. Phase with `track` high at 90 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+
+![Tracked phase against temperature, 60 degrees](datasheet_tracked60.png)
+
+Figure 10. Phase with `track` high at 60 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+
+![Phase against input amplitude, 90 degrees](datasheet_amplitude.png)
+
+Figure 11. Phase against input amplitude at the code calibrated to 90 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+
+![Phase against input amplitude, 60 degrees](datasheet_amplitude60.png)
+
+Figure 12. Phase against input amplitude at the code calibrated to 60 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+
+![Calibrated phase over mismatch draws, 90 degrees](datasheet_draws.png)
+
+Figure 13. Histogram of the phase calibrated to 90 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+
+![Calibrated phase over mismatch draws, 60 degrees](datasheet_draws60.png)
+
+Figure 14. Histogram of the phase calibrated to 60 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
 
 ![Layout of apf](apf_layout.png)
 
-Figure 8. The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. The apf sign-off run of 2026-12-25 18:50 UTC checks this layout with DRC, LVS and extraction and simulates its rows on the extracted netlist.
+Figure 15. The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. The apf sign-off run of 2026-12-26 05:49 UTC checks this layout with DRC, LVS and extraction and simulates its rows on the extracted netlist (extracted layout).
 
 ## Not characterised
 
@@ -346,6 +536,7 @@ Figure 8. The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scrip
 - Only `apf` is drawn. cal_dac, cal_enable, the squarers, phase_xor, phase_filter and the StrongARM are simulated from their schematics with estimated wire loads. The search logic is placed and routed on its own by the flow, and the two are not joined in one layout.
 - Mismatch is simulated on transistors with 8 fixed-seed samples at tt only. The spread at the other corners rests on the model's draws.
 - With `track` high, PSRR and noise are not measured, and gain, THD and supply current are measured at tt only (cal_track). The model takes the detector's trip point, offsets and ripple at the corner's temperature when it finds the tracked code at the other temperatures.
+- At 60 degrees the transistor benches are cal60 at the four corners, psrr and the held-code phase of tuning with `target` high, detector60 and switch. Mismatch samples, noise, PSRR with the signal present, headroom, the phase margin of the `z`-node loop (both loop benches hold `sel` low), the late input, the supply step and tracking are simulated at 90 degrees only, and the spread at 60 degrees rests on the model's draws.
 - PSRR is given at 1 MHz only, supply current at tt only, and the input frequency and amplitude on transistors only at 2.000 MHz and 150 mV, apart from the model agreement and amplitude figures.
 
 The rows below are judged at fewer corners than the others, for the reason given.
@@ -361,6 +552,8 @@ The rows below are judged at fewer corners than the others, for the reason given
 | `flow_violations` | tt | the flow runs its own slow and fast corners |
 | `flow_setup_slack` | tt | the flow runs its own slow and fast corners |
 | `flow_hold_slack` | tt | the flow runs its own slow and fast corners |
+| `model_phase_typical` | tt | the main function in the model at the typical corner alone, as the transistors' phase_typical row |
+| `supply_current60` | tt | the specification states supply current at 1.8 V and the typical corner |
 | `no_input_flagged` | tt | a search without input waits out its timeout at every corner alike; one corner shows the flag |
 | `track_phase` | tt | tracking repeats the search's own decisions, which the cal bench shows at every corner; the model gives the tracked phase over temperature at every corner |
 | `track_steps` | tt | one corner shows the loop acting |
@@ -368,6 +561,8 @@ The rows below are judged at fewer corners than the others, for the reason given
 | `track_gain` | tt | one corner shows that the running detector leaves the output as it is |
 | `track_thd` | tt | one corner shows that the running detector leaves the output as it is |
 | `track_supply` | tt | the specification gives the supply current at typical |
+| `strobe_decisions_supply_step` | tt | the bench runs at tt alone |
+| `strobe_decisions_track` | tt | the bench runs at tt alone |
 | `flow_area` | tt | the flow runs its own slow and fast corners |
 | `flow_cells` | tt | the flow runs its own slow and fast corners |
 | `held_code_hot` | tt | calibrated at 27 C and warmed to the top of the range |
@@ -377,4 +572,3 @@ The rows below are judged at fewer corners than the others, for the reason given
 | `tail2_headroom` | slow_cold, slow_hot | headroom is least at the slow corners and 1.62 V |
 | `source_headroom` | slow_cold, slow_hot, fast_cold | the slow corners at 1.62 V, and fast_cold, where the overdrives are least |
 | `supply_step_cal` | tt | the step moves filt and ref through identical ladders at every corner alike; one corner shows the last decision holds |
-| `model_phase_typical` | tt | the main function in the model at the typical corner alone, as the transistors' phase_typical row |
