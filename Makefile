@@ -89,6 +89,12 @@ layout-png: layout
 datasheet:
 	python3 scripts/datasheet.py --run build/signoff --out doc/datasheet.md
 
+.PHONY: results
+
+# the README's tables of results and of the phase budget, from the last signoff run, on stdout
+results:
+	python3 scripts/results_table.py --run build/signoff
+
 .PHONY: flow
 
 # SAR logic through the stock OpenROAD flow, timed at the slow and fast corners

@@ -2,7 +2,7 @@
 
 bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130 that holds 90 degrees, or 60 degrees with its input `target` high, at 2.000 MHz. It makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor, and at 60 degrees the first half of a reference for three receive coils at 120 degrees. One voltage differencing transconductance amplifier (VDTA) and a MIM capacitor of about 3.9 pF (6.6 pF at 60 degrees) form the allpass V0/Vin = (sC - gm1)/(sC + gm2), which gives 90 degrees where gm = 2 pi f C and 60 degrees where gm = 2 pi f C tan(30 degrees). At start-up a successive-approximation search sets the bias current of both transconductors through a 6-bit current DAC until a phase detector reads the target.
 
-This is release 4. Every block exists on transistors, the whole circuit calibrates to either target at every corner and over mismatch with the search logic co-simulated, and the VDTA with its capacitor and its switched capacitor units (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`. A Python model of errors and noise, built from block simulations at each corner, judges the calibrated phase at both targets over 1000 mismatch draws and agrees with the transistors, the search logic decides only while the input is present and goes through the OpenROAD flow, and the datasheet (`doc/datasheet.md`) is generated from the sign-off run. With the input `track` high the detector keeps running after calibration and the code follows the phase as the die temperature moves. The calibration testbenches run about twice as fast as in release 3 with the same codes and figures, and the whole of CI on a clean clone takes 172 CPU-minutes and 25.8 minutes on 8 cores with the 60-degree runs in it (Testbench run times, below).
+This is release 4. Every block exists on transistors, the whole circuit calibrates to either target at every corner with the search logic co-simulated (over eight mismatch samples on transistors at 90 degrees, and over 1000 draws in the model at both), and the VDTA with its capacitor and its switched capacitor units (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`. A Python model of errors and noise, built from block simulations at each corner, judges the calibrated phase at both targets over 1000 mismatch draws and agrees with the transistors, the search logic decides only while the input is present and goes through the OpenROAD flow, and the datasheet (`doc/datasheet.md`) is generated from the sign-off run. With the input `track` high the detector keeps running after calibration and the code follows the phase as the die temperature moves. The calibration testbenches run about twice as fast as in release 3 with the same codes and figures, and the whole of CI on a clean clone takes 172 CPU-minutes and 25.8 minutes on 8 cores with the 60-degree runs in it (Testbench run times, below).
 
 ### At a glance
 
@@ -343,6 +343,37 @@ The plot shows the calibration at tt with `apf` extracted (cal bench of the same
 
 The same at 60 degrees (cal60 bench of the same run): the search moves 32, 16, 24, 20, 18, 19 and ends at code 19 with 60.20 degrees.
 
+## Testbench run times
+
+Each bench's run time on one thread at the corner where it is slowest, and its time-out (`minutes` in `signoff/bhira_phase.toml` and `signoff/apf.toml`, or signoff's default of 30 minutes where none is given). The slowest corner is the run of the bench that took longest in the CI run of commit bf822e1 (the time from signoff writing its command line to the last write of its logs, `scripts/bench_times.py`); that run was then made again by itself after CI, from the deck and netlist that signoff wrote for it, with ngspice on one thread and at most one other such run on the 8-core machine (the model, `sar` and `flow` through `signoff sim ... --corner tt`, which includes their netlisting). The one-thread time leaves out the post scripts, which read the waveform in a few seconds. Every time-out is at least 3.7 times the one-thread time and 3.4 times the slowest run in CI, where eight runs shared the machine. The cal runs at fast_cold (about 10 minutes each) and the twelve runs of the cal bench (four corners and eight mismatch samples at tt) take most of the time.
+
+| bench | runs in a sign-off | slowest corner | one thread, minutes | slowest in CI, minutes | all runs in CI, minutes | time-out, minutes | time-out over one-thread time |
+|---|---|---|---|---|---|---|---|
+| cal60 | 4 | fast_cold | 10.39 | 10.22 | 20.4 | 40 | 3.8 |
+| cal_late_input | 4 | fast_cold | 10.20 | 9.10 | 19.9 | 50 | 4.9 |
+| cal | 12 | fast_cold | 9.81 | 11.63 | 60.3 | 40 | 4.1 |
+| cal_track | 1 | tt | 8.48 | 7.94 | 7.9 | 40 | 4.7 |
+| model | 4 | tt (signoff sim) | 7.96 | 7.85 | 27.1 | 30 | 3.8 |
+| cal_supply_step | 1 | tt | 3.56 | 3.67 | 3.7 | 30 | 8.4 |
+| flow | 1 | tt (signoff sim) | 1.43 | 1.57 | 1.6 | 10 | 7.0 |
+| tuning | 8 | slow_cold | 1.39 | 1.19 | 9.0 | 30 | 22 |
+| cal_noinput | 1 | tt | 1.03 | 0.98 | 1.0 | 30 | 29 |
+| detector60 | 4 | fast_cold | 0.90 | 0.91 | 3.2 | 30 | 33 |
+| headroom | 4 | fast_cold | 0.85 | 0.73 | 2.6 | 30 | 35 |
+| detector | 4 | tt | 0.71 | 0.77 | 2.9 | 30 | 42 |
+| loop | 4 | slow_cold | 0.66 | 0.97 | 3.6 | 30 | 46 |
+| sar | 1 | tt (signoff sim) | 0.52 | 0.57 | 0.6 | 30 | 58 |
+| psrr_tran | 4 | tt | 0.30 | 0.25 | 0.9 | 30 | 99 |
+| sa_offset | 8 | tt_sample_8 | 0.25 | 0.23 | 1.7 | 30 | 121 |
+| loop (apf) | 4 | tt | 0.08 | 0.11 | 0.4 | 30 | 387 |
+| psrr | 8 | slow_cold | 0.07 | 0.09 | 0.5 | 30 | 419 |
+| noise | 1 | tt | 0.07 | 0.08 | 0.1 | 30 | 420 |
+| switch | 4 | fast_cold | 0.01 | 0.01 | 0.0 | 30 | 2191 |
+| filter_step | 4 | fast_cold | 0.01 | 0.01 | 0.0 | 30 | 4097 |
+| squarer_offset | 8 | tt_sample_5 | 0.01 | 0.01 | 0.0 | 30 | 4613 |
+
+The cal benches loosen the time step (`set xtrtol=2`) below 1.9 V and keep ngspice's default at 1.98 V, where the squarers' edges set the cost in Newton iterations, so a cal run at fast_cold costs about three times one at tt. What was tried to make them cheaper, what was kept, and the figures before and after are in the design notes (Testbenches). The one-thread times and the times in CI differ by up to 20 % either way (cal at fast_cold 9.81 minutes alone and 11.63 in CI, cal_late_input 10.20 alone and 9.10 in CI), which was not traced further.
+
 ## Layout
 
 ![apf layout](doc/apf_layout.png)
@@ -394,6 +425,7 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make model` | runs the model bench at the four corners into build/model and prints its figures at both targets |
 | `make flow` | takes `bhira_sar` through the OpenROAD flow into build/flow and prints its violations, slacks, area and cell count |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` of both configurations in build/signoff |
+| `make results` | prints the README's tables of results and of the phase budget from the last `signoff run` in build/signoff |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
 The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items, runs `make` and `make test`, and prints its own CPU-minutes (user and sys of itself and of every process that it waited for, from the shell's `times`) and wall time on the way out. On a fresh clone of commit bf822e1 with ../shared beside it and an empty HOME, on 8 cores, `.ci/run` printed `ci: 172.0 CPU-minutes, 25.8 minutes of wall time` and ended with SIGNOFF PASS for `apf` and SIGNOFF OPEN for `bhira_phase` (its one open row is the filter residue); the results above and the datasheet come from that run. Its sign-off rows took 22.9 minutes and its planted faults 1.6 minutes. Release 3 took 239 CPU-minutes and 33.7 minutes in the same way, with fewer benches. A machine of 2 cores would need about 172 / 2 = 86 minutes for the same work if it ran as fast a core, inside CI's 120 minutes; that was estimated, not run.
