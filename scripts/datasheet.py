@@ -447,6 +447,20 @@ def transistor_source(folder):
     return TRANSISTORS
 
 
+def run_commit(folder):
+    """The commit of the work tree that holds a run folder, as "commit X" or "commit X with uncommitted
+    changes", or "" where the folder is in no git work tree."""
+    def git(*arguments):
+        result = subprocess.run(["git", "-C", str(folder), *arguments], capture_output=True, text=True)
+        return result.stdout.strip() if result.returncode == 0 else None
+
+    head = git("rev-parse", "--short", "HEAD")
+    if not head:
+        return ""
+    changed = git("status", "--porcelain", "--untracked-files=no")
+    return f"commit {head}" + (" with uncommitted changes" if changed else "")
+
+
 def read_run(run, configuration_root):
     runs = {}
     for name in CONFIGURATIONS:
@@ -459,11 +473,12 @@ def read_run(run, configuration_root):
             configuration.transistors = transistor_source(folder)
         rows = place_rows(name, records, values, configuration, table_path)
         stamp = datetime.datetime.fromtimestamp(table_path.stat().st_mtime, datetime.timezone.utc)
+        commit = run_commit(folder)
         runs[name] = {
             "rows": rows,
             "configuration": configuration,
             "verdict": read_verdict(folder),
-            "stamp": stamp.strftime("%Y-%m-%d %H:%M UTC"),
+            "stamp": stamp.strftime("%Y-%m-%d %H:%M UTC") + (f" ({commit})" if commit else ""),
             "folder": folder,
         }
     return runs
@@ -583,15 +598,44 @@ def figure_plans(runs):
     def each(name):
         return {corner: model(corner, name) for corner in corners}
 
-    plans = []
-    for target in TARGETS:
-        end = ending(target)
-        plans.append((
-            f"Phase against frequency, {degrees(target)}", f"datasheet_tracking{end}.png",
-            lambda out, end=end, target=target: plot_datasheet.tracking(model("tt", f"model_tracking{end}.csv"),
-                                                                        out, target),
-            f"Phase against frequency at the code calibrated to {degrees(target)} at tt, model (line) and "
-            f"transistors (dots, {transistors}). Model bench of the {run_name}."))
+    def tracking(target, end):
+        return (f"Phase against frequency, {degrees(target)}", f"datasheet_tracking{end}.png",
+                lambda out: plot_datasheet.tracking(model("tt", f"model_tracking{end}.csv"), out, target),
+                f"Phase against frequency at the code calibrated to {degrees(target)} at tt, model (line) and "
+                f"transistors (dots, {transistors}). Model bench of the {run_name}.")
+
+    def held(target, end):
+        return (f"Held-code phase against temperature, {degrees(target)}", f"datasheet_held{end}.png",
+                lambda out: plot_datasheet.held_code(each(f"model_held{end}.csv"),
+                                                     held_points(rows, corners, temperatures, target), out, target),
+                f"Phase with the code calibrated to {degrees(target)} at the corner temperature held while the die "
+                f"moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, "
+                f"{transistors}). Model and tuning benches of the {run_name}.")
+
+    def tracked(target, end):
+        return (f"Tracked phase against temperature, {degrees(target)}", f"datasheet_tracked{end}.png",
+                lambda out: plot_datasheet.tracked(each(f"model_tracked{end}.csv"), out, target),
+                f"Phase with `track` high at {degrees(target)} while the die moves over -40 to 125 C, model only: "
+                f"for each corner the lowest phase at the code that tracking rests on (solid) and the highest at "
+                f"the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the "
+                f"{run_name}.")
+
+    def amplitude(target, end):
+        return (f"Phase against input amplitude, {degrees(target)}", f"datasheet_amplitude{end}.png",
+                lambda out: plot_datasheet.amplitude(model("tt", f"model_amplitude{end}.csv"), out, target),
+                f"Phase against input amplitude at the code calibrated to {degrees(target)} at 150 mV and held, at "
+                f"tt, model (line) and transistors (dots, {transistors}). Model bench of the {run_name}.")
+
+    def draws(target, end):
+        return (f"Calibrated phase over mismatch draws, {degrees(target)}", f"datasheet_draws{end}.png",
+                lambda out: plot_datasheet.draws(each(f"model_draws{end}.csv"), out, target),
+                f"Histogram of the phase calibrated to {degrees(target)} over the model's mismatch draws at each "
+                f"corner (model only). Model bench of the {run_name}.")
+
+    def at_both_targets(plan):
+        return [plan(target, ending(target)) for target in TARGETS]
+
+    plans = at_both_targets(tracking)
     plans += [
         ("Calibration at tt", "cal_tt.png",
          lambda out: calibration(spec / "cal" / "tt" / "cal_wave.txt", out, 90.0, transistors),
@@ -612,38 +656,8 @@ def figure_plans(runs):
          f"32 and 61 from the tuning bench at target high and at the landing code of the cal60 bench, "
          f"{transistors}). Model, tuning and cal60 benches of the {run_name}."),
     ]
-    for target in TARGETS:
-        end = ending(target)
-        plans.append((
-            f"Held-code phase against temperature, {degrees(target)}", f"datasheet_held{end}.png",
-            lambda out, end=end, target=target: plot_datasheet.held_code(
-                each(f"model_held{end}.csv"), held_points(rows, corners, temperatures, target), out, target),
-            f"Phase with the code calibrated to {degrees(target)} at the corner temperature held while the die "
-            f"moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, "
-            f"{transistors}). Model and tuning benches of the {run_name}."))
-    for target in TARGETS:
-        end = ending(target)
-        plans.append((
-            f"Tracked phase against temperature, {degrees(target)}", f"datasheet_tracked{end}.png",
-            lambda out, end=end, target=target: plot_datasheet.tracked(each(f"model_tracked{end}.csv"), out, target),
-            f"Phase with `track` high at {degrees(target)} while the die moves over -40 to 125 C, model only: for "
-            f"each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code "
-            f"above it while that code is probed (dashed), over the 1000 draws. Model bench of the {run_name}."))
-    for target in TARGETS:
-        end = ending(target)
-        plans.append((
-            f"Phase against input amplitude, {degrees(target)}", f"datasheet_amplitude{end}.png",
-            lambda out, end=end, target=target: plot_datasheet.amplitude(model("tt", f"model_amplitude{end}.csv"),
-                                                                         out, target),
-            f"Phase against input amplitude at the code calibrated to {degrees(target)} at 150 mV and held, at tt, "
-            f"model (line) and transistors (dots, {transistors}). Model bench of the {run_name}."))
-    for target in TARGETS:
-        end = ending(target)
-        plans.append((
-            f"Calibrated phase over mismatch draws, {degrees(target)}", f"datasheet_draws{end}.png",
-            lambda out, end=end, target=target: plot_datasheet.draws(each(f"model_draws{end}.csv"), out, target),
-            f"Histogram of the phase calibrated to {degrees(target)} over the model's mismatch draws at each "
-            f"corner (model only). Model bench of the {run_name}."))
+    for plan in (held, tracked, amplitude, draws):
+        plans += at_both_targets(plan)
     return plans
 
 

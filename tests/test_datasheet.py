@@ -470,3 +470,18 @@ def test_60_degree_code_points_from_tuning_and_cal60(project):
                               [datasheet.Value("tt target_high=1", 61.0, "deg", "schematic", place)]))
     points = datasheet.code_points60(rows, ["tt", "slow_hot"], spec)
     assert points == {"tt": [(2, 44.1), (32, 70.5), (61, 80.2), (13.0, 60.4)], "slow_hot": []}
+
+
+def test_run_commit_names_the_work_tree_of_the_run(tmp_path):
+    assert datasheet.run_commit(tmp_path) == ""
+    environment = {"GIT_AUTHOR_NAME": "bench", "GIT_AUTHOR_EMAIL": "bench@example.com",
+                   "GIT_COMMITTER_NAME": "bench", "GIT_COMMITTER_EMAIL": "bench@example.com", "HOME": str(tmp_path)}
+    (tmp_path / "file.txt").write_text("one\n")
+    for command in (["git", "init", "-q"], ["git", "add", "file.txt"], ["git", "commit", "-q", "-m", "one"]):
+        subprocess.run(command, cwd=tmp_path, check=True, env=environment)
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=tmp_path, capture_output=True,
+                          text=True, check=True).stdout.strip()
+    (tmp_path / "run").mkdir()
+    assert datasheet.run_commit(tmp_path / "run") == f"commit {head}"
+    (tmp_path / "file.txt").write_text("two\n")
+    assert datasheet.run_commit(tmp_path / "run") == f"commit {head} with uncommitted changes"

@@ -106,7 +106,7 @@ The rows are judged at the corners below, which span the supply and temperature 
 
 ## Characteristics
 
-The figures come from `signoff run signoff/bhira_phase.toml` of 2026-12-26 06:12 UTC, ending SIGNOFF OPEN, and from `signoff run signoff/apf.toml` of 2026-12-26 05:49 UTC, ending SIGNOFF PASS. Every row gives its limit, its value at each corner where it is judged, and its margin to the limit, which is positive where the limit is met. Mismatch rows give the least and greatest of their samples and the least margin. Rows without a limit are recorded. The source says whether a figure comes from the model, from transistors or from the extracted layout.
+The figures come from `signoff run signoff/bhira_phase.toml` of 2026-12-26 06:12 UTC (commit bf822e1), ending SIGNOFF OPEN, and from `signoff run signoff/apf.toml` of 2026-12-26 05:49 UTC (commit bf822e1), ending SIGNOFF PASS. Every row gives its limit, its value at each corner where it is judged, and its margin to the limit, which is positive where the limit is met. Mismatch rows give the least and greatest of their samples and the least margin. Rows without a limit are recorded. The source says whether a figure comes from the model, from transistors or from the extracted layout.
 
 ### Whole circuit
 
@@ -468,63 +468,63 @@ At a held code the phase moves with the input amplitude, because gm falls at lar
 
 ![Phase against frequency, 90 degrees](datasheet_tracking.png)
 
-Figure 1. Phase against frequency at the code calibrated to 90 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 1. Phase against frequency at the code calibrated to 90 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Phase against frequency, 60 degrees](datasheet_tracking60.png)
 
-Figure 2. Phase against frequency at the code calibrated to 60 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 2. Phase against frequency at the code calibrated to 60 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Calibration at tt](cal_tt.png)
 
-Figure 3. Calibration to 90 degrees at tt (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 3. Calibration to 90 degrees at tt (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Calibration to 60 degrees at tt](cal60_tt.png)
 
-Figure 4. Calibration to 60 degrees at tt with `target` high (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal60 bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 4. Calibration to 60 degrees at tt with `target` high (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal60 bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Phase against code, 90 degrees](datasheet_phase_code.png)
 
-Figure 5. Phase against code with `target` low at each corner, model (lines) and transistors (dots at codes 2, 32, 61 and the landing code, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 5. Phase against code with `target` low at each corner, model (lines) and transistors (dots at codes 2, 32, 61 and the landing code, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Phase against code, 60 degrees](datasheet_phase_code60.png)
 
-Figure 6. Phase against code with `target` high at each corner, model (lines) and transistors (dots at codes 2, 32 and 61 from the tuning bench at target high and at the landing code of the cal60 bench, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal60 benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 6. Phase against code with `target` high at each corner, model (lines) and transistors (dots at codes 2, 32 and 61 from the tuning bench at target high and at the landing code of the cal60 bench, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal60 benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Held-code phase against temperature, 90 degrees](datasheet_held.png)
 
-Figure 7. Phase with the code calibrated to 90 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 7. Phase with the code calibrated to 90 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Held-code phase against temperature, 60 degrees](datasheet_held60.png)
 
-Figure 8. Phase with the code calibrated to 60 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 8. Phase with the code calibrated to 60 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Tracked phase against temperature, 90 degrees](datasheet_tracked.png)
 
-Figure 9. Phase with `track` high at 90 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 9. Phase with `track` high at 90 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Tracked phase against temperature, 60 degrees](datasheet_tracked60.png)
 
-Figure 10. Phase with `track` high at 60 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 10. Phase with `track` high at 60 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Phase against input amplitude, 90 degrees](datasheet_amplitude.png)
 
-Figure 11. Phase against input amplitude at the code calibrated to 90 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 11. Phase against input amplitude at the code calibrated to 90 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Phase against input amplitude, 60 degrees](datasheet_amplitude60.png)
 
-Figure 12. Phase against input amplitude at the code calibrated to 60 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 12. Phase against input amplitude at the code calibrated to 60 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Calibrated phase over mismatch draws, 90 degrees](datasheet_draws.png)
 
-Figure 13. Histogram of the phase calibrated to 90 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 13. Histogram of the phase calibrated to 90 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Calibrated phase over mismatch draws, 60 degrees](datasheet_draws60.png)
 
-Figure 14. Histogram of the phase calibrated to 60 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC.
+Figure 14. Histogram of the phase calibrated to 60 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
 
 ![Layout of apf](apf_layout.png)
 
-Figure 15. The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. The apf sign-off run of 2026-12-26 05:49 UTC checks this layout with DRC, LVS and extraction and simulates its rows on the extracted netlist (extracted layout).
+Figure 15. The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. The apf sign-off run of 2026-12-26 05:49 UTC (commit bf822e1) checks this layout with DRC, LVS and extraction and simulates its rows on the extracted netlist (extracted layout).
 
 ## Not characterised
 
