@@ -86,15 +86,15 @@ The XOR of the two squared signals has a duty cycle of phase/180 degrees. The fi
 
 Each transconductor of the VDTA is one cell: two nfet_01v8_lvt devices, each source with its own NMOS tail mirrored from `ib`, and a res_high_po resistor between the two sources (10.8 kOhm for gm1, 11.7 kOhm for gm2, gm R/2 near 0.4). The resistor carries no DC and lowers the overdrive that the pair needs for its gm, which keeps the tails above saturation at the `vin` trough at slow_hot and THD under 2 % at fast_cold. The input device drains into the output node, which also has a PMOS current source from `vdd`. The reference device drains into an NMOS mirror diode, which takes an equal PMOS source, and the mirror output sinks from the output node. Each PMOS source carries 1.05 times its stage's whole tail, so the mirror never starves, and neither node has a cascode: both PMOS sources then see `vdd` against a node near 1 V, and supply ripple on them cancels at the output. gm2 is built twice, one cell for x- (tied to `z`) and one for x+ (`iout`), so the `iout` load and that copy's noise stay off `z`. In the x+ cell the `z`-gated device drains into the mirror diode, so that diode is W/L 2/4 to keep the device in saturation at the `z` crest at ff, 1.62 V and 125 C, and its two PMOS sources are twice as wide on a bias diode of their own, which keeps them above saturation at slow_hot with the taller diode. gm1/gm2 is near 1.1 by the pair ratio, which centres the gain.
 
-The capacitor is four cap_mim_m3_1 units of 21.04 x 21.04 um from `vin` (bottom plate) to `z` (top plate). The model gives 0.90 pF a unit, and extraction adds edge capacitance and wiring, so the allpass sees about 3.9 pF as drawn.
+The capacitor is four cap_mim_m3_1 units of 21.04 x 21.04 um from `vin` (bottom plate) to `z` (top plate). The model gives 0.90 pF a unit, and extraction adds edge capacitance and wiring, so the allpass sees about 3.9 pF as drawn (3.95 pF at tt in the model bench of the CI run of commit bf822e1, `apf` extracted).
 
 ### Phase target
 
-60 degrees at the same gm needs 1.732 times the capacitance, so `apf` has three more units of 21.05 x 21.05 um, each with its top plate on `z` and its bottom plate on a node of its own. With `sel` high (`target_held` high) a pfet_01v8_lvt of 20 um, gated to `vss`, joins each plate to `vin`. Its n-well rides on `vin`, so it has no body effect at the `vin` trough: R_on x C of one unit is 1.12 ns at slow_cold with `vin` at 0.85 V (limit 1.5 ns, bench `switch`), against 2.19 ns with the well on `vdd`. With `sel` low a small nfet keeper holds each plate at the DC of `z`, so a disabled unit only loads `z` with its plate's parasitics. The gate of the switches is driven from `sel` by an inverter whose pull-up is about 2 MOhm and whose output carries a 2 pF nfet capacitor, a pole near 40 kHz, so the ripple of `vdd` stays off the off gates and out of `z`.
+60 degrees at the same gm needs 1.732 times the capacitance, so `apf` has three more units of 21.05 x 21.05 um, each with its top plate on `z` and its bottom plate on a node of its own. With `sel` high (`target_held` high) a pfet_01v8_lvt of 20 um, gated to `vss`, joins each plate to `vin`. Its n-well rides on `vin`, so it has no body effect at the `vin` trough: R_on x C of one unit is 1.12 ns at slow_cold with `vin` at 0.85 V (limit 1.5 ns, bench `switch` in the CI run of commit bf822e1, `apf` extracted), against 2.19 ns with the well on `vdd` (the planted fault of the same run). With `sel` low a small nfet keeper holds each plate at the DC of `z`, so a disabled unit only loads `z` with its plate's parasitics. The gate of the switches is driven from `sel` by an inverter whose pull-up is about 2 MOhm and whose output carries a 2 pF nfet capacitor, a pole near 40 kHz, so the ripple of `vdd` stays off the off gates and out of `z`.
 
-The four fixed units are 2.4 % smaller in area than in release 3, which pays for what the disabled units add at `z`: at slow_hot C x sqrt(1 + C*/C) keeps its built value within 0.1 %, and the disabled units add 1.6 % of C to C* and 0.02 % of gm2 to G* (`apf` extracted). The seven units give about 1.70 C, so a 60-degree landing needs about 2.4 % less gm than a 90-degree one at the same corner, and sits one to three codes lower.
+The four fixed units are 2.4 % smaller in area than in release 3, which pays for what the disabled units add at `z`: at slow_hot C x sqrt(1 + C*/C) keeps its built value within 0.1 %, and the disabled units add 1.6 % of C to C* and 0.02 % of gm2 to G* (AC runs at 2 MHz of `apf` alone, extracted, with and without the switched units, made once while the units were sized and not kept as a bench). The seven units give about 1.70 C, so a 60-degree landing needs about 2.4 % less gm than a 90-degree one at the same corner, and sits one to three codes lower.
 
-The detector compares the XNOR of the squared signals at 60 degrees (`sense` high), whose duty falls from 2/3 as the phase rises, with a second divider of ratio 0.66533 (`tap` high), which trips it at 60.24 degrees, centred on the 60-degree landings. The divider is chosen by switches at its rail ends, where they carry only its DC, so neither ladder has a switch in it, and `filt` and `ref` sit between 1/2 and 2/3 of VDD at both targets. `target` reaches the analog cells only through the search logic, as `target_held`, so a change of `target` takes effect at the next calibration and cannot turn the sense of a search or of tracking under way.
+The detector compares the XNOR of the squared signals at 60 degrees (`sense` high), whose duty falls from 2/3 as the phase rises, with a second divider of ratio 0.66533 (`tap` high), which trips it at 180 x (1 - 0.66533) = 60.24 degrees, centred on the 60-degree landings; the detector60 bench finds its zero at 60.00 to 60.24 degrees over the corners (CI run of commit bf822e1). The divider is chosen by switches at its rail ends, where they carry only its DC, so neither ladder has a switch in it, and `filt` and `ref` sit between 1/2 and 2/3 of VDD at both targets. `target` reaches the analog cells only through the search logic, as `target_held`, so a change of `target` takes effect at the next calibration and cannot turn the sense of a search or of tracking under way.
 
 ### Reference current and drift
 
@@ -117,7 +117,7 @@ The reference current is PTAT, 5 uA x T / 300.15 K, from the chip's bandgap. At 
 
 A period matches when both samples equal `request`, that is when each squarer has risen at least once between the rising edge that began the period and the falling edge. A squarer that has stopped keeps its copy, which matches the toggling request in every other period. A period is therefore active only when it matches and the period before it matched too, and a decision needs two active periods in a row. Every register is reset asynchronously by `en` low and loads its reset state again on every clock edge while `en` stays low. The reset state is all zeros and is not active, which also holds for a co-simulated model that starts at zero without a reset edge.
 
-With the input present from `en`, the first decision comes at the first edge after the synchronizer and `done` rises six periods later (124 us after `en` on the cal bench). An input that starts later is used from the second or third rising edge after the first falling edge that follows its start, depending on the parity of `request`. On the cal_late_input bench the input starts 70 us after `en` and `done` rises 188 us after `en`. With no input `done` and `cal_error` rise at the tenth edge after `en` (156 us on the cal_noinput bench). The worst case from `en` to `done` is 2 periods of synchronizer and 13 periods of search (seven waits and six decisions, or eight waits and five decisions), 15 periods or 240 us. The input must be continuous from its start until `done`: a gap of a period or more is waited out, but a gap that starts after the squarers' first edges in a period and ends before its strobe is not seen (design review, R23).
+With the input present from `en`, the first decision comes at the first edge after the synchronizer and `done` rises six periods later (124 us after `en` on the cal bench, at every corner in the CI run of commit bf822e1; the late-input and no-input times below come from the same run). An input that starts later is used from the second or third rising edge after the first falling edge that follows its start, depending on the parity of `request`. On the cal_late_input bench the input starts 70 us after `en` and `done` rises 188 us after `en`. With no input `done` and `cal_error` rise at the tenth edge after `en` (156 us on the cal_noinput bench). The worst case from `en` to `done` is 2 periods of synchronizer and 13 periods of search (seven waits and six decisions, or eight waits and five decisions), 15 periods or 240 us. The input must be continuous from its start until `done`: a gap of a period or more is waited out, but a gap that starts after the squarers' first edges in a period and ends before its strobe is not seen (design review, R23).
 
 ### Tracking mode
 
@@ -322,18 +322,18 @@ Every corner lands between codes 12 and 47, and the model's 1000 draws between c
 
 ### Noise budget
 
-The noise bench prints its largest device contributions. On the schematic at tt (`signoff sim signoff/bhira_phase.toml noise --corner tt --schematic` on the design of release 2, 160.8 uVrms at the AC code 11; not run again since) they group as below, with a budget for each group. The measured total is 20 % under the limit, and the budgets add to 168 uVrms. The extracted block reads 163.9 uVrms (noise bench of the CI run above).
+The noise bench prints its eight largest device contributions and writes every device's share to `noise_totals.txt`. On the schematic at tt (`signoff sim signoff/bhira_phase.toml noise --corner tt --schematic` on commit 377bf68, 161.4 uVrms at the AC code 10) the devices group as below, summed in quadrature from that file, with a budget for each group. The measured total is 19 % under the limit, and the budgets add to 168 uVrms. The last group, mostly the three bias diodes and sinks of `apf`, reads 13.7 uVrms against its budget of 13 (12 in release 2); the total stays under the budgets' sum. The extracted block reads 163.9 uVrms (noise bench of the CI run of commit bf822e1).
 
 | group | measured, uVrms | budget, uVrms |
 |---|---|---|
-| four mirror devices on `z` (diode and output of gm1 and of gm2 to x-) | 104 | 108 |
-| four PMOS sources on `z` and on the mirror diodes | 84 | 88 |
-| four input devices of gm1 and of gm2 to x- | 69 | 72 |
-| four tails | 39 | 41 |
-| two degeneration resistors | 36 | 37 |
-| the 1 kOhm sources of `vin` and `vcm` | 18 | 19 |
-| the rest | 12 | 13 |
-| total | 160.8 | 168 |
+| four mirror devices on `z` (diode and output of gm1 and of gm2 to x-) | 104.5 | 108 |
+| four PMOS sources on `z` and on the mirror diodes | 83.8 | 88 |
+| four input devices of gm1 and of gm2 to x- | 69.5 | 72 |
+| four tails | 38.4 | 41 |
+| two degeneration resistors | 35.7 | 37 |
+| the 1 kOhm sources of `vin` and `vcm` | 18.3 | 19 |
+| the rest | 13.7 (over its budget) | 13 |
+| total | 161.4 | 168 |
 
 ![calibration at tt](doc/cal_tt.png)
 
