@@ -322,7 +322,7 @@ Every corner lands between codes 12 and 47, and the model's 1000 draws between c
 
 ### Noise budget
 
-The noise bench prints its eight largest device contributions and writes every device's share to `noise_totals.txt`. On the schematic at tt (`signoff sim signoff/bhira_phase.toml noise --corner tt --schematic` on commit 377bf68, 161.4 uVrms at the AC code 10) the devices group as below, summed in quadrature from that file, with a budget for each group. The measured total is 19 % under the limit, and the budgets add to 168 uVrms. The last group, mostly the three bias diodes and sinks of `apf`, reads 13.7 uVrms against its budget of 13 (12 in release 2); the total stays under the budgets' sum. The extracted block reads 163.9 uVrms (noise bench of the CI run of commit bf822e1).
+The noise bench prints its eight largest device contributions and writes every device's share to `noise_totals.txt`. On the schematic at tt (`signoff sim signoff/bhira_phase.toml noise --corner tt --schematic` on commit 08961b3 with its README edits uncommitted, 161.4 uVrms at the AC code 10) the devices group as below, summed in quadrature from that file, with a budget for each group. The measured total is 19 % under the limit, and the budgets add to 168 uVrms. The last group, mostly the three bias diodes and sinks of `apf`, reads 13.7 uVrms against its budget of 13 (12 in release 2); the total stays under the budgets' sum. The extracted block reads 163.9 uVrms (noise bench of the CI run of commit bf822e1).
 
 | group | measured, uVrms | budget, uVrms |
 |---|---|---|
