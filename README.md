@@ -305,7 +305,7 @@ Every row of the specification is met at every corner, with gain and PSRR on the
 
 ### Tuning range
 
-The tuning bench searches at each corner and target, as the calibration does, for the last code whose transient edge phase at 150 mV reads on the kept side of the detector's trip point (180 x 0.50311 = 90.56 degrees, or 180 x (1 - 0.66533) = 60.24 degrees), and measures the phase at codes 2, 32 and 61. Then it holds the code and moves the die to the other end of the temperature range, with `iref` following it. The figures below are its rows in the same `signoff run` (landing_code, range_low_end, phase_code32, range_high_end and the held-code rows, the 60-degree runs with `target_high=1`). The I_B column is computed from the code as iref x (1 + code/18) at the corner's temperature, not measured.
+The tuning bench searches at each corner and target, as the calibration does, for the last code whose transient edge phase at 150 mV reads on the kept side of the detector's trip point (180 x 0.50311 = 90.56 degrees, or 180 x (1 - 0.66533) = 60.24 degrees), and measures the phase at codes 2, 32 and 61. Then it holds the code and moves the die to the other end of the temperature range, with `iref` following it. The figures below are its rows in the same `signoff run` (landing_code, range_low_end, phase_code32, range_high_end and the held-code rows, the 60-degree runs with `target_high=1`). The I_B column is computed from the code as iref x (1 + code/18) at the corner's temperature, not measured. The search reads the edge phase of `apf` alone against the divider's trip point, not the detector, so it can land a code away from the cal run: at slow_hot at 60 degrees it lands on code 41 where cal60 lands on 40 (one LSB is 0.26 degree there), and the held-code figure of that row is taken at code 41.
 
 | corner, target | landing code | I_B | phase at code 2 | phase at code 32 | phase at code 61 | held code, far end of the range |
 |---|---|---|---|---|---|---|
