@@ -466,6 +466,13 @@ The model's waveforms of ``apf`` took 400 points a period
    and 14 at slow_hot, slow_cold and fast_cold, with the model's netlists), and the runs took 35
    to 44 % less time. Fix: 200 points a period.
 
+The model simulated ``apf``'s tables twice at three corners
+   The held-code tables are taken at -40, 0, 40, 85 and 125 C, and slow_hot, slow_cold and
+   fast_cold sit at one of those temperatures, where the table at that temperature repeated the
+   corner's own table with the same deck. Fix: the corner's table serves there. The model at
+   slow_cold printed every figure and wrote every table the same as in the CI run of commit
+   20740b0 (``signoff sim ... model --corner slow_cold``), without the repeated run of about 18 s.
+
 The figures of the calibration before and after these changes, on the design of release 3 with
 ``apf`` extracted, one run at each corner (before: the cal bench of release 3, ``signoff sim
 signoff/bhira_phase.toml cal --corner X``; after: the same netlist with ``xtrtol=2`` below 1.9 V

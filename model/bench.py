@@ -76,7 +76,11 @@ def main():
     draws = [blocks.mismatch_draw(corner, work / f"mismatch_{seed}", seed, apf[90]["bias_voltage"])
              for seed in MISMATCH_SEEDS]
     strongarm = [blocks.strongarm_offset(corner, work / f"strongarm_{seed}", seed) for seed in MISMATCH_SEEDS]
-    held_apf = {temp: blocks.apf_tables(corner, work / f"apf_{temp}", TABLE_CODES, temp=temp) for temp in HELD_TEMPS}
+    # the corner's own temperature is one of the held temperatures at slow_hot and at the cold corners,
+    # where the corner's tables serve, since the same deck at the same temperature gives the same tables
+    held_apf = {temp: apf if temp == corner.temp else blocks.apf_tables(corner, work / f"apf_{temp}", TABLE_CODES,
+                                                                        temp=temp)
+                for temp in HELD_TEMPS}
 
     # dac bit currents of each seed: base and the six binary bits
     dac_samples = np.array([[draw["dac"][0]] + [draw["dac"][1 << bit] - draw["dac"][0] for bit in range(6)]
