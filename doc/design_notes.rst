@@ -456,7 +456,9 @@ Cheaper cal runs by solver options moved codes
    instead of 39, 0.43 degree away, and raised the ripple on ``vcm`` by 3 to 4 %. abstol of 1e-10
    saved 5 % of the iterations at tt and landed it on code 22 instead of 21. A Newton limit of 20
    left fast_cold's iterations as they were (964,154 in both), and the gear method took 88 % more
-   time points at tt. None of them was kept.
+   time points at tt. At fast_cold at 60 degrees a maximum step of 2 or 1 ns took 890,484 and
+   880,714 iterations against 964,154, and 616 and 624 s with one other run beside them, no
+   faster than the default. None of them was kept.
 
 The model's waveforms of ``apf`` took 400 points a period
    The model's agreement runs (``tracking.sp``, nine frequencies and five amplitudes at each
