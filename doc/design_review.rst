@@ -525,8 +525,9 @@ of the earlier rows are from the schematic of the first release where they were 
        kept because they moved codes (design notes). Time-outs are at least 2.5 times the
        measured run times, and ``.ci/run`` prints its CPU-minutes: 172.0 CPU-minutes and 25.8
        minutes on 8 cores for the clean-clone CI run of commit bf822e1, but 205.7 and 30.3 for
-       commit 20740b0 with the same benches, the machine running 10 to 35 % slower; the budget is
-       not held with margin, and the row stays open.
+       commit 20740b0 with the same benches, the machine running 10 to 35 % slower, and 162.1 and
+       24.2 for commit 72c1a23; the budget is met in two clean-clone runs of three and not held
+       with margin.
      - the README's table of run times and the CPU-minutes of the clean-clone CI run
    * - 29
      - Amplitude after calibration. A code held after calibrating at 150 mV moves about 6.7

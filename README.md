@@ -2,7 +2,7 @@
 
 bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130 that holds 90 degrees, or 60 degrees with its input `target` high, at 2.000 MHz. It makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor, and at 60 degrees the first half of a reference for three receive coils at 120 degrees. One voltage differencing transconductance amplifier (VDTA) and a MIM capacitor of about 3.9 pF (6.6 pF at 60 degrees) form the allpass V0/Vin = (sC - gm1)/(sC + gm2), which gives 90 degrees where gm = 2 pi f C and 60 degrees where gm = 2 pi f C tan(30 degrees). At start-up a successive-approximation search sets the bias current of both transconductors through a 6-bit current DAC until a phase detector reads the target.
 
-This is release 4. Every block exists on transistors, the whole circuit calibrates to either target at every corner with the search logic co-simulated (over eight mismatch samples on transistors at 90 degrees, and over 1000 draws in the model at both), and the VDTA with its capacitor and its switched capacitor units (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`. A Python model of errors and noise, built from block simulations at each corner, judges the calibrated phase at both targets over 1000 mismatch draws and agrees with the transistors, the search logic decides only while the input is present and goes through the OpenROAD flow, and the datasheet (`doc/datasheet.md`) is generated from the sign-off run. With the input `track` high the detector keeps running after calibration and the code follows the phase as the die temperature moves. The calibration testbenches run about twice as fast as in release 3 with the same codes and figures, and the whole of CI on a clean clone took 172.0 CPU-minutes and 25.8 minutes on 8 cores with the 60-degree runs in it, but 205.7 CPU-minutes and 30.3 minutes in a later run of the same benches, over the budget of 200 and 30 (Building and testing, below).
+This is release 4. Every block exists on transistors, the whole circuit calibrates to either target at every corner with the search logic co-simulated (over eight mismatch samples on transistors at 90 degrees, and over 1000 draws in the model at both), and the VDTA with its capacitor and its switched capacitor units (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`. A Python model of errors and noise, built from block simulations at each corner, judges the calibrated phase at both targets over 1000 mismatch draws and agrees with the transistors, the search logic decides only while the input is present and goes through the OpenROAD flow, and the datasheet (`doc/datasheet.md`) is generated from the sign-off run. With the input `track` high the detector keeps running after calibration and the code follows the phase as the die temperature moves. The calibration testbenches run about twice as fast as in release 3 with the same codes and figures, and the whole of CI on a clean clone, with the 60-degree runs in it, took 162.1 CPU-minutes and 24.2 minutes on 8 cores for commit 72c1a23, but 205.7 CPU-minutes and 30.3 minutes in an earlier run of the same benches, over the budget of 200 and 30 (Building and testing, below).
 
 ### At a glance
 
@@ -24,7 +24,7 @@ The main figures at both targets, the range over the four corners (tt, slow_hot,
 | input-referred noise at tt, 10 kHz to 10 MHz | at most 200 uVrms | 163.9 | not run |
 | phase margin of the `z`-node loop | at least 60 deg | 91.0 to 92.8 | not run |
 
-The whole of CI on a clean clone took 172.0 CPU-minutes and 25.8 minutes on 8 cores for commit bf822e1, and 205.7 CPU-minutes and 30.3 minutes for commit 20740b0, whose benches are the same, so the budget of 200 CPU-minutes and 30 minutes is not held with any margin (Building and testing; Testbench run times gives each bench's run time on one thread and its time-out).
+The whole of CI on a clean clone took 172.0 CPU-minutes and 25.8 minutes on 8 cores for commit bf822e1, 205.7 and 30.3 for commit 20740b0 and 162.1 and 24.2 for commit 72c1a23, with the same benches but for one repeated model table, so the budget of 200 CPU-minutes and 30 minutes is met in two runs of three and not held with margin (Building and testing; Testbench run times gives each bench's run time on one thread and its time-out).
 
 ## Block diagram
 
@@ -428,7 +428,7 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make results` | prints the README's tables of results and of the phase budget from the last `signoff run` in build/signoff |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items, runs `make` and `make test`, and prints its own CPU-minutes (user and sys of itself and of every process that it waited for, from the shell's `times`) and wall time on the way out. On a fresh clone of commit bf822e1 with ../shared beside it and an empty HOME, on 8 cores, `.ci/run` printed `ci: 172.0 CPU-minutes, 25.8 minutes of wall time` and ended with SIGNOFF PASS for `apf` and SIGNOFF OPEN for `bhira_phase` (its one open row is the filter residue); the results above and the datasheet come from that run. Its sign-off rows took 22.9 minutes and its planted faults 1.6 minutes. The same on commit 20740b0, which changed only documents, scripts that read a finished run and their tests, printed `ci: 205.7 CPU-minutes, 30.3 minutes of wall time`, again green and with every figure of the results tables the same to the last digit; its sign-off rows took 27.5 minutes, and every bench ran 10 to 35 % longer than in the first run (cal at fast_cold 13.8 against 11.6 minutes, cal_track 10.5 against 7.9). No other simulation ran on the machine during either run, so the difference is the machine's own speed, which was not traced further; the budget of 200 CPU-minutes and 30 minutes is met in the first run and missed in the second, and is not held with margin. Release 3 took 239 CPU-minutes and 33.7 minutes in the same way, with fewer benches. A machine of 2 cores would need about 172 / 2 = 86 to 206 / 2 = 103 minutes for the same work if its cores ran as fast, inside CI's 120 minutes; that was estimated, not run.
+The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items, runs `make` and `make test`, and prints its own CPU-minutes (user and sys of itself and of every process that it waited for, from the shell's `times`) and wall time on the way out. On a fresh clone of commit bf822e1 with ../shared beside it and an empty HOME, on 8 cores, `.ci/run` printed `ci: 172.0 CPU-minutes, 25.8 minutes of wall time` and ended with SIGNOFF PASS for `apf` and SIGNOFF OPEN for `bhira_phase` (its one open row is the filter residue); the results above and the datasheet come from that run. Its sign-off rows took 22.9 minutes and its planted faults 1.6 minutes. The same on commit 20740b0, which changed only documents, scripts that read a finished run and their tests, printed `ci: 205.7 CPU-minutes, 30.3 minutes of wall time`, again green and with every figure of the results tables the same to the last digit; its sign-off rows took 27.5 minutes, and every bench ran 10 to 35 % longer than in the first run (cal at fast_cold 13.8 against 11.6 minutes, cal_track 10.5 against 7.9). No other simulation ran on the machine during either run, so the difference is the machine's own speed, which was not traced further; the budget of 200 CPU-minutes and 30 minutes is met in the first run and missed in the second, and is not held with margin. The last clean-clone run, of commit 72c1a23, which also keeps the model from simulating one table twice at three corners, printed `ci: 162.1 CPU-minutes, 24.2 minutes of wall time`, green and again with every figure of the results tables the same; its sign-off rows took 21.8 minutes and its planted faults 1.4. Release 3 took 239 CPU-minutes and 33.7 minutes in the same way, with fewer benches. A machine of 2 cores would need about 162 / 2 = 81 to 206 / 2 = 103 minutes for the same work if its cores ran as fast, inside CI's 120 minutes; that was estimated, not run.
 
 ## Documents
 
