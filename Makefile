@@ -1,12 +1,14 @@
 COSIM_DIR := build/cosim
 COSIM_LIB := $(COSIM_DIR)/bhira_sar_cosim.so
 SAR_SOURCES := rtl/bhira_sar_cosim.v rtl/bhira_sar.sv
+MULTI_COSIM_LIB := $(COSIM_DIR)/bhira_multi_sar_cosim.so
+MULTI_SAR_SOURCES := rtl/bhira_multi_sar_cosim.v rtl/bhira_multi_sar.sv rtl/bhira_sar.sv
 
 .PHONY: all cosim clean
 
 all: cosim layout
 
-cosim: $(COSIM_LIB)
+cosim: $(COSIM_LIB) $(MULTI_COSIM_LIB)
 
 # vlnggen writes its object folder into the current folder and names the
 # library after the first .v argument, so it is run inside the build folder
@@ -14,6 +16,12 @@ $(COSIM_LIB): $(SAR_SOURCES)
 	mkdir -p $(COSIM_DIR)
 	rm -f $@
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module bhira_sar_cosim $(addprefix $(CURDIR)/,$(SAR_SOURCES))
+	test -f $@
+
+$(MULTI_COSIM_LIB): $(MULTI_SAR_SOURCES)
+	mkdir -p $(COSIM_DIR)
+	rm -f $@
+	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module bhira_multi_sar_cosim $(addprefix $(CURDIR)/,$(MULTI_SAR_SOURCES))
 	test -f $@
 
 clean:
@@ -69,16 +77,42 @@ crossings: cosim
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings: a row missed or a run failed in$$failed" >&2; exit 1; fi
 
+.PHONY: multiphase-corners
+
+# cal runs of the multiphase reference at every corner and target pair that CI does not run
+# (CI: 6090 at tt and 9090 at slow_hot), once and outside CI. The rows of the configuration hold
+# one pair each, so scripts/multiphase_corners.py judges every run against its own pair, prints
+# the table that doc/crossings.rst records, and fails if a run missed a limit or has no figures
+MULTI_CORNERS := tt:9090,6060,9060 slow_hot:6060,6090,9060 slow_cold:9090,6060,6090,9060 \
+    fast_cold:9090,6060,6090,9060
+MULTI_JOBS := 4
+MULTI_DIR := build/multiphase
+
+multiphase-corners: cosim layout
+	@mkdir -p $(MULTI_DIR); \
+	for run in $(MULTI_CORNERS); do \
+	  corner=$${run%%:*}; pairs=$${run#*:}; \
+	  echo "== signoff sim signoff/bhira_phase.toml cal_multi --corner $$corner --samples 0 --at targets=$$pairs"; \
+	  signoff sim signoff/bhira_phase.toml cal_multi --corner $$corner --samples 0 --at targets=$$pairs \
+	    -j $(MULTI_JOBS) --out $(MULTI_DIR)/$$corner > $(MULTI_DIR)/$$corner.log 2>&1; \
+	  grep '^cal_multi ' $(MULTI_DIR)/$$corner.log || true; \
+	done
+	python3 scripts/multiphase_corners.py $(addprefix $(MULTI_DIR)/,$(foreach run,$(MULTI_CORNERS),$(firstword $(subst :, ,$(run)))))
+
 .PHONY: layout layout-png
 
-# apf drawn by its Magic script, rebuilt every time since it takes a second
+# apf and the sections' apf_a and apf_b drawn by one Magic script, each in a folder of its own,
+# rebuilt every time since each takes a second
 LAYOUT_DIR := build/layout
+LAYOUT_CELLS := apf apf_a apf_b
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout:
 	rm -rf $(LAYOUT_DIR)
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/apf.tcl < /dev/null
-	test -f $(LAYOUT_DIR)/apf.gds -a -f $(LAYOUT_DIR)/apf.mag
+	@set -e; for cell in $(LAYOUT_CELLS); do \
+	  APF_CELL=$$cell magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/apf.tcl < /dev/null; \
+	  test -f $(LAYOUT_DIR)/$$cell.gds -a -f $(LAYOUT_DIR)/$$cell/$$cell.mag; \
+	done
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/plot_layout.py $(LAYOUT_DIR)/apf.gds doc/apf_layout.png

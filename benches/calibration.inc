@@ -1,24 +1,8 @@
-* stimulus shared by the calibration testbenches; each deck sets the supply, the signal,
-* iref, track_high and target_high (0 or 1), and runs the transient
+* one section under calibration; each deck sets the supply, the signal, iref, track_high and
+* target_high (0 or 1), and runs the transient
+.include benches/stimulus.inc
 
-* common mode, 1.0 V through 1 kOhm
-vcommon vcm_src 0 1.0
-rcommon vcm_src vcm 1k
-
-* clock, high 15 us and low 1 us, first rising edge at 16 us
-vclock clk_src 0 pulse({vdd} 0 15u 5n 5n 0.995u 16u)
-rclock clk_src clk 1k
-
-* time points on every strobe
-.include benches/strobe_grid.inc
-
-* enable, low across the first clock edge
-venable en_src 0 pwl(0 0 20u 0 20.005u {vdd})
-renable en_src en 1k
-
-* static inputs through 1 kOhm
-vtrack track_src 0 {vdd*track_high}
-rtrack track_src track 1k
+* target through 1 kOhm
 vtarget target_src 0 {vdd*target_high}
 rtarget target_src target 1k
 
@@ -28,7 +12,7 @@ riout iout iout_src 10k
 viout iout_src 0 1.0
 
 xdut vdd 0 vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp sq_in sq_out track
-+ target_held bhira_phase
++ target_held vin bhira_phase
 
 * search logic; its outputs stand for the chip's CMOS drivers
 aadc [target track sq_out sq_in cmp en clk] [target_d track_d sq_out_d sq_in_d cmp_d en_d clk_d] sar_in

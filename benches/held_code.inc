@@ -31,4 +31,4 @@ riout iout iout_src 10k
 viout iout_src 0 1.0
 
 xdut vdd 0 vin vcm vout iout iref clk en done code0 code1 code2 code3 code4 code5 cmp sq_in sq_out track
-+ target_held bhira_phase
++ target_held vin bhira_phase

@@ -71,9 +71,21 @@ set rows {
        xsource2pf xsource2pz xsource2pf xsource2pz xsource2mf xsource2mz d}
 }
 
-# allpass capacitor units and the nets of their plates
-set capacitor {w 21.04 l 21.04 nx 1 ny 4}
-set switched {w 21.05 l 21.05 nx 1 ny 3}
+# the cell to draw (apf, or a section's apf_a or apf_b, which differ in their capacitor units only)
+set cell_name [expr {[info exists ::env(APF_CELL)] ? $::env(APF_CELL) : "apf"}]
+
+# allpass capacitor units, their sizes read from the cell's schematic, and the nets of their plates
+proc unit_side {schematic device} {
+    if {![regexp -line "^$device \\S+ \\S+ sky130_fd_pr__cap_mim_m3_1 w=(\\S+) l=(\\S+)" $schematic -> w l] || $w != $l} {
+        error "$device: no square mim unit in the schematic"
+    }
+    return $w
+}
+set handle [open circuit/$cell_name.spice]
+set schematic [read $handle]
+close $handle
+set capacitor [list w [unit_side $schematic xcap1] l [unit_side $schematic xcap1] nx 1 ny 4]
+set switched [list w [unit_side $schematic xcap5] l [unit_side $schematic xcap5] nx 1 ny 3]
 set switched_plates {plate5 plate6 plate7}
 set top_plate z
 set bottom_plate vin
@@ -88,8 +100,8 @@ set trunk_pitch 1.0
 set row_gap 2.0
 
 drc off
-file mkdir build/layout
-cd build/layout
+file mkdir build/layout/$cell_name
+cd build/layout/$cell_name
 
 proc internal {x} { return [expr {int(round($x * 200.0))}]i }
 
@@ -221,7 +233,7 @@ dict for {name info} $device_table {
     }
 }
 
-load apf
+load $cell_name
 box values 0i 0i 0i 0i
 
 # connection points: net -> list of {metal 2 track y, x}
@@ -364,7 +376,7 @@ set trunk_span [dict create]
 set cap_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$capacitor bconnect 0 tconnect 1]
 writeall force $cap_cell
 set cap_rects [read_rects $cap_cell]
-load apf
+load $cell_name
 set plate [list 1e9 1e9 -1e9 -1e9]
 foreach r [dict get $cap_rects metal3] {
     lassign $r a b c d
@@ -386,7 +398,7 @@ dict lappend trunk_span $bottom_plate $cy
 set switched_cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$switched bconnect 0 tconnect 1]
 writeall force $switched_cell
 set switched_rects [read_rects $switched_cell]
-load apf
+load $cell_name
 set splate [list 1e9 1e9 -1e9 -1e9]
 foreach r [dict get $switched_rects metal3] {
     lassign $r a b c d
@@ -479,11 +491,12 @@ foreach net $switched_plates {
 
 select top cell
 set area [box values]
-puts "apf bounding box [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
+puts "$cell_name bounding box [expr {([lindex $area 2] - [lindex $area 0]) / 200.0}] x [expr {([lindex $area 3] - [lindex $area 1]) / 200.0}] um"
 drc on
 drc check
 drc catchup
 puts "magic drc count: [drc listall count total]"
-save apf
-gds write apf.gds
+save $cell_name
+gds write $cell_name.gds
+file copy -force $cell_name.gds ../$cell_name.gds
 quit -noprompt
