@@ -382,6 +382,56 @@ The 60-degree tap landed high and left the held code at fast_cold past 65 degree
    the code held (worst 64.99 degrees, ``signoff sim ... model --corner fast_cold``, ``apf``
    extracted), and its worst calibrated draw reads 58.58 degrees.
 
+Multiphase reference
+--------------------
+
+A buffer with one class-A output stage lagged 3 degrees
+   The first ``phase_buffer`` had a PMOS drive and a fixed NMOS sink at 45 uA with a Miller
+   capacitor of 0.29 pF. Its lag into the second section's input read 2.42 to 3.00 degrees (3.00 at
+   slow_cold) with a loop crossover of only 36 to 42 MHz, because the extracted input of ``apf`` is
+   about 0.58 pF parallel to 16 kOhm at high frequency rather than the light load of a bare
+   capacitor's far plate, and the output pole sat near 60 to 80 MHz with 370 uS. Fix: the sink's
+   gate is coupled to the first stage through 0.52 pF, so both output devices give gm at 2 MHz.
+   The lag is then 1.83 to 2.20 degrees at 90 degrees over the corners (buffer bench).
+
+The nulling resistor of 2.4 kOhm left 54 degrees of margin
+   With the compensation zero near the right half plane the buffer's loop had 53.6 degrees of
+   phase margin at fast_cold. Fix: 10 kOhm, which moves the zero into the left half plane near the
+   output pole (66.9 degrees at fast_cold).
+
+The buffer's mirrors ran at 16 to 1 instead of 12 to 1
+   NMOS mirrors at L 0.5 um with the sink at 1.0 V and the diode at 0.67 V gave 55 uA at tt,
+   through drain-induced barrier lowering. Longer mirrors (L 1 um) raised the sink's gate
+   capacitance to 240 fF, which weakened the coupling, raised the lag to 2.44 degrees and cut the
+   margin to 55 degrees at fast_cold. Fix: L 0.5 um kept, with a sink ratio of 9 (45 uA at tt).
+
+Offset of the buffer set by its mirror load
+   A 3 um2 PMOS mirror load gave 3.67 mV sigma over eight samples, and a larger input pair
+   (40 x 2 um) alone lowered it only to 3.23 mV while adding gate at A's ``z``. Fix: a 6/2 load,
+   1.85 mV sigma. The lower mirror pole took the margin to 59 degrees at fast_cold, which a Miller
+   capacitor of 12 x 12 um and the 10 kOhm resistor brought back to 66.9 degrees, and the lag at tt
+   rose from 1.69 to 1.98 degrees.
+
+The buffer bench reread its deck at every search step
+   ``alterparam`` with ``reset`` at each step of the bench's code search took 19 to 20 s a run,
+   because each reset reads the deck again. Fix: the code and the target are set by ``alter`` on
+   DC sources, and the transient is 3 us at a 2 ns step, whose lag agrees with a 1 ns, six-cycle
+   run to 0.0003 degree (8 s a run).
+
+The DAC's 99 unit devices set a third of every cal run's cost
+   Every time point of a calibration evaluates each unit of ``cal_dac`` (99 units among the 124
+   transistors of the DAC and the 288 of a section), although the units of a group share gate, source and drain and only their sum is
+   seen. A first cal run of the multiphase reference at tt took 888 s on one thread, with other
+   simulations on the machine. Fix: one kit
+   device for each group of N units, with m=N for the current and mult=N, which the kit's models
+   use to scale the threshold mismatch of a device as 1/sqrt(l w mult), the spread of a sum of N
+   independent units. The operating point of the DAC is the same to every printed digit (a DC deck
+   of both netlists at code 21, 10.80406 uA each), and a cal run at tt took 148 s against 210 s.
+   The landing at tt moved from code 21 (89.87 degrees) to code 22 (90.54 degrees), one code either
+   side of the detector's trip point, which sits 0.56 degree above 90: the two netlists order the
+   solver's matrix differently, and the decision at that trial is within the time step's noise.
+   The eight mismatch samples at tt then land on codes 20 to 22, 89.72 to 90.65 degrees (cal).
+
 Testbenches
 -----------
 
