@@ -10,6 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "rtl" / "bhira_sar.sv"
 BENCH = ROOT / "tests" / "sar" / "bhira_sar_tb.sv"
 RESET_BENCH = ROOT / "tests" / "sar" / "bhira_sar_reset_tb.sv"
+MULTI_DESIGN = ROOT / "rtl" / "bhira_multi_sar.sv"
+MULTI_BENCH = ROOT / "tests" / "sar" / "bhira_multi_sar_tb.sv"
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(-?\d+)\s*$")
 
@@ -47,6 +49,17 @@ def main():
     bench_output = run([str(run_dir / "verilator" / "bhira_sar_tb")], bench_log, run_dir)
     failures = figure(bench_output, "failures", bench_log)
 
+    # the pair of searches of the multiphase reference
+    run(["verilator", "--lint-only", "-Wall", "--top-module", "bhira_multi_sar", str(MULTI_DESIGN), str(DESIGN)],
+        run_dir / "lint_multi.log", run_dir)
+    run(["verilator", "--binary", "-j", "1", "--no-sched-zero-delay",
+         "--top-module", "bhira_multi_sar_tb", "--Mdir", "verilator_multi", "-o", "bhira_multi_sar_tb",
+         str(MULTI_BENCH), str(MULTI_DESIGN), str(DESIGN)],
+        run_dir / "verilator_multi_build.log", run_dir)
+    multi_log = run_dir / "multi_bench.log"
+    multi_output = run([str(run_dir / "verilator_multi" / "bhira_multi_sar_tb")], multi_log, run_dir)
+    failures_multi = figure(multi_output, "failures_multi", multi_log)
+
     # reset test in a four-state simulator
     run(["iverilog", "-g2012", "-s", "bhira_sar_reset_tb", "-o", "reset.vvp",
          str(RESET_BENCH), str(DESIGN)],
@@ -55,10 +68,11 @@ def main():
     reset_output = run(["vvp", "-n", "reset.vvp"], reset_log, run_dir)
     reset_unknowns = figure(reset_output, "reset_unknowns", reset_log)
 
-    for line in bench_output.splitlines():
+    for line in bench_output.splitlines() + multi_output.splitlines():
         if line.startswith("FAIL"):
             print(line)
     print(f"failures = {failures}")
+    print(f"failures_multi = {failures_multi}")
     print(f"reset_unknowns = {reset_unknowns}")
 
 
