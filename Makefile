@@ -56,7 +56,7 @@ test: pytest signoff
 # and outside CI; every run goes on after a failure or a missed row, and the target fails at the
 # end if any had one
 CROSSINGS := slow_cold fast_hot_low slow_passives_low fast_passives_high
-CROSSING_BENCHES := loop headroom psrr detector detector60 filter_step sa_offset squarer_offset switch
+CROSSING_BENCHES := loop headroom psrr detector detector60 filter_step sa_offset squarer_offset switch buffer held_multi
 CROSSING_CAL := fast_hot_low fast_cold_low
 CROSSING_CAL60 := fast_hot_low slow_cold
 CROSSING_MODEL := fast_hot_low

@@ -5,8 +5,9 @@ import os
 import pathlib
 import sys
 
-from cal_post import AFTER_CYCLES, AFTER_SETTLE, CODE_BITS, FREQUENCY, SEARCH_START, wrong_decisions
-from measure import MeasureError, crossing, mean, read_wrdata, transfer
+from cal_post import (AFTER_CYCLES, AFTER_SETTLE, CODE_BITS, FREQUENCY, RIPPLE_BANDWIDTH, SEARCH_START,
+                      wrong_decisions)
+from measure import MeasureError, band_limited_peak_to_peak, crossing, mean, read_wrdata, transfer
 
 SECTIONS = ("a", "b")
 
@@ -60,6 +61,8 @@ def figures(wave, vdd, with_input=True):
         result[f"phase_{name}_deg"] = after["phase_deg"] % 360
         result[f"gain_{name}_db"] = after["gain_db"]
         result[f"thd_{name}_pct"] = after["thd_pct"]
+    result["vcm_ripple_mv"] = band_limited_peak_to_peak(
+        time, wave["v(vcm)"], FREQUENCY, start, AFTER_CYCLES, RIPPLE_BANDWIDTH) * 1e3
     return result
 
 

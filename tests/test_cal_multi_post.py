@@ -37,6 +37,7 @@ def multiphase_wave(lead_a=60.4, lead_b=89.6, codes=(18, 21), done_at=(144e-6, 1
         "v(vin)": 1 + 0.15 * np.cos(omega * time),
         "v(vout_a)": 1 + 0.15 * np.cos(omega * time + np.radians(lead_a)),
         "v(vout_b)": 1 + 0.15 * gain_b * np.cos(omega * time + np.radians(lead_a + lead_b)),
+        "v(vcm)": 1 + 60e-6 * np.sin(omega * time),
         "i(vdd)": np.where(time >= 20e-6, -414e-6, -300e-6),
         "v(en)": step(time, 20e-6),
         "v(done)": step(time, max(done_at)),
@@ -63,6 +64,7 @@ def test_phases_of_both_sections_and_the_sum():
     assert (result["code_a"], result["code_b"], result["code_difference"]) == (18, 21, 3)
     assert result["idd_ua"] == pytest.approx(414.0, rel=1e-3)
     assert result["wrong_decisions_a"] == 0 and result["wrong_decisions_b"] == 0
+    assert result["vcm_ripple_mv"] == pytest.approx(0.12, rel=0.01)
 
 
 def test_both_at_90_reads_180_and_not_its_wrap():

@@ -1,17 +1,17 @@
-bhira_multiphase supply rejection at vout_b at 1 MHz, a at 60 and b at 90 degrees, at the codes that give the target phases in AC
+bhira_multiphase at the codes that give the target phases in AC, both at 90 degrees: supply rejection at vout_b at 1 MHz and THD at 150 mV
 
 .include circuit/bhira_phase_a.spice
 .include circuit/bhira_phase_b.spice
 .include circuit/bhira_multiphase.spice
 
-.param code_a=0 code_b=0 target_a_high=1 target_b_high=0
+.param code_a=0 code_b=0 target_a_high=0 target_b_high=0
 .param signal_ac=1 supply_ac=0
 
 * supply, with its own AC drive
 vdd vdd 0 dc {vdd} ac {supply_ac}
 
-* signal source through 1 kOhm
-vsignal signal_src 0 dc 1.0 ac {signal_ac}
+* signal source through 1 kOhm; the sine is for the transient alone
+vsignal signal_src 0 dc 1.0 ac {signal_ac} sin(1.0 0.15 2e6)
 rsignal signal_src vin 1k
 
 * common mode, 1.0 V through 1 kOhm
@@ -125,6 +125,15 @@ echo "code_a = $&found_a"
 echo "code_b = $&found_b"
 echo "psrr_b_db = $&psrr_b_db"
 echo "psrr_a_db = $&psrr_a_db"
+
+* 150 mV at both codes, for the distortion of each output
+alterparam signal_ac = 1
+alterparam supply_ac = 0
+reset
+tran 2n 6u 0 2n
+set wr_singlescale
+set wr_vecnames
+wrdata held_multi_wave.txt v(vin) v(vout_a) v(vout_b)
 .endc
 
 .end
