@@ -16,6 +16,7 @@ import tomllib
 from dataclasses import dataclass, field
 
 import plot_datasheet
+import plot_multiphase
 from plot_datasheet import MissingModelFile, PlotError
 
 CONFIGURATIONS = ("bhira_phase", "apf")
@@ -35,12 +36,22 @@ NAMED_SOURCES = {
 }
 CONFIGURED_SOURCE = {"bhira_phase": TRANSISTORS, "apf": EXTRACTED}
 
+# the multiphase reference and its buffer: their benches, and the drawn cells that those benches simulate
+PART_BENCHES = {"multiphase": ("cal_multi", "cal_multi_noinput", "held_multi"), "buffer": ("buffer",)}
+PART_CELLS = {"single": ("apf",), "multiphase": ("apf_a", "apf_b"), "buffer": ("apf_b",)}
+CASCADE_FIGURE = "model.multi_"
+
 # signoff names a place as the corner, then each condition of the row's `at` as NAME=VALUE, then either
 # "sample SEED" or ", STATISTIC of N samples"
 PLACE = re.compile(r"(?P<corner>[^\s,=]+)(?P<changes>(?: [A-Za-z_]\w*=[^\s,]+)*)"
                    r"(?: sample (?P<seed>\d+)|, (?P<statistic>\S+ of \d+ samples))?")
-CONDITION_WORDS = {"target_high": {0.0: "target low (90 degrees)", 1.0: "target high (60 degrees)"}}
+CONDITION_WORDS = {
+    "target_high": {0.0: "target low (90 degrees)", 1.0: "target high (60 degrees)"},
+    "targets": {9090.0: "A and B at 90 degrees", 6060.0: "A and B at 60 degrees",
+                6090.0: "A at 60 and B at 90 degrees", 9060.0: "A at 90 and B at 60 degrees"},
+}
 TARGET_HIGH = (("target_high", 1.0),)
+BOTH_AT_90 = (("targets", 9090.0),)
 RELATIVE_TOLERANCE = 1e-4
 
 
@@ -78,6 +89,16 @@ class Row:
     bench: str
     source: str
     values: list = field(default_factory=list)
+    figure: str = ""
+
+    @property
+    def part(self):
+        if self.figure.startswith(CASCADE_FIGURE):
+            return "multiphase"
+        for part, benches in PART_BENCHES.items():
+            if self.bench in benches:
+                return part
+        return "single"
 
 
 @dataclass
@@ -86,6 +107,7 @@ class Configuration:
     benches: set
     corners: list
     transistors: str = ""
+    part_sources: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -94,6 +116,7 @@ class Figure:
     file: str
     caption: str
     missing: str = ""
+    part: str = "single"
 
 
 # sign-off output
@@ -216,6 +239,9 @@ def source_of(configuration_name, bench, configuration):
     if bench in named:
         return named[bench]
     if bench in configuration.benches:
+        for part, benches in PART_BENCHES.items():
+            if bench in benches and part in configuration.part_sources:
+                return configuration.part_sources[part]
         return configuration.transistors or CONFIGURED_SOURCE[configuration_name]
     raise DatasheetError(f"{configuration_name}: bench {bench!r} is neither configured nor known to the datasheet")
 
@@ -337,7 +363,7 @@ def place_rows(configuration_name, records, values, configuration, table_path):
         if source == EXTRACTED and any(value.netlist != "layout" for value in row_values):
             raise DatasheetError(f"{where}: row {name} was not simulated on the extracted layout")
         rows.append(Row(configuration_name, name, record["Row"], low, high, record["Unit"],
-                        verdict, stretch, bench, source, row_values))
+                        verdict, stretch, bench, source, row_values, str(spec["figure"])))
 
     if position != len(names):
         raise DatasheetError(f"{table_path}: values rows {', '.join(names[position:])} cannot be placed in the table")
@@ -350,7 +376,7 @@ def place_rows(configuration_name, records, values, configuration, table_path):
         bench = str(spec["figure"]).split(".")[0]
         rows.append(Row(configuration_name, name, spec.get("about", name), spec.get("min"), spec.get("max"),
                         spec.get("unit", ""), "absent", bool(spec.get("stretch")), bench,
-                        source_of(configuration_name, bench, configuration)))
+                        source_of(configuration_name, bench, configuration), figure=str(spec["figure"])))
     return rows
 
 
@@ -439,12 +465,14 @@ def rows_table(rows):
     return "\n".join(lines)
 
 
-def transistor_source(folder):
-    # a run made with --schematic leaves apf.schematic.spice in place of the extracted apf.spice
+def transistor_source(folder, cells=PART_CELLS["single"]):
+    # a run made with --schematic leaves CELL.schematic.spice in place of the extracted CELL.spice
     netlists = folder / "netlists"
-    if (netlists / "apf.schematic.spice").is_file() and not (netlists / "apf.spice").is_file():
+    drawn = [cell for cell in cells
+             if not ((netlists / f"{cell}.schematic.spice").is_file() and not (netlists / f"{cell}.spice").is_file())]
+    if not drawn:
         return SCHEMATIC
-    return TRANSISTORS
+    return f"transistors, {' and '.join(drawn)} extracted (C), other blocks schematic"
 
 
 def run_commit(folder):
@@ -471,6 +499,8 @@ def read_run(run, configuration_root):
         configuration = read_configuration(configuration_root / "signoff" / f"{name}.toml", configuration_root)
         if name == "bhira_phase":
             configuration.transistors = transistor_source(folder)
+            configuration.part_sources = {part: transistor_source(folder, cells) for part, cells in PART_CELLS.items()
+                                          if part != "single"}
         rows = place_rows(name, records, values, configuration, table_path)
         stamp = datetime.datetime.fromtimestamp(table_path.stat().st_mtime, datetime.timezone.utc)
         commit = run_commit(folder)
@@ -671,21 +701,24 @@ def missing_model(error, title, allow_missing_model):
 
 def draw_figures(runs, scratch, allow_missing_model):
     figures = []
-    for title, name, draw, caption in figure_plans(runs):
-        try:
-            draw(scratch / name)
-        except MissingModelFile as error:
-            figures.append(Figure(title, name, caption, missing=missing_model(error, title, allow_missing_model)))
-            continue
-        except PlotError as error:
-            raise DatasheetError(str(error)) from None
-        figures.append(Figure(title, name, caption))
-
     layout = runs["apf"]
-    figures.append(Figure("Layout of apf", "apf_layout.png",
-                          f"The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. "
-                          f"The apf sign-off run of {layout['stamp']} checks this layout with DRC, LVS and "
-                          f"extraction and simulates its rows on the extracted netlist (extracted layout)."))
+    for part, plans in (("single", figure_plans(runs)), ("multiphase", multiphase_figure_plans(runs))):
+        for title, name, draw, caption in plans:
+            try:
+                draw(scratch / name)
+            except MissingModelFile as error:
+                figures.append(Figure(title, name, caption, missing=missing_model(error, title, allow_missing_model),
+                                      part=part))
+                continue
+            except PlotError as error:
+                raise DatasheetError(str(error)) from None
+            figures.append(Figure(title, name, caption, part=part))
+        if part == "single":
+            figures.append(Figure("Layout of apf", "apf_layout.png",
+                                  f"The apf cell as drawn by layout/apf.tcl, plotted from its GDS by "
+                                  f"scripts/plot_layout.py. The apf sign-off run of {layout['stamp']} checks this "
+                                  f"layout with DRC, LVS and extraction and simulates its rows on the extracted "
+                                  f"netlist (extracted layout)."))
     return figures
 
 
@@ -786,6 +819,333 @@ def amplitude_table(lines):
     return "\n".join(table)
 
 
+# multiphase reference
+
+MULTIPHASE_CIRCUIT = pathlib.Path("circuit/bhira_multiphase.spice")
+MULTIPHASE_LOGIC = pathlib.Path("rtl/bhira_multi_sar.sv")
+MULTIPHASE_BENCH = pathlib.Path("benches/multiphase.inc")
+MACRO, LOGIC = "bhira_multiphase", "bhira_multi_sar"
+
+# (pins, direction, function, value on the testbench)
+FROM_LOGIC = "from the co-simulated logic through a dac_bridge, 0 V or vdd, 5 ns edges"
+TO_LOGIC = "to the co-simulated logic through an adc_bridge at vdd/2"
+MACRO_PINS = [
+    (("vdd",), "supply", "positive supply of both sections and the buffer", "1.62 to 1.98 V"),
+    (("vss",), "supply", "ground", "0 V"),
+    (("vin",), "input", "signal input, A's allpass and A's input squarer",
+     "2.000 MHz, 150 mV amplitude on 1.0 V, through 1 kOhm"),
+    (("vcm",), "input", "reference of the transconductors and squarers of both sections and of B's input, gates only",
+     "1.0 V through 1 kOhm"),
+    (("vout_a",), "output", "A's output (`z` of A), at A's phase against `vin`, which drives the buffer and B's input "
+     "squarer", "50 fF load"),
+    (("vout_b",), "output", "B's output, the phases of A and B together against `vin`", "50 fF load"),
+    (("iout_a", "iout_b"), "output", "x+ current of each section, a copy of its gm2 (z - vcm)",
+     "each into 10 kOhm to its own 1.0 V source"),
+    (("iref_a",), "input", "reference current of A, drawn to vss. The buffer's bias copies A's DAC diode and draws "
+     "no DC from the pin", "5 uA x T / 300.15 K (PTAT), 10 MOhm parallel 1 pF"),
+    (("iref_b",), "input", "reference current of B, drawn to vss", "a PTAT source of its own, as `iref_a`"),
+    (("clk",), "input", "calibration clock of both sections, each StrongARM evaluates while it is low",
+     "62.5 kHz, low for the last 1 us of each period, 5 ns edges, through 1 kOhm"),
+    (("en",), "input", "enable of both sections' detectors (cal_enable), and of both searches",
+     "low across the first clk edge, rises at 20 us with a 5 ns edge, through 1 kOhm"),
+    (("track",), "input", "high: each section's detector keeps running after its own `done`",
+     "static level through 1 kOhm, low on every testbench of the multiphase reference"),
+    (("done_a", "done_b"), "input", "the section's search has ended, which stops its detector while `track` is low",
+     FROM_LOGIC),
+    (tuple(f"code_a{bit}" for bit in range(6)), "input", "A's DAC code", FROM_LOGIC),
+    (tuple(f"code_b{bit}" for bit in range(6)), "input", "B's DAC code", FROM_LOGIC),
+    (("target_held_a", "target_held_b"), "input", "target of the section's calibration under way or last done, to "
+     "`sel`, `sense` and `tap` of that section", FROM_LOGIC),
+    (("cmp_a", "cmp_b"), "output", "each section's StrongARM decision", TO_LOGIC),
+    (("sq_in_a", "sq_out_a"), "output", "A's squarer outputs of `vin` and `vout_a`, for the activity rule",
+     f"2.000 MHz, parked low while A's detector is off, {TO_LOGIC}"),
+    (("sq_in_b", "sq_out_b"), "output", "B's squarer outputs of `vout_a` (ahead of the buffer) and `vout_b`, for the "
+     "activity rule", f"2.000 MHz, parked low while B's detector is off, {TO_LOGIC}"),
+]
+CHIP_LOGIC = "CMOS, to the chip's logic; on the testbench through a dac_bridge, 0 V or vdd"
+LOGIC_PINS = [
+    (("clk", "en", "track"), "input", "as the macro's pins of the same names", "the same nodes, through an adc_bridge "
+     "at vdd/2"),
+    (("cmp_a", "sq_in_a", "sq_out_a", "cmp_b", "sq_in_b", "sq_out_b"), "input",
+     "each section's decision and squarer outputs, from the macro", "from the macro, through an adc_bridge at vdd/2"),
+    (("target_a", "target_b"), "input", "low: the section calibrates to 90 degrees; high: to 60 degrees. Taken at "
+     "the section's next calibration", "static level through 1 kOhm from the bench's `targets`, high for 60 "
+     "degrees. A high and B low on cal_multi at tt (6090), both low at slow_hot and on cal_multi_noinput (9090)"),
+    (("code_a", "code_b"), "output", "each section's DAC code, to the macro", FROM_LOGIC),
+    (("target_held_a", "target_held_b"), "output", "each section's target held for its calibration, to the macro",
+     FROM_LOGIC),
+    (("done_a", "done_b"), "output", "each section's search has ended, to the macro and the chip's logic",
+     CHIP_LOGIC),
+    (("cal_error_a", "cal_error_b"), "output", "each section's flag, as `cal_error` of one section", CHIP_LOGIC),
+    (("done",), "output", "both sections done (`done_a` and `done_b`)", CHIP_LOGIC),
+    (("cal_error",), "output", "either section in error (`cal_error_a` or `cal_error_b`)", CHIP_LOGIC),
+]
+
+
+def spice_statements(path):
+    """Statements of a SPICE file with comments dropped and continuation lines joined."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    statements = []
+    for line in path.read_text().splitlines():
+        text = line.split("$")[0].strip()
+        if not text or text.startswith("*"):
+            continue
+        if text.startswith("+"):
+            if not statements:
+                raise DatasheetError(f"{path}: a continuation line opens the file")
+            statements[-1] += " " + text[1:].strip()
+        else:
+            statements.append(text)
+    return statements
+
+
+def subcircuit_ports(path, name):
+    for statement in spice_statements(path):
+        words = statement.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == name:
+            return [word for word in words[2:] if "=" not in word]
+    raise DatasheetError(f"{path}: no .subckt {name}")
+
+
+def bench_connections(path, name):
+    """Nodes of the one instance of subcircuit `name` in a testbench file."""
+    found = [statement.split() for statement in spice_statements(path)
+             if statement[0].lower() == "x" and [word for word in statement.split() if "=" not in word][-1] == name]
+    if len(found) != 1:
+        raise DatasheetError(f"{path}: {len(found)} instances of {name}, where one is expected")
+    return [word for word in found[0][1:] if "=" not in word][:-1]
+
+
+def module_ports(path, name):
+    """(pin, direction) of each port of a SystemVerilog module with an ANSI header."""
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no such file")
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", path.read_text(), flags=re.S)
+    header = re.search(rf"\bmodule\s+{name}\s*(?:#\s*\(.*?\)\s*)?\((.*?)\)\s*;", text, re.S)
+    if header is None:
+        raise DatasheetError(f"{path}: no module {name}")
+    ports = []
+    for declaration in header[1].split(","):
+        match = re.fullmatch(r"\s*(input|output|inout)\s+(?:logic|wire|reg)?\s*(?:\[[^\]]+\]\s*)?(\w+)\s*",
+                             declaration)
+        if match is None:
+            raise DatasheetError(f"{path}: port declaration {declaration.strip()!r} of {name} cannot be read")
+        ports.append((match[2], match[1]))
+    return ports
+
+
+def pin_label(pins):
+    if len(pins) > 2 and all(re.fullmatch(r"\w*\d", pin) for pin in pins):
+        return f"{pins[0]} to {pins[-1]}"
+    return ", ".join(pins)
+
+
+def pin_table(path, ports, described, directions=None):
+    """Table of the described pins, which must be the pins of `ports`, each described once."""
+    listed = [pin for pins, _, _, _ in described for pin in pins]
+    missing = [port for port in ports if port not in listed]
+    unknown = [pin for pin in listed if pin not in ports]
+    twice = sorted({pin for pin in listed if listed.count(pin) > 1})
+    if missing or unknown or twice:
+        raise DatasheetError(f"{path}: the pins of the datasheet do not match the file"
+                             + (f"; not described: {', '.join(missing)}" if missing else "")
+                             + (f"; not in the file: {', '.join(unknown)}" if unknown else "")
+                             + (f"; described twice: {', '.join(twice)}" if twice else ""))
+    lines = ["| Pin | Direction | Function | Value on the testbench |", "|---|---|---|---|"]
+    for pins, direction, function, value in described:
+        if directions is not None:
+            declared = {directions[pin] for pin in pins}
+            if declared != {direction}:
+                raise DatasheetError(f"{path}: {pin_label(pins)} declared {', '.join(sorted(declared))}, "
+                                     f"described as {direction}")
+        lines.append(f"| {pin_label(pins)} | {direction} | {function} | {value} |")
+    return "\n".join(lines)
+
+
+def multiphase_pins(root):
+    circuit, logic, bench = root / MULTIPHASE_CIRCUIT, root / MULTIPHASE_LOGIC, root / MULTIPHASE_BENCH
+    ports = subcircuit_ports(circuit, MACRO)
+    macro_text = pin_table(circuit, ports, MACRO_PINS)
+
+    # the values in the table are those of the nodes that the shared stimulus drives under each port's name
+    nodes = bench_connections(bench, MACRO)
+    moved = [f"{port} on {node}" for port, node in zip(ports, nodes) if node != port and (port, node) != ("vss", "0")]
+    if len(nodes) != len(ports) or moved:
+        raise DatasheetError(f"{bench}: the testbench does not connect each port of {MACRO} to the node of its name"
+                             + (f" ({', '.join(moved[:3])}{' and more' if len(moved) > 3 else ''})" if moved
+                                else f" ({len(nodes)} nodes, {len(ports)} ports)"))
+    declared = module_ports(logic, LOGIC)
+    logic_text = pin_table(logic, [pin for pin, _ in declared], LOGIC_PINS, dict(declared))
+    return (f"The analog macro `{MACRO}` ({MULTIPHASE_CIRCUIT}) has the ports below. The values are those of the "
+            f"testbenches' shared stimulus ({MULTIPHASE_BENCH}).\n\n{macro_text}\n\n"
+            f"The search logic `{LOGIC}` ({MULTIPHASE_LOGIC}) holds one bhira_sar for each section. Its pins are "
+            f"below, with the direction that the module declares.\n\n{logic_text}")
+
+
+def corner_vdd(configuration, name):
+    for corner in configuration.corners:
+        if corner["name"] == name and "vdd" in corner:
+            return float(corner["vdd"])
+    raise DatasheetError(f"bhira_phase: the configuration has no corner {name} with its supply")
+
+
+def multiphase_targets(rows):
+    """A's and B's targets of the cal_multi run at tt, the middles of the windows of its phase rows."""
+    targets = []
+    for name in ("multi_phase_a", "multi_phase_ba"):
+        row = next((row for row in rows if row.name == name), None)
+        if row is None or row.low is None or row.high is None:
+            raise DatasheetError(f"bhira_phase: row {name} with both limits is not configured, and the multiphase "
+                                 f"figures take their targets from it")
+        targets.append((row.low + row.high) / 2)
+    return tuple(targets)
+
+
+def multiphase_figure_plans(runs):
+    main = runs["bhira_phase"]
+    configuration = main["configuration"]
+    if "cal_multi" not in configuration.benches:
+        return []
+    wave = main["folder"] / "spec" / "cal_multi" / "tt" / "cal_multi_wave.txt"
+    targets = multiphase_targets(main["rows"])
+    vdd = corner_vdd(configuration, "tt")
+    source = configuration.part_sources.get("multiphase", TRANSISTORS)
+    netlist = "schematic" if source == SCHEMATIC else "apf_a and apf_b extracted"
+    pair = pair_words(targets)
+    run_name = f"bhira_phase sign-off run of {main['stamp']}"
+    return [
+        ("Calibration of the multiphase reference at tt", "multiphase_cal_tt.png",
+         lambda out: plot_multiphase.calibration(wave, out, targets, vdd, f"Multiphase calibration at tt, {netlist}"),
+         f"Calibration of the multiphase reference at tt with {pair} ({source}): the phase of each four-cycle "
+         f"window of vout_a against vin, of vout_b against vout_a and of vout_b against vin, each target dashed, "
+         f"and the codes of A and of B. Cal_multi bench of the {run_name}."),
+        ("Outputs of the multiphase reference after calibration at tt", "multiphase_waves_tt.png",
+         lambda out: plot_multiphase.waves(wave, out, vdd, f"After calibration at tt, {netlist}"),
+         f"vin, vout_a and vout_b over three cycles from {plot_multiphase.AFTER_SETTLE * 1e6:g} us after `done`, at "
+         f"tt with {pair} ({source}). Cal_multi bench of the {run_name}."),
+    ]
+
+
+# the model's cascade figures, multi_AB_NAME for A's target A and B's target B, in the order of
+# model/cascade.py; each line is (label, names, unit, digits, joiner)
+CASCADE_PAIRS = ((90, 90), (60, 60), (60, 90), (90, 60))
+CASCADE_LINES = [
+    ("code of A and of B, no mismatch", ("code_a", "code_b"), "", 0, ", "),
+    ("phase of vout_a against vin, no mismatch", ("phase_a_deg",), "deg", 2, ""),
+    ("phase of vout_b against vout_a, no mismatch", ("phase_ba_deg",), "deg", 2, ""),
+    ("phase of vout_b against vin, no mismatch", ("phase_b_deg",), "deg", 2, ""),
+    ("draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b",
+     ("yield_a_pct", "yield_ba_pct", "yield_b_pct"), "%", 1, ", "),
+    ("the same within +/- 2 degrees", ("yield_a_stretch_pct", "yield_ba_stretch_pct", "yield_b_stretch_pct"),
+     "%", 1, ", "),
+    ("worst draw: vout_a, vout_b against vout_a, vout_b", ("worst_a_deg", "worst_ba_deg", "worst_b_deg"), "deg", 2,
+     ", "),
+    ("codes of A's draws", ("code_a_min", "code_a_max"), "", 0, " to "),
+    ("codes of B's draws", ("code_b_min", "code_b_max"), "", 0, " to "),
+    ("draws that end on code 0 or 63 in either section", ("cal_error_pct",), "%", 1, ""),
+    ("held code over -40 to 125 C, draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b",
+     ("held_yield_a_pct", "held_yield_ba_pct", "held_yield_b_pct"), "%", 1, ", "),
+    ("the same within +/- 2 degrees",
+     ("held_yield_a_stretch_pct", "held_yield_ba_stretch_pct", "held_yield_b_stretch_pct"), "%", 1, ", "),
+    ("held code, worst draw: vout_a, vout_b against vout_a, vout_b",
+     ("held_worst_a_deg", "held_worst_ba_deg", "held_worst_b_deg"), "deg", 2, ", "),
+    ("buffer lag and gain at B's code", ("lag_deg", "buffer_gain_db"), "deg, dB", 3, ", "),
+    ("C of A and of B at their codes", ("c_a_pf", "c_b_pf"), "pF", 3, ", "),
+    ("load that B's input squarer and the buffer put on A's z", ("load_a_ff",), "fF", 1, ""),
+]
+
+
+def pair_tag(pair):
+    return f"{pair[0]}{pair[1]}"
+
+
+def pair_words(pair):
+    return f"A and B at {degrees(pair[0])}" if pair[0] == pair[1] else f"A at {pair[0]:g} and B at {degrees(pair[1])}"
+
+
+def cascade_names():
+    return [f"multi_{pair_tag(pair)}_{name}" for pair in CASCADE_PAIRS for _, names, _, _, _ in CASCADE_LINES
+            for name in names]
+
+
+def cascade_figures(runs, allow_missing_model):
+    """{corner: figures} of the model's cascade at each corner where it printed them, and the corners where it
+    printed none."""
+    main = runs["bhira_phase"]
+    spec = main["folder"] / "spec"
+    found, missing = {}, []
+    for corner in (corner["name"] for corner in main["configuration"].corners):
+        path = spec / "model" / corner / "command.log"
+        figures = {name: value for name, value in printed(path).items() if name.startswith("multi_")}
+        if not figures:
+            reason = "no such file" if not path.is_file() else "no cascade figures (multi_...) in it"
+            if not allow_missing_model:
+                raise DatasheetError(f"{path}: {reason}; the model bench has not printed them "
+                                     f"(run with --allow-missing-model to leave them out)")
+            print(f"datasheet: the model's cascade figures at {corner} left out, {path}: {reason}", file=sys.stderr)
+            missing.append(corner)
+            continue
+        absent = [name for name in cascade_names() if name not in figures]
+        if absent:
+            raise DatasheetError(f"{path}: the model printed no {', '.join(absent[:3])}"
+                                 + (f" and {len(absent) - 3} more" if len(absent) > 3 else ""))
+        found[corner] = figures
+    return found, missing
+
+
+def cascade_tables(found, corners):
+    parts = []
+    for pair in CASCADE_PAIRS:
+        tag = pair_tag(pair)
+        lines = ["| Figure | Unit | " + " | ".join(corners) + " | Source |",
+                 "|---|---|" + "---|" * len(corners) + "---|"]
+        for label, names, unit, digits, joiner in CASCADE_LINES:
+            cells = []
+            for corner in corners:
+                if corner not in found:
+                    cells.append(NOT_MEASURED)
+                    continue
+                cells.append(joiner.join(f"{found[corner][f'multi_{tag}_{name}']:.{digits}f}" for name in names))
+            lines.append(f"| {label} | {unit} | " + " | ".join(cells) + " | model |")
+        parts.append(f"{pair_words(pair)[0].upper()}{pair_words(pair)[1:]} (figures `multi_{tag}_...`):\n\n"
+                     + "\n".join(lines))
+    return "\n\n".join(parts)
+
+
+def multiphase_section(runs, figures, relative, root, cascade, first_figure):
+    main = runs["bhira_phase"]
+    rows = [row for row in main["rows"] if row.part == "multiphase"]
+    buffer_rows = [row for row in main["rows"] if row.part == "buffer"]
+    corners = [corner["name"] for corner in main["configuration"].corners]
+    found, missing = cascade
+    model_note = ""
+    if missing:
+        places = missing[0] if len(missing) == 1 else f"{', '.join(missing[:-1])} and {missing[-1]}"
+        model_note = f" The model bench of this run printed no cascade figures at {places} ({NOT_MEASURED})."
+    return [
+        "## Multiphase reference",
+        MULTIPHASE,
+        "```" + MULTIPHASE_DIAGRAM.rstrip() + "\n```",
+        "### Pins of bhira_multiphase",
+        multiphase_pins(root),
+        "### Characteristics of the multiphase reference",
+        MULTIPHASE_ROWS,
+        summary(rows) if rows else "The configuration has no rows of the multiphase reference.",
+        rows_table(rows),
+        "### phase_buffer",
+        BUFFER,
+        summary(buffer_rows) if buffer_rows else "The configuration has no rows of the buffer.",
+        rows_table(buffer_rows),
+        "### Cascade in the model",
+        CASCADE + f" The figures come from the model bench of the bhira_phase sign-off run of {main['stamp']} "
+        f"(model only).{model_note}",
+        cascade_tables(found, corners),
+        "### Curves of the multiphase reference",
+        figure_text(figures, relative, first_figure),
+    ]
+
+
 # text
 
 DIAGRAM = r"""
@@ -839,7 +1199,9 @@ DESIGN = """bhira-phase is a self-calibrating first-order allpass phase shifter 
 
 One voltage differencing transconductance amplifier (VDTA) and one MIM capacitor of about 3.9 pF form the allpass V0/Vin = (sC - gm1)/(sC + gm2). The capacitor lies between `vin` and the high-impedance node `z`, which is `vout`. The gm1 stage drives `z` from `vin`, and the x- output of gm2 is tied back to `z`. The phase is 90 degrees where gm = 2 pi f C, and 60 degrees where gm = 2 pi f C tan(30 degrees). A copy of gm2 (z - vcm) is brought out at `iout` (the x+ output).
 
-At start-up a successive-approximation search sets the bias current I_B = iref (1 + code/18) of both transconductors through a 6-bit current DAC. Two limiting comparators square `vin` and `vout`, and an XOR of the squared signals has a duty cycle of phase/180 degrees. Two RC sections average the duty cycle into `filt`, and a StrongARM comparator compares `filt` once a clock period with a divider near VDD/2 behind an identical ladder. The search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises. With `track` low the code then holds and the detector stops. With `track` high the detector keeps running and the code follows the phase one LSB at a time. The 60-degree target uses the same search with more capacitance and an inverted detector, as described below."""
+At start-up a successive-approximation search sets the bias current I_B = iref (1 + code/18) of both transconductors through a 6-bit current DAC. Two limiting comparators square `vin` and `vout`, and an XOR of the squared signals has a duty cycle of phase/180 degrees. Two RC sections average the duty cycle into `filt`, and a StrongARM comparator compares `filt` once a clock period with a divider near VDD/2 behind an identical ladder. The search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises. With `track` low the code then holds and the detector stops. With `track` high the detector keeps running and the code follows the phase one LSB at a time. The 60-degree target uses the same search with more capacitance and an inverted detector, as described below.
+
+The multiphase reference `bhira_multiphase` cascades two such sections, each calibrated to its own target, and is described after the single section."""
 
 REFERENCE = """`iref` must be proportional to absolute temperature, 5 uA x T / 300.15 K (3.88 uA at -40 C, 5.00 uA at 27 C, 6.63 uA at 125 C), drawn from the pin to `vss` by the chip's bias generator. The code is found once, at start-up, and then held. At a held code gm falls with mobility as the die warms, and with a fixed reference the phase drifts by about -0.1 degree per kelvin (80.3 degrees at 125 C and 97.4 degrees at -40 C after calibrating at 27 C, tuning bench of the first release). A PTAT reference raises I_B with temperature about as fast as the current that keeps gm, so at the four corners the phase at a held code stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows `held_code_hot`, `held_code_cold`, `held_code_far` and `model_held_yield`). The DAC then only has to cover the process and capacitor spread. The pin sits on a PMOS diode from `vdd`, so the current through a finite source impedance moves with the supply. The testbench source is 10 MOhm parallel 1 pF, and `iref` must be valid before `en` rises. At 60 degrees the rows `held_code_far60` and `model_held_yield60` give the held-code phase against 60 +/- 5 degrees.
 
@@ -869,18 +1231,58 @@ The detector is turned over with the capacitance. phase_xor takes the XNOR of th
 
 AMPLITUDE = """At a held code the phase moves with the input amplitude, because gm falls at large signal. The table gives the range of input amplitude at tt over which the phase at the code calibrated at 150 mV stays within its target +/- 5 degrees. It is read from the model bench's amplitude tables, which hold the model and transistor transients at the same code, and the crossing of a limit is interpolated linearly between their points. Where the phase stays within the limits up to an end of a table, the range reaches at least that end."""
 
+MULTIPHASE = """The multiphase reference `bhira_multiphase` cascades two sections, A and B. Each is a whole section as above, with its own allpass, DAC, detector and search, so each calibrates its own phase, and both calibrate at the same time from the same `clk` and `en`. A takes `vin` and drives `vout_a`. A's output is the high-impedance node `z`, and B's input capacitor would draw more current from it than A's gm1 gives, so a unity-gain buffer, `phase_buffer`, drives B's allpass input from `vout_a`. B's input squarer senses `vout_a` ahead of the buffer. The buffer's lag therefore lies inside B's loop and is calibrated out, and B's loop sets the phase of `vout_b` against `vout_a`. `vout_b` lies at the sum of both targets against `vin`, 150 degrees with A at 60 and B at 90 degrees, and 180 degrees with both at 90.
+
+Each section has its own reference pin, `iref_a` and `iref_b`, fed by a PTAT source of its own, because two DAC diodes on one sink would each get half the current. The buffer is biased by a PMOS copy of A's DAC diode and draws no DC from `iref_a`. B must make its target plus the buffer's lag, so B's capacitor (`apf_b`) is scaled by tan(T/2) / tan((T + L)/2) for target T and lag L, and B lands within two codes of A when both have the same target. A's capacitor (`apf_a`) pays for the load that B's input squarer and the buffer add at A's `z`. Both searches sit in one logic block, `bhira_multi_sar`, which holds one bhira_sar for each section. Each section takes its own target (`target_a`, `target_b`) as a single section takes `target`. `done` rises when both sections are done, and `cal_error` is high when either section's flag is."""
+
+MULTIPHASE_DIAGRAM = r"""
+  vin --+---------------------------------+
+        |                                 |
+        v                                 v
+   allpass A (apf_a)                 detector A: squarers on vin and vout_a,
+   I_B from cal_dac A and iref_a     XOR or XNOR, filter, StrongARM --> cmp_a
+        |
+        +-----------------+------------------------------------------------ vout_a
+        |                 |
+        v                 v
+   phase_buffer          detector B: squarers on vout_a and vout_b,
+   (bias copied          XOR or XNOR, filter, StrongARM --> cmp_b
+   from A's DAC)          ^
+        |                 |
+        v                 |
+   allpass B (apf_b)      |
+   I_B from cal_dac B     |
+   and iref_b             |
+        |                 |
+        +-----------------+------------------------------------------------ vout_b
+
+  bhira_multi_sar: bhira_sar for A (cmp_a to code_a) and for B (cmp_b to code_b),
+  done = done_a and done_b, cal_error = cal_error_a or cal_error_b
+"""
+
+MULTIPHASE_ROWS = """The calibration rows are simulated on transistors with both searches co-simulated, A at 60 and B at 90 degrees at tt, and both at 90 degrees at slow_hot, where the codes are tightest (rows `multi90_...`). The no-input rows are judged at tt, and the PSRR of `vout_b` with A at 60 and B at 90 degrees at every corner where the configuration runs it. The phase of `vout_b` against `vin` is judged against the sum of both targets +/- 5 degrees."""
+
+BUFFER = """`phase_buffer` is a two-stage unity-gain amplifier with Miller compensation. Its bias is a PMOS copy of A's DAC diode. Its lag at 2.000 MHz into B's allpass input is calibrated out by B's loop, but its spread over the corners costs B codes, so the lag is held within 0.5 degree of its value at tt. Its gain error is not calibrated and adds to B's gain. The buffer testbench drives it alone, from a copy of A's reference into B's allpass input at both targets."""
+
+CASCADE = """The model runs both sections at each pair of targets over 1000 draws of each at every corner, with B driven from A's output through the buffer's gain and lag and B's detector reading `vout_a` against `vout_b`. Each output is judged against its own target, `vout_b` against `vin` against the sum of both. The held-code lines hold both codes while the die moves over -40 to 125 C, with `iref` and the buffer following it. These figures are printed by the model and are not rows of the configuration."""
+
 NOT_CHARACTERISED = [
     "The x+ output `iout` has no row of the specification. Its transconductance, linearity and compliance "
     "are not measured, and the benches only terminate it into 10 kOhm; the headroom of its pair is an own row.",
-    "A second cascaded section, for a tunable multiphase reference, is not part of this IP.",
+    "The calibration of the multiphase reference is simulated on transistors at tt with A at 60 and B at 90 "
+    "degrees and at slow_hot with both at 90 degrees, with `track` low and without mismatch samples. The other "
+    "corners and pairs of targets rest on the model, and `make multiphase-corners` runs them on transistors "
+    "outside the sign-off run.",
+    "Noise, tracking, the late input and the supply step are not simulated on the multiphase reference, and its "
+    "PSRR is given for `vout_b` with A at 60 and B at 90 degrees only.",
     "The noise row is the input-referred noise of the allpass from `.noise`. ngspice has no periodic noise "
     "analysis and its devices are silent in transient, so the noise of the clocked detector (squarers, XOR, "
     "StrongARM) and its effect on the landing code are an estimate from `.noise` only.",
     "Phase noise and jitter of `vout` are not characterised.",
     "ESD, latch-up and pad behaviour are not characterised. The block has no pads of its own.",
-    "Only `apf` is drawn. cal_dac, cal_enable, the squarers, phase_xor, phase_filter and the StrongARM are "
-    "simulated from their schematics with estimated wire loads. The search logic is placed and routed on its "
-    "own by the flow, and the two are not joined in one layout.",
+    "Only `apf` and the sections' `apf_a` and `apf_b` are drawn. cal_dac, cal_enable, the squarers, phase_xor, "
+    "phase_filter, the StrongARM and phase_buffer are simulated from their schematics with estimated wire loads. "
+    "The search logic is placed and routed on its own by the flow, and the two are not joined in one layout.",
     "Mismatch is simulated on transistors with 8 fixed-seed samples at tt only. The spread at the other "
     "corners rests on the model's draws.",
     "With `track` high, PSRR and noise are not measured, and gain, THD and supply current are measured at tt "
@@ -939,9 +1341,9 @@ def partial_rows_table(runs):
     return "\n".join(lines) if len(lines) > 2 else ""
 
 
-def figure_text(figures, relative):
+def figure_text(figures, relative, first=1):
     parts = []
-    for number, figure in enumerate(figures, start=1):
+    for number, figure in enumerate(figures, start=first):
         if figure.missing:
             parts.append(f"Figure {number} ({figure.title.lower()}) is missing from this run, because the model "
                          f"bench wrote no {figure.missing}.")
@@ -950,8 +1352,9 @@ def figure_text(figures, relative):
     return "\n\n".join(parts)
 
 
-def render(runs, figures, relative, amplitude_lines=()):
+def render(runs, figures, relative, amplitude_lines=(), multiphase=()):
     main, layout = runs["bhira_phase"], runs["apf"]
+    single = [row for row in main["rows"] if row.part == "single"]
     verdicts = []
     for name in CONFIGURATIONS:
         run = runs[name]
@@ -983,21 +1386,22 @@ def render(runs, figures, relative, amplitude_lines=()):
             "Every block is simulated from its schematic in this run."
             if main["configuration"].transistors == SCHEMATIC else
             "`apf` is simulated from its extracted layout (capacitance only) in every transistor bench of the "
-            "whole circuit."),
+            "whole circuit.") + drawn_sections(main["configuration"]),
         corners_table(main["configuration"]),
         "## Characteristics",
         f"The figures come from {verdicts[0]}, and from {verdicts[1]}. {limits_note}",
         "### Whole circuit",
-        summary(main["rows"]),
-        rows_table(main["rows"]),
-        "### apf alone",
+        summary(single),
+        rows_table(single),
+        "### Allpass cells alone",
         summary(layout["rows"]),
         rows_table(layout["rows"]),
         "### Input amplitude",
         AMPLITUDE,
         amplitude_table(amplitude_lines),
         "## Curves",
-        figure_text(figures, relative),
+        figure_text([figure for figure in figures if figure.part == "single"], relative),
+        *multiphase,
         "## Not characterised",
         "\n".join(f"- {item}" for item in NOT_CHARACTERISED + not_measured_items(runs)),
     ]
@@ -1005,6 +1409,15 @@ def render(runs, figures, relative, amplitude_lines=()):
     if partial:
         sections += ["The rows below are judged at fewer corners than the others, for the reason given.", partial]
     return "\n\n".join(sections) + "\n"
+
+
+def drawn_sections(configuration):
+    if "cal_multi" not in configuration.benches:
+        return ""
+    if configuration.part_sources.get("multiphase") == SCHEMATIC:
+        return " The sections' `apf_a` and `apf_b` are simulated from their schematics in this run."
+    return (" The sections' `apf_a` and `apf_b` are simulated from their extracted layouts in every transistor bench "
+            "of the multiphase reference.")
 
 
 def not_measured_items(runs):
@@ -1042,7 +1455,12 @@ def build(run, out, configuration_root, allow_missing_model):
         layout = out.parent / "apf_layout.png"
         if not layout.is_file():
             raise DatasheetError(f"{layout}: no such file; make layout-png draws it")
-        text = render(runs, figures, "", amplitude_lines)
+        multiphase = []
+        if "cal_multi" in runs["bhira_phase"]["configuration"].benches:
+            first = 1 + sum(1 for figure in figures if figure.part == "single")
+            multiphase = multiphase_section(runs, [figure for figure in figures if figure.part == "multiphase"], "",
+                                            configuration_root, cascade_figures(runs, allow_missing_model), first)
+        text = render(runs, figures, "", amplitude_lines, multiphase)
         write(out, text, figures, scratch)
     finally:
         shutil.rmtree(scratch, ignore_errors=True)

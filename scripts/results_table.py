@@ -1,22 +1,25 @@
-"""Print the README's table of results, at both targets, from a sign-off run.
+"""Print the README's table of results, at both targets and for the multiphase reference, from a sign-off run.
 
 Each line of the table is one row of signoff/bhira_phase.toml (or a figure that a bench printed
-beside its rows, such as the landing code), read from the run's spec/values.csv and the benches'
-logs, one column a corner. The README's Results section is this script's output, pasted.
+beside its rows, such as the landing code, or that the model printed, such as its cascade yields),
+read from the run's spec/values.csv and the benches' logs, one column a corner. The README's
+Results section is this script's output, pasted.
 """
 
 import argparse
 import pathlib
 import sys
 
-from datasheet import DatasheetError, TARGET_HIGH, printed, read_run, run_folder, values_at
+from datasheet import (BOTH_AT_90, CASCADE_PAIRS, DatasheetError, TARGET_HIGH, pair_tag, pair_words, printed,
+                       read_run, run_folder, values_at)
 
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 HEADER = "| row | limit | tt | slow_hot | slow_cold | fast_cold | bench |\n|---|---|---|---|---|---|---|"
 
 
 # (label, limit, source, digits); a source is a row name, ("samples", row), ("statistic", row),
-# ("at", row, changes), ("printed", bench, figure, corners) or ("joined", [sources])
+# ("at", row, changes), ("printed", bench, figure, places), ("joined", [sources]), ("range", [low, high])
+# or ("merged", [sources]); a place is a corner or (corner, changes)
 PLAN_90 = [
     ("phase after calibration", "85 to 95 deg (stretch 88 to 92)", "phase", 2),
     ("phase, 8 mismatch samples", "85 to 95 deg", ("samples", "phase_mismatch"), 2),
@@ -124,6 +127,77 @@ PLAN_SHARED = [
 ]
 
 
+# the multiphase reference runs A at 60 and B at 90 degrees at tt, and both at 90 at slow_hot, so the
+# lines whose limit is the same at both merge the two runs into one
+MULTI_RUNS = ("tt", ("slow_hot", BOTH_AT_90))
+PLAN_MULTI = [
+    ("A at 60 and B at 90 degrees: phase of `vout_a` against `vin`, of `vout_b` against `vout_a` and of `vout_b` "
+     "against `vin`", "55 to 65, 85 to 95 and 145 to 155 deg (own)",
+     ("joined", ["multi_phase_a", "multi_phase_ba", "multi_phase_b"]), 2),
+    ("both at 90 degrees: the same", "85 to 95, 85 to 95 and 175 to 185 deg (own)",
+     ("joined", [("at", "multi90_phase_a", BOTH_AT_90), ("at", "multi90_phase_ba", BOTH_AT_90),
+                 ("at", "multi90_phase_b", BOTH_AT_90)]), 2),
+    ("codes of A and of B after calibration", "recorded",
+     ("joined", [("printed", "cal_multi", "code_a", MULTI_RUNS), ("printed", "cal_multi", "code_b", MULTI_RUNS)]), 0),
+    ("B's code less A's", "recorded at tt, -2 to 2 at slow_hot (own)",
+     ("merged", ["multi_code_difference", ("at", "multi90_code_difference", BOTH_AT_90)]), 0),
+    ("gain of `vout_a` and of `vout_b` against `vin`", "-1 to 1 dB (own)",
+     ("merged", [("joined", ["multi_gain_a", "multi_gain_b"]),
+                 ("joined", [("at", "multi90_gain_a", BOTH_AT_90), ("at", "multi90_gain_b", BOTH_AT_90)])]), 2),
+    ("THD of `vout_b` at 150 mV", "at most 3 % (own)",
+     ("merged", ["multi_thd_b", ("at", "multi90_thd_b", BOTH_AT_90)]), 2),
+    ("calibration time of both sections from `en`", "at most 150 us (own)",
+     ("merged", ["multi_cal_time", ("at", "multi90_cal_time", BOTH_AT_90)]), 1),
+    ("supply current of both sections and the buffer", "at most 450 uA at 1.8 V, tt (own)", "multi_supply_current", 1),
+    ("`cal_error` after calibration", "0 (own)", ("merged", ["multi_flag", ("at", "multi90_flag", BOTH_AT_90)]), 0),
+    ("strobes of A and of B latched against `filt - ref` by more than 10 mV", "0 (own)",
+     ("merged", [("joined", ["multi_strobe_decisions_a", "multi_strobe_decisions_b"]),
+                 ("joined", [("at", "multi90_strobe_decisions_a", BOTH_AT_90),
+                             ("at", "multi90_strobe_decisions_b", BOTH_AT_90)])]), 0),
+    ("no input: `cal_error` of A, of B and of the pair", "1 (own)",
+     ("joined", ["multi_no_input_a", "multi_no_input_b", "multi_no_input_flag"]), 0),
+    ("vcm ripple below 20 MHz after calibration, peak to peak", "at most 0.2 mV (own)",
+     ("merged", ["multi_vcm_ripple", ("at", "multi90_vcm_ripple", BOTH_AT_90)]), 3),
+    ("PSRR of `vout_b` at 1 MHz, both at 90 degrees at the codes of an AC search, no signal", "at least 26 dB (own)",
+     "multi_psrr", 1),
+    ("THD of `vout_b` and of `vout_a` at 150 mV, both at 90 degrees at those codes", "at most 3 % for `vout_b` (own)",
+     ("joined", ["multi_held_thd_b", "multi_held_thd_a"]), 2),
+    ("buffer lag into B's input at 90 and at 60 degrees", "at most 3 deg, within 0.5 of tt (own)",
+     ("joined", ["buffer_lag90", "buffer_lag60"]), 2),
+    ("buffer output impedance at 2.000 MHz", "at most 150 Ohm (own)", "buffer_zout", 1),
+    ("buffer gain into B's input at 90 and at 60 degrees", "-0.2 to 0.2 dB (own)",
+     ("joined", ["buffer_gain90", "buffer_gain60"]), 3),
+    ("buffer THD at 150 mV, the worse target", "at most 0.3 % (own)", "buffer_thd", 3),
+    ("phase margin of the buffer's loop, the worse target", "at least 60 deg (own)", "buffer_pm", 1),
+    ("buffer input offset, sigma of 8 samples", "at most 5 mV (own)", ("statistic", "buffer_offset"), 2),
+    ("buffer supply current with the signal", "at most 60 uA at 1.8 V, tt (own)", "buffer_current_corners", 1),
+    ("buffer output with its input at 1.0 V", "recorded, V (own)", "buffer_out_dc", 4),
+    ("buffer input capacitance at 2.000 MHz", "recorded, fF (own)", "buffer_input_capacitance", 1),
+]
+
+
+def cascade_plan():
+    """The model's cascade figures at each pair of targets (A, B), printed beside its rows."""
+    def figure(tag, name):
+        return ("printed", "model", f"multi_{tag}_{name}", CORNERS)
+
+    plan = []
+    for pair in CASCADE_PAIRS:
+        tag, words = pair_tag(pair), pair_words(pair)
+        plan += [
+            (f"{words}: draws with `vout_a`, `vout_b` against `vout_a` and `vout_b` within their targets +/- 5 deg",
+             "recorded, %", ("joined", [figure(tag, f"yield_{part}_pct") for part in ("a", "ba", "b")]), 1),
+            (f"{words}: the same with both codes held over -40 to 125 C", "recorded, %",
+             ("joined", [figure(tag, f"held_yield_{part}_pct") for part in ("a", "ba", "b")]), 1),
+            (f"{words}: worst calibrated draw of each", "recorded, deg",
+             ("joined", [figure(tag, f"worst_{part}_deg") for part in ("a", "ba", "b")]), 2),
+            (f"{words}: codes of A's draws and of B's", "recorded",
+             ("joined", [("range", [figure(tag, f"code_{section}_min"), figure(tag, f"code_{section}_max")])
+                         for section in ("a", "b")]), 0),
+        ]
+    return plan
+
+
 # the model's phase budget at each target: (label, printed figure, digits); the 60-degree figures
 # carry the suffix 60 before their unit, and the squarer skew serves both targets
 BUDGET = [
@@ -192,19 +266,30 @@ def cells(rows, spec_folder, source, digits):
             raise TableError(f"row {source[1]} has no value at {source[2]} in this run")
         return {corner: number(value, digits) for corner, value in found.items()}
     if kind == "printed":
-        _, bench, figure, corners = source
+        _, bench, figure, places = source
         found = {}
-        for corner in corners:
-            folder = run_folder(spec_folder, bench, corner, ())
-            figures = {**printed(folder / "run.log"), **printed(folder / "post.log")}
+        for place in places:
+            corner, changes = (place, ()) if isinstance(place, str) else place
+            folder = run_folder(spec_folder, bench, corner, changes)
+            figures = {**printed(folder / "run.log"), **printed(folder / "post.log"),
+                       **printed(folder / "command.log")}
             if figure not in figures:
                 raise TableError(f"{folder}: the bench printed no {figure}")
             found[corner] = number(figures[figure], digits)
         return found
-    if kind == "joined":
+    if kind in ("joined", "range"):
         parts = [cells(rows, spec_folder, part, digits) for part in source[1]]
         corners = [corner for corner in CORNERS if all(corner in part for part in parts)]
-        return {corner: ", ".join(part[corner] for part in parts) for corner in corners}
+        joiner = ", " if kind == "joined" else " to "
+        return {corner: joiner.join(part[corner] for part in parts) for corner in corners}
+    if kind == "merged":
+        found = {}
+        for part in source[1]:
+            for corner, text in cells(rows, spec_folder, part, digits).items():
+                if corner in found:
+                    raise TableError(f"{corner} has a value in more than one source of {source!r}")
+                found[corner] = text
+        return found
     raise TableError(f"unknown source {source!r}")
 
 
@@ -213,7 +298,7 @@ def bench_of(rows, source):
         return row_of(rows, source).bench
     if source[0] == "printed":
         return source[1]
-    if source[0] == "joined":
+    if source[0] in ("joined", "range", "merged"):
         return bench_of(rows, source[1][0])
     return row_of(rows, source[1]).bench
 
@@ -266,7 +351,11 @@ def main():
         rows = runs["bhira_phase"]["rows"]
         spec_folder = arguments.run / "bhira_phase" / "spec"
         sections = [("At 90 degrees (`target` low)", PLAN_90), ("At 60 degrees (`target` high)", PLAN_60),
-                    ("Both targets, and the blocks", PLAN_SHARED)]
+                    ("Both targets, and the blocks", PLAN_SHARED),
+                    ("Multiphase reference (A at 60 and B at 90 degrees at tt, both at 90 at slow_hot), and its "
+                     "buffer", PLAN_MULTI),
+                    ("Multiphase reference in the model, 1000 draws of each section at each pair of targets",
+                     cascade_plan())]
         text = [f"{title}:\n\n{table(rows, spec_folder, plan)}" for title, plan in sections]
         text += [f"Phase budget at {target} degrees, from the model:\n\n{budget_table(spec_folder, target)}"
                  for target in (90, 60)]

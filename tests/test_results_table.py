@@ -1,3 +1,5 @@
+import pathlib
+
 import pytest
 
 import datasheet
@@ -96,3 +98,75 @@ def test_budget_without_a_figure_fails(project):  # noqa: F811
     results_table.budget_table(spec_of(project), 90)
     with pytest.raises(TableError, match="no ripple60_deg"):
         results_table.budget_table(spec_of(project), 60)
+
+
+def test_merged_takes_each_corner_from_its_source(project):  # noqa: F811
+    place = datasheet.Place("slow_hot", datasheet.BOTH_AT_90)
+    value = datasheet.Value("slow_hot targets=9090", 0.5, "", "schematic", place)
+    rows = rows_of(project) + [datasheet.Row("bhira_phase", "multi90_flag", "Flag", None, 0.0, "", "unmet", False,
+                                             "cal_multi", "", [value])]
+    source = ("merged", [("samples", "gain_mismatch"), ("at", "multi90_flag", datasheet.BOTH_AT_90)])
+    assert results_table.cells(rows, spec_of(project), source, 2) == {"tt": "0.10 to 0.30", "slow_hot": "0.50"}
+    assert results_table.bench_of(rows, source) == "cal"
+
+
+def test_merged_with_a_corner_twice_fails(project):  # noqa: F811
+    with pytest.raises(TableError, match="tt has a value in more than one source"):
+        results_table.cells(rows_of(project), spec_of(project), ("merged", ["thd", "psrr"]), 1)
+
+
+def test_range_joins_low_and_high(project):  # noqa: F811
+    found = results_table.cells(rows_of(project), spec_of(project), ("range", ["thd", "phase"]), 1)
+    assert found == {"tt": "1.5 to 90.1", "fast_cold": "3.4 to 89.5"}
+
+
+def test_a_figure_printed_at_a_place_with_conditions(project):  # noqa: F811
+    folder = spec_of(project) / "cal_multi" / "slow_hot_targets_9090"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("code_a = 49\n")
+    source = ("printed", "cal_multi", "code_a", (("slow_hot", datasheet.BOTH_AT_90),))
+    assert results_table.cells(rows_of(project), spec_of(project), source, 0) == {"slow_hot": "49"}
+    source = ("printed", "cal_multi", "code_a", ("tt",))
+    with pytest.raises(TableError, match="cal_multi/tt: the bench printed no code_a"):
+        results_table.cells(rows_of(project), spec_of(project), source, 0)
+
+
+def test_cascade_lines_read_the_model_log(project):  # noqa: F811
+    from test_datasheet_multiphase import cascade_log
+    for corner in results_table.CORNERS:
+        cascade_log(spec_of(project) / "model" / corner)
+    for label, _, source, digits in results_table.cascade_plan():
+        found = results_table.cells(rows_of(project), spec_of(project), source, digits)
+        assert list(found) == list(results_table.CORNERS), label
+    codes = next(source for label, _, source, _ in results_table.cascade_plan()
+                 if label == "A at 60 and B at 90 degrees: codes of A's draws and of B's")
+    text = results_table.cells(rows_of(project), spec_of(project), codes, 0)["tt"]
+    assert len(text.split(", ")) == 2 and all(" to " in part for part in text.split(", "))
+
+    cascade_log(spec_of(project) / "model" / "fast_cold", skip=["multi_9060_worst_ba_deg"])
+    with pytest.raises(TableError, match="printed no multi_9060_worst_ba_deg"):
+        for _, _, source, digits in results_table.cascade_plan():
+            results_table.cells(rows_of(project), spec_of(project), source, digits)
+
+
+def source_rows(source):
+    """(row, changes) of every row that a source reads."""
+    if isinstance(source, str):
+        return [(source, ())]
+    if source[0] in ("joined", "range", "merged"):
+        return [found for part in source[1] for found in source_rows(part)]
+    if source[0] == "printed":
+        return []
+    if source[0] == "at":
+        return [(source[1], source[2])]
+    return [(source[1], ())]
+
+
+def test_multiphase_lines_are_rows_of_the_configuration():
+    root = pathlib.Path(__file__).resolve().parents[1]
+    specs = datasheet.read_configuration(root / "signoff" / "bhira_phase.toml", root).specs
+    for label, _, source, _ in results_table.PLAN_MULTI:
+        for name, changes in source_rows(source):
+            assert name in specs, f"{label}: {name}"
+            at = tuple((condition, float(value)) for condition, value in specs[name].get("at", {}).items())
+            assert at == changes, f"{label}: {name}"
