@@ -62,6 +62,27 @@ The XOR of the two squared signals has a duty cycle of phase/180 degrees. The fi
 | cal_enable | `circuit/cal_enable.spice` | `en` and (not `done` or `track`), which runs the detector |
 | bhira_phase | `circuit/bhira_phase.spice` | analog top |
 | bhira_sar | `rtl/bhira_sar.sv` | search logic, co-simulated in ngspice through `rtl/bhira_sar_cosim.v`; holds the target of each calibration and drives it to the analog cells as `target_held` |
+| apf_a, apf_b | `circuit/apf_a.spice`, `circuit/apf_b.spice` (written by `scripts/gen_apf_cells.py`), drawn by `layout/apf.tcl` | `apf` with the capacitor units of section A (21.00 and 21.01 um) and of section B (20.60 and 20.45 um) |
+| phase_buffer | `circuit/phase_buffer.spice` | unity-gain two-stage buffer from A's output to B's allpass input, biased from a PMOS copy of A's reference node |
+| bhira_phase_a, bhira_phase_b | `circuit/bhira_phase_a.spice`, `circuit/bhira_phase_b.spice` (written by `scripts/gen_apf_cells.py`) | `bhira_phase` with `apf_a` or `apf_b` |
+| bhira_multiphase | `circuit/bhira_multiphase.spice` | analog top of the multiphase reference: the two sections and the buffer |
+| bhira_multi_sar | `rtl/bhira_multi_sar.sv` | the two searches, `done` of both and `cal_error` of either, co-simulated through `rtl/bhira_multi_sar_cosim.v` |
+
+The multiphase reference:
+
+```
+              +---------------------------- bhira_multiphase -----------------------------+
+ vin ---------|---> section A (bhira_phase_a, apf_a) ----------+----------------------------|--> vout_a
+              |     input squarer on vin, iref_a             |                            |
+              |          |                                   v                            |
+              |          +-- PMOS copy of iref_a's node --> phase_buffer                  |
+              |                                              | vin_b                      |
+              |                                              v                            |
+              |     section B (bhira_phase_b, apf_b) <-------+                            |
+              |     input squarer on vout_a (vsense), iref_b -----------------------------|--> vout_b
+              +---------------------------------------------------------------------------+
+ bhira_multi_sar: two bhira_sar on one clk and en; done = done_a and done_b, cal_error = cal_error_a or cal_error_b
+```
 
 ## Interface
 
@@ -80,6 +101,18 @@ The XOR of the two squared signals has a duty cycle of phase/180 degrees. The fi
 | code0 to code5, target_held, done, cmp, sq_in, sq_out | logic | between the analog top and `bhira_sar` (`target_held` is the target of the calibration under way or last done, `sq_in` and `sq_out` are the squarer outputs, 2.000 MHz, parked low while the detector is off) |
 | cal_error | output of `bhira_sar` | high with `done` when the final code is 0 or 63, or when the search ends for lack of input; with `track` high, high while tracking holds the code at 0 or 63 |
 
+The multiphase reference has the same supplies, `vin`, `vcm`, `clk`, `en` and `track` as one section, on the same testbench values, and these pins of its own:
+
+| port | direction | value on the testbench |
+|---|---|---|
+| vout_a, vout_b | output | A's output (A's target against `vin`) and B's (the sum of the targets against `vin`), each loaded with 50 fF |
+| iout_a, iout_b | output | x+ copy of each section's gm2, each into 10 kOhm to its own 1.0 V source |
+| iref_a, iref_b | input | one PTAT source for each section, as `iref` of one section; the buffer's bias is a copy of `iref_a`'s node and draws no DC from it |
+| target_a, target_b | input of `bhira_multi_sar` | each section's target, low 90 and high 60 degrees, static levels through 1 kOhm taken by the next calibration |
+| done, cal_error | output of `bhira_multi_sar` | `done` when both sections are done, `cal_error` when either has its flag |
+| done_a, done_b, cal_error_a, cal_error_b | output of `bhira_multi_sar` | each section's own |
+| code_a0 to code_a5, code_b0 to code_b5, target_held_a, target_held_b, cmp_a, cmp_b, sq_in_a, sq_out_a, sq_in_b, sq_out_b | logic | between the analog top and `bhira_multi_sar`, as for one section |
+
 ## Design
 
 ### Allpass core
@@ -95,6 +128,14 @@ The capacitor is four cap_mim_m3_1 units of 21.04 x 21.04 um from `vin` (bottom 
 The four fixed units are 2.4 % smaller in area than in release 3, which pays for what the disabled units add at `z`: at slow_hot C x sqrt(1 + C*/C) keeps its built value within 0.1 %, and the disabled units add 1.6 % of C to C* and 0.02 % of gm2 to G* (AC runs at 2 MHz of `apf` alone, extracted, with and without the switched units, made once while the units were sized and not kept as a bench). The seven units give about 1.70 C, so a 60-degree landing needs about 2.4 % less gm than a 90-degree one at the same corner, and sits one to three codes lower.
 
 The detector compares the XNOR of the squared signals at 60 degrees (`sense` high), whose duty falls from 2/3 as the phase rises, with a second divider of ratio 0.66533 (`tap` high), which trips it at 180 x (1 - 0.66533) = 60.24 degrees, centred on the 60-degree landings; the detector60 bench finds its zero at 60.00 to 60.24 degrees over the corners (CI run of commit bf822e1). The divider is chosen by switches at its rail ends, where they carry only its DC, so neither ladder has a switch in it, and `filt` and `ref` sit between 1/2 and 2/3 of VDD at both targets. `target` reaches the analog cells only through the search logic, as `target_held`, so a change of `target` takes effect at the next calibration and cannot turn the sense of a search or of tracking under way.
+
+### Multiphase reference
+
+`bhira_multiphase` cascades two whole sections from one input: section A (`bhira_phase_a`, with `apf_a`) on `vin`, and section B (`bhira_phase_b`, with `apf_b`) on A's output through the unity-gain buffer `phase_buffer`. Each section has its own DAC, detector and search, and its own `iref` pin, so each calibrates its own phase, and both calibrate at once from the same `clk` and `en`. B's input squarer senses A's output ahead of the buffer (the section's port `vsense`, which a single section ties to `vin`), so the buffer's lag L is inside B's loop, B's allpass makes its target plus L, and the phase of `vout_b` against `vout_a` is B's target. With A and B at 90 degrees the outputs are at 0, 90 and 180 degrees, with A at 60 and B at 90 at 0, 60 and 150, and with both at 60 at 0, 60 and 120 (three receive coils at 120 degrees take the 60-degree output inverted as their third phase). The two searches sit in `bhira_multi_sar`, which makes `done` of both and `cal_error` of either, and which is co-simulated in ngspice through one input and one output vector (`rtl/bhira_multi_sar_cosim.v`).
+
+A's output is the high-impedance node `z` (about 20 kOhm), and B's allpass input is a floating 3.6 pF capacitor whose far plate swings in quadrature, so the buffer is a two-stage amplifier in unity feedback with a low output impedance at 2 MHz. Its input pair is nfet_01v8_lvt in weak inversion, biased from a PMOS copy of A's reference node (nine units of the DAC diode, gates on `iref_a`, so no DC is drawn from the pin), so its gm follows the PTAT current and the loop's crossover, near 60 MHz, holds over temperature. The output stage is a PMOS driver and an NMOS sink whose gate is coupled to the first stage through 0.52 pF, so both give gm at 2 MHz, with Miller compensation of 0.30 pF and a 10 kOhm nulling resistor. A zero-volt source in the feedback path is where the buffer bench breaks the loop to read its margin.
+
+B's capacitor units are smaller than A's (20.60 um for the fixed units and 20.45 um for the switched ones, against 21.04 and 21.05 um in `apf`), near tan(T/2)/tan((T + L)/2) for a lag of about 2 degrees with the edge capacitance that does not scale with area, so that B lands near A's code. A's units are 21.00 and 21.01 um, 0.4 % smaller in area than `apf`'s, which pays for the 27 fF of the buffer's input at A's `z` (buffer bench); B's input squarer adds about 29 fF more. `apf_a` and `apf_b` are written from `apf` by `scripts/gen_apf_cells.py`, which also writes the two sections from `bhira_phase`, and `layout/apf.tcl` draws all three cells, reading the unit sizes from each schematic.
 
 ### Reference current and drift
 
