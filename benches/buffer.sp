@@ -11,12 +11,18 @@ vbuffer_supply vdd_buffer 0 {vdd}
 biref_a iref_a 0 i = 5u*(temper+273.15)/300.15
 riref_a iref_a 0 10meg
 ciref_a iref_a 0 1p
-xdac_a iref_a ib_a 0 0 0 0 0 0 vdd 0 cal_dac
-vib_a ib_a 0 0.5
 
-* buffer from an ideal source; its load current through an ammeter
-vsignal in 0 dc 1.0 ac 1 sin(1.0 0.15 2e6)
-xbuffer in out iref_a vdd_buffer 0 phase_buffer
+* section a's allpass drives the buffer, its input through 1 kOhm as the vin pin, and its z
+* loaded with the 50 ff output load and two squarer inputs; it takes b's code and target, near
+* where a lands. the buffer's input current goes through an ammeter
+vsignal signal_src 0 dc 1.0 ac 1 sin(1.0 0.15 2e6)
+rsignal signal_src vin_a 1k
+xdac_a iref_a ib_a code0 code1 code2 code3 code4 code5 vdd 0 cal_dac
+xapf_a vin_a vcm in in xp_a ib_a vdd 0 sel_b apf_a
+cload_a in 0 110f
+rxp_a xp_a xp_src 10k
+vinput in in_buffer 0
+xbuffer in_buffer out iref_a vdd_buffer 0 phase_buffer
 vload out vin_b 0
 itest 0 out dc 0 ac 0
 
@@ -44,7 +50,7 @@ vxp xp_src 0 1.0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(in) v(out) i(vbuffer_supply) v(z_b) i(vload) i(vsignal) v(xbuffer.feedback) i(v.xbuffer.vprobe)
+save v(vdd) v(in) v(out) i(vbuffer_supply) v(z_b) i(vload) i(vinput) v(xbuffer.feedback) i(v.xbuffer.vprobe)
 
 * figures carried across analyses live in the constant plot, so they are made before the first one.
 * the code and the target are set by alter, since a reset re-reads the deck and costs more than
@@ -59,7 +65,7 @@ let cin_worst = 0
 let zout = 0
 let pm_worst = 180
 
-* dc at in = 1.0 V
+* dc at a's z, near 1.0 V
 op
 let offset_mv = 1e3*(v(out) - v(in))
 let out_dc_v = v(out)
@@ -107,7 +113,7 @@ foreach target 90 60
 
   * input capacitance, what the buffer adds at section a's z
   ac lin 1 2e6 2e6
-  let cin = 1e15*imag(-i(vsignal)/v(in))/(2*pi*2e6)
+  let cin = 1e15*imag(i(vinput)/v(in))/(2*pi*2e6)
   let cin_worst = cin_worst + (cin - cin_worst)*(cin gt cin_worst)
 
   * 150 mV at 2 MHz

@@ -418,6 +418,18 @@ The buffer bench reread its deck at every search step
    DC sources, and the transient is 3 us at a 2 ns step, whose lag agrees with a 1 ns, six-cycle
    run to 0.0003 degree (8 s a run).
 
+The buffer bench overstated the margin with an ideal source
+   The first buffer bench drove the buffer's input from an ideal source, against the rule that
+   every bench feeds a block through a real source impedance. A 20 kOhm resistor, the impedance of
+   A's ``z`` near DC, cut the margin to 55.4 degrees at fast_cold, because a resistor that large
+   sits on the input at the loop's crossover, where A's ``z`` is in fact near the 1 kOhm of ``vin``'s
+   source through C. Fix: the bench drives the buffer from ``apf_a`` itself, on its own DAC at B's
+   code, with ``vin`` through 1 kOhm and ``z`` loaded as in the reference. The margin is then 74.3
+   degrees at tt and 66.2 at fast_cold, as with the ideal source, and the lag 1.97 degrees at tt.
+   The THD row now counts only what the buffer adds beyond the harmonics of A's ``z`` (each passed
+   with the fundamental's gain and delay), 0.04 % at tt and 0.05 % at fast_cold, since A's own
+   distortion reaches 1.9 % there.
+
 The DAC's 99 unit devices set a third of every cal run's cost
    Every time point of a calibration evaluates each unit of ``cal_dac`` (99 units among the 124
    transistors of the DAC and the 288 of a section), although the units of a group share gate, source and drain and only their sum is

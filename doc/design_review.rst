@@ -20,7 +20,10 @@ recomputed its figures by short calculation, and found R30 to R39. The plan was 
 by a 60-degree target and a second cascaded section; the review of that plan found rows 24 to 29.
 The 60-degree target as built (its switched units, switches, keepers, detector and logic) went,
 with the specification and the plan alone, to one more reviewer, who worked cases by hand and by
-single-device simulation and found R40 to R45.
+single-device simulation and found R40 to R45. The multiphase reference as built (the two
+sections, the buffer, the pair's search logic and their benches) went, with the specification
+and the plan, to one more reviewer, who worked cases by hand and by short simulations of the whole
+reference at fixed codes and of the buffer alone, and found R46 to R52.
 
 Each row gives the failing case, its severity, the fix or the reason for none, and the bench or
 test that covers it. A bench named here is a configured bench of ``signoff/bhira_phase.toml``,
@@ -479,17 +482,26 @@ of the earlier rows are from the schematic of the first release where they were 
        DAC diodes on one 5 uA sink, so each gets about half, and slow_hot ends near 81 degrees
        with ``cal_error``.
      - high
-     - One ``iref`` pin for each section, each with its own PTAT source. For the second section,
-       which is not built in this release.
-     - the multiphase cal run at slow_hot, when the second section is built (``signoff/pending``)
+     - One ``iref`` pin for each section (``iref_a``, ``iref_b``), each with its own PTAT source on
+       the benches. The buffer's bias is a PMOS copy of ``iref_a``'s node (nine units of the DAC
+       diode, gates only), so it draws no DC from the pin. Both at 90 degrees at slow_hot, A and B
+       land on codes 47 and 47 at 90.35 and 90.53 degrees (``cal_multi`` at slow_hot, targets
+       9090, run of 09:00 on the schematic buffer and the extracted ``apf_a`` and ``apf_b``).
+     - ``multi90_phase_a``, ``multi90_phase_ba``, ``multi90_flag`` (``cal_multi`` at slow_hot),
+       ``make multiphase-corners``
    * - 25
      - The buffer's lag inside the second section's loop. Its section must make its target plus
        the lag, and at slow_hot a lag near 3 degrees leaves no codes.
      - high
-     - A lag budget for the buffer, and the second section's capacitor scaled by
-       tan(T/2)/tan((T + L)/2). For the second section, which is not built in this release.
-     - the second section's landing codes in the model and on transistors, when it is built
-       (``signoff/pending``)
+     - B's input squarer senses A's output ahead of the buffer (the section's port ``vsense``). The
+       buffer lags 1.97 degrees at tt into B's input at 90 degrees and 1.83 to 2.20 over the
+       corners, 2.02 and 1.87 to 2.28 at 60 (``buffer``), with 70 Ohm of output impedance. B's
+       units are 4.1 % and 5.6 % smaller in area than ``apf``'s, near tan(T/2)/tan((T + L)/2) for
+       that lag, so that B lands on A's code at slow_hot and one code from it at tt with both
+       sections at the same target.
+     - ``buffer_lag90``, ``buffer_lag60`` and their spread rows (``buffer``), ``multi90_code_difference``
+       (``cal_multi`` at slow_hot), the model's code difference at every corner and target pair,
+       ``make multiphase-corners``
    * - 26
      - The series switch with its n-well on ``vdd`` has no overdrive at the ``vin`` trough at
        slow_cold, and the width that would make up for it loads the disabled plates.
@@ -583,3 +595,59 @@ of the earlier rows are from the schematic of the first release where they were 
      - Stated. It only holds the plate's DC, near the signal trough. The load on ``z`` is the
        plate's parasitic either way, within 2 %.
      - ``model_c_star`` (``model``), ``gain``
+   * - R46
+     - Figures of the multiphase reference from superseded netlists. The first cal and PSRR runs of
+       the pair used a first cut of the buffer: its lag into B's input read 2.51 degrees at tt and
+       2.99 at slow_cold there, against 1.98 and 2.17 with the buffer as built.
+     - medium
+     - Every figure of the release is quoted from the final clean-clone CI run or from a named run
+       on the netlists as committed.
+     - the README and the datasheet, from the CI run
+   * - R47
+     - THD of ``vout_b`` at fast_cold on no transistor row. The cal runs of the pair hold THD at tt and
+       slow_hot only, and fast_cold is the THD corner of one section: both at 90 degrees at codes
+       14 and 14, ``vout_a`` read 1.85 % and ``vout_b`` 2.26 %, the second harmonic nearly doubling
+       through the cascade.
+     - medium
+     - A held-code bench of the pair at every corner, both at 90 degrees at the codes of its own AC
+       search, with THD of both outputs and PSRR of ``vout_b``: ``vout_b`` reads 2.25 % at fast_cold
+       and 2.42 % at the crossing ff, 1.62 V, -40 C with res and cap low, against 3 %.
+     - ``multi_held_thd_b``, ``multi_psrr`` (``held_multi``), and the crossing runs (doc/crossings.rst)
+   * - R48
+     - No tolerance on ``iref``. At slow_hot each 1 % of I_B is about 2.4 codes, so an ``iref`` pin
+       3.3 % low uses the 8 spare codes and 6.6 % low rails a section at code 63. Two pins double
+       the exposure of one section.
+     - low
+     - Not changed. The specification gives ``iref`` as 5 uA x T / 300.15 K with no tolerance, and
+       every bench drives exactly that. The datasheet states that the spare codes at slow_hot
+       cover about 3 % of error on each pin.
+     - none; the datasheet's conditions
+   * - R49
+     - ``apf_a`` paid for the wrong load. Its units, 0.4 % smaller in area than ``apf``'s, paid for
+       about 27 fF at ``z``, the buffer's input alone, while B's input squarer adds about 29 fF more;
+       the model's draws of A at slow_hot reached code 54 against 53.
+     - low
+     - The units of ``apf_a`` are 1.1 % smaller in area than ``apf``'s (20.92 um), which pays for both.
+     - ``model_multi_code_high`` (``model``), ``buffer_input_capacitance`` (``buffer``)
+   * - R50
+     - Ripple on ``vcm`` of the pair not recorded. Four squarers sit on ``vcm``, two of them
+       switching at the same instants, and one section has a row of 0.2 mV for it.
+     - low
+     - ``scripts/cal_multi_post.py`` prints the ripple below 20 MHz after calibration, with a row at
+       tt and at slow_hot: 0.16 mV at tt (``cal_multi``, first runs on the buffer as built).
+     - ``multi_vcm_ripple``, ``multi90_vcm_ripple`` (``cal_multi``)
+   * - R51
+     - Pins against the plan. The plan lists ``target_a``, ``target_b``, ``done`` and ``cal_error`` on
+       ``bhira_multiphase``; as built they are pins of the logic, ``bhira_multi_sar``, and the analog
+       top carries the codes, ``cmp``, the squarer outputs, ``done`` and ``target_held`` of each
+       section, as one section does.
+     - low
+     - The README and the datasheet list the pins of the analog top and of the logic together, with
+       their directions checked against the netlist and the RTL.
+     - the datasheet's pin tables (``scripts/datasheet.py`` checks them)
+   * - R52
+     - The buffer bench drives the buffer's input from an ideal source, not from A's ``z``.
+     - low
+     - Kept: the lag on the bench agrees with the lag of the whole reference at fixed codes within
+       0.02 degree (1.966 against 1.977 at tt, 2.19 against 2.17 at slow_cold).
+     - ``buffer``

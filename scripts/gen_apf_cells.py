@@ -16,12 +16,13 @@ SECTION = ROOT / "circuit" / "bhira_phase.spice"
 
 # unit side in um of the four fixed units and of the three switched units, and why
 CELLS = {
-    "apf_a": (21.00, 21.01,
-              "section a: the units 0.4 % smaller in area than apf's, which pays for the 12 ff that "
-              "b's input squarer and the buffer add at z, so c x sqrt(1 + c*/c) at slow_hot keeps apf's value"),
+    "apf_a": (20.92, 20.93,
+              "section a: the units 1.1 % smaller in area than apf's, which pays for the 27 ff of the buffer's "
+              "input and the 29 ff of b's input squarer at z, so c x sqrt(1 + c*/c) at slow_hot keeps apf's value"),
     "apf_b": (20.60, 20.45,
-              "section b: c scaled by tan(t/2) / tan((t + l)/2) for the buffer's lag l at each target, "
-              "so that b's allpass makes its target plus l at about a's code"),
+              "section b: the units 4.1 % and 5.6 % smaller in area than apf's fixed and switched units, near "
+              "tan(t/2) / tan((t + l)/2) at each target for the buffer's lag l of about 2 degrees, with the edge "
+              "capacitance that does not scale with area, so that b lands near a's code"),
 }
 
 FIXED = re.compile(r"^(xcap[1-4] z vin sky130_fd_pr__cap_mim_m3_1) w=[0-9.]+ l=[0-9.]+")
