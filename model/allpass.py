@@ -157,3 +157,68 @@ def edge_phase_deg(time, vin, z, frequency, offset_in=0.0, offset_out=0.0):
         gaps = [(reference - edge) % period for edge in z_edges]
         leads.append(min(min(gap, period - gap) for gap in gaps))
     return 360 * frequency * (leads[0] + leads[1]) / 2
+
+
+def edge_figures(time, reference, z, frequency, step=1e-3):
+    """Edge phase of each case and its slopes against the offsets of the reference's and z's squarers."""
+    figures = {"edge": [], "per_offset_in": [], "per_offset_out": []}
+    for case in range(len(z)):
+        edge = edge_phase_deg(time, reference[case], z[case], frequency)
+        figures["edge"].append(edge)
+        figures["per_offset_in"].append(
+            (edge_phase_deg(time, reference[case], z[case], frequency, offset_in=step) - edge) / step)
+        figures["per_offset_out"].append(
+            (edge_phase_deg(time, reference[case], z[case], frequency, offset_out=step) - edge) / step)
+    return {name: np.asarray(value) for name, value in figures.items()}
+
+
+def harmonics(time, value, frequency, count):
+    """Complex amplitudes V_k of value = Re(sum over k of V_k exp(jk wt)), k = 0 to count, over whole cycles."""
+    value = np.atleast_2d(value)[:, :-1]
+    # sums of products rather than a matrix product, which numpy would hand to a threaded blas
+    amplitudes = np.array([2 * np.mean(value * np.exp(-2j * np.pi * frequency * k * time[:-1]), axis=1)
+                           for k in range(count + 1)]).T
+    amplitudes[:, 0] /= 2
+    return amplitudes
+
+
+def driven_steady_state(curves, c, c_total, frequency, drive, cycles=8, steps_per_cycle=800):
+    """Last two cycles of vin = Re(sum over k of V_k exp(jk wt)) and of z, each as [case, time].
+
+    The node equation of steady_state, (C + C*) dz/dt = C dvin/dt - sink(vin, z), with a periodic
+    vin given by its harmonics drive[case, k], k = 0 to K.
+    """
+    c = np.asarray(c, dtype=float)
+    c_total = np.asarray(c_total, dtype=float)
+    drive = np.atleast_2d(np.asarray(drive, dtype=complex))
+    order = np.arange(drive.shape[1])
+    omega = 2 * np.pi * frequency
+    step = 1 / (frequency * steps_per_cycle)
+
+    def source(time):
+        terms = drive * np.exp(1j * omega * order * time)
+        return terms.sum(axis=1).real, (terms * (1j * omega * order)).sum(axis=1).real
+
+    def slope(time, z):
+        vin, dvin = source(time)
+        return (c * dvin - curves.sink(vin, z)) / c_total
+
+    z = curves.rest()
+    keep = 2 * steps_per_cycle
+    total = cycles * steps_per_cycle
+    record = np.empty((curves.cases, keep + 1))
+    for index in range(total + 1):
+        time = index * step
+        if index >= total - keep:
+            record[:, index - (total - keep)] = z
+        if index == total:
+            break
+        k1 = slope(time, z)
+        k2 = slope(time + step / 2, z + step / 2 * k1)
+        k3 = slope(time + step / 2, z + step / 2 * k2)
+        k4 = slope(time + step, z + step * k3)
+        z = z + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+
+    time = (np.arange(keep + 1) + total - keep) * step
+    vin = sum(drive[:, [k]] * np.exp(1j * omega * k * time)[None, :] for k in order).real
+    return time, vin, record

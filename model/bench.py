@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import allpass, blocks
+from model import allpass, blocks, cascade
 from model.blocks import TARGETS
 from model.calibration import FREQUENCY, Table, dac_current, independent_draws, search, sigma_bound, yield_pct
 
@@ -32,17 +32,9 @@ def allpass_figures(apf, frequency=FREQUENCY, amplitude=AMPLITUDE):
     at_vin = allpass.source_amplitude_at_vin(amplitude, SOURCE_RESISTANCE, frequency, apf["c"], response)
     time, vin, z = allpass.steady_state(curves, apf["c"], apf["c_total"], frequency, at_vin)
     figures = {"fundamental": allpass.fundamental_phase_deg(time, vin, z, frequency),
-               "gain": allpass.fundamental_gain_db(time, vin, z, frequency),
-               "edge": [], "per_offset_in": [], "per_offset_out": []}
-    step = 1e-3
-    for case in range(curves.cases):
-        edge = allpass.edge_phase_deg(time, vin[case], z[case], frequency)
-        figures["edge"].append(edge)
-        figures["per_offset_in"].append(
-            (allpass.edge_phase_deg(time, vin[case], z[case], frequency, offset_in=step) - edge) / step)
-        figures["per_offset_out"].append(
-            (allpass.edge_phase_deg(time, vin[case], z[case], frequency, offset_out=step) - edge) / step)
-    return {name: np.asarray(value) for name, value in figures.items()}
+               "gain": allpass.fundamental_gain_db(time, vin, z, frequency)}
+    figures.update(allpass.edge_figures(time, vin, z, frequency))
+    return figures
 
 
 def nominal_bias(apf, codes):
@@ -112,6 +104,15 @@ def main():
         figures.update(judge(corner, work, target, apf[target], {temp: held_apf[temp][target] for temp in HELD_TEMPS},
                              detectors[target], strongarm_nominal[target], [offset[target] for offset in strongarm],
                              draws, die))
+
+    # two sections in cascade at each target pair, on streams of their own
+    single = {target: {"code": figures[name("code{}", target)],
+                       "noise_deg": figures[name("decision_noise{}_deg", target)]} for target in TARGETS}
+    cascaded, curves = cascade.run(corner, work, apf, held_apf, detectors, strongarm_nominal, strongarm, draws,
+                                   dac_samples, single, AMPLITUDE, SOURCE_RESISTANCE, SEED, DRAWS)
+    figures.update(cascaded)
+    for file_name, (header, rows) in curves.items():
+        write_csv(work / file_name, header, rows)
 
     # figures that both targets share
     figures["sigma_squarer_skew_deg"] = float(360 * FREQUENCY * sigma_bound(

@@ -178,6 +178,7 @@ def apf_tables(corner, folder, codes, temp=None):
     if np.any(shared["bias"] <= 0):
         raise BlockError("apf block: a bias current is not positive")
     shared["bias_voltage"] = table(folder / f"apf_op_{codes[len(codes) // 2]}.txt", 3)[0, 2]
+    shared["load_conductance"], shared["load_capacitance"] = load_conductance, load_capacitance
 
     tables = {}
     for target, result in targets.items():
@@ -331,3 +332,67 @@ def tracking(corner, folder, code, target, frequencies, amplitudes):
     for amplitude in amplitudes:
         waves[("amplitude", amplitude)] = table(folder / f"amplitude_{amplitude:g}.txt", 3)
     return waves
+
+
+def cascade_admittances(corner, folder, code, temps):
+    """Admittances at 2 MHz from vin and at z of apf_a and apf_b at one code, at each target and temperature.
+
+    Each is returned as the complex current into z per volt, in the sense of apf_tables: gm1 - jwC
+    from vin, gm2 + G* + jw(C + C*) at z, with the deck's 50 fF and without the squarer.
+    """
+    folder = Path(folder)
+    run(corner, "cascade_admittance.sp", folder, {"CODE": str(code), "TEMPS": " ".join(f"{t:g}" for t in temps)})
+    result = {}
+    for temp in temps:
+        result[temp] = {}
+        for target in TARGETS:
+            from_vin = table(folder / f"cascade_vin_{target}_{temp:g}.txt", 5)[0]
+            from_z = table(folder / f"cascade_z_{target}_{temp:g}.txt", 5)[0]
+            if abs(from_vin[0] - 2e6) > 1 or abs(from_z[0] - 2e6) > 1:
+                raise BlockError(f"the admittances of apf_a and apf_b at {temp:g} C are not at 2 MHz")
+            result[temp][target] = {"a": (complex(from_vin[1], from_vin[2]), complex(from_z[1], from_z[2])),
+                                    "b": (complex(from_vin[3], from_vin[4]), complex(from_z[3], from_z[4]))}
+    return result
+
+
+def buffer_transfer(corner, folder, codes, temps, bias_voltage):
+    """phase_buffer from a's z into b's allpass at each of b's codes, target and temperature.
+
+    Returns under each temperature the buffer's output level with its input at vcm, and under each
+    target the transfer vin_b/z_a and the buffer's input admittance at each code.
+    """
+    folder = Path(folder)
+    run(corner, "cascade_buffer.sp", folder, {"CODES": " ".join(str(code) for code in codes),
+                                              "TEMPS": " ".join(f"{t:g}" for t in temps),
+                                              "BIAS": f"{bias_voltage:.6g}"})
+    result = {}
+    for temp in temps:
+        level = table(folder / f"buffer_op_{temp:g}.txt", 3)[0, 1]
+        if abs(level - 1.0) > 0.05:
+            raise BlockError(f"the buffer's output sits at {level:.4g} V at {temp:g} C with its input at vcm")
+        result[temp] = {"level": level}
+        for target in TARGETS:
+            transfer, admittance = [], []
+            for code in codes:
+                values = table(folder / f"buffer_ac_{target}_{temp:g}_{code}.txt", 5)[0]
+                if abs(values[0] - 2e6) > 1:
+                    raise BlockError(f"the buffer's transfer at {temp:g} C is not at 2 MHz")
+                transfer.append(complex(values[1], values[2]))
+                # the source's current flows out of the load, so the load's admittance is its negative
+                admittance.append(-complex(values[3], values[4]))
+            transfer = np.array(transfer)
+            # an operating point that latched the buffer shows as a transfer far from unity
+            gain_db, lag_deg = 20 * np.log10(np.abs(transfer)), -np.angle(transfer, deg=True)
+            if np.any(np.abs(gain_db) > 1) or np.any(np.abs(lag_deg) > 20):
+                raise BlockError(f"the buffer's transfer at {target} degrees and {temp:g} C lies outside 1 dB "
+                                 "and 20 degrees of unity")
+            result[temp][target] = {"code": np.array(codes), "transfer": transfer,
+                                    "admittance": np.array(admittance)}
+    return result
+
+
+def cascade_wave(corner, folder, codes, targets):
+    """Transistor waveforms of vin, a's z and b's z, with each section held at its own code and target."""
+    run(corner, "cascade_tran.sp", folder, {"CODE_A": str(codes[0]), "CODE_B": str(codes[1]),
+                                            "TARGET_A": TARGETS[targets[0]], "TARGET_B": TARGETS[targets[1]]})
+    return table(Path(folder) / "cascade_wave.txt", 4)

@@ -26,6 +26,39 @@ class Table:
         return np.interp(np.log(bias), self.log_bias, self.figures[name])
 
 
+class Grid:
+    """Figures of a cascaded section against its own bias current and that of the section before it.
+
+    Each figure is interpolated bilinearly in the logarithms of both currents,
+        f = (1 - u)(1 - v) f[i, j] + u (1 - v) f[i + 1, j] + (1 - u) v f[i, j + 1] + u v f[i + 1, j + 1],
+    with u and v the fractions of the step in log I, and held at the edges of the grid, as Table
+    holds its ends.
+    """
+
+    def __init__(self, bias_before, bias, **figures):
+        self.log_before = np.log(np.asarray(bias_before, dtype=float))
+        self.log_bias = np.log(np.asarray(bias, dtype=float))
+        if np.any(np.diff(self.log_before) <= 0) or np.any(np.diff(self.log_bias) <= 0):
+            raise ValueError("the bias current does not rise with the code")
+        self.figures = {name: np.asarray(value, dtype=float) for name, value in figures.items()}
+        for name, value in self.figures.items():
+            if value.shape != (self.log_before.size, self.log_bias.size):
+                raise ValueError(f"{name} does not fill the grid of bias currents")
+
+    @staticmethod
+    def _place(grid, value):
+        value = np.clip(np.log(value), grid[0], grid[-1])
+        lower = np.clip(np.searchsorted(grid, value, side="right") - 1, 0, grid.size - 2)
+        return lower, (value - grid[lower]) / (grid[lower + 1] - grid[lower])
+
+    def __call__(self, name, bias_before, bias):
+        row, across = self._place(self.log_before, np.asarray(bias_before, dtype=float))
+        column, down = self._place(self.log_bias, np.asarray(bias, dtype=float))
+        value = self.figures[name]
+        return ((1 - across) * (1 - down) * value[row, column] + across * (1 - down) * value[row + 1, column]
+                + (1 - across) * down * value[row, column + 1] + across * down * value[row + 1, column + 1])
+
+
 def dac_current(code, base, bits):
     """I_B = base + the bit currents that the code turns on (arrays broadcast over draws)."""
     code = np.asarray(code)
@@ -58,6 +91,29 @@ def search(detected, threshold, sense=1, keep_when_high=None):
         code = np.where(keep, trial, code)
         previous = trial
     return code
+
+
+def search_pair(detected_a, threshold_a, detected_b, threshold_b, sense_a=1, sense_b=1):
+    """Two six-step searches clocked together, as the two sections of the cascade calibrate.
+
+    Section A decides as in search. detected_b(trial, previous, trial_a, previous_a) also takes A's
+    trial codes of the same and the previous step, because A's code sets the amplitude and shape of
+    B's input while both search.
+    """
+    first = 1 << (BITS - 1)
+    code_a = np.zeros(np.shape(threshold_a(0)), dtype=int)
+    code_b = np.zeros(np.shape(threshold_b(0)), dtype=int)
+    previous_a = np.full_like(code_a, first)
+    previous_b = np.full_like(code_b, first)
+    for step in range(BITS):
+        weight = first >> step
+        trial_a, trial_b = code_a | weight, code_b | weight
+        high_a = sense_a * (detected_a(trial_a, previous_a) - threshold_a(step)) > 0
+        high_b = sense_b * (detected_b(trial_b, previous_b, trial_a, previous_a) - threshold_b(step)) > 0
+        code_a = np.where(high_a if sense_a < 0 else ~high_a, trial_a, code_a)
+        code_b = np.where(high_b if sense_b < 0 else ~high_b, trial_b, code_b)
+        previous_a, previous_b = trial_a, trial_b
+    return code_a, code_b
 
 
 def chi_square_quantile(probability, freedom):
