@@ -418,6 +418,44 @@ The buffer bench reread its deck at every search step
    DC sources, and the transient is 3 us at a 2 ns step, whose lag agrees with a 1 ns, six-cycle
    run to 0.0003 degree (8 s a run).
 
+A's capacitor paid for half of the cascade's load
+   ``apf_a`` was first drawn with units 0.4 % smaller in area than ``apf``'s, for the 27 fF of the
+   buffer's input at A's ``z``. B's input squarer adds about 32 fF more (58 to 60 fF in all in the
+   model), and the model's draws of A at slow_hot with both sections at 90 degrees reached code 54
+   against 53. Fix: units of 20.92 um, 1.1 % smaller in area, after which A's draws reach code 52
+   there and B's 52 (model at slow_hot, ``signoff sim signoff/bhira_phase.toml model --corner
+   slow_hot``).
+
+The drifts of two held sections add in ``vout_b``
+   With both codes held from calibration while the die moves over -40 to 125 C, each section
+   drifts as one section does (at slow_hot up to about +5 degrees when cooled), and the drifts add
+   in ``vout_b`` against ``vin``: at slow_hot only 1.3 % of the model's draws stay within 180 +/- 5
+   degrees with both at 90, 64.7 % with both at 60, and 18.2 % and 19.8 % with mixed targets,
+   while each section alone stays within its own target +/- 5 degrees in every draw but a few. The
+   PTAT reference cannot hold both at once, as for one section at the crossing ff, 1.62 V, 125 C.
+   ``track`` high on both sections is the remedy, and the held-code rows of ``vout_b`` stand in
+   ``signoff/pending``.
+
+B's code differs from A's by several codes when the targets differ
+   With A at 60 and B at 90 degrees, or the other way round, the sections land 2 to 8 codes apart,
+   as one section does between its two targets (three codes at tt and six at slow_hot), because the
+   seven units give about 1.70 C against the 1.732 C of an exact 60-degree step. The rule that B
+   lands within two codes of A is held for equal targets (rows ``model_multi_9090_code_step`` and
+   ``model_multi_6060_code_step``, and ``multi90_code_difference`` on transistors), and the mixed
+   pairs' difference is recorded.
+
+The model's buffer latched low from a cold operating point
+   The model's deck of the buffer into B's input found an operating point with the buffer's output
+   at 0.047 V at code 0 and 60 degrees at tt. Fix: a ``.nodeset`` of B's input and ``z`` at 1.0 V,
+   and the model stops with an error when the buffer's output is more than 50 mV from ``vcm`` or its
+   transfer lies outside 1 dB or 20 degrees.
+
+``option temp`` with ``reset`` went back to the corner's temperature
+   The model's cascade decks set the temperature and then reset, which restores the header's
+   ``.temp``, so the first runs at -40 C were at 27 C, as the comparison with the held ``apf`` tables
+   showed. Fix: the decks never reset after setting the temperature, and change the code by
+   altering the code sources.
+
 The buffer bench overstated the margin with an ideal source
    The first buffer bench drove the buffer's input from an ideal source, against the rule that
    every bench feeds a block through a real source impedance. A 20 kOhm resistor, the impedance of
