@@ -627,8 +627,10 @@ of the earlier rows are from the schematic of the first release where they were 
        about 27 fF at ``z``, the buffer's input alone, while B's input squarer adds about 29 fF more;
        the model's draws of A at slow_hot reached code 54 against 53.
      - low
-     - The units of ``apf_a`` are 1.1 % smaller in area than ``apf``'s (20.92 um), which pays for both.
-     - ``model_multi_code_high`` (``model``), ``buffer_input_capacitance`` (``buffer``)
+     - The units of ``apf_a`` are 1.1 % smaller in area than ``apf``'s (20.92 um), which pays for both:
+       A's draws at slow_hot with both at 90 degrees then reach code 52, and B's 52 (model).
+     - ``model_multi_9090_code_a_high`` and the other code rows of the cascade (``model``),
+       ``buffer_input_capacitance`` (``buffer``)
    * - R50
      - Ripple on ``vcm`` of the pair not recorded. Four squarers sit on ``vcm``, two of them
        switching at the same instants, and one section has a row of 0.2 mV for it.
@@ -646,8 +648,13 @@ of the earlier rows are from the schematic of the first release where they were 
        their directions checked against the netlist and the RTL.
      - the datasheet's pin tables (``scripts/datasheet.py`` checks them)
    * - R52
-     - The buffer bench drives the buffer's input from an ideal source, not from A's ``z``.
+     - The buffer bench drove the buffer's input from an ideal source, not from A's ``z``, against the
+       rule that every bench feeds a block through a real source impedance.
      - low
-     - Kept: the lag on the bench agrees with the lag of the whole reference at fixed codes within
-       0.02 degree (1.966 against 1.977 at tt, 2.19 against 2.17 at slow_cold).
+     - The bench drives the buffer from ``apf_a`` on its own DAC, with ``vin`` through 1 kOhm and
+       ``z`` loaded as in the reference. A 20 kOhm resistor, A's ``z`` near DC, was tried first and
+       cut the margin to 55.4 degrees at fast_cold, because at the loop's crossover A's ``z`` is near
+       the 1 kOhm of ``vin``'s source through C (design notes). With ``apf_a`` the lag at tt is 1.97
+       degrees and the margin 74.3 degrees at tt and 66.2 at fast_cold, and the THD row counts only
+       what the buffer adds beyond A's own harmonics.
      - ``buffer``

@@ -76,6 +76,25 @@ def source_amplitude_at_vin(source_amplitude, resistance, frequency, c, response
     return source_amplitude / np.abs(1 + s * resistance * np.asarray(c) * (1 - np.asarray(response)))
 
 
+def _last_two_cycles(slope, z, step, cycles, steps_per_cycle):
+    """Fourth-order Runge-Kutta of dz/dt = slope(t, z) from rest over `cycles` periods; the last two are kept."""
+    keep = 2 * steps_per_cycle
+    total = cycles * steps_per_cycle
+    record = np.empty((z.shape[0], keep + 1))
+    for index in range(total + 1):
+        time = index * step
+        if index >= total - keep:
+            record[:, index - (total - keep)] = z
+        if index == total:
+            break
+        k1 = slope(time, z)
+        k2 = slope(time + step / 2, z + step / 2 * k1)
+        k3 = slope(time + step / 2, z + step / 2 * k2)
+        k4 = slope(time + step, z + step * k3)
+        z = z + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return (np.arange(keep + 1) + total - keep) * step, record
+
+
 def steady_state(curves, c, c_total, frequency, amplitude, cycles=8, steps_per_cycle=800):
     """Last two cycles of vin = vcm + A sin(wt) and of z, each as [case, time].
 
@@ -92,23 +111,7 @@ def steady_state(curves, c, c_total, frequency, amplitude, cycles=8, steps_per_c
         dvin = amplitude * omega * np.cos(omega * time)
         return (c * dvin - curves.sink(vin, z)) / c_total
 
-    z = curves.rest()
-    keep = 2 * steps_per_cycle
-    total = cycles * steps_per_cycle
-    record = np.empty((curves.cases, keep + 1))
-    for index in range(total + 1):
-        time = index * step
-        if index >= total - keep:
-            record[:, index - (total - keep)] = z
-        if index == total:
-            break
-        k1 = slope(time, z)
-        k2 = slope(time + step / 2, z + step / 2 * k1)
-        k3 = slope(time + step / 2, z + step / 2 * k2)
-        k4 = slope(time + step, z + step * k3)
-        z = z + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-
-    time = (np.arange(keep + 1) + total - keep) * step
+    time, record = _last_two_cycles(slope, curves.rest(), step, cycles, steps_per_cycle)
     return time, VCM + amplitude[:, None] * np.sin(omega * time)[None, :], record
 
 
@@ -203,22 +206,6 @@ def driven_steady_state(curves, c, c_total, frequency, drive, cycles=8, steps_pe
         vin, dvin = source(time)
         return (c * dvin - curves.sink(vin, z)) / c_total
 
-    z = curves.rest()
-    keep = 2 * steps_per_cycle
-    total = cycles * steps_per_cycle
-    record = np.empty((curves.cases, keep + 1))
-    for index in range(total + 1):
-        time = index * step
-        if index >= total - keep:
-            record[:, index - (total - keep)] = z
-        if index == total:
-            break
-        k1 = slope(time, z)
-        k2 = slope(time + step / 2, z + step / 2 * k1)
-        k3 = slope(time + step / 2, z + step / 2 * k2)
-        k4 = slope(time + step, z + step * k3)
-        z = z + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-
-    time = (np.arange(keep + 1) + total - keep) * step
+    time, record = _last_two_cycles(slope, curves.rest(), step, cycles, steps_per_cycle)
     vin = sum(drive[:, [k]] * np.exp(1j * omega * k * time)[None, :] for k in order).real
     return time, vin, record
