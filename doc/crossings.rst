@@ -308,3 +308,109 @@ At fast_hot_low the 60-degree search lands on code 8, one code below the 90-degr
 (code 9), because the seven units give about 1.70 C rather than 1.732 C. That is 6 codes above
 code 2 against 8 to spare, and it adds to ``crossing_range_spare`` in ``signoff/pending``. The
 lowest overdrive of the series switch at the ``vin`` trough is at slow_cold.
+
+The multiphase reference
+------------------------
+
+The buffer between the sections and the multiphase reference at held codes were run once at the
+crossings with the same command form,
+``signoff sim crossings/crossings.toml buffer --corner CROSSING -j 1 --out build/crossings/buffer_CROSSING``
+and the same for ``held_multi`` (``apf``, ``apf_a`` and ``apf_b`` extracted, the buffer and the
+other cells on the schematic), and ``make crossings`` now runs both benches there. The buffer bench
+drives the buffer from ``apf_a`` with ``vin`` through 1 kOhm and loads it with ``apf_b``; its
+offset row takes eight mismatch samples at the crossing. ``held_multi`` sets both sections to 90
+degrees at the codes of its own AC search and adds the fast and cold case at low supply
+(fast_cold_low), where one section's THD is highest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 12 12 12 12 12
+
+   * - figure
+     - limit
+     - slow_cold
+     - fast_hot_low
+     - slow_passives_low
+     - fast_passives_high
+     - fast_cold_low
+   * - buffer lag into B's input at 90 degrees, degrees
+     - at most 3, within 1.470 to 2.470
+     - 2.196
+     - 1.945
+     - 1.705
+     - 2.369
+     - not run
+   * - buffer lag at 60 degrees, degrees
+     - at most 3, within 1.522 to 2.522
+     - 2.254
+     - 1.981
+     - 1.742
+     - 2.440
+     - not run
+   * - buffer output impedance at 2 MHz, Ohm
+     - at most 150
+     - 68.4
+     - 102.6
+     - 71.9
+     - 77.1
+     - not run
+   * - phase margin of the buffer's loop, the worse target, degrees
+     - at least 60
+     - 81.2
+     - 66.9
+     - 65.8
+     - 82.3
+     - not run
+   * - THD that the buffer adds at 150 mV, %
+     - at most 0.3
+     - 0.057
+     - 0.041
+     - 0.036
+     - 0.059
+     - not run
+   * - buffer input offset, sigma of 8 samples, mV
+     - at most 5
+     - 1.16
+     - 1.07
+     - 1.12
+     - 1.12
+     - not run
+   * - buffer supply current with the signal, uA
+     - at most 60 at tt (recorded here)
+     - 39.9
+     - 53.0
+     - 57.6
+     - 36.6
+     - not run
+   * - PSRR of ``vout_b`` at 1 MHz, dB
+     - at least 26
+     - 45.5
+     - 41.1
+     - 51.0
+     - 43.4
+     - 45.2
+   * - THD of ``vout_b`` at 150 mV, %
+     - at most 3
+     - 0.74
+     - 0.80
+     - 0.74
+     - 0.76
+     - 2.50
+   * - THD of ``vout_a`` at 150 mV, %
+     - recorded
+     - 0.64
+     - 0.71
+     - 0.65
+     - 0.64
+     - 2.01
+   * - codes of A and B from the AC search
+     - recorded
+     - 32, 33
+     - 7, 7
+     - 7, 7
+     - 30, 31
+     - 7, 7
+
+Every row of both benches is met at every crossing. The highest THD of ``vout_b`` is 2.50 % at ff,
+1.62 V and -40 C with res and cap low, where one section read 2.02 % in its cal run of release 4: the second harmonic of the
+two sections adds.

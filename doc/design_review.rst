@@ -611,7 +611,7 @@ of the earlier rows are from the schematic of the first release where they were 
      - medium
      - A held-code bench of the pair at every corner, both at 90 degrees at the codes of its own AC
        search, with THD of both outputs and PSRR of ``vout_b``: ``vout_b`` reads 2.25 % at fast_cold
-       and 2.42 % at the crossing ff, 1.62 V, -40 C with res and cap low, against 3 %.
+       and 2.50 % at the crossing ff, 1.62 V, -40 C with res and cap low, against 3 %.
      - ``multi_held_thd_b``, ``multi_psrr`` (``held_multi``), and the crossing runs (doc/crossings.rst)
    * - R48
      - No tolerance on ``iref``. At slow_hot each 1 % of I_B is about 2.4 codes, so an ``iref`` pin
