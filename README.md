@@ -458,11 +458,12 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 
 | command | what it does |
 |---|---|
-| `make` | builds the co-simulation library of the search logic and the `apf` layout (build/layout) from source |
-| `make layout` | draws `apf` with Magic into build/layout/apf.gds |
+| `make` | builds the co-simulation libraries of the search logic of one section and of the pair, and the layouts of `apf`, `apf_a` and `apf_b` (build/layout) from source |
+| `make layout` | draws `apf`, `apf_a` and `apf_b` with Magic into build/layout (one script, the unit sizes read from each schematic) |
 | `make layout-png` | redraws doc/apf_layout.png from the GDS |
 | `make cal` | runs the whole circuit at typical and prints the phase before and after calibration (installs the Python packages of `requirements.txt` first where one is missing, as `make test` does) |
-| `make crossings` | runs each block's shortest bench at the crossings of the ranges, cal runs at fast and hot and at fast and cold at low supply, cal60 runs at fast and hot at low supply and at slow and cold, and the model at fast and hot, outside CI (doc/crossings.rst) |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges (the buffer and the multiphase reference at held codes among them), cal runs at fast and hot and at fast and cold at low supply, cal60 runs at fast and hot at low supply and at slow and cold, and the model at fast and hot, outside CI (doc/crossings.rst) |
+| `make multiphase-corners` | calibrates the multiphase reference at every corner and target pair that CI does not run (14 runs, about an hour on 4 cores), judges each run against its own targets with `scripts/multiphase_corners.py` and prints the table that doc/crossings.rst records |
 | `make model` | runs the model bench at the four corners into build/model and prints its figures at both targets |
 | `make flow` | takes `bhira_sar` through the OpenROAD flow into build/flow and prints its violations, slacks, area and cell count |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last `signoff run` of both configurations in build/signoff |
