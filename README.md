@@ -1,8 +1,13 @@
 # bhira-phase
 
-bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130 that holds 90 degrees, or 60 degrees with its input `target` high, at 2.000 MHz. It makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor, and at 60 degrees the first half of a reference for three receive coils at 120 degrees. One voltage differencing transconductance amplifier (VDTA) and a MIM capacitor of about 3.9 pF (6.6 pF at 60 degrees) form the allpass V0/Vin = (sC - gm1)/(sC + gm2), which gives 90 degrees where gm = 2 pi f C and 60 degrees where gm = 2 pi f C tan(30 degrees). At start-up a successive-approximation search sets the bias current of both transconductors through a 6-bit current DAC until a phase detector reads the target.
+bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130 that holds 90 degrees, or 60 degrees with its input `target` high, at 2.000 MHz. It makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor. One voltage differencing transconductance amplifier (VDTA) and a MIM capacitor of about 3.9 pF (6.6 pF at 60 degrees) form the allpass V0/Vin = (sC - gm1)/(sC + gm2), which gives 90 degrees where gm = 2 pi f C and 60 degrees where gm = 2 pi f C tan(30 degrees). At start-up a successive-approximation search sets the bias current of both transconductors through a 6-bit current DAC until a phase detector reads the target.
 
-This is release 4. Every block exists on transistors, the whole circuit calibrates to either target at every corner with the search logic co-simulated (over eight mismatch samples on transistors at 90 degrees, and over 1000 draws in the model at both), and the VDTA with its capacitor and its switched capacitor units (`apf`) is drawn in Magic and signed off on its own: every bench of the whole circuit simulates the extracted `apf`. A Python model of errors and noise, built from block simulations at each corner, judges the calibrated phase at both targets over 1000 mismatch draws and agrees with the transistors, the search logic decides only while the input is present and goes through the OpenROAD flow, and the datasheet (`doc/datasheet.md`) is generated from the sign-off run. With the input `track` high the detector keeps running after calibration and the code follows the phase as the die temperature moves. The calibration testbenches run about twice as fast as in release 3 with the same codes and figures, and the whole of CI on a clean clone, with the 60-degree runs in it, took 162.1 CPU-minutes and 24.2 minutes on 8 cores for commit 72c1a23, but 205.7 CPU-minutes and 30.3 minutes in an earlier run of the same benches, over the budget of 200 and 30 (Building and testing, below).
+It comes as two products:
+
+- **One section** (`bhira_phase` with the search logic `bhira_sar`): the quadrature reference, or a 60-degree output.
+- **The multiphase reference** (`bhira_multiphase` with `bhira_multi_sar`): two whole sections in cascade from one input, with a unity-gain buffer between them. Each section calibrates to 90 or 60 degrees on its own, so the outputs give 0, 90 and 180 degrees, 0, 60 and 120 degrees (three receive coils at 120 degrees take the 60-degree output inverted as their third phase), or the mixed sets, from one input and one `clk` and `en`.
+
+This is release 5. Every block exists on transistors, and the allpass cells (`apf`, and `apf_a` and `apf_b` of the two sections) are drawn in Magic and signed off on their own, so every bench simulates them from their extracted layouts. One section calibrates to either target at every corner with the search logic co-simulated, over eight mismatch samples on transistors at 90 degrees, and over 1000 draws in the model at both. The multiphase reference calibrates on transistors with both searches co-simulated, with A at 60 and B at 90 degrees at tt and both at 90 at slow_hot in CI, and at every other corner and target pair through `make multiphase-corners` (doc/crossings.rst); its model judges every corner and target pair over 1000 draws of each section. A Python model of errors and noise, built from block simulations at each corner, agrees with the transistors; the search logic decides only while the input is present and goes through the OpenROAD flow; and the datasheet (`doc/datasheet.md`) is generated from the sign-off run. With the input `track` high the detector keeps running after calibration and the code follows the phase as the die temperature moves, which the multiphase reference needs where its die can move far after start-up (Multiphase reference, below).
 
 ### At a glance
 
@@ -136,6 +141,8 @@ The detector compares the XNOR of the squared signals at 60 degrees (`sense` hig
 A's output is the high-impedance node `z` (about 20 kOhm), and B's allpass input is a floating 3.6 pF capacitor whose far plate swings in quadrature, so the buffer is a two-stage amplifier in unity feedback with a low output impedance at 2 MHz. Its input pair is nfet_01v8_lvt in weak inversion, biased from a PMOS copy of A's reference node (nine units of the DAC diode, gates on `iref_a`, so no DC is drawn from the pin), so its gm follows the PTAT current and the loop's crossover, near 60 MHz, holds over temperature. The output stage is a PMOS driver and an NMOS sink whose gate is coupled to the first stage through 0.52 pF, so both give gm at 2 MHz, with Miller compensation of 0.30 pF and a 10 kOhm nulling resistor. A zero-volt source in the feedback path is where the buffer bench breaks the loop to read its margin.
 
 B's capacitor units are smaller than A's (20.60 um for the fixed units and 20.45 um for the switched ones, against 21.04 and 21.05 um in `apf`), near tan(T/2)/tan((T + L)/2) for a lag of about 2 degrees with the edge capacitance that does not scale with area, so that B lands near A's code. A's units are 21.00 and 21.01 um, 0.4 % smaller in area than `apf`'s, which pays for the 27 fF of the buffer's input at A's `z` (buffer bench); B's input squarer adds about 29 fF more. `apf_a` and `apf_b` are written from `apf` by `scripts/gen_apf_cells.py`, which also writes the two sections from `bhira_phase`, and `layout/apf.tcl` draws all three cells, reading the unit sizes from each schematic.
+
+Each section drifts at a held code as one section does, and in `vout_b` against `vin` the two drifts add. With both codes held while the die moves over -40 to 125 C after calibration, the model keeps every section within its own target +/- 5 degrees in all but a few draws, but `vout_b` against `vin` leaves the sum of the targets +/- 5 degrees at slow_hot and fast_cold in most draws (model rows `model_multi_<AB>_held_yield_b`, which stand in `signoff/pending` with their figures). Where the die can move far after start-up, the multiphase reference runs with `track` high, so that each section follows its own phase, or is calibrated again by taking `en` low and high.
 
 ### Reference current and drift
 
