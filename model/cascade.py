@@ -94,7 +94,7 @@ def decisions(die, detector, strongarm_nominal, strongarm, noise_deg, supply, ge
     ripple = generator.uniform(-0.5, 0.5, count) * detector["ripple_v"] / abs(slope)
     noise = generator.standard_normal((6, count)) * noise_deg
     threshold = detector["trip_deg"] + ratio_shift + strongarm_shift + ripple
-    return {"threshold": lambda step: threshold + noise[step],
+    return {"threshold": lambda step: threshold + noise[step], "trip": threshold,
             "offset_in": die["offset_in"] - die["offset_in"].mean(),
             "offset_out": die["offset_out"] - die["offset_out"].mean(),
             "skew_deg": 360 * FREQUENCY * (die["skew"] - die["skew"].mean())}
@@ -148,6 +148,12 @@ def driven_waves(jobs):
     return time, waves
 
 
+def driven_job(section, rows, columns):
+    """B's waves of a pair at one temperature, driven by a's z at the cases `rows`, at b's cases `columns`."""
+    return {"table": section["b"], "rows": rows, "columns": columns, "harmonics": section["harmonics"][rows],
+            "gain": section["gain"], "lag": section["lag"], "level": section["level"]}
+
+
 def worst(phases, target):
     phases = np.asarray(phases).flatten()
     return float(phases[np.argmax(np.abs(phases - target))])
@@ -187,7 +193,7 @@ def build_sections(tables_at, admittance, link, single):
     return sections
 
 
-def add_input_waves(sections, corner_temp, amplitude, resistance):
+def add_input_waves(sections, amplitude, resistance):
     """A's waves at every code, pair and temperature in one integration, and a's table of each."""
     keys = list(sections)
     time, waves = input_waves([sections[key]["a"] for key in keys], amplitude, resistance)
@@ -196,8 +202,7 @@ def add_input_waves(sections, corner_temp, amplitude, resistance):
         section["z"] = z
         section["harmonics"] = allpass.harmonics(time, z, FREQUENCY, HARMONICS)
         figures = {"fundamental": allpass.fundamental_phase_deg(time, vin, z, FREQUENCY)}
-        if key[1] == corner_temp:
-            figures.update(allpass.edge_figures(time, vin, z, FREQUENCY))
+        figures.update(allpass.edge_figures(time, vin, z, FREQUENCY))
         section["table_a"] = Table(section["a"]["bias"], **figures)
     return time
 
@@ -279,17 +284,15 @@ def calibrate_pair(pair, section, bias, detectors, strongarm_nominal, strongarm,
     codes = search_pair(detected_a, rule_a["threshold"], detected_b, rule_b["threshold"], sense_a, sense_b)
     at_a, at_b = drawn_a[rows, codes[0]], drawn_b[rows, codes[1]]
     return {"code_a": code_a, "code_b": code_b, "phase_a": float(table_a("fundamental", bias[code_a])),
-            "phase_ba": float(grid("fundamental", bias[code_a], bias[code_b])), "dies": dies, "codes": codes,
-            "phases": (table_a("fundamental", at_a), grid("fundamental", at_a, at_b)), "held": {}}
+            "phase_ba": float(grid("fundamental", bias[code_a], bias[code_b])), "dies": dies, "rules": rules,
+            "codes": codes, "phases": (table_a("fundamental", at_a), grid("fundamental", at_a, at_b)), "held": {},
+            "tracked": {}}
 
 
-def add_held(sections, results, corner_temp, time):
-    """Phases of both sections with their codes held at each other temperature, iref and the buffer following it.
-
-    B's waves are integrated only over the tabulated codes of a and b that the held codes span.
-    """
+def held_plans(sections, results, corner_temp):
+    """The tabulated codes of a and b that the held codes span at each other temperature, and B's waves there."""
     codes = np.arange(64)
-    held_jobs = []
+    plans = []
     for (pair, temp), held in sections.items():
         if temp == corner_temp:
             continue
@@ -300,18 +303,23 @@ def add_held(sections, results, corner_temp, time):
         held_b = bias[result["codes"][1]] * result["dies"][1]["relative"][rows, result["codes"][1]]
         above = np.union1d(bracket(held["a"]["bias"], held_a), bracket(held["a"]["bias"], bias[[result["code_a"]]]))
         across = bracket(held["b"]["bias"], np.concatenate([held_b, bias[[result["code_b"]]]]))
-        held_jobs.append((pair, temp, above, across, held_a, held_b, bias))
+        plans.append({"pair": pair, "temp": temp, "above": above, "across": across, "held_a": held_a,
+                      "held_b": held_b, "bias": bias, "job": driven_job(held, above, across)})
+    return plans
 
-    jobs = [{"table": sections[pair, temp]["b"], "rows": above, "columns": across,
-             "harmonics": sections[pair, temp]["harmonics"][above], "gain": sections[pair, temp]["gain"],
-             "lag": sections[pair, temp]["lag"], "level": sections[pair, temp]["level"]}
-            for pair, temp, above, across, _, _, _ in held_jobs]
-    _, waves = driven_waves(jobs)
-    for (pair, temp, above, across, held_a, held_b, bias), z_b in zip(held_jobs, waves):
+
+def add_held(sections, results, plans, time):
+    """Phases of both sections with their codes held at each other temperature, iref and the buffer following it.
+
+    B's waves are integrated only over the tabulated codes of a and b that the held codes span.
+    """
+    for plan in plans:
+        pair, temp, above, across = plan["pair"], plan["temp"], plan["above"], plan["across"]
+        held_a, held_b, bias = plan["held_a"], plan["held_b"], plan["bias"]
         held = sections[pair, temp]
         reference = np.repeat(held["z"][above], len(across), axis=0)
-        fundamental = allpass.fundamental_phase_deg(time, reference, z_b.reshape(len(above) * len(across), -1),
-                                                    FREQUENCY).reshape(len(above), len(across))
+        z_b = plan["waves"].reshape(len(above) * len(across), -1)
+        fundamental = allpass.fundamental_phase_deg(time, reference, z_b, FREQUENCY).reshape(len(above), len(across))
         grid = Grid(held["a"]["bias"][above], held["b"]["bias"][across], fundamental=fundamental)
         result = results[pair]
         code_a, code_b = result["code_a"], result["code_b"]
@@ -320,6 +328,97 @@ def add_held(sections, results, corner_temp, time):
             "nominal_a": float(held["table_a"]("fundamental", bias[code_a])),
             "nominal_ba": float(grid("fundamental", bias[code_a], bias[code_b])),
             "lag": float(held["buffer"]("lag", bias[code_b])), "gain": float(held["buffer"]("gain", bias[code_b]))}
+
+
+def resting_codes(below):
+    """With track high, the highest code that reads below the trip point, and the code above it.
+
+    below[draw, code] tells whether the detected phase at that code reads below the draw's trip
+    point. The code rests on the highest such code (0 if none) and probes the one above (at most 63).
+    """
+    below = np.asarray(below, dtype=bool)
+    settled = np.where(below.any(axis=1), below.shape[1] - 1 - np.argmax(below[:, ::-1], axis=1), 0)
+    return settled, np.minimum(settled + 1, below.shape[1] - 1)
+
+
+def detected_phase(figure, offsets, *bias):
+    """Edge phase that a section's detector reads at rest, with each draw's squarer offsets and skew.
+
+    figure is the section's Table or Grid, and every bias array has one row per draw.
+    """
+    return (figure("edge", *bias) + figure("per_offset_in", *bias) * offsets["offset_in"][:, None]
+            + figure("per_offset_out", *bias) * offsets["offset_out"][:, None] - offsets["skew_deg"][:, None])
+
+
+def tracked_phases(phase_a, phase_ba):
+    """Phases of a, ba and b over the states that the pair can show with both sections tracking.
+
+    phase_a[i] is A's phase at its resting (i = 0) or probed (i = 1) code, and phase_ba[i][j] is B's
+    phase against A's z with A at code i and B at its resting or probed code j. Each section probes on
+    its own schedule, so all four combinations occur, and vout_b against vin is the sum of the two.
+    """
+    a = np.vstack(phase_a)
+    ba = np.vstack([phase_ba[i][j] for i in range(2) for j in range(2)])
+    b = np.vstack([phase_a[i] + phase_ba[i][j] for i in range(2) for j in range(2)])
+    return {"a": a, "ba": ba, "b": b}
+
+
+def tracked_plans(sections, results, corner_temp):
+    """A's resting and probed codes with track high at each temperature, and the cases of B's waves they need.
+
+    At the corner the grid of add_grids serves B. At the other temperatures B's waves are integrated
+    over the cases of a that span A's resting and probed codes and over all the tabulated codes of b.
+    """
+    codes = np.arange(64)
+    plans = []
+    for (pair, temp), section in sections.items():
+        result = results[pair]
+        rule_a = result["rules"][0]
+        drawn_a = np.interp(codes, section["a"]["code"], section["a"]["bias"])[None, :] * result["dies"][0]["relative"]
+        rows = np.arange(len(drawn_a))
+        resting_a = resting_codes(detected_phase(section["table_a"], rule_a, drawn_a) <= rule_a["trip"][:, None])
+        at_a = [drawn_a[rows, code] for code in resting_a]
+        plan = {"pair": pair, "temp": temp, "at_a": at_a, "job": None}
+        if temp != corner_temp:
+            plan["above"] = bracket(section["a"]["bias"], np.concatenate(at_a), spare=0)
+            plan["job"] = driven_job(section, plan["above"], np.arange(len(section["b"]["code"])))
+        plans.append(plan)
+    return plans
+
+
+def add_tracked(sections, results, plans, time):
+    """Phases of both sections with track high at each temperature, at their resting and probed codes.
+
+    A rests on the highest code whose edge phase against vin, with A's squarer offsets and skew,
+    reads below A's trip point and ripple, and probes the code above. B's detector compares A's z
+    with B's z, so B rests on the highest code whose edge phase against A's z reads below B's trip
+    point, with A at its resting code and the buffer's lag at the temperature, and probes the code
+    above.
+    """
+    codes = np.arange(64)
+    for plan in plans:
+        pair, temp, at_a = plan["pair"], plan["temp"], plan["at_a"]
+        section = sections[pair, temp]
+        result = results[pair]
+        rule_b = result["rules"][1]
+        if plan["job"] is None:
+            grid = section["grid"]
+        else:
+            above = plan["above"]
+            columns = plan["waves"].shape[1]
+            reference = np.repeat(section["z"][above], columns, axis=0)
+            flat = plan["waves"].reshape(len(above) * columns, -1)
+            figures = {"fundamental": allpass.fundamental_phase_deg(time, reference, flat, FREQUENCY)}
+            figures.update(allpass.edge_figures(time, reference, flat, FREQUENCY))
+            grid = Grid(section["a"]["bias"][above], section["b"]["bias"],
+                        **{name: value.reshape(len(above), columns) for name, value in figures.items()})
+        drawn_b = np.interp(codes, section["b"]["code"], section["b"]["bias"])[None, :] * result["dies"][1]["relative"]
+        rows = np.arange(len(drawn_b))
+        resting_b = resting_codes(detected_phase(grid, rule_b, at_a[0][:, None], drawn_b) <= rule_b["trip"][:, None])
+        at_b = [drawn_b[rows, code] for code in resting_b]
+        result["tracked"][temp] = tracked_phases(
+            [section["table_a"]("fundamental", bias) for bias in at_a],
+            [[grid("fundamental", bias_a, bias_b) for bias_b in at_b] for bias_a in at_a])
 
 
 def report(pair, result, section, bias, corner_temp, held_temps):
@@ -353,6 +452,12 @@ def report(pair, result, section, bias, corner_temp, held_temps):
         figures[prefix + f"held_yield_{part}_pct"] = yield_pct(held[part], target - 5, target + 5)
         figures[prefix + f"held_yield_{part}_stretch_pct"] = yield_pct(held[part], target - 2, target + 2)
         figures[prefix + f"held_worst_{part}_deg"] = worst(held[part], target)
+    for part in ("a", "ba", "b"):
+        target = targets[part]
+        tracked = np.vstack([phases[part] for phases in result["tracked"].values()])
+        figures[prefix + f"tracked_yield_{part}_pct"] = yield_pct(tracked, target - 5, target + 5)
+        figures[prefix + f"tracked_yield_{part}_stretch_pct"] = yield_pct(tracked, target - 2, target + 2)
+        figures[prefix + f"tracked_worst_{part}_deg"] = worst(tracked, target)
     figures[prefix + "lag_deg"] = float(section["buffer"]("lag", bias[result["code_b"]]))
     figures[prefix + "buffer_gain_db"] = float(20 * np.log10(section["buffer"]("gain", bias[result["code_b"]])))
     figures[prefix + "c_a_pf"] = float(np.interp(result["code_a"], section["a"]["code"], section["a"]["c"]) * 1e12)
@@ -403,7 +508,7 @@ def run(corner, work, apf, held_apf, detectors, strongarm_nominal, strongarm, mi
     admittance = blocks.cascade_admittances(corner, work / "cascade", REFERENCE_CODE, temps)
     link = blocks.buffer_transfer(corner, work / "cascade_buffer", BUFFER_CODES, temps, apf[90]["bias_voltage"])
     sections = build_sections(tables_at, admittance, link, single)
-    time = add_input_waves(sections, corner.temp, amplitude, resistance)
+    time = add_input_waves(sections, amplitude, resistance)
     add_grids(sections, corner.temp, time)
 
     results = {}
@@ -411,7 +516,15 @@ def run(corner, work, apf, held_apf, detectors, strongarm_nominal, strongarm, mi
         bias = np.interp(np.arange(64), apf[pair[0]]["code"], apf[pair[0]]["bias"])
         results[pair] = calibrate_pair(pair, sections[pair, corner.temp], bias, detectors, strongarm_nominal,
                                        strongarm, mismatch, dac_samples, single, corner.vdd, seed, count)
-    add_held(sections, results, corner.temp, time)
+    held = held_plans(sections, results, corner.temp)
+    tracked = tracked_plans(sections, results, corner.temp)
+    # one integration for both, since each carries about a second of fixed cost
+    driven = [plan for plan in held + tracked if plan["job"] is not None]
+    _, waves = driven_waves([plan["job"] for plan in driven])
+    for plan, z_b in zip(driven, waves):
+        plan["waves"] = z_b
+    add_held(sections, results, held, time)
+    add_tracked(sections, results, tracked, time)
 
     figures, curves = {}, {}
     if corner.name == "tt":

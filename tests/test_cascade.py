@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import allpass, cascade
-from model.calibration import Grid, search, search_pair
+from model.calibration import Grid, Table, search, search_pair, yield_pct
 
 C = 4e-12
 FREQUENCY = 2e6
@@ -150,6 +150,17 @@ def test_decisions_move_the_trip_point_by_divider_and_strongarm_against_the_slop
     assert rules["skew_deg"] == pytest.approx(360 * FREQUENCY * np.array([-1e-10, 1e-10]))
 
 
+def test_decisions_trip_point_is_the_threshold_without_noise():
+    die = {"ratio": np.array([0.5, 0.502, 0.501]), "strongarm": np.array([0.001, 0.003, 0.002]),
+           "offset_in": np.zeros(3), "offset_out": np.zeros(3), "skew": np.zeros(3)}
+    detector = {"slope_v_per_deg": -0.01, "trip_deg": 60.2, "ripple_v": 0.002}
+    quiet = cascade.decisions(die, detector, 0.0, [0.002], 0.0, 1.8, np.random.default_rng(5))
+    noisy = cascade.decisions(die, detector, 0.0, [0.002], 0.1, 1.8, np.random.default_rng(5))
+    assert quiet["trip"] == pytest.approx(quiet["threshold"](0), abs=0)
+    assert noisy["trip"] == pytest.approx(quiet["trip"], abs=0)
+    assert not np.allclose(noisy["threshold"](2), noisy["trip"])
+
+
 def test_b_scaled_for_the_buffer_lag_reads_its_target_against_a():
     # a at 90 degrees, the buffer lags 3 degrees, and b's gm makes 93 degrees, so b's z leads a's by 90
     lag = 3.0
@@ -161,3 +172,52 @@ def test_b_scaled_for_the_buffer_lag_reads_its_target_against_a():
     assert allpass.fundamental_phase_deg(time, z_a, z_b, FREQUENCY)[0] == pytest.approx(90, abs=0.01)
     assert allpass.edge_phase_deg(time, z_a[0], z_b[0], FREQUENCY) == pytest.approx(90, abs=0.05)
     assert allpass.fundamental_phase_deg(time, vin, z_b, FREQUENCY)[0] == pytest.approx(180, abs=0.02)
+
+
+def test_resting_code_is_the_highest_that_reads_below_and_the_probe_is_the_one_above():
+    below = np.zeros((4, 64), dtype=bool)
+    below[0, :23] = True
+    below[1, :] = True
+    below[3, [5, 6, 40]] = True
+    settled, probe = cascade.resting_codes(below)
+    assert list(settled) == [22, 63, 0, 40]
+    assert list(probe) == [23, 63, 1, 41]
+
+
+def test_detected_phase_adds_the_squarer_offsets_and_removes_the_skew():
+    bias = np.array([1e-6, 2e-6, 4e-6])
+    table = Table(bias, edge=[80.0, 90.0, 100.0], per_offset_in=[1.0, 2.0, 3.0], per_offset_out=[-1.0, -1.0, -1.0])
+    offsets = {"offset_in": np.array([0.0, 0.01]), "offset_out": np.array([0.0, 0.02]),
+               "skew_deg": np.array([0.0, 0.3])}
+    drawn = np.array([[1e-6, 2e-6], [2e-6, 4e-6]])
+    phase = cascade.detected_phase(table, offsets, drawn)
+    assert phase == pytest.approx(np.array([[80.0, 90.0], [90.0 + 0.02 - 0.02 - 0.3, 100.0 + 0.03 - 0.02 - 0.3]]))
+
+    rows, columns = np.meshgrid(np.log(bias), np.log(bias), indexing="ij")
+    grid = Grid(bias, bias, edge=5 * rows + 10 * columns, per_offset_in=np.ones((3, 3)),
+                per_offset_out=np.zeros((3, 3)))
+    phase = cascade.detected_phase(grid, offsets, np.array([[2e-6], [4e-6]]), drawn)
+    expected = 5 * np.log([[2e-6], [4e-6]]) + 10 * np.log(drawn) + np.array([[0.0], [0.01 - 0.3]])
+    assert phase == pytest.approx(expected)
+
+
+def test_tracked_phases_cover_every_state_of_the_two_sections_and_b_is_their_sum():
+    phase_a = [np.array([90.0, 91.0]), np.array([90.6, 91.6])]
+    phase_ba = [[np.array([89.5, 90.0]), np.array([90.2, 90.7])],
+                [np.array([89.4, 89.9]), np.array([90.1, 90.6])]]
+    tracked = cascade.tracked_phases(phase_a, phase_ba)
+    assert tracked["a"].shape == (2, 2) and tracked["ba"].shape == (4, 2) and tracked["b"].shape == (4, 2)
+    assert tracked["b"][:, 0] == pytest.approx([179.5, 180.2, 180.0, 180.7])
+    assert tracked["b"][:, 1] == pytest.approx([181.0, 181.7, 181.5, 182.2])
+    # the second draw leaves 180 +/- 2 only with both sections probing
+    assert yield_pct(tracked["b"], 178, 182) == 50.0
+    assert yield_pct(tracked["b"][:3], 178, 182) == 100.0
+
+
+def test_driven_job_drives_b_with_the_harmonics_of_a_at_its_rows():
+    section = {"b": {"code": np.arange(3)}, "harmonics": np.arange(12.0).reshape(4, 3), "gain": np.ones(3),
+               "lag": np.full(3, 2.0), "level": 1.0}
+    job = cascade.driven_job(section, np.array([1, 3]), np.array([0, 2]))
+    assert job["harmonics"] == pytest.approx(np.array([[3.0, 4.0, 5.0], [9.0, 10.0, 11.0]]))
+    assert job["table"] is section["b"]
+    assert list(job["columns"]) == [0, 2] and job["level"] == 1.0
