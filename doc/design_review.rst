@@ -524,8 +524,16 @@ of the earlier rows are from the schematic of the first release where they were 
        difference is not the units' share alone, which was not separated further. The switched
        units give about 1.70 C, so a 60-degree landing needs about 2.4 % less gm than a 90-degree
        one, and the model's draws at slow_hot reach code 52 at 90 degrees and 48 at 60.
+       For the multiphase reference, ``apf_a``'s units are 1.1 % smaller in area than ``apf``'s,
+       which pays for the 58 to 60 fF that B's input squarer and the buffer add at A's ``z``, and
+       ``apf_b``'s are scaled for the buffer's lag. The model's draws at slow_hot then reach codes
+       52 (A) and 52 (B) with both at 90 degrees, 46 and 47 with both at 60, 46 and 53 with A at
+       60 and B at 90, and 51 and 47 with A at 90 and B at 60, and stay between codes 10 and 53 at
+       every corner (``signoff sim signoff/bhira_phase.toml model``, all four corners, on the
+       netlists of this release before its CI run).
      - ``model_code_high``, ``model_code60_high``, ``model_code_low``, ``model_code60_low``,
-       ``model_g_star``, ``model_g_star60`` (``model``)
+       ``model_g_star``, ``model_g_star60``, and the code rows of the cascade at every target
+       pair (``model_multi_<AB>_code_a_high`` and so on) (``model``)
    * - 28
      - CPU. Release 3 took 239 CPU-minutes in CI, more than a machine of 2 cores finishes in 120
        minutes, and its fast_cold cal run took 9.5 of its 15-minute time-out.
