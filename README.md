@@ -103,6 +103,7 @@ The multiphase reference:
 | en | input | low resets the search; low across at least one `clk` edge after power-up |
 | track | input | high: the code follows the phase after `done`; low: it holds. A static level through 1 kOhm, low on every bench but cal_track |
 | target | input of `bhira_sar` | low: 90 degrees; high: 60 degrees. A static level through 1 kOhm, taken by the next calibration; low on every bench but cal60 and the 60-degree runs of psrr and tuning |
+| vsense | input of the analog top | what the input squarer senses: tied to `vin` in one section, and to A's output ahead of the buffer in section B of the multiphase reference |
 | code0 to code5, target_held, done, cmp, sq_in, sq_out | logic | between the analog top and `bhira_sar` (`target_held` is the target of the calibration under way or last done, `sq_in` and `sq_out` are the squarer outputs, 2.000 MHz, parked low while the detector is off) |
 | cal_error | output of `bhira_sar` | high with `done` when the final code is 0 or 63, or when the search ends for lack of input; with `track` high, high while tracking holds the code at 0 or 63 |
 
