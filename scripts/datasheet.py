@@ -1193,6 +1193,7 @@ PINS = """| Pin | Direction | Function | Value on the testbench |
 | target_held | internal | target of the calibration under way or last done, from bhira_sar to `sel` of apf, `sense` of phase_xor and `tap` of phase_filter | CMOS |
 | cmp | internal | StrongARM decision, to bhira_sar | CMOS |
 | sq_in, sq_out | internal | squarer outputs of vin and vout, to bhira_sar for the input-activity rule | CMOS, 2.000 MHz, parked low while the detector is off |
+| vsense | input | what the input squarer senses; tied to vin in one section, and to section A's output ahead of the buffer in section B of the multiphase reference | the node vin |
 | run | internal | en and (not done or track), from cal_enable, runs the squarers' output stages, the XOR and the StrongARM | CMOS |"""
 
 DESIGN = """bhira-phase is a self-calibrating first-order allpass phase shifter on SKY130. It calibrates to 90 degrees at 2.000 MHz, or to 60 degrees with its input `target` high. At 90 degrees it makes the quadrature reference for synchronous demodulation in an automotive inductive position sensor, and at 60 degrees the first half of a reference for three receive coils at 120 degrees. It runs from 1.62 to 1.98 V over a die temperature of -40 to 125 C.
