@@ -4,8 +4,8 @@
 Each run folder of cal_multi under the given folders is judged against its own target pair,
 which the rows of the configuration cannot do, since they hold one pair each: a's phase within
 a's target +/- 5 degrees, b's against a's within b's +/- 5, b's against vin within the sum +/- 5,
-both gains within 0 +/- 1 dB, THD of vout_b at most 3 %, calibration within 150 us, and no
-cal_error. A run without its figures is a failure.
+both gains within 0 +/- 1 dB, THD of vout_b at most 3 %, ripple on vcm at most 0.2 mV,
+calibration within 150 us, and no cal_error. A run without its figures is a failure.
 """
 
 import argparse
@@ -16,8 +16,8 @@ from pathlib import Path
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 RUN = re.compile(r"^(?P<corner>[a-z_]+?)_targets_(?P<targets>\d{4})(?:\.0)?$")
 DEFAULT_TARGETS = 6090
-NEEDED = ("phase_a_deg", "phase_ba_deg", "phase_b_deg", "gain_a_db", "gain_b_db", "thd_b_pct", "cal_time_us",
-          "cal_error", "code_a", "code_b")
+NEEDED = ("phase_a_deg", "phase_ba_deg", "phase_b_deg", "gain_a_db", "gain_b_db", "thd_b_pct", "vcm_ripple_mv",
+          "cal_time_us", "cal_error", "code_a", "code_b")
 
 
 def read_figures(path):
@@ -46,6 +46,7 @@ def misses(figures, targets):
         "gain_a_db": (-1, 1),
         "gain_b_db": (-1, 1),
         "thd_b_pct": (None, 3),
+        "vcm_ripple_mv": (None, 0.2),
         "cal_time_us": (None, 150),
         "cal_error": (None, 0),
     }
@@ -89,13 +90,13 @@ def main():
 
         rows.append((corner, f"{targets // 100}/{targets % 100}", show("code_a", "{:.0f}"), show("code_b", "{:.0f}"),
                      show("phase_a_deg"), show("phase_ba_deg"), show("phase_b_deg"), show("gain_b_db"),
-                     show("thd_b_pct"), show("cal_time_us", "{:.1f}"), "met" if not found else "missed: " + ", ".join(found)))
+                     show("thd_b_pct"), show("vcm_ripple_mv", "{:.3f}"), show("cal_time_us", "{:.1f}"), "met" if not found else "missed: " + ", ".join(found)))
     if not rows:
         print("multiphase_corners: no cal_multi runs under " + " ".join(arguments.folders), file=sys.stderr)
         return 1
 
     header = ("corner", "a/b", "code a", "code b", "vout_a (deg)", "b vs a (deg)", "vout_b (deg)", "gain b (dB)",
-              "THD b (%)", "time (us)", "verdict")
+              "THD b (%)", "vcm ripple (mV)", "time (us)", "verdict")
     widths = [max(len(str(row[i])) for row in rows + [header]) for i in range(len(header))]
     rule = " ".join("=" * width for width in widths)
     print(rule)

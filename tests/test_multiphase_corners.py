@@ -3,7 +3,7 @@ import pytest
 import multiphase_corners
 
 MET = {"phase_a_deg": 60.2, "phase_ba_deg": 90.1, "phase_b_deg": 150.3, "gain_a_db": 0.01, "gain_b_db": 0.13,
-       "thd_b_pct": 0.96, "cal_time_us": 124.0, "cal_error": 0, "code_a": 18, "code_b": 21}
+       "thd_b_pct": 0.96, "vcm_ripple_mv": 0.16, "cal_time_us": 124.0, "cal_error": 0, "code_a": 18, "code_b": 21}
 
 
 def write_run(folder, name, figures):
@@ -19,7 +19,7 @@ def test_each_pair_is_judged_against_its_own_targets():
     assert multiphase_corners.misses(both_at_90, 6090) == ["phase_a_deg 90.2", "phase_b_deg 180.3"]
 
 
-@pytest.mark.parametrize("name, value", [("gain_b_db", -1.2), ("thd_b_pct", 3.1), ("cal_time_us", 151),
+@pytest.mark.parametrize("name, value", [("gain_b_db", -1.2), ("thd_b_pct", 3.1), ("vcm_ripple_mv", 0.207), ("cal_time_us", 151),
                                          ("cal_error", 1), ("phase_ba_deg", 84.9)])
 def test_a_limit_missed(name, value):
     assert multiphase_corners.misses(dict(MET, **{name: value}), 6090) == [f"{name} {value:g}"]
