@@ -414,3 +414,46 @@ degrees at the codes of its own AC search and adds the fast and cold case at low
 Every row of both benches is met at every crossing. The highest THD of ``vout_b`` is 2.50 % at ff,
 1.62 V and -40 C with res and cap low, where one section read 2.02 % in its cal run of release 4: the second harmonic of the
 two sections adds.
+
+Corner runs of the multiphase reference
+---------------------------------------
+
+CI calibrates the multiphase reference on transistors with A at 60 and B at 90 degrees at tt and
+with both at 90 at slow_hot. ``make multiphase-corners`` calibrates it at every other corner and
+target pair, once and outside CI, with one call a corner of the form
+``signoff sim signoff/bhira_phase.toml cal_multi --corner CORNER --samples 0 --at targets=PAIRS -j 4 --out build/multiphase/CORNER``
+(``apf``, ``apf_a`` and ``apf_b`` extracted, the other cells on the schematic, both searches
+co-simulated), and then ``python3 scripts/multiphase_corners.py`` on the four folders, which judges
+every run against its own pair of targets: the phase of ``vout_a`` within A's target +/- 5 degrees,
+of ``vout_b`` against ``vout_a`` within B's, of ``vout_b`` against ``vin`` within the sum, both gains
+within 0 +/- 1 dB, THD of ``vout_b`` at most 3 %, ripple on ``vcm`` at most 0.2 mV, calibration
+within 150 us and no ``cal_error``. The pair A/B gives A's target and then B's. The table is the
+script's output for the run made on commit ed6f732's netlists (the design of this release; the
+commits after it change no netlist).
+
+========= ===== ====== ====== ============ ============ ============ =========== ========= =============== ========= ==============================
+corner    a/b   code a code b vout_a (deg) b vs a (deg) vout_b (deg) gain b (dB) THD b (%) vcm ripple (mV) time (us) verdict
+========= ===== ====== ====== ============ ============ ============ =========== ========= =============== ========= ==============================
+tt        60/60 18     18     59.90        59.85        119.75       0.05        0.62      0.166           124.0     met
+tt        90/60 21     18     90.12        59.72        149.84       0.11        0.71      0.163           124.0     met
+tt        90/90 21     21     90.11        90.07        180.18       0.20        0.72      0.157           124.0     met
+slow_hot  60/60 40     39     60.32        59.77        120.09       -0.09       0.27      0.142           124.0     met
+slow_hot  60/90 40     46     60.32        90.28        150.59       -0.07       0.16      0.135           124.0     met
+slow_hot  90/60 46     40     90.48        60.03        150.51       -0.08       0.28      0.133           124.0     met
+slow_cold 60/60 35     34     60.22        59.51        119.73       0.02        0.56      0.129           124.0     met
+slow_cold 60/90 35     39     60.22        90.23        150.45       0.12        0.76      0.164           124.0     met
+slow_cold 90/60 39     35     90.36        59.80        150.17       0.10        0.65      0.169           124.0     met
+slow_cold 90/90 38     40     89.92        90.51        180.43       0.20        0.66      0.165           124.0     met
+fast_cold 60/60 12     11     60.22        59.16        119.38       0.03        1.38      0.207           124.0     missed: vcm_ripple_mv 0.20678
+fast_cold 60/90 12     13     60.22        89.36        149.58       0.12        2.44      0.191           124.0     met
+fast_cold 90/60 13     12     88.98        60.00        148.98       0.09        2.08      0.201           124.0     missed: vcm_ripple_mv 0.201039
+fast_cold 90/90 13     14     88.98        90.21        179.19       0.18        2.28      0.191           124.0     met
+========= ===== ====== ====== ============ ============ ============ =========== ========= =============== ========= ==============================
+
+Every run calibrates within its limits but two, whose ripple on ``vcm`` after calibration at
+fast_cold reads 0.207 mV (both at 60 degrees) and 0.201 mV (A at 90 and B at 60) against 0.2 mV.
+They stand in ``signoff/pending`` as ``multiphase_vcm_ripple``. B lands within one code of A at
+every corner when both have the same target, and 2 to 6 codes apart when the targets differ, as
+one section does between its two targets. The highest THD of ``vout_b`` is 2.44 % at fast_cold with
+A at 60 and B at 90 degrees. The fast_cold runs took about 25 minutes each on one thread with
+three other runs on the machine, which is why CI leaves them out.
