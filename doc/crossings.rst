@@ -428,7 +428,7 @@ every run against its own pair of targets: the phase of ``vout_a`` within A's ta
 of ``vout_b`` against ``vout_a`` within B's, of ``vout_b`` against ``vin`` within the sum, both gains
 within 0 +/- 1 dB, THD of ``vout_b`` at most 3 %, ripple on ``vcm`` at most 0.2 mV, calibration
 within 150 us and no ``cal_error``. The pair A/B gives A's target and then B's. The table is the
-script's output for the run made on commit ed6f732's netlists (the design of this release; the
+script's output for the run made on the netlists of commit 7cac66a (the design of this release; the
 commits after it change no netlist).
 
 ========= ===== ====== ====== ============ ============ ============ =========== ========= =============== ========= ==============================
