@@ -1050,6 +1050,12 @@ CASCADE_LINES = [
      ("held_yield_a_stretch_pct", "held_yield_ba_stretch_pct", "held_yield_b_stretch_pct"), "%", 1, ", "),
     ("held code, worst draw: vout_a, vout_b against vout_a, vout_b",
      ("held_worst_a_deg", "held_worst_ba_deg", "held_worst_b_deg"), "deg", 2, ", "),
+    ("track high on both sections over -40 to 125 C, draws within their target +/- 5 degrees: vout_a, vout_b "
+     "against vout_a, vout_b", ("tracked_yield_a_pct", "tracked_yield_ba_pct", "tracked_yield_b_pct"), "%", 1, ", "),
+    ("the same within +/- 2 degrees",
+     ("tracked_yield_a_stretch_pct", "tracked_yield_ba_stretch_pct", "tracked_yield_b_stretch_pct"), "%", 1, ", "),
+    ("track high, worst draw: vout_a, vout_b against vout_a, vout_b",
+     ("tracked_worst_a_deg", "tracked_worst_ba_deg", "tracked_worst_b_deg"), "deg", 2, ", "),
     ("buffer lag and gain at B's code", ("lag_deg", "buffer_gain_db"), "deg, dB", 3, ", "),
     ("C of A and of B at their codes", ("c_a_pf", "c_b_pf"), "pF", 3, ", "),
     ("load that B's input squarer and the buffer put on A's z", ("load_a_ff",), "fF", 1, ""),
@@ -1265,7 +1271,7 @@ MULTIPHASE_ROWS = """The calibration rows are simulated on transistors with both
 
 BUFFER = """`phase_buffer` is a two-stage unity-gain amplifier with Miller compensation. Its bias is a PMOS copy of A's DAC diode. Its lag at 2.000 MHz into B's allpass input is calibrated out by B's loop, but its spread over the corners costs B codes, so the lag is held within 0.5 degree of its value at tt. Its gain error is not calibrated and adds to B's gain. The buffer testbench drives it alone, from a copy of A's reference into B's allpass input at both targets."""
 
-CASCADE = """The model runs both sections at each pair of targets over 1000 draws of each at every corner, with B driven from A's output through the buffer's gain and lag and B's detector reading `vout_a` against `vout_b`. Each output is judged against its own target, `vout_b` against `vin` against the sum of both. The held-code lines hold both codes while the die moves over -40 to 125 C, with `iref` and the buffer following it. Each of them is a row of the configuration (`model_multi_<AB>_...`), judged at every corner."""
+CASCADE = """The model runs both sections at each pair of targets over 1000 draws of each at every corner, with B driven from A's output through the buffer's gain and lag and B's detector reading `vout_a` against `vout_b`. Each output is judged against its own target, `vout_b` against `vin` against the sum of both. The held-code lines hold both codes while the die moves over -40 to 125 C, with `iref` and the buffer following it, and the tracked lines let each section rest on, and probe above, the code that its own detector reads at each temperature. Each of them is a row of the configuration (`model_multi_<AB>_...`), judged at every corner. With the codes held, `vout_b` against `vin` leaves its limits at slow_hot and fast_cold, because the drifts of the two sections add, so a multiphase reference whose die can move far after start-up runs with `track` high."""
 
 NOT_CHARACTERISED = [
     "The x+ output `iout` has no row of the specification. Its transconductance, linearity and compliance "

@@ -186,9 +186,11 @@ def cascade_plan():
         tag, words = pair_tag(pair), pair_words(pair)
         plan += [
             (f"{words}: draws with `vout_a`, `vout_b` against `vout_a` and `vout_b` within their targets +/- 5 deg",
-             "recorded, %", ("joined", [figure(tag, f"yield_{part}_pct") for part in ("a", "ba", "b")]), 1),
-            (f"{words}: the same with both codes held over -40 to 125 C", "recorded, %",
+             "at least 99.9 % (own)", ("joined", [figure(tag, f"yield_{part}_pct") for part in ("a", "ba", "b")]), 1),
+            (f"{words}: the same with both codes held over -40 to 125 C", "at least 99.9 % (own, open)",
              ("joined", [figure(tag, f"held_yield_{part}_pct") for part in ("a", "ba", "b")]), 1),
+            (f"{words}: the same with `track` high on both sections over -40 to 125 C", "at least 99.9 % (own)",
+             ("joined", [figure(tag, f"tracked_yield_{part}_pct") for part in ("a", "ba", "b")]), 1),
             (f"{words}: worst calibrated draw of each", "recorded, deg",
              ("joined", [figure(tag, f"worst_{part}_deg") for part in ("a", "ba", "b")]), 2),
             (f"{words}: codes of A's draws and of B's", "recorded",

@@ -11,25 +11,42 @@ This is release 5. Every block exists on transistors, and the allpass cells (`ap
 
 ### At a glance
 
-The main figures at both targets, the range over the four corners (tt, slow_hot, slow_cold, fast_cold) on transistors with `apf` extracted, from the CI run of commit bf822e1 (Results, below, gives every row at every corner):
+The main figures of one section at both targets, the range over the four corners (tt, slow_hot, slow_cold, fast_cold) on transistors with `apf` extracted, from the CI run of commit 8012534 (Results, below, gives every row at every corner):
 
 | figure | limit | 90 degrees (`target` low) | 60 degrees (`target` high) |
 |---|---|---|---|
-| phase after calibration | 85 to 95 deg, or 55 to 65 deg (own) | 89.87 to 90.48 | 59.86 to 60.20 |
-| phase after calibration, 8 mismatch samples at tt | 85 to 95 deg | 89.58 to 90.19 | not run |
-| code after calibration | recorded | 14 to 47 | 12 to 40 |
+| phase after calibration | 85 to 95 deg, or 55 to 65 deg (own) | 89.94 to 90.54 | 59.55 to 60.22 |
+| phase after calibration, 8 mismatch samples at tt | 85 to 95 deg | 89.72 to 90.65 | not run |
+| code after calibration | recorded | 14 to 47 | 12 to 41 |
 | gain at the calibrated code | -1 to 1 dB | -0.01 to 0.14 | -0.02 to 0.06 |
 | THD at 150 mV | at most 3 % | 0.19 to 1.87 | 0.18 to 0.89 |
 | calibration time from `en` | at most 150 us | 124.0 | 124.0 |
-| supply current at tt | at most 350 uA | 179.2 | 176.6 |
+| supply current at tt | at most 350 uA | 180.0 | 176.6 |
 | PSRR at 1 MHz, no signal | at least 26 dB | 40.2 to 45.6 | 42.3 to 47.3 |
 | phase at a held code, die at the far end of -40 to 125 C | 85 to 95 deg, or 55 to 65 deg (own) | 88.17 to 94.22 | 58.55 to 64.01 |
 | model, calibrated draws within the target +/- 5 degrees | at least 99.9 % (own) | 100 at every corner | 100 at every corner |
-| model, draws within the target +/- 5 degrees with the code held over -40 to 125 C | at least 99.9 % (own) | 100 at every corner | 100 at every corner |
+| model, draws within the target +/- 5 degrees with the code held over -40 to 125 C | at least 99.9 % (own) | 100 at every corner | 99.9 to 100 |
 | input-referred noise at tt, 10 kHz to 10 MHz | at most 200 uVrms | 163.9 | not run |
 | phase margin of the `z`-node loop | at least 60 deg | 91.0 to 92.8 | not run |
 
-The whole of CI on a clean clone took 172.0 CPU-minutes and 25.8 minutes on 8 cores for commit bf822e1, 205.7 and 30.3 for commit 20740b0 and 162.1 and 24.2 for commit 72c1a23, with the same benches but for one repeated model table, so the budget of 200 CPU-minutes and 30 minutes is met in two runs of three and not held with margin (Building and testing; Testbench run times gives each bench's run time on one thread and its time-out).
+The main figures of the multiphase reference from the same run, on transistors with `apf_a` and `apf_b` extracted (A at 60 and B at 90 degrees at tt, both at 90 at slow_hot), and from the model at every corner and target pair; `make multiphase-corners` calibrates the other twelve corner and target pairs on transistors (doc/crossings.rst):
+
+| figure | limit (own) | value |
+|---|---|---|
+| phase of `vout_a` against `vin`, of `vout_b` against `vout_a` and of `vout_b` against `vin` | each target +/- 5 deg | 59.90, 89.50, 149.40 at tt; 90.48, 90.26, 180.75 at slow_hot |
+| codes of A and B after calibration | B within 2 codes of A with the same target | 18, 20 at tt; 46, 46 at slow_hot |
+| gain of `vout_b` against `vin` | -1 to 1 dB | 0.13 at tt, -0.06 at slow_hot |
+| THD of `vout_b` at 150 mV | at most 3 % | 0.87 at tt, 0.16 at slow_hot; 0.17 to 2.26 at held codes, both at 90, every corner |
+| calibration time from `en`, both sections | at most 150 us | 124.0 |
+| supply current at tt, both sections and the buffer | at most 450 uA | 401.1 |
+| PSRR of `vout_b` at 1 MHz, both at 90 at held codes | at least 26 dB | 44.1 to 67.9 |
+| buffer lag into B's input, 90 and 60 degrees | at most 3 deg, within 0.5 of tt | 1.83 to 2.20, 1.86 to 2.27 |
+| buffer output impedance at 2 MHz, phase margin, supply current at tt | about 150 Ohm, at least 60 deg, at most 60 uA | 68.4 to 74.6 Ohm, 66.2 to 81.2 deg, 45.3 uA |
+| model, calibrated draws of each output within its target +/- 5 degrees | at least 99.9 % | 100 at every corner and pair |
+| model, the same with both codes held over -40 to 125 C | at least 99.9 % | `vout_b`: 0 to 100, open (`signoff/pending`) |
+| model, the same with `track` high on both sections | at least 99.9 % | 100, but 99.5 and 99.8 for `vout_b` at fast_cold (open) |
+
+The whole of CI on a clean clone of commit 8012534 took 157.3 CPU-minutes and 23.8 minutes on 8 cores, with the multiphase reference in it, against the budget of 200 CPU-minutes and 30 minutes (Building and testing; Testbench run times gives each bench's run time and its time-out).
 
 ## Block diagram
 
@@ -211,7 +228,7 @@ The model judges both targets at each corner. The DC sweeps of `apf` and the squ
 
 ### Phase budget
 
-The model prints each term of the phase budget at each corner and target, from its own block simulations (`signoff run signoff/bhira_phase.toml` in the CI run of commit bf822e1, bench `model`, `apf` extracted; the tables are the output of `scripts/results_table.py` on that run). The mismatch terms are one sigma at the 90 % upper bound of eight samples.
+The model prints each term of the phase budget at each corner and target, from its own block simulations (`signoff run signoff/bhira_phase.toml` in the CI run of commit 8012534, bench `model`, `apf` extracted; the tables are the output of `scripts/results_table.py` on that run). The mismatch terms are one sigma at the 90 % upper bound of eight samples.
 
 Phase budget at 90 degrees, from the model:
 
@@ -221,15 +238,15 @@ Phase budget at 90 degrees, from the model:
 | harmonic bias, fundamental less edge phase | -0.16 | -0.01 | -0.15 | -0.57 |
 | detector trip point above the target (divider, XOR or XNOR, and squarers) | 0.84 | 0.83 | 0.83 | 0.78 |
 | StrongARM offset, sigma | 0.25 | 0.31 | 0.30 | 0.25 |
-| squarer delay skew, sigma | 0.25 | 0.18 | 0.17 | 0.13 |
+| squarer delay skew, sigma | 0.25 | 0.18 | 0.17 | 0.11 |
 | divider ratio, sigma | 0.06 | 0.06 | 0.06 | 0.06 |
 | filter ripple at the strobe, peak to peak | 0.15 | 0.09 | 0.11 | 0.28 |
 | filter residue 15 us after a step of 32 LSB (a bound) | 0.03 | 0.08 | 0.08 | 0.01 |
 | noise per decision, sigma (estimate for the clocked parts) | 0.06 | 0.08 | 0.06 | 0.06 |
 | phase at the model's code, no mismatch | 90.56 | 90.77 | 90.50 | 90.01 |
-| calibrated phase, worst of 1000 draws | 91.65 | 91.90 | 91.64 | 88.18 |
-| held code over -40 to 125 C, worst of 1000 draws | 87.09 | 94.99 | 87.67 | 94.89 |
-| `track` high, over -40 to 125 C, worst of 1000 draws at the resting or probed code | 92.52 | 92.28 | 92.23 | 92.61 |
+| calibrated phase, worst of 1000 draws | 91.66 | 91.90 | 91.55 | 88.18 |
+| held code over -40 to 125 C, worst of 1000 draws | 87.09 | 94.99 | 87.68 | 94.91 |
+| `track` high, over -40 to 125 C, worst of 1000 draws at the resting or probed code | 92.35 | 92.29 | 92.23 | 92.48 |
 
 Phase budget at 60 degrees, from the model:
 
@@ -239,36 +256,36 @@ Phase budget at 60 degrees, from the model:
 | harmonic bias, fundamental less edge phase | -0.01 | 0.00 | -0.01 | -0.03 |
 | detector trip point above the target (divider, XOR or XNOR, and squarers) | 0.48 | 0.56 | 0.48 | 0.57 |
 | StrongARM offset, sigma | 0.29 | 0.33 | 0.30 | 0.26 |
-| squarer delay skew, sigma | 0.25 | 0.18 | 0.17 | 0.13 |
+| squarer delay skew, sigma | 0.25 | 0.18 | 0.17 | 0.11 |
 | divider ratio, sigma | 0.05 | 0.05 | 0.04 | 0.04 |
 | filter ripple at the strobe, peak to peak | 0.14 | 0.08 | 0.10 | 0.25 |
 | filter residue 15 us after a step of 32 LSB (a bound) | 0.03 | 0.08 | 0.07 | 0.00 |
 | noise per decision, sigma (estimate for the clocked parts) | 0.05 | 0.06 | 0.05 | 0.05 |
 | phase at the model's code, no mismatch | 60.26 | 60.51 | 60.30 | 60.06 |
-| calibrated phase, worst of 1000 draws | 61.37 | 61.66 | 61.44 | 58.58 |
-| held code over -40 to 125 C, worst of 1000 draws | 56.97 | 64.10 | 58.01 | 64.99 |
-| `track` high, over -40 to 125 C, worst of 1000 draws at the resting or probed code | 62.20 | 62.00 | 61.88 | 62.55 |
+| calibrated phase, worst of 1000 draws | 61.38 | 61.59 | 61.39 | 58.60 |
+| held code over -40 to 125 C, worst of 1000 draws | 57.06 | 64.02 | 58.01 | 65.03 |
+| `track` high, over -40 to 125 C, worst of 1000 draws at the resting or probed code | 62.22 | 61.97 | 61.86 | 62.58 |
 
-The model's trip point comes from its own transient of squarers, XOR or XNOR and filter, and sits 0.26 to 0.48 degree above the zero that the detector benches find with the same cells (90.40 to 90.51 and 60.00 to 60.24 degrees), and the model's phase at its own code reads up to 0.69 degree above the cal bench's (90.56 against 89.87 at tt) at 90 degrees and within 0.56 degree of it at 60 (60.51 against 59.95 at slow_hot); the model's code is one above the cal bench's at tt (22 against 21), and the difference has not been traced further. The squarer offsets (2.2 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92, and at 60 degrees within 55 to 65 and 58 to 62 (rows model_yield, model_yield_stretch, model_yield60 and model_yield60_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C come nearest the limits in the worst draws (94.89 and 94.99 degrees at 90, 64.99 and 64.10 at 60, against 95 and 65); every draw stays within its limits with the code held at both targets (rows model_held_yield and model_held_yield60). With `track` high every draw at every corner stays within 85 to 95 degrees, the worst at 92.61 (row model_tracked_yield), and within 55 to 65 at 60 degrees, the worst at 62.55. At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C with the code held reads 82.7 degrees on transistors, and 1.9 % of the model's draws stay within 85 to 95 degrees there. With `track` high every draw stays within 85 to 95 degrees from -40 to 125 C at the crossing too (worst 92.50 degrees at the probed code), and a cal run at the cooled end, where tracking rests, lands on code 14 (doc/crossings.rst).
+The model's trip point comes from its own transient of squarers, XOR or XNOR and filter, and sits 0.26 to 0.48 degree above the zero that the detector benches find with the same cells (90.40 to 90.51 and 60.00 to 60.23 degrees). The model's phase at its own code reads at most 0.41 degree above the cal bench's at 90 degrees (90.50 against 90.09 at slow_cold) and at most 0.71 degree at 60 (60.26 against 59.55 at tt), and at tt at 90 degrees both land on code 22 (90.56 and 90.54 degrees); the difference has not been traced further. The squarer offsets (2.2 to 2.3 mV sigma at the upper bound) move the edge phase by less than 0.01 degree, because the offset of a squarer shifts its rising and falling edges in opposite directions. Every draw at every corner calibrates within 85 to 95 degrees, and within 88 to 92, and at 60 degrees within 55 to 65 and 58 to 62 (rows model_yield, model_yield_stretch, model_yield60 and model_yield60_stretch). Drift at a held code is the largest term and has one sign at each corner: the PTAT reference over-compensates at ff and tt and under-compensates at ss, so fast_cold warmed to 125 C and slow_hot cooled to -40 C come nearest the limits in the worst draws (94.91 and 94.99 degrees at 90, 65.03 and 64.02 at 60, against 95 and 65); with the code held, every draw stays within 85 to 95 degrees, and 99.9 % of them within 55 to 65 at fast_cold at 60 degrees, which meets the rows model_held_yield and model_held_yield60. With `track` high every draw at every corner stays within 85 to 95 degrees, the worst at 92.48 (row model_tracked_yield), and within 55 to 65 at 60 degrees, the worst at 62.58. At the crossing ff, 1.62 V, 125 C, which is not one of the four corners, the part calibrated hot and cooled to -40 C with the code held reads 82.7 degrees on transistors, and 1.9 % of the model's draws stay within 85 to 95 degrees there (release 4). With `track` high every draw stays within 85 to 95 degrees from -40 to 125 C at the crossing too (worst 92.50 degrees at the probed code), and a cal run at the cooled end, where tracking rests, lands on code 14 (doc/crossings.rst).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bhira_phase.toml` in the CI run on a clean clone of commit bf822e1 (22.9 minutes of its sign-off rows on 8 cores), in which every bench simulates `apf` from its extracted layout (capacitance only) and the other cells from their schematics, and the model takes its parameters from block simulations on the same netlists. The tables are the output of `scripts/results_table.py` on that run. The corners are those of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt, and the model 1000 fixed-seed draws at each corner and target. Rows marked (own) are the project's own; the rest are the specification's, and every 60-degree row is the project's own. The datasheet gives every row with its margin.
+Every figure below comes from `signoff run signoff/bhira_phase.toml` in the CI run on a clean clone of commit 8012534 (18.9 minutes of its sign-off rows on 8 cores), in which every bench simulates `apf`, `apf_a` and `apf_b` from their extracted layouts (capacitance only) and the other cells, `phase_buffer` among them, from their schematics, and the model takes its parameters from block simulations on the same netlists. The tables are the output of `scripts/results_table.py` on that run. The corners are those of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt, and the model 1000 fixed-seed draws at each corner and target, and of each section at each pair of targets of the multiphase reference. Rows marked (own) are the project's own; the rest are the specification's, and every 60-degree row and every row of the multiphase reference is the project's own. The held-code rows of the multiphase reference marked open stand in `signoff/pending`. The datasheet gives every row with its margin.
 
 At 90 degrees (`target` low):
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| phase after calibration | 85 to 95 deg (stretch 88 to 92) | 89.87 | 90.48 | 90.09 | 89.94 | cal |
-| phase, 8 mismatch samples | 85 to 95 deg | 89.58 to 90.19 |  |  |  | cal |
-| code after calibration | recorded | 21 | 47 | 39 | 14 | cal |
-| distance of the phase from 90 | recorded (own) | -0.13 | 0.48 | 0.09 | -0.06 | cal |
+| phase after calibration | 85 to 95 deg (stretch 88 to 92) | 90.54 | 90.48 | 90.09 | 89.94 | cal |
+| phase, 8 mismatch samples | 85 to 95 deg | 89.72 to 90.65 |  |  |  | cal |
+| code after calibration | recorded | 22 | 47 | 39 | 14 | cal |
+| distance of the phase from 90 | recorded (own) | 0.54 | 0.48 | 0.09 | -0.06 | cal |
 | phase before calibration (code 32) | recorded | 96.10 | 85.72 | 86.72 | 104.78 | cal |
-| gain at the calibrated code | -1 to 1 dB | 0.12 | -0.01 | 0.13 | 0.14 | cal |
+| gain at the calibrated code | -1 to 1 dB | 0.13 | -0.01 | 0.13 | 0.14 | cal |
 | gain, 8 mismatch samples | -1 to 1 dB | 0.08 to 0.24 |  |  |  | cal |
-| THD at 150 mV | at most 3 % (own budget 2 % at fast_cold) | 0.59 | 0.19 | 0.53 | 1.87 | cal |
+| THD at 150 mV | at most 3 % (own budget 2 % at fast_cold) | 0.58 | 0.19 | 0.53 | 1.87 | cal |
 | calibration time from `en` | at most 150 us | 124.0 | 124.0 | 124.0 | 124.0 | cal |
-| supply current | at most 350 uA at 1.8 V, tt | 179.2 |  |  |  | cal |
+| supply current | at most 350 uA at 1.8 V, tt | 180.0 |  |  |  | cal |
 | ripple on `vcm` after calibration | at most 0.2 mV (own) | 0.124 | 0.101 | 0.127 | 0.147 | cal |
 | strobes latched against `filt - ref` by more than 10 mV | 0 (own) | 0 | 0 | 0 | 0 | cal |
 | the same, 8 mismatch samples | 0 (own) | 0 |  |  |  | cal |
@@ -277,11 +294,11 @@ At 60 degrees (`target` high):
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| phase after calibration | 55 to 65 deg (stretch 58 to 62, own) | 60.20 | 59.95 | 59.86 | 59.86 | cal60 |
-| code after calibration | recorded | 19 | 40 | 35 | 12 | cal60 |
-| distance of the phase from 60 | recorded (own) | 0.20 | -0.05 | -0.14 | -0.14 | cal60 |
+| phase after calibration | 55 to 65 deg (stretch 58 to 62, own) | 59.55 | 60.22 | 59.86 | 59.86 | cal60 |
+| code after calibration | recorded | 18 | 41 | 35 | 12 | cal60 |
+| distance of the phase from 60 | recorded (own) | -0.45 | 0.22 | -0.14 | -0.14 | cal60 |
 | gain at the calibrated code | -1 to 1 dB (own) | 0.05 | -0.02 | 0.04 | 0.06 | cal60 |
-| THD at 150 mV | at most 3 % (own budget 2.5 %) | 0.37 | 0.18 | 0.33 | 0.89 | cal60 |
+| THD at 150 mV | at most 3 % (own budget 2.5 %) | 0.38 | 0.18 | 0.33 | 0.89 | cal60 |
 | calibration time from `en` | at most 150 us (own) | 124.0 | 124.0 | 124.0 | 124.0 | cal60 |
 | supply current | at most 350 uA at 1.8 V, tt (own) | 176.6 |  |  |  | cal60 |
 | strobes latched against `filt - ref` by more than 10 mV | 0 (own) | 0 | 0 | 0 | 0 | cal60 |
@@ -294,26 +311,26 @@ At 60 degrees (`target` high):
 | model, phase at its own code | recorded, deg (own) | 60.26 | 60.51 | 60.30 | 60.06 | model |
 | model, draws within 55 to 65 deg | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
 | model, draws within 58 to 62 deg | stretch, 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
-| model, draws within 55 to 65 deg with the code held over -40 to 125 C | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
-| model, the same within 58 to 62 deg | stretch, 99.9 % (own) | 80.1 | 20.2 | 100.0 | 0.0 | model |
+| model, draws within 55 to 65 deg with the code held over -40 to 125 C | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 99.9 | model |
+| model, the same within 58 to 62 deg | stretch, 99.9 % (own) | 81.3 | 20.1 | 100.0 | 0.0 | model |
 | model, `track` high, resting and probed codes within 55 to 65 deg | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
-| model, worst calibrated draw and worst held draw | recorded, deg (own) | 61.37, 56.97 | 61.66, 64.10 | 61.44, 58.01 | 58.58, 64.99 | model |
-| model, lowest and highest code of the draws | 10 to 53 (own) | 17, 21 | 36, 47 | 32, 39 | 11, 13 | model |
+| model, worst calibrated draw and worst held draw | recorded, deg (own) | 61.38, 57.06 | 61.59, 64.02 | 61.39, 58.01 | 58.60, 65.03 | model |
+| model, lowest and highest code of the draws | 10 to 53 (own) | 17, 21 | 36, 47 | 32, 39 | 10, 13 | model |
 | model, C*/C and G*/gm2 at `z` | recorded, % (own) | 1.08, 3.10 | 1.42, 5.36 | 1.35, 3.31 | 0.97, 2.67 | model |
 
 Both targets, and the blocks:
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
 |---|---|---|---|---|---|---|
-| phase with the input 70 us after `en` | 85 to 95 deg (own) | 89.87 | 90.48 | 90.09 | 89.94 | cal_late_input |
+| phase with the input 70 us after `en` | 85 to 95 deg (own) | 89.87 | 90.74 | 90.09 | 89.94 | cal_late_input |
 | `cal_error` with the input 70 us after `en` | 0 (own) | 0 | 0 | 0 | 0 | cal_late_input |
 | strobes latched wrong with the input 70 us after `en` | 0 (own) | 0 | 0 | 0 | 0 | cal_late_input |
-| phase with a 50 mV supply step before the last strobe | 85 to 95 deg (own) | 89.83 |  |  |  | cal_supply_step |
+| phase with a 50 mV supply step before the last strobe | 85 to 95 deg (own) | 90.50 |  |  |  | cal_supply_step |
 | no input: `cal_error` raised | 1 (own) | 1 |  |  |  | cal_noinput |
-| `track` high, phase after `iref` steps up 6 % following `done` | 85 to 95 deg (own) | 89.99 |  |  |  | cal_track |
+| `track` high, phase after `iref` steps up 6 % following `done` | 85 to 95 deg (own) | 90.00 |  |  |  | cal_track |
 | `track` high, code steps after the `iref` step | at least 1 (own) | 2 |  |  |  | cal_track |
 | `track` high, phase back from the calibrated one | at most 1.5 deg (own) | 0.13 |  |  |  | cal_track |
-| `track` high, gain, THD and supply current with the detector running | -1 to 1 dB, at most 3 %, at most 350 uA (own) | 0.12, 0.59, 179.09 |  |  |  | cal_track |
+| `track` high, gain, THD and supply current with the detector running | -1 to 1 dB, at most 3 %, at most 350 uA (own) | 0.12, 0.59, 179.06 |  |  |  | cal_track |
 | PSRR at 1 MHz, no signal | at least 26 dB (stretch 40) | 45.2 | 40.2 | 44.4 | 45.6 | psrr |
 | PSRR at 1 MHz with the 150 mV signal present | at least 26 dB (own) | 39.1 | 40.6 | 38.2 | 31.9 | psrr_tran |
 | input-referred noise, 10 kHz to 10 MHz, with the 1 kOhm source resistance | at most 200 uVrms | 163.9 |  |  |  | noise |
@@ -336,10 +353,10 @@ Both targets, and the blocks:
 | model, draws within 85 to 95 deg | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
 | model, draws within 88 to 92 deg | stretch, 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
 | model, draws within 85 to 95 deg with the code held over -40 to 125 C | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
-| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 90.1 | 0.2 | 95.0 | 0.0 | model |
+| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 90.1 | 0.2 | 94.8 | 0.0 | model |
 | model, `track` high, resting and probed codes within 85 to 95 deg over -40 to 125 C | at least 99.9 % (own) | 100.0 | 100.0 | 100.0 | 100.0 | model |
-| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 97.8 | 99.3 | 99.7 | 97.0 | model |
-| model, worst calibrated draw, worst held draw and worst with `track` high | recorded, deg (own) | 91.65, 87.09, 92.52 | 91.90, 94.99, 92.28 | 91.64, 87.67, 92.23 | 88.18, 94.89, 92.61 | model |
+| model, the same within 88 to 92 deg | stretch, 99.9 % (own) | 97.8 | 99.4 | 99.8 | 97.1 | model |
+| model, worst calibrated draw, worst held draw and worst with `track` high | recorded, deg (own) | 91.66, 87.09, 92.35 | 91.90, 94.99, 92.29 | 91.55, 87.68, 92.23 | 88.18, 94.91, 92.48 | model |
 | model, lowest and highest code of the draws | 10 to 53 (own) | 20, 24 | 44, 52 | 37, 43 | 12, 15 | model |
 | model, alpha = gm1/I_B and beta = gm2/I_B | recorded, 1/V | 4.86, 4.44 | 2.39, 2.18 | 4.83, 4.41 | 7.48, 6.82 | model |
 | model, C*/C and G*/gm2 at `z` | recorded, % | 3.73, 2.78 | 4.15, 5.16 | 3.98, 2.80 | 3.75, 2.42 | model |
@@ -350,7 +367,58 @@ Both targets, and the blocks:
 | search logic through the flow: cell area | recorded, um2 | 2549.95 |  |  |  | flow |
 | search logic through the flow: cells | recorded | 315 |  |  |  | flow |
 
-Every row of the specification is met at every corner, with gain and PSRR on the extracted `apf`, and so are its stretch rows (phase within 88 to 92 degrees and PSRR of at least 40 dB at every corner). Every 60-degree row is met at every corner: the phase lands within 59.86 to 60.20 degrees (stretch 58 to 62), THD is at most 0.89 % against the 2.5 % budget, the held code at the far end of the range reads 58.55 to 64.01 degrees against 55 to 65, and the model's draws stay at or below code 47 at slow_hot at 60 degrees and 52 at 90, against 53. The one own row that misses is the filter residue, which is out of reach with sections of about 2 us as the specification asks (three attempts, design notes), and stands in `signoff/pending` with three crossing items (the held-code drift with `track` low at fast and hot at low supply, which `track` high removes, the code range at the hot crossings, and THD of 2.02 % against the 2 % budget at fast and cold at low supply, doc/crossings.rst). The five planted faults are caught: the DAC gate filter returned to `vss` by the PSRR row with the signal present, the swapped capacitor plates by LVS in `signoff/apf.toml`, the series switches' n-well tied to `vdd` by the switch's R_on x C row, a StrongARM input device drawn at a tenth of its width by the detector's decision at 88 degrees, and the previous-period activity term dropped from the search logic by its self-checking bench. The figures that sit closest to their limits are THD at fast_cold (1.87 % against the 2 % budget), the held-code phase at fast_cold warmed and at slow_hot cooled (94.22 and 93.23 degrees on transistors, 94.89 and 94.99 in the model's worst draws, against 95), the 60-degree held code at fast_cold (64.01 degrees on transistors, 64.99 in the model's worst draw, against 65), and the PSRR stretch at slow_hot (40.2 dB against 40). With `track` high the held-code drift does not apply.
+Multiphase reference (A at 60 and B at 90 degrees at tt, both at 90 at slow_hot), and its buffer:
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
+|---|---|---|---|---|---|---|
+| A at 60 and B at 90 degrees: phase of `vout_a` against `vin`, of `vout_b` against `vout_a` and of `vout_b` against `vin` | 55 to 65, 85 to 95 and 145 to 155 deg (own) | 59.90, 89.50, 149.40 |  |  |  | cal_multi |
+| both at 90 degrees: the same | 85 to 95, 85 to 95 and 175 to 185 deg (own) |  | 90.48, 90.26, 180.75 |  |  | cal_multi |
+| codes of A and of B after calibration | recorded | 18, 20 | 46, 46 |  |  | cal_multi |
+| B's code less A's | recorded at tt, -2 to 2 at slow_hot (own) | 2 | 0 |  |  | cal_multi |
+| gain of `vout_a` and of `vout_b` against `vin` | -1 to 1 dB (own) | 0.00, 0.13 | -0.06, -0.06 |  |  | cal_multi |
+| THD of `vout_b` at 150 mV | at most 3 % (own) | 0.87 | 0.16 |  |  | cal_multi |
+| calibration time of both sections from `en` | at most 150 us (own) | 124.0 | 124.0 |  |  | cal_multi |
+| supply current of both sections and the buffer | at most 450 uA at 1.8 V, tt (own) | 401.1 |  |  |  | cal_multi |
+| `cal_error` after calibration | 0 (own) | 0 | 0 |  |  | cal_multi |
+| strobes of A and of B latched against `filt - ref` by more than 10 mV | 0 (own) | 0, 0 | 0, 0 |  |  | cal_multi |
+| no input: `cal_error` of A, of B and of the pair | 1 (own) | 1, 1, 1 |  |  |  | cal_multi_noinput |
+| vcm ripple below 20 MHz after calibration, peak to peak | at most 0.2 mV (own) | 0.162 | 0.127 |  |  | cal_multi |
+| PSRR of `vout_b` at 1 MHz, both at 90 degrees at the codes of an AC search, no signal | at least 26 dB (own) | 46.2 | 67.9 | 45.5 | 44.1 | held_multi |
+| THD of `vout_b` and of `vout_a` at 150 mV, both at 90 degrees at those codes | at most 3 % for `vout_b` (own) | 0.78, 0.68 | 0.17, 0.24 | 0.74, 0.64 | 2.26, 1.87 | held_multi |
+| buffer lag into B's input at 90 and at 60 degrees | at most 3 deg, within 0.5 of tt (own) | 1.97, 2.02 | 2.19, 2.27 | 2.20, 2.25 | 1.83, 1.86 | buffer |
+| buffer output impedance at 2.000 MHz | at most 150 Ohm (own) | 71.1 | 73.8 | 68.4 | 74.6 | buffer |
+| buffer gain into B's input at 90 and at 60 degrees | -0.2 to 0.2 dB (own) | -0.003, -0.014 | 0.001, -0.012 | -0.002, -0.015 | -0.005, -0.014 | buffer |
+| buffer THD at 150 mV, the worse target | at most 0.3 % (own) | 0.042 | 0.046 | 0.057 | 0.048 | buffer |
+| phase margin of the buffer's loop, the worse target | at least 60 deg (own) | 74.3 | 79.2 | 81.2 | 66.2 | buffer |
+| buffer input offset, sigma of 8 samples | at most 5 mV (own) | 1.11 |  |  |  | buffer |
+| buffer supply current with the signal | at most 60 uA at 1.8 V, tt (own) | 45.3 | 57.7 | 39.9 | 36.5 | buffer |
+| buffer output with its input at 1.0 V | recorded, V (own) | 0.9937 | 0.9934 | 0.9940 | 0.9937 | buffer |
+| buffer input capacitance at 2.000 MHz | recorded, fF (own) | 27.4 | 26.7 | 28.4 | 28.0 | buffer |
+
+Multiphase reference in the model, 1000 draws of each section at each pair of targets:
+
+| row | limit | tt | slow_hot | slow_cold | fast_cold | bench |
+|---|---|---|---|---|---|---|
+| A and B at 90 degrees: draws with `vout_a`, `vout_b` against `vout_a` and `vout_b` within their targets +/- 5 deg | at least 99.9 % (own) | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | model |
+| A and B at 90 degrees: the same with both codes held over -40 to 125 C | at least 99.9 % (own, open) | 100.0, 100.0, 100.0 | 100.0, 100.0, 1.3 | 100.0, 100.0, 100.0 | 100.0, 24.8, 0.0 | model |
+| A and B at 90 degrees: the same with `track` high on both sections over -40 to 125 C | at least 99.9 % (own) | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 99.5 | model |
+| A and B at 90 degrees: worst calibrated draw of each | recorded, deg | 91.52, 92.06, 183.01 | 91.99, 91.94, 183.15 | 91.64, 92.13, 182.95 | 88.08, 92.59, 182.63 | model |
+| A and B at 90 degrees: codes of A's draws and of B's | recorded | 19 to 23, 20 to 24 | 42 to 52, 43 to 52 | 36 to 43, 38 to 45 | 12 to 15, 13 to 17 | model |
+| A and B at 60 degrees: draws with `vout_a`, `vout_b` against `vout_a` and `vout_b` within their targets +/- 5 deg | at least 99.9 % (own) | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | model |
+| A and B at 60 degrees: the same with both codes held over -40 to 125 C | at least 99.9 % (own, open) | 100.0, 100.0, 99.8 | 100.0, 100.0, 64.7 | 100.0, 100.0, 100.0 | 99.6, 99.4, 0.0 | model |
+| A and B at 60 degrees: the same with `track` high on both sections over -40 to 125 C | at least 99.9 % (own) | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | model |
+| A and B at 60 degrees: worst calibrated draw of each | recorded, deg | 61.69, 61.47, 122.25 | 61.79, 61.79, 122.64 | 61.35, 61.46, 122.33 | 58.41, 61.42, 122.13 | model |
+| A and B at 60 degrees: codes of A's draws and of B's | recorded | 16 to 21, 17 to 20 | 36 to 46, 37 to 47 | 32 to 39, 32 to 40 | 10 to 13, 10 to 14 | model |
+| A at 60 and B at 90 degrees: draws with `vout_a`, `vout_b` against `vout_a` and `vout_b` within their targets +/- 5 deg | at least 99.9 % (own) | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | model |
+| A at 60 and B at 90 degrees: the same with both codes held over -40 to 125 C | at least 99.9 % (own, open) | 100.0, 100.0, 99.7 | 100.0, 99.6, 18.2 | 100.0, 100.0, 100.0 | 99.8, 99.9, 0.0 | model |
+| A at 60 and B at 90 degrees: the same with `track` high on both sections over -40 to 125 C | at least 99.9 % (own) | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | model |
+| A at 60 and B at 90 degrees: worst calibrated draw of each | recorded, deg | 61.50, 91.58, 152.62 | 61.73, 92.04, 153.25 | 61.54, 91.82, 152.57 | 58.67, 88.00, 147.60 | model |
+| A at 60 and B at 90 degrees: codes of A's draws and of B's | recorded | 16 to 20, 19 to 23 | 36 to 46, 42 to 53 | 32 to 39, 37 to 43 | 10 to 13, 12 to 14 | model |
+| A at 90 and B at 60 degrees: draws with `vout_a`, `vout_b` against `vout_a` and `vout_b` within their targets +/- 5 deg | at least 99.9 % (own) | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | model |
+| A at 90 and B at 60 degrees: the same with both codes held over -40 to 125 C | at least 99.9 % (own, open) | 100.0, 100.0, 99.8 | 100.0, 100.0, 19.8 | 100.0, 100.0, 100.0 | 99.8, 34.8, 0.0 | model |
+| A at 90 and B at 60 degrees: the same with `track` high on both sections over -40 to 125 C | at least 99.9 % (own) | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 99.8 | model |
+| A at 90 and B at 60 degrees: worst calibrated draw of each | recorded, deg | 91.58, 61.67, 152.85 | 91.82, 61.77, 153.33 | 91.51, 61.89, 152.48 | 88.30, 62.40, 152.84 | model |
+| A at 90 and B at 60 degrees: codes of A's draws and of B's | recorded | 20 to 23, 17 to 21 | 43 to 51, 37 to 47 | 37 to 43, 33 to 41 | 12 to 15, 11 to 14 | model |
 
 ### Tuning range
 
@@ -394,34 +462,40 @@ The same at 60 degrees (cal60 bench of the same run): the search moves 32, 16, 2
 
 ## Testbench run times
 
-Each bench's run time on one thread at the corner where it is slowest, and its time-out (`minutes` in `signoff/bhira_phase.toml` and `signoff/apf.toml`, or signoff's default of 30 minutes where none is given). The slowest corner is the run of the bench that took longest in the CI run of commit bf822e1 (the time from signoff writing its command line to the last write of its logs, `scripts/bench_times.py`); that run was then made again by itself after CI, from the deck and netlist that signoff wrote for it, with ngspice on one thread and at most one other such run on the 8-core machine (the model, `sar` and `flow` through `signoff sim ... --corner tt`, which includes their netlisting). The one-thread time leaves out the post scripts, which read the waveform in a few seconds. Every time-out is at least 3.7 times the one-thread time, 3.4 times the slowest run in the CI run of bf822e1 and 2.9 times the slowest in the slower CI run of 20740b0 (cal at fast_cold, 13.8 minutes against 40), where eight runs shared the machine. The cal runs at fast_cold (about 10 minutes each) and the twelve runs of the cal bench (four corners and eight mismatch samples at tt) take most of the time.
+Each bench's slowest run in the CI run of commit 8012534 on a clean clone, where eight runs shared the 8-core machine (the time from signoff writing its command line to the last write of its logs, `scripts/bench_times.py`), and its time-out (`minutes` in `signoff/bhira_phase.toml` and `signoff/apf.toml`, or signoff's default of 30 minutes where none is given). The runs were not made again on one thread for this release; in release 4 the one-thread times of the cal benches differed from their CI times by up to 20 % either way. Every time-out is at least 4.4 times the slowest run in CI (the model at tt, 6.8 minutes against 30), so at least 3.6 times a one-thread run that took 20 % longer. The cal runs of the multiphase reference (12.3 minutes at tt, two sections and the buffer) and the twelve runs of the cal bench take most of the time.
 
-| bench | runs in a sign-off | slowest corner | one thread, minutes | slowest in CI, minutes | all runs in CI, minutes | time-out, minutes | time-out over one-thread time |
-|---|---|---|---|---|---|---|---|
-| cal60 | 4 | fast_cold | 10.39 | 10.22 | 20.4 | 40 | 3.8 |
-| cal_late_input | 4 | fast_cold | 10.20 | 9.10 | 19.9 | 50 | 4.9 |
-| cal | 12 | fast_cold | 9.81 | 11.63 | 60.3 | 40 | 4.1 |
-| cal_track | 1 | tt | 8.48 | 7.94 | 7.9 | 40 | 4.7 |
-| model | 4 | tt (signoff sim) | 7.96 | 7.85 | 27.1 | 30 | 3.8 |
-| cal_supply_step | 1 | tt | 3.56 | 3.67 | 3.7 | 30 | 8.4 |
-| flow | 1 | tt (signoff sim) | 1.43 | 1.57 | 1.6 | 10 | 7.0 |
-| tuning | 8 | slow_cold | 1.39 | 1.19 | 9.0 | 30 | 22 |
-| cal_noinput | 1 | tt | 1.03 | 0.98 | 1.0 | 30 | 29 |
-| detector60 | 4 | fast_cold | 0.90 | 0.91 | 3.2 | 30 | 33 |
-| headroom | 4 | fast_cold | 0.85 | 0.73 | 2.6 | 30 | 35 |
-| detector | 4 | tt | 0.71 | 0.77 | 2.9 | 30 | 42 |
-| loop | 4 | slow_cold | 0.66 | 0.97 | 3.6 | 30 | 46 |
-| sar | 1 | tt (signoff sim) | 0.52 | 0.57 | 0.6 | 30 | 58 |
-| psrr_tran | 4 | tt | 0.30 | 0.25 | 0.9 | 30 | 99 |
-| sa_offset | 8 | tt_sample_8 | 0.25 | 0.23 | 1.7 | 30 | 121 |
-| loop (apf) | 4 | tt | 0.08 | 0.11 | 0.4 | 30 | 387 |
-| psrr | 8 | slow_cold | 0.07 | 0.09 | 0.5 | 30 | 419 |
-| noise | 1 | tt | 0.07 | 0.08 | 0.1 | 30 | 420 |
-| switch | 4 | fast_cold | 0.01 | 0.01 | 0.0 | 30 | 2191 |
-| filter_step | 4 | fast_cold | 0.01 | 0.01 | 0.0 | 30 | 4097 |
-| squarer_offset | 8 | tt_sample_5 | 0.01 | 0.01 | 0.0 | 30 | 4613 |
+| bench | runs in a sign-off | slowest run | slowest in CI, minutes | all runs in CI, minutes | time-out, minutes | time-out over the slowest run |
+|---|---|---|---|---|---|---|
+| cal_multi | 2 | tt | 12.3 | 24.0 | 60 | 4.9 |
+| cal | 12 | fast_cold | 7.5 | 36.9 | 40 | 5.3 |
+| cal60 | 4 | fast_cold | 7.4 | 14.9 | 40 | 5.4 |
+| model | 4 | tt | 6.8 | 22.2 | 30 | 4.4 |
+| cal_late_input | 4 | fast_cold | 6.6 | 14.3 | 50 | 7.6 |
+| cal_track | 1 | tt | 5.5 | 5.5 | 40 | 7.3 |
+| cal_multi_noinput | 1 | tt | 2.8 | 2.8 | 40 | 14.3 |
+| cal_supply_step | 1 | tt | 2.4 | 2.4 | 30 | 12.5 |
+| flow | 1 | tt | 1.5 | 1.5 | 10 | 6.7 |
+| tuning | 8 | slow_hot_target_high_1 | 0.9 | 7.0 | 30 | 33.3 |
+| detector | 4 | fast_cold | 0.8 | 2.7 | 30 | 37.5 |
+| detector60 | 4 | tt | 0.8 | 2.8 | 30 | 37.5 |
+| cal_noinput | 1 | tt | 0.7 | 0.7 | 30 | 42.9 |
+| sar | 1 | tt | 0.6 | 0.6 | 30 | 50.0 |
+| held_multi | 4 | slow_hot | 0.6 | 1.9 | 3 | 5.0 |
+| headroom | 4 | fast_cold | 0.4 | 1.6 | 30 | 75.0 |
+| loop | 4 | fast_cold | 0.4 | 1.5 | 30 | 75.0 |
+| sa_offset | 8 | tt_sample_1 | 0.3 | 1.8 | 30 | 100.0 |
+| psrr_tran | 4 | slow_hot | 0.2 | 0.8 | 30 | 150.0 |
+| buffer | 12 | tt_sample_1 | 0.2 | 1.6 | 2 | 10.0 |
+| loop_a (apf) | 4 | fast_cold | 0.2 | 0.5 | 30 | 150.0 |
+| psrr | 8 | slow_cold_target_high_1 | 0.1 | 0.4 | 30 | 300.0 |
+| loop_b (apf) | 4 | tt | 0.1 | 0.4 | 30 | 300.0 |
+| loop (apf) | 4 | fast_cold | 0.1 | 0.3 | 30 | 300.0 |
+| noise | 1 | tt | 0.0 | 0.0 | 30 | over 600 |
+| switch | 4 | fast_cold | 0.0 | 0.0 | 30 | over 600 |
+| filter_step | 4 | fast_cold | 0.0 | 0.0 | 30 | over 600 |
+| squarer_offset | 8 | tt_sample_2 | 0.0 | 0.1 | 30 | over 600 |
 
-The cal benches loosen the time step (`set xtrtol=2`) below 1.9 V and keep ngspice's default at 1.98 V, where the squarers' edges set the cost in Newton iterations, so a cal run at fast_cold costs about three times one at tt. What was tried to make them cheaper, what was kept, and the figures before and after are in the design notes (Testbenches). The one-thread times and the times in CI differ by up to 20 % either way (cal at fast_cold 9.81 minutes alone and 11.63 in CI, cal_late_input 10.20 alone and 9.10 in CI), which was not traced further.
+The cal benches loosen the time step (`set xtrtol=2`) below 1.9 V and keep ngspice's default at 1.98 V, where the squarers' edges set the cost in Newton iterations, so a cal run at fast_cold costs about three times one at tt, and a cal run of the multiphase reference at fast_cold took about 25 minutes with three others on the machine, which is why CI runs the pair at tt and slow_hot only. `cal_dac` is one kit device for each group of equal units (`m` and `mult`), which cut every cal run by about 30 % against release 4 with the same DAC currents (design notes). What was tried to make the cal benches cheaper, what was kept, and the figures before and after are in the design notes (Testbenches).
 
 ## Layout
 
@@ -478,7 +552,7 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make results` | prints the README's tables of results and of the phase budget from the last `signoff run` in build/signoff |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items, runs `make` and `make test`, and prints its own CPU-minutes (user and sys of itself and of every process that it waited for, from the shell's `times`) and wall time on the way out. On a fresh clone of commit bf822e1 with ../shared beside it and an empty HOME, on 8 cores, `.ci/run` printed `ci: 172.0 CPU-minutes, 25.8 minutes of wall time` and ended with SIGNOFF PASS for `apf` and SIGNOFF OPEN for `bhira_phase` (its one open row is the filter residue); the results above and the datasheet come from that run. Its sign-off rows took 22.9 minutes and its planted faults 1.6 minutes. The same on commit 20740b0, which changed only documents, scripts that read a finished run and their tests, printed `ci: 205.7 CPU-minutes, 30.3 minutes of wall time`, again green and with every figure of the results tables the same to the last digit; its sign-off rows took 27.5 minutes, and every bench ran 10 to 35 % longer than in the first run (cal at fast_cold 13.8 against 11.6 minutes, cal_track 10.5 against 7.9). No other simulation ran on the machine during either run, so the difference is the machine's own speed, which was not traced further; the budget of 200 CPU-minutes and 30 minutes is met in the first run and missed in the second, and is not held with margin. The last clean-clone run, of commit 72c1a23, which also keeps the model from simulating one table twice at three corners, printed `ci: 162.1 CPU-minutes, 24.2 minutes of wall time`, green and again with every figure of the results tables the same; its sign-off rows took 21.8 minutes and its planted faults 1.4. Release 3 took 239 CPU-minutes and 33.7 minutes in the same way, with fewer benches. A machine of 2 cores would need about 162 / 2 = 81 to 206 / 2 = 103 minutes for the same work if its cores ran as fast, inside CI's 120 minutes; that was estimated, not run.
+The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items, runs `make` and `make test`, and prints its own CPU-minutes (user and sys of itself and of every process that it waited for, from the shell's `times`) and wall time on the way out. On a fresh clone of commit 8012534 with ../shared beside it and an empty HOME, on 8 cores, `.ci/run` printed `ci: 157.3 CPU-minutes, 23.8 minutes of wall time` and ended with SIGNOFF PASS for `apf` (with `apf_a` and `apf_b`) and SIGNOFF OPEN for `bhira_phase`, whose open rows are the filter residue and the held-code and tracked yields of the multiphase reference that `signoff/pending` lists; the results above and the datasheet come from that run. Its sign-off rows took 18.9 minutes and the five planted faults of `bhira_phase` 2.8 minutes. The multiphase reference added 24.0 minutes of cal runs, 2.8 of its no-input run and 3.5 of its held-code and buffer benches, and the DAC's groups of units (design notes) took about a third off every cal run, so the whole stayed under the 162.1 CPU-minutes of the last clean-clone run of release 4 (commit 72c1a23). Release 4 also saw 205.7 CPU-minutes for the same benches in a run where every bench took 10 to 35 % longer, so the margin of this run to the budget of 200 CPU-minutes, 43 minutes or 27 %, is about the spread seen then. A machine of 2 cores would need about 157 / 2 = 79 minutes for the same work if its cores ran as fast, inside CI's 120 minutes; that was estimated, not run.
 
 ## Documents
 

@@ -8,6 +8,8 @@ One voltage differencing transconductance amplifier (VDTA) and one MIM capacitor
 
 At start-up a successive-approximation search sets the bias current I_B = iref (1 + code/18) of both transconductors through a 6-bit current DAC. Two limiting comparators square `vin` and `vout`, and an XOR of the squared signals has a duty cycle of phase/180 degrees. Two RC sections average the duty cycle into `filt`, and a StrongARM comparator compares `filt` once a clock period with a divider near VDD/2 behind an identical ladder. The search clears a trial bit when the phase is above 90 degrees. After six decisions `done` rises. With `track` low the code then holds and the detector stops. With `track` high the detector keeps running and the code follows the phase one LSB at a time. The 60-degree target uses the same search with more capacitance and an inverted detector, as described below.
 
+The multiphase reference `bhira_multiphase` cascades two such sections, each calibrated to its own target, and is described after the single section.
+
 ## Block diagram
 
 ```
@@ -57,11 +59,12 @@ At start-up a successive-approximation search sets the bias current I_B = iref (
 | target_held | internal | target of the calibration under way or last done, from bhira_sar to `sel` of apf, `sense` of phase_xor and `tap` of phase_filter | CMOS |
 | cmp | internal | StrongARM decision, to bhira_sar | CMOS |
 | sq_in, sq_out | internal | squarer outputs of vin and vout, to bhira_sar for the input-activity rule | CMOS, 2.000 MHz, parked low while the detector is off |
+| vsense | input | what the input squarer senses; tied to vin in one section, and to section A's output ahead of the buffer in section B of the multiphase reference | the node vin |
 | run | internal | en and (not done or track), from cal_enable, runs the squarers' output stages, the XOR and the StrongARM | CMOS |
 
 ## Reference current
 
-`iref` must be proportional to absolute temperature, 5 uA x T / 300.15 K (3.88 uA at -40 C, 5.00 uA at 27 C, 6.63 uA at 125 C), drawn from the pin to `vss` by the chip's bias generator. The code is found once, at start-up, and then held. At a held code gm falls with mobility as the die warms, and with a fixed reference the phase drifts by about -0.1 degree per kelvin (80.3 degrees at 125 C and 97.4 degrees at -40 C after calibrating at 27 C, tuning bench of the first release). A PTAT reference raises I_B with temperature about as fast as the current that keeps gm, so at the four corners the phase at a held code stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows `held_code_hot`, `held_code_cold`, `held_code_far` and `model_held_yield`). The DAC then only has to cover the process and capacitor spread. The pin sits on a PMOS diode from `vdd`, so the current through a finite source impedance moves with the supply. The testbench source is 10 MOhm parallel 1 pF, and `iref` must be valid before `en` rises. At 60 degrees the rows `held_code_far60` and `model_held_yield60` give the held-code phase against 60 +/- 5 degrees.
+`iref` must be proportional to absolute temperature, 5 uA x T / 300.15 K (3.88 uA at -40 C, 5.00 uA at 27 C, 6.63 uA at 125 C), drawn from the pin to `vss` by the chip's bias generator. The code is found once, at start-up, and then held. At a held code gm falls with mobility as the die warms, and with a fixed reference the phase drifts by about -0.1 degree per kelvin (80.3 degrees at 125 C and 97.4 degrees at -40 C after calibrating at 27 C, tuning bench of the first release). A PTAT reference raises I_B with temperature about as fast as the current that keeps gm, so at the four corners the phase at a held code stays within 90 +/- 5 degrees while the die moves anywhere in -40 to 125 C (rows `held_code_hot`, `held_code_cold`, `held_code_far` and `model_held_yield`). The DAC then only has to cover the process and capacitor spread. The pin sits on a PMOS diode from `vdd`, so the current through a finite source impedance moves with the supply. The testbench source is 10 MOhm parallel 1 pF, and `iref` must be valid before `en` rises. Every figure is taken with `iref` exactly at its nominal value. At slow_hot each 1 % of I_B moves the landing by about 2.4 codes, so an error of about 3 % on `iref` uses the 8 codes to spare there, and the multiphase reference has that exposure on each of its two pins. At 60 degrees the rows `held_code_far60` and `model_held_yield60` give the held-code phase against 60 +/- 5 degrees.
 
 The held-code phase does not stay within 90 +/- 5 degrees everywhere in the ranges: at ff and 1.62 V, calibrated at 125 C and cooled to -40 C, the phase reads 82.7 degrees on transistors (tuning bench at that crossing, outside the sign-off run), because the PTAT reference over-compensates at ff. Where the die can cool far after start-up, tie `track` high, or recalibrate by taking `en` low and high again.
 
@@ -95,7 +98,7 @@ The detector is turned over with the capacitance. phase_xor takes the XNOR of th
 
 ## Conditions
 
-The rows are judged at the corners below, which span the supply and temperature ranges. Rows judged at fewer corners are listed at the end with their reasons. `apf` is simulated from its extracted layout (capacitance only) in every transistor bench of the whole circuit.
+The rows are judged at the corners below, which span the supply and temperature ranges. Rows judged at fewer corners are listed at the end with their reasons. `apf` is simulated from its extracted layout (capacitance only) in every transistor bench of the whole circuit. The sections' `apf_a` and `apf_b` are simulated from their extracted layouts in every transistor bench of the multiphase reference.
 
 | Corner | Process | Supply | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -106,21 +109,21 @@ The rows are judged at the corners below, which span the supply and temperature 
 
 ## Characteristics
 
-The figures come from `signoff run signoff/bhira_phase.toml` of 2026-12-26 06:12 UTC (commit bf822e1), ending SIGNOFF OPEN, and from `signoff run signoff/apf.toml` of 2026-12-26 05:49 UTC (commit bf822e1), ending SIGNOFF PASS. Every row gives its limit, its value at each corner where it is judged, and its margin to the limit, which is positive where the limit is met. Mismatch rows give the least and greatest of their samples and the least margin. Rows without a limit are recorded. The source says whether a figure comes from the model, from transistors or from the extracted layout.
+The figures come from `signoff run signoff/bhira_phase.toml` of 2026-12-26 10:47 UTC (commit 8012534), ending SIGNOFF OPEN, and from `signoff run signoff/apf.toml` of 2026-12-26 10:28 UTC (commit 8012534), ending SIGNOFF PASS. Every row gives its limit, its value at each corner where it is judged, and its margin to the limit, which is positive where the limit is met. Mismatch rows give the least and greatest of their samples and the least margin. Rows without a limit are recorded. The source says whether a figure comes from the model, from transistors or from the extracted layout.
 
 ### Whole circuit
 
-Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. The unmet rows are `model_held_yield_stretch`, `model_tracked_yield_stretch`, `model_held_yield60_stretch`, `filter_residue`.
+Of its 108 rows, 78 are met, 4 are unmet and 26 are recorded without a limit. The unmet rows are `model_held_yield_stretch`, `model_tracked_yield_stretch`, `model_held_yield60_stretch`, `filter_residue`.
 
 | Row | Unit | Limit | Where | Value | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
-| Phase at 2.000 MHz after calibration, whole circuit at typical (`phase_typical`) | deg | 85 to 95 | tt | 89.87 | +4.87 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase at 2.000 MHz after calibration (`phase`) | deg | 85 to 95 | tt | 89.87 | +4.87 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase at 2.000 MHz after calibration, whole circuit at typical (`phase_typical`) | deg | 85 to 95 | tt | 90.54 | +4.46 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase at 2.000 MHz after calibration (`phase`) | deg | 85 to 95 | tt | 90.54 | +4.46 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 90.48 | +4.52 | met | |
 | | | | slow_cold | 90.09 | +4.91 | met | |
 | | | | fast_cold | 89.94 | +4.94 | met | |
-| Phase at 2.000 MHz after calibration, mismatch samples (`phase_mismatch`) | deg | 85 to 95 | tt, 8 mismatch samples | 89.58 to 90.19 | +4.58 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase at 2.000 MHz after calibration, stretch (`phase_stretch`) | deg | 88 to 92 | tt | 89.87 | +1.87 | met (stretch) | transistors, apf extracted (C), other blocks schematic |
+| Phase at 2.000 MHz after calibration, mismatch samples (`phase_mismatch`) | deg | 85 to 95 | tt, 8 mismatch samples | 89.72 to 90.65 | +4.35 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase at 2.000 MHz after calibration, stretch (`phase_stretch`) | deg | 88 to 92 | tt | 90.54 | +1.46 | met (stretch) | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 90.48 | +1.52 | met (stretch) | |
 | | | | slow_cold | 90.09 | +1.91 | met (stretch) | |
 | | | | fast_cold | 89.94 | +1.94 | met (stretch) | |
@@ -128,12 +131,12 @@ Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. Th
 | | | | slow_hot | 85.7 |  | recorded | |
 | | | | slow_cold | 86.7 |  | recorded | |
 | | | | fast_cold | 104.8 |  | recorded | |
-| Gain at 2.000 MHz at the calibrated code (`gain`) | dB | -1 to 1 | tt | 0.1238 | +0.8762 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | -0.0119 | +0.9881 | met | |
+| Gain at 2.000 MHz at the calibrated code (`gain`) | dB | -1 to 1 | tt | 0.1274 | +0.8726 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | -0.0118 | +0.9882 | met | |
 | | | | slow_cold | 0.1252 | +0.8748 | met | |
 | | | | fast_cold | 0.1406 | +0.8594 | met | |
-| Gain at 2.000 MHz at the calibrated code, mismatch samples (`gain_mismatch`) | dB | -1 to 1 | tt, 8 mismatch samples | 0.0807 to 0.2384 | +0.7616 | met | transistors, apf extracted (C), other blocks schematic |
-| THD at 2.000 MHz, 150 mV amplitude, at the calibrated code (`thd`) | % | at most 3 | tt | 0.594 | +2.406 | met | transistors, apf extracted (C), other blocks schematic |
+| Gain at 2.000 MHz at the calibrated code, mismatch samples (`gain_mismatch`) | dB | -1 to 1 | tt, 8 mismatch samples | 0.0801 to 0.2399 | +0.7601 | met | transistors, apf extracted (C), other blocks schematic |
+| THD at 2.000 MHz, 150 mV amplitude, at the calibrated code (`thd`) | % | at most 3 | tt | 0.581 | +2.419 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 0.188 | +2.812 | met | |
 | | | | slow_cold | 0.533 | +2.467 | met | |
 | | | | fast_cold | 1.867 | +1.133 | met | |
@@ -150,7 +153,7 @@ Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. Th
 | | | | slow_cold | 124.0 | +26.0 | met | |
 | | | | fast_cold | 124.0 | +26.0 | met | |
 | Input-referred noise, 10 kHz to 10 MHz (`noise`) | uV | at most 200 | tt | 163.9 | +36.1 | met | transistors, apf extracted (C), other blocks schematic |
-| Supply current at 1.8 V (`supply_current`) | uA | at most 350 | tt | 179.2 | +170.8 | met | transistors, apf extracted (C), other blocks schematic |
+| Supply current at 1.8 V (`supply_current`) | uA | at most 350 | tt | 180.0 | +170.0 | met | transistors, apf extracted (C), other blocks schematic |
 | Phase margin of the loop at the output node (`stability`) | deg | at least 60 | tt | 91.52 | +31.52 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 92.76 | +32.76 | met | |
 | | | | slow_cold | 92.20 | +32.20 | met | |
@@ -186,34 +189,34 @@ Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. Th
 | | | | slow_hot | 90.77 |  | recorded | |
 | | | | slow_cold | 90.50 |  | recorded | |
 | | | | fast_cold | 90.01 |  | recorded | |
-| Model, calibrated phase of the worst of 1000 draws (recorded) (`model_worst`) | deg | none | tt | 91.65 |  | recorded | model |
+| Model, calibrated phase of the worst of 1000 draws (recorded) (`model_worst`) | deg | none | tt | 91.66 |  | recorded | model |
 | | | | slow_hot | 91.90 |  | recorded | |
-| | | | slow_cold | 91.64 |  | recorded | |
+| | | | slow_cold | 91.55 |  | recorded | |
 | | | | fast_cold | 88.18 |  | recorded | |
 | Model, phase of the worst draw with the code held from -40 to 125 C (recorded) (`model_held_worst`) | deg | none | tt | 87.09 |  | recorded | model |
 | | | | slow_hot | 94.99 |  | recorded | |
-| | | | slow_cold | 87.67 |  | recorded | |
-| | | | fast_cold | 94.89 |  | recorded | |
+| | | | slow_cold | 87.68 |  | recorded | |
+| | | | fast_cold | 94.91 |  | recorded | |
 | Model, calibrated phase within 88 to 92 degrees, share of 1000 draws (`model_yield_stretch`) | % | at least 99.9 | tt | 100.0 | +0.1 | met (stretch) | model |
 | | | | slow_hot | 100.0 | +0.1 | met (stretch) | |
 | | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
 | | | | fast_cold | 100.0 | +0.1 | met (stretch) | |
 | Model, phase within 88 to 92 degrees with the code held from -40 to 125 C, share of 1000 draws (`model_held_yield_stretch`) | % | at least 99.9 | tt | 90.10 | -9.80 | unmet (stretch) | model |
 | | | | slow_hot | 0.20 | -99.70 | unmet (stretch) | |
-| | | | slow_cold | 95.00 | -4.90 | unmet (stretch) | |
+| | | | slow_cold | 94.80 | -5.10 | unmet (stretch) | |
 | | | | fast_cold | 0.00 | -99.90 | unmet (stretch) | |
 | Model, with track high, phase at the settled code and at the probed code above it within 85 to 95 degrees from -40 to 125 C, share of 1000 draws (`model_tracked_yield`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
 | | | | slow_hot | 100.0 | +0.1 | met | |
 | | | | slow_cold | 100.0 | +0.1 | met | |
 | | | | fast_cold | 100.0 | +0.1 | met | |
 | Model, with track high, the same within 88 to 92 degrees (`model_tracked_yield_stretch`) | % | at least 99.9 | tt | 97.80 | -2.10 | unmet (stretch) | model |
-| | | | slow_hot | 99.30 | -0.60 | unmet (stretch) | |
-| | | | slow_cold | 99.70 | -0.20 | unmet (stretch) | |
-| | | | fast_cold | 97.00 | -2.90 | unmet (stretch) | |
-| Model, with track high, phase of the worst draw at the settled or probed code from -40 to 125 C (recorded) (`model_tracked_worst`) | deg | none | tt | 92.52 |  | recorded | model |
-| | | | slow_hot | 92.28 |  | recorded | |
+| | | | slow_hot | 99.40 | -0.50 | unmet (stretch) | |
+| | | | slow_cold | 99.80 | -0.10 | unmet (stretch) | |
+| | | | fast_cold | 97.10 | -2.80 | unmet (stretch) | |
+| Model, with track high, phase of the worst draw at the settled or probed code from -40 to 125 C (recorded) (`model_tracked_worst`) | deg | none | tt | 92.35 |  | recorded | model |
+| | | | slow_hot | 92.29 |  | recorded | |
 | | | | slow_cold | 92.23 |  | recorded | |
-| | | | fast_cold | 92.61 |  | recorded | |
+| | | | fast_cold | 92.48 |  | recorded | |
 | Model, gm1 over I_B at the model's code (recorded) (`model_alpha`) | 1/V | none | tt | 4.864 |  | recorded | model |
 | | | | slow_hot | 2.386 |  | recorded | |
 | | | | slow_cold | 4.831 |  | recorded | |
@@ -241,23 +244,23 @@ Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. Th
 | Model, phase within 55 to 65 degrees at the code calibrated to 60 degrees held from -40 to 125 C, share of 1000 draws (`model_held_yield60`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
 | | | | slow_hot | 100.0 | +0.1 | met | |
 | | | | slow_cold | 100.0 | +0.1 | met | |
-| | | | fast_cold | 100.0 | +0.1 | met | |
-| Model, the same within 58 to 62 degrees (`model_held_yield60_stretch`) | % | at least 99.9 | tt | 80.1 | -19.8 | unmet (stretch) | model |
-| | | | slow_hot | 20.2 | -79.7 | unmet (stretch) | |
+| | | | fast_cold | 99.9 | +0.0 | met | |
+| Model, the same within 58 to 62 degrees (`model_held_yield60_stretch`) | % | at least 99.9 | tt | 81.3 | -18.6 | unmet (stretch) | model |
+| | | | slow_hot | 20.1 | -79.8 | unmet (stretch) | |
 | | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
 | | | | fast_cold | 0.0 | -99.9 | unmet (stretch) | |
 | Model, with track high at 60 degrees, phase at the settled and probed codes within 55 to 65 degrees from -40 to 125 C, share of 1000 draws (`model_tracked_yield60`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
 | | | | slow_hot | 100.0 | +0.1 | met | |
 | | | | slow_cold | 100.0 | +0.1 | met | |
 | | | | fast_cold | 100.0 | +0.1 | met | |
-| Model, phase calibrated to 60 degrees of the worst of 1000 draws (recorded) (`model_worst60`) | deg | none | tt | 61.37 |  | recorded | model |
-| | | | slow_hot | 61.66 |  | recorded | |
-| | | | slow_cold | 61.44 |  | recorded | |
-| | | | fast_cold | 58.58 |  | recorded | |
-| Model, phase of the worst draw with the code for 60 degrees held from -40 to 125 C (recorded) (`model_held_worst60`) | deg | none | tt | 56.97 |  | recorded | model |
-| | | | slow_hot | 64.10 |  | recorded | |
+| Model, phase calibrated to 60 degrees of the worst of 1000 draws (recorded) (`model_worst60`) | deg | none | tt | 61.38 |  | recorded | model |
+| | | | slow_hot | 61.59 |  | recorded | |
+| | | | slow_cold | 61.39 |  | recorded | |
+| | | | fast_cold | 58.60 |  | recorded | |
+| Model, phase of the worst draw with the code for 60 degrees held from -40 to 125 C (recorded) (`model_held_worst60`) | deg | none | tt | 57.06 |  | recorded | model |
+| | | | slow_hot | 64.02 |  | recorded | |
 | | | | slow_cold | 58.01 |  | recorded | |
-| | | | fast_cold | 64.99 |  | recorded | |
+| | | | fast_cold | 65.03 |  | recorded | |
 | Model, lowest code of 1000 draws at 90 degrees, 8 codes to spare above code 2 (`model_code_low`) |  | at least 10 | tt | 20 | +10 | met | model |
 | | | | slow_hot | 44 | +34 | met | |
 | | | | slow_cold | 37 | +27 | met | |
@@ -269,7 +272,7 @@ Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. Th
 | Model, lowest code of 1000 draws at 60 degrees, 8 codes to spare above code 2 (`model_code60_low`) |  | at least 10 | tt | 17 | +7 | met | model |
 | | | | slow_hot | 36 | +26 | met | |
 | | | | slow_cold | 32 | +22 | met | |
-| | | | fast_cold | 11 | +1 | met | |
+| | | | fast_cold | 10 | +0 | met | |
 | Model, highest code of 1000 draws at 60 degrees, 8 codes to spare below code 61 (`model_code60_high`) |  | at most 53 | tt | 21 | +32 | met | model |
 | | | | slow_hot | 47 | +6 | met | |
 | | | | slow_cold | 39 | +14 | met | |
@@ -282,30 +285,30 @@ Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. Th
 | | | | slow_hot | 5.363 |  | recorded | |
 | | | | slow_cold | 3.306 |  | recorded | |
 | | | | fast_cold | 2.667 |  | recorded | |
-| Phase at 2.000 MHz after calibration to 60 degrees (`phase60`) | deg | 55 to 65 | tt | 60.20 | +4.80 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 59.95 | +4.95 | met | |
+| Phase at 2.000 MHz after calibration to 60 degrees (`phase60`) | deg | 55 to 65 | tt | 59.55 | +4.55 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 60.22 | +4.78 | met | |
 | | | | slow_cold | 59.86 | +4.86 | met | |
 | | | | fast_cold | 59.86 | +4.86 | met | |
-| Phase at 2.000 MHz after calibration to 60 degrees, stretch (`phase60_stretch`) | deg | 58 to 62 | tt | 60.20 | +1.80 | met (stretch) | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 59.95 | +1.95 | met (stretch) | |
+| Phase at 2.000 MHz after calibration to 60 degrees, stretch (`phase60_stretch`) | deg | 58 to 62 | tt | 59.55 | +1.55 | met (stretch) | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 60.22 | +1.78 | met (stretch) | |
 | | | | slow_cold | 59.86 | +1.86 | met (stretch) | |
 | | | | fast_cold | 59.86 | +1.86 | met (stretch) | |
-| Phase after calibration to 60 degrees less 60 degrees (recorded) (`landing_error60`) | deg | none | tt | 0.2045 |  | recorded | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | -0.0485 |  | recorded | |
-| | | | slow_cold | -0.1427 |  | recorded | |
+| Phase after calibration to 60 degrees less 60 degrees (recorded) (`landing_error60`) | deg | none | tt | -0.4536 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.2177 |  | recorded | |
+| | | | slow_cold | -0.1428 |  | recorded | |
 | | | | fast_cold | -0.1415 |  | recorded | |
-| Gain at 2.000 MHz at the code calibrated to 60 degrees (`gain60`) | dB | -1 to 1 | tt | 0.05369 | +0.94631 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | -0.02260 | +0.97740 | met | |
-| | | | slow_cold | 0.03607 | +0.96393 | met | |
-| | | | fast_cold | 0.05541 | +0.94459 | met | |
-| THD at 2.000 MHz, 150 mV amplitude, at the code calibrated to 60 degrees (`thd60`) | % | at most 3 | tt | 0.3713 | +2.6287 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0.1816 | +2.8184 | met | |
-| | | | slow_cold | 0.3317 | +2.6683 | met | |
-| | | | fast_cold | 0.8946 | +2.1054 | met | |
-| THD at 150 mV at the code calibrated to 60 degrees, own budget (`thd60_budget`) | % | at most 2.5 | tt | 0.3713 | +2.1287 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0.1816 | +2.3184 | met | |
-| | | | slow_cold | 0.3317 | +2.1683 | met | |
-| | | | fast_cold | 0.8946 | +1.6054 | met | |
+| Gain at 2.000 MHz at the code calibrated to 60 degrees (`gain60`) | dB | -1 to 1 | tt | 0.05139 | +0.94861 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | -0.02387 | +0.97613 | met | |
+| | | | slow_cold | 0.03606 | +0.96394 | met | |
+| | | | fast_cold | 0.05544 | +0.94456 | met | |
+| THD at 2.000 MHz, 150 mV amplitude, at the code calibrated to 60 degrees (`thd60`) | % | at most 3 | tt | 0.3845 | +2.6155 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.1812 | +2.8188 | met | |
+| | | | slow_cold | 0.3316 | +2.6684 | met | |
+| | | | fast_cold | 0.8947 | +2.1053 | met | |
+| THD at 150 mV at the code calibrated to 60 degrees, own budget (`thd60_budget`) | % | at most 2.5 | tt | 0.3845 | +2.1155 | met | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.1812 | +2.3188 | met | |
+| | | | slow_cold | 0.3316 | +2.1684 | met | |
+| | | | fast_cold | 0.8947 | +1.6053 | met | |
 | Calibration time from enable, 60 degrees (`cal_time60`) | us | at most 150 | tt | 124.0 | +26.0 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 124.0 | +26.0 | met | |
 | | | | slow_cold | 124.0 | +26.0 | met | |
@@ -320,7 +323,7 @@ Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. Th
 | | | | slow_cold, target high (60 degrees) | 46.18 | +20.18 | met | |
 | | | | fast_cold, target high (60 degrees) | 47.34 | +21.34 | met | |
 | Phase after calibration with the input starting 70 us after en (`late_input_phase`) | deg | 85 to 95 | tt | 89.87 | +4.87 | met | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 90.48 | +4.52 | met | |
+| | | | slow_hot | 90.74 | +4.26 | met | |
 | | | | slow_cold | 90.09 | +4.91 | met | |
 | | | | fast_cold | 89.94 | +4.94 | met | |
 | Calibration with the input starting 70 us after en ends without cal_error (`late_input_flag`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
@@ -328,15 +331,15 @@ Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. Th
 | | | | slow_cold | 0 | +0 | met | |
 | | | | fast_cold | 0 | +0 | met | |
 | Calibration with no input ends with cal_error (`no_input_flagged`) |  | at least 1 | tt | 1 | +0 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase with track high, after iref stepped up 6 % following done (`track_phase`) | deg | 85 to 95 | tt | 89.99 | +4.99 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase with track high, after iref stepped up 6 % following done (`track_phase`) | deg | 85 to 95 | tt | 90.00 | +5.00 | met | transistors, apf extracted (C), other blocks schematic |
 | Code steps taken by tracking after the iref step (`track_steps`) |  | at least 1 | tt | 2 | +1 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase with track high after the iref step, distance from the phase calibrated before it (`track_return`) | deg | at most 1.5 | tt | 0.1265 | +1.3735 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase with track high after the iref step, distance from the phase calibrated before it (`track_return`) | deg | at most 1.5 | tt | 0.1266 | +1.3734 | met | transistors, apf extracted (C), other blocks schematic |
 | Gain with track high, at the end of the tracking run (`track_gain`) | dB | -1 to 1 | tt | 0.1245 | +0.8755 | met | transistors, apf extracted (C), other blocks schematic |
 | THD with track high, at the end of the tracking run (`track_thd`) | % | at most 3 | tt | 0.5924 | +2.4076 | met | transistors, apf extracted (C), other blocks schematic |
 | Supply current with track high, detector running (`track_supply`) | uA | at most 350 | tt | 179.1 | +170.9 | met | transistors, apf extracted (C), other blocks schematic |
-| Ripple on vcm after calibration (`vcm_ripple`) | mV | at most 0.2 | tt | 0.1237 | +0.0763 | met | transistors, apf extracted (C), other blocks schematic |
+| Ripple on vcm after calibration (`vcm_ripple`) | mV | at most 0.2 | tt | 0.1235 | +0.0765 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 0.1012 | +0.0988 | met | |
-| | | | slow_cold | 0.1272 | +0.0728 | met | |
+| | | | slow_cold | 0.1274 | +0.0726 | met | |
 | | | | fast_cold | 0.1474 | +0.0526 | met | |
 | Strobes whose latched decision contradicts filt - ref by more than 10 mV (`strobe_decisions`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 0 | +0 | met | |
@@ -373,6 +376,7 @@ Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. Th
 | | | | slow_hot | 0 | +0 | met | |
 | | | | slow_cold | 0 | +0 | met | |
 | | | | fast_cold | 0 | +0 | met | |
+| Self-checking testbench of the multiphase reference's pair of searches, failed checks (`logic_bench_multi`) |  | at most 0 | tt | 0 | +0 | met | logic simulation |
 | SAR logic through the stock OpenROAD flow, placed cell area (recorded) (`flow_area`) | um2 | none | tt | 2550 |  | recorded | OpenROAD flow |
 | SAR logic through the stock OpenROAD flow, placed cells (recorded) (`flow_cells`) |  | none | tt | 315 |  | recorded | OpenROAD flow |
 | Decision of the detector chain alone at 88 degrees, below the 90-degree trip point (0: keep the bit) (`detector_below`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf extracted (C), other blocks schematic |
@@ -385,10 +389,10 @@ Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. Th
 | | | | fast_cold | 1 | +0 | met | |
 | PSRR at 1 MHz with the 150 mV, 2.000 MHz signal present (`psrr_signal`) | dB | at least 26 | tt | 39.14 | +13.14 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 40.63 | +14.63 | met | |
-| | | | slow_cold | 38.18 | +12.18 | met | |
+| | | | slow_cold | 38.17 | +12.17 | met | |
 | | | | fast_cold | 31.89 | +5.89 | met | |
 | StrongARM input offset with the filter impedances, sigma over mismatch samples (`strongarm_offset`) | mV | at most 3 | tt, sigma of 8 samples | 1.729 | +1.271 | met | transistors, apf extracted (C), other blocks schematic |
-| Phase at code 2 lies below 90 degrees, 150 mV (`range_low_end`) | deg | at most 90 | tt | 68.97 | +21.03 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase at code 2 lies below 90 degrees, 150 mV (`range_low_end`) | deg | at most 90 | tt | 68.98 | +21.02 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 64.41 | +25.59 | met | |
 | | | | slow_cold | 56.80 | +33.20 | met | |
 | | | | fast_cold | 71.00 | +19.00 | met | |
@@ -402,10 +406,10 @@ Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. Th
 | | | | slow_hot | 93.23 | +1.77 | met | |
 | | | | slow_cold | 88.17 | +3.17 | met | |
 | | | | fast_cold | 94.22 | +0.78 | met | |
-| Phase after calibration less 90 degrees (recorded) (`landing_error`) | deg | none | tt | -0.1319 |  | recorded | transistors, apf extracted (C), other blocks schematic |
-| | | | slow_hot | 0.4805 |  | recorded | |
-| | | | slow_cold | 0.0942 |  | recorded | |
-| | | | fast_cold | -0.0579 |  | recorded | |
+| Phase after calibration less 90 degrees (recorded) (`landing_error`) | deg | none | tt | 0.5443 |  | recorded | transistors, apf extracted (C), other blocks schematic |
+| | | | slow_hot | 0.4806 |  | recorded | |
+| | | | slow_cold | 0.0940 |  | recorded | |
+| | | | fast_cold | -0.0574 |  | recorded | |
 | THD at 150 mV at the calibrated code, budget at fast_cold (`thd_budget`) | % | at most 2 | fast_cold | 1.867 | +0.133 | met | transistors, apf extracted (C), other blocks schematic |
 | gm1 tail, Vds - Vdsat with vin at its trough (`tail1_headroom`) | mV | at least 100 | slow_cold | 175.2 | +75.2 | met | transistors, apf extracted (C), other blocks schematic |
 | | | | slow_hot | 112.7 | +12.7 | met | |
@@ -438,13 +442,13 @@ Of its 107 rows, 77 are met, 4 are unmet and 26 are recorded without a limit. Th
 | | | | slow_hot | 0.888 |  | recorded | |
 | | | | slow_cold | 0.982 |  | recorded | |
 | | | | fast_cold | 3.075 |  | recorded | |
-| Phase after calibration with a 50 mV supply step 2 us before the last strobe (`supply_step_cal`) | deg | 85 to 95 | tt | 89.83 | +4.83 | met | transistors, apf extracted (C), other blocks schematic |
+| Phase after calibration with a 50 mV supply step 2 us before the last strobe (`supply_step_cal`) | deg | 85 to 95 | tt | 90.50 | +4.50 | met | transistors, apf extracted (C), other blocks schematic |
 | Input squarer offset on vin, sigma over mismatch samples (`squarer_in_offset`) | mV | at most 2 | tt, sigma of 8 samples | 1.655 | +0.345 | met | transistors, apf extracted (C), other blocks schematic |
 | Output squarer offset on vout, sigma over mismatch samples (`squarer_out_offset`) | mV | at most 2 | tt, sigma of 8 samples | 1.742 | +0.258 | met | transistors, apf extracted (C), other blocks schematic |
 
-### apf alone
+### Allpass cells alone
 
-Its one row is met.
+Of its 3 rows, 3 are met.
 
 | Row | Unit | Limit | Where | Value | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -452,6 +456,14 @@ Its one row is met.
 | | | | slow_hot | 92.67 | +32.67 | met | |
 | | | | slow_cold | 92.06 | +32.06 | met | |
 | | | | fast_cold | 90.68 | +30.68 | met | |
+| Phase margin of the loop at the output node, apf_a alone at the bias current that gives 90 degrees (`stability_a`) | deg | at least 60 | tt | 91.37 | +31.37 | met | extracted layout |
+| | | | slow_hot | 92.59 | +32.59 | met | |
+| | | | slow_cold | 92.00 | +32.00 | met | |
+| | | | fast_cold | 90.64 | +30.64 | met | |
+| Phase margin of the loop at the output node, apf_b alone at the bias current that gives 90 degrees (`stability_b`) | deg | at least 60 | tt | 91.20 | +31.20 | met | extracted layout |
+| | | | slow_hot | 92.34 | +32.34 | met | |
+| | | | slow_cold | 91.82 | +31.82 | met | |
+| | | | fast_cold | 90.48 | +30.48 | met | |
 
 ### Input amplitude
 
@@ -468,72 +480,1036 @@ At a held code the phase moves with the input amplitude, because gm falls at lar
 
 ![Phase against frequency, 90 degrees](datasheet_tracking.png)
 
-Figure 1. Phase against frequency at the code calibrated to 90 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 1. Phase against frequency at the code calibrated to 90 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Phase against frequency, 60 degrees](datasheet_tracking60.png)
 
-Figure 2. Phase against frequency at the code calibrated to 60 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 2. Phase against frequency at the code calibrated to 60 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Calibration at tt](cal_tt.png)
 
-Figure 3. Calibration to 90 degrees at tt (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 3. Calibration to 90 degrees at tt (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Calibration to 60 degrees at tt](cal60_tt.png)
 
-Figure 4. Calibration to 60 degrees at tt with `target` high (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal60 bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 4. Calibration to 60 degrees at tt with `target` high (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal60 bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Phase against code, 90 degrees](datasheet_phase_code.png)
 
-Figure 5. Phase against code with `target` low at each corner, model (lines) and transistors (dots at codes 2, 32, 61 and the landing code, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 5. Phase against code with `target` low at each corner, model (lines) and transistors (dots at codes 2, 32, 61 and the landing code, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal benches of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Phase against code, 60 degrees](datasheet_phase_code60.png)
 
-Figure 6. Phase against code with `target` high at each corner, model (lines) and transistors (dots at codes 2, 32 and 61 from the tuning bench at target high and at the landing code of the cal60 bench, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal60 benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 6. Phase against code with `target` high at each corner, model (lines) and transistors (dots at codes 2, 32 and 61 from the tuning bench at target high and at the landing code of the cal60 bench, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal60 benches of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Held-code phase against temperature, 90 degrees](datasheet_held.png)
 
-Figure 7. Phase with the code calibrated to 90 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 7. Phase with the code calibrated to 90 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Held-code phase against temperature, 60 degrees](datasheet_held60.png)
 
-Figure 8. Phase with the code calibrated to 60 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 8. Phase with the code calibrated to 60 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Tracked phase against temperature, 90 degrees](datasheet_tracked.png)
 
-Figure 9. Phase with `track` high at 90 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 9. Phase with `track` high at 90 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Tracked phase against temperature, 60 degrees](datasheet_tracked60.png)
 
-Figure 10. Phase with `track` high at 60 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 10. Phase with `track` high at 60 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Phase against input amplitude, 90 degrees](datasheet_amplitude.png)
 
-Figure 11. Phase against input amplitude at the code calibrated to 90 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 11. Phase against input amplitude at the code calibrated to 90 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Phase against input amplitude, 60 degrees](datasheet_amplitude60.png)
 
-Figure 12. Phase against input amplitude at the code calibrated to 60 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 12. Phase against input amplitude at the code calibrated to 60 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Calibrated phase over mismatch draws, 90 degrees](datasheet_draws.png)
 
-Figure 13. Histogram of the phase calibrated to 90 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 13. Histogram of the phase calibrated to 90 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Calibrated phase over mismatch draws, 60 degrees](datasheet_draws60.png)
 
-Figure 14. Histogram of the phase calibrated to 60 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 06:12 UTC (commit bf822e1).
+Figure 14. Histogram of the phase calibrated to 60 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ![Layout of apf](apf_layout.png)
 
-Figure 15. The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. The apf sign-off run of 2026-12-26 05:49 UTC (commit bf822e1) checks this layout with DRC, LVS and extraction and simulates its rows on the extracted netlist (extracted layout).
+Figure 15. The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. The apf sign-off run of 2026-12-26 10:28 UTC (commit 8012534) checks this layout with DRC, LVS and extraction and simulates its rows on the extracted netlist (extracted layout).
+
+## Multiphase reference
+
+The multiphase reference `bhira_multiphase` cascades two sections, A and B. Each is a whole section as above, with its own allpass, DAC, detector and search, so each calibrates its own phase, and both calibrate at the same time from the same `clk` and `en`. A takes `vin` and drives `vout_a`. A's output is the high-impedance node `z`, and B's input capacitor would draw more current from it than A's gm1 gives, so a unity-gain buffer, `phase_buffer`, drives B's allpass input from `vout_a`. B's input squarer senses `vout_a` ahead of the buffer. The buffer's lag therefore lies inside B's loop and is calibrated out, and B's loop sets the phase of `vout_b` against `vout_a`. `vout_b` lies at the sum of both targets against `vin`, 150 degrees with A at 60 and B at 90 degrees, and 180 degrees with both at 90.
+
+Each section has its own reference pin, `iref_a` and `iref_b`, fed by a PTAT source of its own, because two DAC diodes on one sink would each get half the current. The buffer is biased by a PMOS copy of A's DAC diode and draws no DC from `iref_a`. B must make its target plus the buffer's lag, so B's capacitor (`apf_b`) is scaled by tan(T/2) / tan((T + L)/2) for target T and lag L, and B lands within two codes of A when both have the same target. A's capacitor (`apf_a`) pays for the load that B's input squarer and the buffer add at A's `z`. Both searches sit in one logic block, `bhira_multi_sar`, which holds one bhira_sar for each section. Each section takes its own target (`target_a`, `target_b`) as a single section takes `target`. `done` rises when both sections are done, and `cal_error` is high when either section's flag is.
+
+```
+  vin --+---------------------------------+
+        |                                 |
+        v                                 v
+   allpass A (apf_a)                 detector A: squarers on vin and vout_a,
+   I_B from cal_dac A and iref_a     XOR or XNOR, filter, StrongARM --> cmp_a
+        |
+        +-----------------+------------------------------------------------ vout_a
+        |                 |
+        v                 v
+   phase_buffer          detector B: squarers on vout_a and vout_b,
+   (bias copied          XOR or XNOR, filter, StrongARM --> cmp_b
+   from A's DAC)          ^
+        |                 |
+        v                 |
+   allpass B (apf_b)      |
+   I_B from cal_dac B     |
+   and iref_b             |
+        |                 |
+        +-----------------+------------------------------------------------ vout_b
+
+  bhira_multi_sar: bhira_sar for A (cmp_a to code_a) and for B (cmp_b to code_b),
+  done = done_a and done_b, cal_error = cal_error_a or cal_error_b
+```
+
+### Pins of bhira_multiphase
+
+The analog macro `bhira_multiphase` (circuit/bhira_multiphase.spice) has the ports below. The values are those of the testbenches' shared stimulus (benches/multiphase.inc).
+
+| Pin | Direction | Function | Value on the testbench |
+|---|---|---|---|
+| vdd | supply | positive supply of both sections and the buffer | 1.62 to 1.98 V |
+| vss | supply | ground | 0 V |
+| vin | input | signal input, A's allpass and A's input squarer | 2.000 MHz, 150 mV amplitude on 1.0 V, through 1 kOhm |
+| vcm | input | reference of the transconductors and squarers of both sections and of B's input, gates only | 1.0 V through 1 kOhm |
+| vout_a | output | A's output (`z` of A), at A's phase against `vin`, which drives the buffer and B's input squarer | 50 fF load |
+| vout_b | output | B's output, the phases of A and B together against `vin` | 50 fF load |
+| iout_a, iout_b | output | x+ current of each section, a copy of its gm2 (z - vcm) | each into 10 kOhm to its own 1.0 V source |
+| iref_a | input | reference current of A, drawn to vss. The buffer's bias copies A's DAC diode and draws no DC from the pin | 5 uA x T / 300.15 K (PTAT), 10 MOhm parallel 1 pF |
+| iref_b | input | reference current of B, drawn to vss | a PTAT source of its own, as `iref_a` |
+| clk | input | calibration clock of both sections, each StrongARM evaluates while it is low | 62.5 kHz, low for the last 1 us of each period, 5 ns edges, through 1 kOhm |
+| en | input | enable of both sections' detectors (cal_enable), and of both searches | low across the first clk edge, rises at 20 us with a 5 ns edge, through 1 kOhm |
+| track | input | high: each section's detector keeps running after its own `done` | static level through 1 kOhm, low on every testbench of the multiphase reference |
+| done_a, done_b | input | the section's search has ended, which stops its detector while `track` is low | from the co-simulated logic through a dac_bridge, 0 V or vdd, 5 ns edges |
+| code_a0 to code_a5 | input | A's DAC code | from the co-simulated logic through a dac_bridge, 0 V or vdd, 5 ns edges |
+| code_b0 to code_b5 | input | B's DAC code | from the co-simulated logic through a dac_bridge, 0 V or vdd, 5 ns edges |
+| target_held_a, target_held_b | input | target of the section's calibration under way or last done, to `sel`, `sense` and `tap` of that section | from the co-simulated logic through a dac_bridge, 0 V or vdd, 5 ns edges |
+| cmp_a, cmp_b | output | each section's StrongARM decision | to the co-simulated logic through an adc_bridge at vdd/2 |
+| sq_in_a, sq_out_a | output | A's squarer outputs of `vin` and `vout_a`, for the activity rule | 2.000 MHz, parked low while A's detector is off, to the co-simulated logic through an adc_bridge at vdd/2 |
+| sq_in_b, sq_out_b | output | B's squarer outputs of `vout_a` (ahead of the buffer) and `vout_b`, for the activity rule | 2.000 MHz, parked low while B's detector is off, to the co-simulated logic through an adc_bridge at vdd/2 |
+
+The search logic `bhira_multi_sar` (rtl/bhira_multi_sar.sv) holds one bhira_sar for each section. Its pins are below, with the direction that the module declares.
+
+| Pin | Direction | Function | Value on the testbench |
+|---|---|---|---|
+| clk, en, track | input | as the macro's pins of the same names | the same nodes, through an adc_bridge at vdd/2 |
+| cmp_a, sq_in_a, sq_out_a, cmp_b, sq_in_b, sq_out_b | input | each section's decision and squarer outputs, from the macro | from the macro, through an adc_bridge at vdd/2 |
+| target_a, target_b | input | low: the section calibrates to 90 degrees; high: to 60 degrees. Taken at the section's next calibration | static level through 1 kOhm from the bench's `targets`, high for 60 degrees. A high and B low on cal_multi at tt (6090), both low at slow_hot and on cal_multi_noinput (9090) |
+| code_a, code_b | output | each section's DAC code, to the macro | from the co-simulated logic through a dac_bridge, 0 V or vdd, 5 ns edges |
+| target_held_a, target_held_b | output | each section's target held for its calibration, to the macro | from the co-simulated logic through a dac_bridge, 0 V or vdd, 5 ns edges |
+| done_a, done_b | output | each section's search has ended, to the macro and the chip's logic | CMOS, to the chip's logic; on the testbench through a dac_bridge, 0 V or vdd |
+| cal_error_a, cal_error_b | output | each section's flag, as `cal_error` of one section | CMOS, to the chip's logic; on the testbench through a dac_bridge, 0 V or vdd |
+| done | output | both sections done (`done_a` and `done_b`) | CMOS, to the chip's logic; on the testbench through a dac_bridge, 0 V or vdd |
+| cal_error | output | either section in error (`cal_error_a` or `cal_error_b`) | CMOS, to the chip's logic; on the testbench through a dac_bridge, 0 V or vdd |
+
+### Characteristics of the multiphase reference
+
+The calibration rows are simulated on transistors with both searches co-simulated, A at 60 and B at 90 degrees at tt, and both at 90 degrees at slow_hot, where the codes are tightest (rows `multi90_...`). The no-input rows are judged at tt, and the PSRR of `vout_b` with A at 60 and B at 90 degrees at every corner where the configuration runs it. The phase of `vout_b` against `vin` is judged against the sum of both targets +/- 5 degrees.
+
+Of its 201 rows, 81 are met, 44 are unmet and 76 are recorded without a limit. The unmet rows are `model_multi_9090_held_yield_ba`, `model_multi_9090_held_yield_b`, `model_multi_9090_yield_ba_stretch`, `model_multi_9090_yield_b_stretch`, `model_multi_9090_held_yield_a_stretch`, `model_multi_9090_held_yield_ba_stretch`, `model_multi_9090_held_yield_b_stretch`, `model_multi_6060_held_yield_a`, `model_multi_6060_held_yield_ba`, `model_multi_6060_held_yield_b`, `model_multi_6060_yield_b_stretch`, `model_multi_6060_held_yield_a_stretch`, `model_multi_6060_held_yield_ba_stretch`, `model_multi_6060_held_yield_b_stretch`, `model_multi_6090_held_yield_a`, `model_multi_6090_held_yield_ba`, `model_multi_6090_held_yield_b`, `model_multi_6090_yield_ba_stretch`, `model_multi_6090_yield_b_stretch`, `model_multi_6090_held_yield_a_stretch`, `model_multi_6090_held_yield_ba_stretch`, `model_multi_6090_held_yield_b_stretch`, `model_multi_9060_held_yield_a`, `model_multi_9060_held_yield_ba`, `model_multi_9060_held_yield_b`, `model_multi_9060_yield_ba_stretch`, `model_multi_9060_yield_b_stretch`, `model_multi_9060_held_yield_a_stretch`, `model_multi_9060_held_yield_ba_stretch`, `model_multi_9060_held_yield_b_stretch`, `model_multi_9090_tracked_yield_b`, `model_multi_9090_tracked_yield_a_stretch`, `model_multi_9090_tracked_yield_ba_stretch`, `model_multi_9090_tracked_yield_b_stretch`, `model_multi_6060_tracked_yield_a_stretch`, `model_multi_6060_tracked_yield_ba_stretch`, `model_multi_6060_tracked_yield_b_stretch`, `model_multi_6090_tracked_yield_a_stretch`, `model_multi_6090_tracked_yield_ba_stretch`, `model_multi_6090_tracked_yield_b_stretch`, `model_multi_9060_tracked_yield_b`, `model_multi_9060_tracked_yield_a_stretch`, `model_multi_9060_tracked_yield_ba_stretch`, `model_multi_9060_tracked_yield_b_stretch`.
+
+| Row | Unit | Limit | Where | Value | Margin | Status | Source |
+|---|---|---|---|---|---|---|---|
+| Model, cascade with a at 90 and b at 90 degrees: vout_a against vin within 85 to 95 degrees, share of 1000 draws (`model_multi_9090_yield_a`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vout_a within 85 to 95 degrees, share of 1000 draws (`model_multi_9090_yield_ba`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vin within 175 to 185 degrees, share of 1000 draws (`model_multi_9090_yield_b`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_a against vin within 85 to 95 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_9090_held_yield_a`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vout_a within 85 to 95 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_9090_held_yield_ba`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 24.8 | -75.1 | unmet | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vin within 175 to 185 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_9090_held_yield_b`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 1.3 | -98.6 | unmet | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 0.0 | -99.9 | unmet | |
+| Model, cascade with a at 90 and b at 90 degrees: lowest code of section a over 1000 draws, 8 codes to spare above code 2 (`model_multi_9090_code_a_low`) |  | at least 10 | tt | 19 | +9 | met | model |
+| | | | slow_hot | 42 | +32 | met | |
+| | | | slow_cold | 36 | +26 | met | |
+| | | | fast_cold | 12 | +2 | met | |
+| Model, cascade with a at 90 and b at 90 degrees: highest code of section a over 1000 draws, 8 codes to spare below code 61 (`model_multi_9090_code_a_high`) |  | at most 53 | tt | 23 | +30 | met | model |
+| | | | slow_hot | 52 | +1 | met | |
+| | | | slow_cold | 43 | +10 | met | |
+| | | | fast_cold | 15 | +38 | met | |
+| Model, cascade with a at 90 and b at 90 degrees: lowest code of section b over 1000 draws, 8 codes to spare above code 2 (`model_multi_9090_code_b_low`) |  | at least 10 | tt | 20 | +10 | met | model |
+| | | | slow_hot | 43 | +33 | met | |
+| | | | slow_cold | 38 | +28 | met | |
+| | | | fast_cold | 13 | +3 | met | |
+| Model, cascade with a at 90 and b at 90 degrees: highest code of section b over 1000 draws, 8 codes to spare below code 61 (`model_multi_9090_code_b_high`) |  | at most 53 | tt | 24 | +29 | met | model |
+| | | | slow_hot | 52 | +1 | met | |
+| | | | slow_cold | 45 | +8 | met | |
+| | | | fast_cold | 17 | +36 | met | |
+| Model, cascade with a at 90 and b at 90 degrees: b's code less a's, without mismatch (`model_multi_9090_code_step`) |  | -2 to 2 | tt | 0 | +2 | met | model |
+| | | | slow_hot | 1 | +1 | met | |
+| | | | slow_cold | 1 | +1 | met | |
+| | | | fast_cold | 1 | +1 | met | |
+| Model, cascade with a at 90 and b at 90 degrees: capacitance that b's input squarer and the buffer's input add at a's z (`model_multi_9090_load_a`) | fF | at most 100 | tt | 59.28 | +40.72 | met | model |
+| | | | slow_hot | 57.86 | +42.14 | met | |
+| | | | slow_cold | 68.20 | +31.80 | met | |
+| | | | fast_cold | 60.81 | +39.19 | met | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_a against vin within 88 to 92 degrees, share of 1000 draws (`model_multi_9090_yield_a_stretch`) | % | at least 99.9 | tt | 100.0 | +0.1 | met (stretch) | model |
+| | | | slow_hot | 100.0 | +0.1 | met (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 100.0 | +0.1 | met (stretch) | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vout_a within 88 to 92 degrees, share of 1000 draws (`model_multi_9090_yield_ba_stretch`) | % | at least 99.9 | tt | 99.8 | -0.1 | unmet (stretch) | model |
+| | | | slow_hot | 100.0 | +0.1 | met (stretch) | |
+| | | | slow_cold | 99.8 | -0.1 | unmet (stretch) | |
+| | | | fast_cold | 97.5 | -2.4 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vin within 178 to 182 degrees, share of 1000 draws (`model_multi_9090_yield_b_stretch`) | % | at least 99.9 | tt | 94.10 | -5.80 | unmet (stretch) | model |
+| | | | slow_hot | 85.50 | -14.40 | unmet (stretch) | |
+| | | | slow_cold | 91.40 | -8.50 | unmet (stretch) | |
+| | | | fast_cold | 97.00 | -2.90 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_a against vin within 88 to 92 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_9090_held_yield_a_stretch`) | % | at least 99.9 | tt | 89.40 | -10.50 | unmet (stretch) | model |
+| | | | slow_hot | 1.10 | -98.80 | unmet (stretch) | |
+| | | | slow_cold | 97.30 | -2.60 | unmet (stretch) | |
+| | | | fast_cold | 0.00 | -99.90 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vout_a within 88 to 92 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_9090_held_yield_ba_stretch`) | % | at least 99.9 | tt | 97.60 | -2.30 | unmet (stretch) | model |
+| | | | slow_hot | 0.20 | -99.70 | unmet (stretch) | |
+| | | | slow_cold | 99.80 | -0.10 | unmet (stretch) | |
+| | | | fast_cold | 0.00 | -99.90 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vin within 178 to 182 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_9090_held_yield_b_stretch`) | % | at least 99.9 | tt | 17.00 | -82.90 | unmet (stretch) | model |
+| | | | slow_hot | 0.00 | -99.90 | unmet (stretch) | |
+| | | | slow_cold | 0.00 | -99.90 | unmet (stretch) | |
+| | | | fast_cold | 0.00 | -99.90 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_a against vin at the codes of the search without mismatch (recorded) (`model_multi_9090_phase_a`) | deg | none | tt | 90.68 |  | recorded | model |
+| | | | slow_hot | 90.69 |  | recorded | |
+| | | | slow_cold | 90.59 |  | recorded | |
+| | | | fast_cold | 90.08 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_a against vin of the worst of 1000 draws (recorded) (`model_multi_9090_worst_a`) | deg | none | tt | 91.52 |  | recorded | model |
+| | | | slow_hot | 91.99 |  | recorded | |
+| | | | slow_cold | 91.64 |  | recorded | |
+| | | | fast_cold | 88.08 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_a against vin of the worst draw with both codes held from -40 to 125 C (recorded) (`model_multi_9090_held_worst_a`) | deg | none | tt | 86.71 |  | recorded | model |
+| | | | slow_hot | 94.95 |  | recorded | |
+| | | | slow_cold | 87.73 |  | recorded | |
+| | | | fast_cold | 94.96 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vout_a at the codes of the search without mismatch (recorded) (`model_multi_9090_phase_ba`) | deg | none | tt | 90.80 |  | recorded | model |
+| | | | slow_hot | 90.85 |  | recorded | |
+| | | | slow_cold | 90.94 |  | recorded | |
+| | | | fast_cold | 91.41 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vout_a of the worst of 1000 draws (recorded) (`model_multi_9090_worst_ba`) | deg | none | tt | 92.06 |  | recorded | model |
+| | | | slow_hot | 91.94 |  | recorded | |
+| | | | slow_cold | 92.13 |  | recorded | |
+| | | | fast_cold | 92.59 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vout_a of the worst draw with both codes held from -40 to 125 C (recorded) (`model_multi_9090_held_worst_ba`) | deg | none | tt | 87.59 |  | recorded | model |
+| | | | slow_hot | 94.96 |  | recorded | |
+| | | | slow_cold | 92.13 |  | recorded | |
+| | | | fast_cold | 96.31 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vin at the codes of the search without mismatch (recorded) (`model_multi_9090_phase_b`) | deg | none | tt | 181.5 |  | recorded | model |
+| | | | slow_hot | 181.5 |  | recorded | |
+| | | | slow_cold | 181.5 |  | recorded | |
+| | | | fast_cold | 181.5 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vin of the worst of 1000 draws (recorded) (`model_multi_9090_worst_b`) | deg | none | tt | 183.0 |  | recorded | model |
+| | | | slow_hot | 183.2 |  | recorded | |
+| | | | slow_cold | 182.9 |  | recorded | |
+| | | | fast_cold | 182.6 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vin of the worst draw with both codes held from -40 to 125 C (recorded) (`model_multi_9090_held_worst_b`) | deg | none | tt | 175.5 |  | recorded | model |
+| | | | slow_hot | 188.9 |  | recorded | |
+| | | | slow_cold | 176.2 |  | recorded | |
+| | | | fast_cold | 190.7 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: a's code of the search without mismatch (recorded) (`model_multi_9090_code_a`) |  | none | tt | 22 |  | recorded | model |
+| | | | slow_hot | 47 |  | recorded | |
+| | | | slow_cold | 40 |  | recorded | |
+| | | | fast_cold | 14 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: b's code of the search without mismatch (recorded) (`model_multi_9090_code_b`) |  | none | tt | 22 |  | recorded | model |
+| | | | slow_hot | 48 |  | recorded | |
+| | | | slow_cold | 41 |  | recorded | |
+| | | | fast_cold | 15 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: lag of phase_buffer into b's input at b's code (recorded) (`model_multi_9090_lag`) | deg | none | tt | 1.976 |  | recorded | model |
+| | | | slow_hot | 2.190 |  | recorded | |
+| | | | slow_cold | 2.200 |  | recorded | |
+| | | | fast_cold | 1.862 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: gain of phase_buffer into b's input at b's code (recorded) (`model_multi_9090_buffer_gain`) | dB | none | tt | -0.000945 |  | recorded | model |
+| | | | slow_hot | 0.001152 |  | recorded | |
+| | | | slow_cold | -0.000869 |  | recorded | |
+| | | | fast_cold | 0.000462 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: C of apf_a at a's code (recorded) (`model_multi_9090_c_a`) | pF | none | tt | 3.912 |  | recorded | model |
+| | | | slow_hot | 4.343 |  | recorded | |
+| | | | slow_cold | 4.346 |  | recorded | |
+| | | | fast_cold | 3.498 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: C of apf_b at b's code (recorded) (`model_multi_9090_c_b`) | pF | none | tt | 3.800 |  | recorded | model |
+| | | | slow_hot | 4.218 |  | recorded | |
+| | | | slow_cold | 4.221 |  | recorded | |
+| | | | fast_cold | 3.398 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_a against vin within 55 to 65 degrees, share of 1000 draws (`model_multi_6060_yield_a`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vout_a within 55 to 65 degrees, share of 1000 draws (`model_multi_6060_yield_ba`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vin within 115 to 125 degrees, share of 1000 draws (`model_multi_6060_yield_b`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_a against vin within 55 to 65 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_6060_held_yield_a`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 99.6 | -0.3 | unmet | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vout_a within 55 to 65 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_6060_held_yield_ba`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 99.4 | -0.5 | unmet | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vin within 115 to 125 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_6060_held_yield_b`) | % | at least 99.9 | tt | 99.8 | -0.1 | unmet | model |
+| | | | slow_hot | 64.7 | -35.2 | unmet | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 0.0 | -99.9 | unmet | |
+| Model, cascade with a at 60 and b at 60 degrees: lowest code of section a over 1000 draws, 8 codes to spare above code 2 (`model_multi_6060_code_a_low`) |  | at least 10 | tt | 16 | +6 | met | model |
+| | | | slow_hot | 36 | +26 | met | |
+| | | | slow_cold | 32 | +22 | met | |
+| | | | fast_cold | 10 | +0 | met | |
+| Model, cascade with a at 60 and b at 60 degrees: highest code of section a over 1000 draws, 8 codes to spare below code 61 (`model_multi_6060_code_a_high`) |  | at most 53 | tt | 21 | +32 | met | model |
+| | | | slow_hot | 46 | +7 | met | |
+| | | | slow_cold | 39 | +14 | met | |
+| | | | fast_cold | 13 | +40 | met | |
+| Model, cascade with a at 60 and b at 60 degrees: lowest code of section b over 1000 draws, 8 codes to spare above code 2 (`model_multi_6060_code_b_low`) |  | at least 10 | tt | 17 | +7 | met | model |
+| | | | slow_hot | 37 | +27 | met | |
+| | | | slow_cold | 32 | +22 | met | |
+| | | | fast_cold | 10 | +0 | met | |
+| Model, cascade with a at 60 and b at 60 degrees: highest code of section b over 1000 draws, 8 codes to spare below code 61 (`model_multi_6060_code_b_high`) |  | at most 53 | tt | 20 | +33 | met | model |
+| | | | slow_hot | 47 | +6 | met | |
+| | | | slow_cold | 40 | +13 | met | |
+| | | | fast_cold | 14 | +39 | met | |
+| Model, cascade with a at 60 and b at 60 degrees: b's code less a's, without mismatch (`model_multi_6060_code_step`) |  | -2 to 2 | tt | 0 | +2 | met | model |
+| | | | slow_hot | 1 | +1 | met | |
+| | | | slow_cold | 1 | +1 | met | |
+| | | | fast_cold | 0 | +2 | met | |
+| Model, cascade with a at 60 and b at 60 degrees: capacitance that b's input squarer and the buffer's input add at a's z (`model_multi_6060_load_a`) | fF | at most 100 | tt | 59.44 | +40.56 | met | model |
+| | | | slow_hot | 58.05 | +41.95 | met | |
+| | | | slow_cold | 68.37 | +31.63 | met | |
+| | | | fast_cold | 60.96 | +39.04 | met | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_a against vin within 58 to 62 degrees, share of 1000 draws (`model_multi_6060_yield_a_stretch`) | % | at least 99.9 | tt | 100.0 | +0.1 | met (stretch) | model |
+| | | | slow_hot | 100.0 | +0.1 | met (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 100.0 | +0.1 | met (stretch) | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vout_a within 58 to 62 degrees, share of 1000 draws (`model_multi_6060_yield_ba_stretch`) | % | at least 99.9 | tt | 100.0 | +0.1 | met (stretch) | model |
+| | | | slow_hot | 100.0 | +0.1 | met (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 100.0 | +0.1 | met (stretch) | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vin within 118 to 122 degrees, share of 1000 draws (`model_multi_6060_yield_b_stretch`) | % | at least 99.9 | tt | 99.50 | -0.40 | unmet (stretch) | model |
+| | | | slow_hot | 97.70 | -2.20 | unmet (stretch) | |
+| | | | slow_cold | 99.60 | -0.30 | unmet (stretch) | |
+| | | | fast_cold | 99.90 | +0.00 | met (stretch) | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_a against vin within 58 to 62 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_6060_held_yield_a_stretch`) | % | at least 99.9 | tt | 79.1 | -20.8 | unmet (stretch) | model |
+| | | | slow_hot | 28.3 | -71.6 | unmet (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 0.0 | -99.9 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vout_a within 58 to 62 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_6060_held_yield_ba_stretch`) | % | at least 99.9 | tt | 77.8 | -22.1 | unmet (stretch) | model |
+| | | | slow_hot | 19.2 | -80.7 | unmet (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 0.0 | -99.9 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vin within 118 to 122 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_6060_held_yield_b_stretch`) | % | at least 99.9 | tt | 2.60 | -97.30 | unmet (stretch) | model |
+| | | | slow_hot | 0.00 | -99.90 | unmet (stretch) | |
+| | | | slow_cold | 30.90 | -69.00 | unmet (stretch) | |
+| | | | fast_cold | 0.00 | -99.90 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_a against vin at the codes of the search without mismatch (recorded) (`model_multi_6060_phase_a`) | deg | none | tt | 59.87 |  | recorded | model |
+| | | | slow_hot | 60.30 |  | recorded | |
+| | | | slow_cold | 60.12 |  | recorded | |
+| | | | fast_cold | 60.30 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_a against vin of the worst of 1000 draws (recorded) (`model_multi_6060_worst_a`) | deg | none | tt | 61.69 |  | recorded | model |
+| | | | slow_hot | 61.79 |  | recorded | |
+| | | | slow_cold | 61.35 |  | recorded | |
+| | | | fast_cold | 58.41 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_a against vin of the worst draw with both codes held from -40 to 125 C (recorded) (`model_multi_6060_held_worst_a`) | deg | none | tt | 56.75 |  | recorded | model |
+| | | | slow_hot | 64.12 |  | recorded | |
+| | | | slow_cold | 58.07 |  | recorded | |
+| | | | fast_cold | 65.19 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vout_a at the codes of the search without mismatch (recorded) (`model_multi_6060_phase_ba`) | deg | none | tt | 59.93 |  | recorded | model |
+| | | | slow_hot | 60.36 |  | recorded | |
+| | | | slow_cold | 60.41 |  | recorded | |
+| | | | fast_cold | 60.49 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vout_a of the worst of 1000 draws (recorded) (`model_multi_6060_worst_ba`) | deg | none | tt | 61.47 |  | recorded | model |
+| | | | slow_hot | 61.79 |  | recorded | |
+| | | | slow_cold | 61.46 |  | recorded | |
+| | | | fast_cold | 61.42 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vout_a of the worst draw with both codes held from -40 to 125 C (recorded) (`model_multi_6060_held_worst_ba`) | deg | none | tt | 57.01 |  | recorded | model |
+| | | | slow_hot | 64.26 |  | recorded | |
+| | | | slow_cold | 58.08 |  | recorded | |
+| | | | fast_cold | 65.29 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vin at the codes of the search without mismatch (recorded) (`model_multi_6060_phase_b`) | deg | none | tt | 119.8 |  | recorded | model |
+| | | | slow_hot | 120.7 |  | recorded | |
+| | | | slow_cold | 120.5 |  | recorded | |
+| | | | fast_cold | 120.8 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vin of the worst of 1000 draws (recorded) (`model_multi_6060_worst_b`) | deg | none | tt | 122.2 |  | recorded | model |
+| | | | slow_hot | 122.6 |  | recorded | |
+| | | | slow_cold | 122.3 |  | recorded | |
+| | | | fast_cold | 122.1 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vin of the worst draw with both codes held from -40 to 125 C (recorded) (`model_multi_6060_held_worst_b`) | deg | none | tt | 114.9 |  | recorded | model |
+| | | | slow_hot | 127.1 |  | recorded | |
+| | | | slow_cold | 116.7 |  | recorded | |
+| | | | fast_cold | 129.9 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: a's code of the search without mismatch (recorded) (`model_multi_6060_code_a`) |  | none | tt | 18 |  | recorded | model |
+| | | | slow_hot | 40 |  | recorded | |
+| | | | slow_cold | 35 |  | recorded | |
+| | | | fast_cold | 12 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: b's code of the search without mismatch (recorded) (`model_multi_6060_code_b`) |  | none | tt | 18 |  | recorded | model |
+| | | | slow_hot | 41 |  | recorded | |
+| | | | slow_cold | 36 |  | recorded | |
+| | | | fast_cold | 12 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: lag of phase_buffer into b's input at b's code (recorded) (`model_multi_6060_lag`) | deg | none | tt | 2.039 |  | recorded | model |
+| | | | slow_hot | 2.265 |  | recorded | |
+| | | | slow_cold | 2.272 |  | recorded | |
+| | | | fast_cold | 1.927 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: gain of phase_buffer into b's input at b's code (recorded) (`model_multi_6060_buffer_gain`) | dB | none | tt | -0.01314 |  | recorded | model |
+| | | | slow_hot | -0.01218 |  | recorded | |
+| | | | slow_cold | -0.01378 |  | recorded | |
+| | | | fast_cold | -0.01187 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: C of apf_a at a's code (recorded) (`model_multi_6060_c_a`) | pF | none | tt | 6.664 |  | recorded | model |
+| | | | slow_hot | 7.428 |  | recorded | |
+| | | | slow_cold | 7.433 |  | recorded | |
+| | | | fast_cold | 5.936 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: C of apf_b at b's code (recorded) (`model_multi_6060_c_b`) | pF | none | tt | 6.427 |  | recorded | model |
+| | | | slow_hot | 7.163 |  | recorded | |
+| | | | slow_cold | 7.168 |  | recorded | |
+| | | | fast_cold | 5.725 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_a against vin within 55 to 65 degrees, share of 1000 draws (`model_multi_6090_yield_a`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vout_a within 85 to 95 degrees, share of 1000 draws (`model_multi_6090_yield_ba`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vin within 145 to 155 degrees, share of 1000 draws (`model_multi_6090_yield_b`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_a against vin within 55 to 65 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_6090_held_yield_a`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 99.8 | -0.1 | unmet | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vout_a within 85 to 95 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_6090_held_yield_ba`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 99.6 | -0.3 | unmet | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 99.9 | +0.0 | met | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vin within 145 to 155 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_6090_held_yield_b`) | % | at least 99.9 | tt | 99.7 | -0.2 | unmet | model |
+| | | | slow_hot | 18.2 | -81.7 | unmet | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 0.0 | -99.9 | unmet | |
+| Model, cascade with a at 60 and b at 90 degrees: lowest code of section a over 1000 draws, 8 codes to spare above code 2 (`model_multi_6090_code_a_low`) |  | at least 10 | tt | 16 | +6 | met | model |
+| | | | slow_hot | 36 | +26 | met | |
+| | | | slow_cold | 32 | +22 | met | |
+| | | | fast_cold | 10 | +0 | met | |
+| Model, cascade with a at 60 and b at 90 degrees: highest code of section a over 1000 draws, 8 codes to spare below code 61 (`model_multi_6090_code_a_high`) |  | at most 53 | tt | 20 | +33 | met | model |
+| | | | slow_hot | 46 | +7 | met | |
+| | | | slow_cold | 39 | +14 | met | |
+| | | | fast_cold | 13 | +40 | met | |
+| Model, cascade with a at 60 and b at 90 degrees: lowest code of section b over 1000 draws, 8 codes to spare above code 2 (`model_multi_6090_code_b_low`) |  | at least 10 | tt | 19 | +9 | met | model |
+| | | | slow_hot | 42 | +32 | met | |
+| | | | slow_cold | 37 | +27 | met | |
+| | | | fast_cold | 12 | +2 | met | |
+| Model, cascade with a at 60 and b at 90 degrees: highest code of section b over 1000 draws, 8 codes to spare below code 61 (`model_multi_6090_code_b_high`) |  | at most 53 | tt | 23 | +30 | met | model |
+| | | | slow_hot | 53 | +0 | met | |
+| | | | slow_cold | 43 | +10 | met | |
+| | | | fast_cold | 14 | +39 | met | |
+| Model, cascade with a at 60 and b at 90 degrees: b's code less a's, without mismatch (recorded; the targets differ, so the codes differ as one section's do between its targets) (`model_multi_6090_code_step`) |  | none | tt | 3 |  | recorded | model |
+| | | | slow_hot | 8 |  | recorded | |
+| | | | slow_cold | 4 |  | recorded | |
+| | | | fast_cold | 1 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: capacitance that b's input squarer and the buffer's input add at a's z (`model_multi_6090_load_a`) | fF | at most 100 | tt | 59.28 | +40.72 | met | model |
+| | | | slow_hot | 57.86 | +42.14 | met | |
+| | | | slow_cold | 68.20 | +31.80 | met | |
+| | | | fast_cold | 60.81 | +39.19 | met | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_a against vin within 58 to 62 degrees, share of 1000 draws (`model_multi_6090_yield_a_stretch`) | % | at least 99.9 | tt | 100.0 | +0.1 | met (stretch) | model |
+| | | | slow_hot | 100.0 | +0.1 | met (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 100.0 | +0.1 | met (stretch) | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vout_a within 88 to 92 degrees, share of 1000 draws (`model_multi_6090_yield_ba_stretch`) | % | at least 99.9 | tt | 100.0 | +0.1 | met (stretch) | model |
+| | | | slow_hot | 99.8 | -0.1 | unmet (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 100.0 | +0.1 | met (stretch) | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vin within 148 to 152 degrees, share of 1000 draws (`model_multi_6090_yield_b_stretch`) | % | at least 99.9 | tt | 99.70 | -0.20 | unmet (stretch) | model |
+| | | | slow_hot | 94.60 | -5.30 | unmet (stretch) | |
+| | | | slow_cold | 98.80 | -1.10 | unmet (stretch) | |
+| | | | fast_cold | 99.30 | -0.60 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_a against vin within 58 to 62 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_6090_held_yield_a_stretch`) | % | at least 99.9 | tt | 78.9 | -21.0 | unmet (stretch) | model |
+| | | | slow_hot | 30.0 | -69.9 | unmet (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 0.0 | -99.9 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vout_a within 88 to 92 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_6090_held_yield_ba_stretch`) | % | at least 99.9 | tt | 89.90 | -10.00 | unmet (stretch) | model |
+| | | | slow_hot | 0.50 | -99.40 | unmet (stretch) | |
+| | | | slow_cold | 94.10 | -5.80 | unmet (stretch) | |
+| | | | fast_cold | 0.00 | -99.90 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vin within 148 to 152 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_6090_held_yield_b_stretch`) | % | at least 99.9 | tt | 7.500 | -92.400 | unmet (stretch) | model |
+| | | | slow_hot | 0.000 | -99.900 | unmet (stretch) | |
+| | | | slow_cold | 4.400 | -95.500 | unmet (stretch) | |
+| | | | fast_cold | 0.000 | -99.900 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_a against vin at the codes of the search without mismatch (recorded) (`model_multi_6090_phase_a`) | deg | none | tt | 59.87 |  | recorded | model |
+| | | | slow_hot | 60.30 |  | recorded | |
+| | | | slow_cold | 60.12 |  | recorded | |
+| | | | fast_cold | 60.30 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_a against vin of the worst of 1000 draws (recorded) (`model_multi_6090_worst_a`) | deg | none | tt | 61.50 |  | recorded | model |
+| | | | slow_hot | 61.73 |  | recorded | |
+| | | | slow_cold | 61.54 |  | recorded | |
+| | | | fast_cold | 58.67 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_a against vin of the worst draw with both codes held from -40 to 125 C (recorded) (`model_multi_6090_held_worst_a`) | deg | none | tt | 56.52 |  | recorded | model |
+| | | | slow_hot | 64.03 |  | recorded | |
+| | | | slow_cold | 58.05 |  | recorded | |
+| | | | fast_cold | 65.12 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vout_a at the codes of the search without mismatch (recorded) (`model_multi_6090_phase_ba`) | deg | none | tt | 90.27 |  | recorded | model |
+| | | | slow_hot | 90.86 |  | recorded | |
+| | | | slow_cold | 90.24 |  | recorded | |
+| | | | fast_cold | 89.53 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vout_a of the worst of 1000 draws (recorded) (`model_multi_6090_worst_ba`) | deg | none | tt | 91.58 |  | recorded | model |
+| | | | slow_hot | 92.04 |  | recorded | |
+| | | | slow_cold | 91.82 |  | recorded | |
+| | | | fast_cold | 88.00 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vout_a of the worst draw with both codes held from -40 to 125 C (recorded) (`model_multi_6090_held_worst_ba`) | deg | none | tt | 86.78 |  | recorded | model |
+| | | | slow_hot | 95.18 |  | recorded | |
+| | | | slow_cold | 87.54 |  | recorded | |
+| | | | fast_cold | 95.03 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vin at the codes of the search without mismatch (recorded) (`model_multi_6090_phase_b`) | deg | none | tt | 150.1 |  | recorded | model |
+| | | | slow_hot | 151.2 |  | recorded | |
+| | | | slow_cold | 150.4 |  | recorded | |
+| | | | fast_cold | 149.8 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vin of the worst of 1000 draws (recorded) (`model_multi_6090_worst_b`) | deg | none | tt | 152.6 |  | recorded | model |
+| | | | slow_hot | 153.3 |  | recorded | |
+| | | | slow_cold | 152.6 |  | recorded | |
+| | | | fast_cold | 147.6 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vin of the worst draw with both codes held from -40 to 125 C (recorded) (`model_multi_6090_held_worst_b`) | deg | none | tt | 144.4 |  | recorded | model |
+| | | | slow_hot | 158.6 |  | recorded | |
+| | | | slow_cold | 146.0 |  | recorded | |
+| | | | fast_cold | 159.4 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: a's code of the search without mismatch (recorded) (`model_multi_6090_code_a`) |  | none | tt | 18 |  | recorded | model |
+| | | | slow_hot | 40 |  | recorded | |
+| | | | slow_cold | 35 |  | recorded | |
+| | | | fast_cold | 12 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: b's code of the search without mismatch (recorded) (`model_multi_6090_code_b`) |  | none | tt | 21 |  | recorded | model |
+| | | | slow_hot | 48 |  | recorded | |
+| | | | slow_cold | 39 |  | recorded | |
+| | | | fast_cold | 13 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: lag of phase_buffer into b's input at b's code (recorded) (`model_multi_6090_lag`) | deg | none | tt | 1.974 |  | recorded | model |
+| | | | slow_hot | 2.190 |  | recorded | |
+| | | | slow_cold | 2.198 |  | recorded | |
+| | | | fast_cold | 1.857 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: gain of phase_buffer into b's input at b's code (recorded) (`model_multi_6090_buffer_gain`) | dB | none | tt | -0.001168 |  | recorded | model |
+| | | | slow_hot | 0.001152 |  | recorded | |
+| | | | slow_cold | -0.001177 |  | recorded | |
+| | | | fast_cold | -0.000149 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: C of apf_a at a's code (recorded) (`model_multi_6090_c_a`) | pF | none | tt | 6.664 |  | recorded | model |
+| | | | slow_hot | 7.428 |  | recorded | |
+| | | | slow_cold | 7.433 |  | recorded | |
+| | | | fast_cold | 5.936 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: C of apf_b at b's code (recorded) (`model_multi_6090_c_b`) | pF | none | tt | 3.801 |  | recorded | model |
+| | | | slow_hot | 4.218 |  | recorded | |
+| | | | slow_cold | 4.222 |  | recorded | |
+| | | | fast_cold | 3.399 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_a against vin within 85 to 95 degrees, share of 1000 draws (`model_multi_9060_yield_a`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vout_a within 55 to 65 degrees, share of 1000 draws (`model_multi_9060_yield_ba`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vin within 145 to 155 degrees, share of 1000 draws (`model_multi_9060_yield_b`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_a against vin within 85 to 95 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_9060_held_yield_a`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 99.8 | -0.1 | unmet | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vout_a within 55 to 65 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_9060_held_yield_ba`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 34.8 | -65.1 | unmet | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vin within 145 to 155 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_9060_held_yield_b`) | % | at least 99.9 | tt | 99.8 | -0.1 | unmet | model |
+| | | | slow_hot | 19.8 | -80.1 | unmet | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 0.0 | -99.9 | unmet | |
+| Model, cascade with a at 90 and b at 60 degrees: lowest code of section a over 1000 draws, 8 codes to spare above code 2 (`model_multi_9060_code_a_low`) |  | at least 10 | tt | 20 | +10 | met | model |
+| | | | slow_hot | 43 | +33 | met | |
+| | | | slow_cold | 37 | +27 | met | |
+| | | | fast_cold | 12 | +2 | met | |
+| Model, cascade with a at 90 and b at 60 degrees: highest code of section a over 1000 draws, 8 codes to spare below code 61 (`model_multi_9060_code_a_high`) |  | at most 53 | tt | 23 | +30 | met | model |
+| | | | slow_hot | 51 | +2 | met | |
+| | | | slow_cold | 43 | +10 | met | |
+| | | | fast_cold | 15 | +38 | met | |
+| Model, cascade with a at 90 and b at 60 degrees: lowest code of section b over 1000 draws, 8 codes to spare above code 2 (`model_multi_9060_code_b_low`) |  | at least 10 | tt | 17 | +7 | met | model |
+| | | | slow_hot | 37 | +27 | met | |
+| | | | slow_cold | 33 | +23 | met | |
+| | | | fast_cold | 11 | +1 | met | |
+| Model, cascade with a at 90 and b at 60 degrees: highest code of section b over 1000 draws, 8 codes to spare below code 61 (`model_multi_9060_code_b_high`) |  | at most 53 | tt | 21 | +32 | met | model |
+| | | | slow_hot | 47 | +6 | met | |
+| | | | slow_cold | 41 | +12 | met | |
+| | | | fast_cold | 14 | +39 | met | |
+| Model, cascade with a at 90 and b at 60 degrees: b's code less a's, without mismatch (recorded; the targets differ, so the codes differ as one section's do between its targets) (`model_multi_9060_code_step`) |  | none | tt | -3 |  | recorded | model |
+| | | | slow_hot | -6 |  | recorded | |
+| | | | slow_cold | -3 |  | recorded | |
+| | | | fast_cold | -1 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: capacitance that b's input squarer and the buffer's input add at a's z (`model_multi_9060_load_a`) | fF | at most 100 | tt | 59.44 | +40.56 | met | model |
+| | | | slow_hot | 58.05 | +41.95 | met | |
+| | | | slow_cold | 68.37 | +31.63 | met | |
+| | | | fast_cold | 60.96 | +39.04 | met | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_a against vin within 88 to 92 degrees, share of 1000 draws (`model_multi_9060_yield_a_stretch`) | % | at least 99.9 | tt | 100.0 | +0.1 | met (stretch) | model |
+| | | | slow_hot | 100.0 | +0.1 | met (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 100.0 | +0.1 | met (stretch) | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vout_a within 58 to 62 degrees, share of 1000 draws (`model_multi_9060_yield_ba_stretch`) | % | at least 99.9 | tt | 100.0 | +0.1 | met (stretch) | model |
+| | | | slow_hot | 100.0 | +0.1 | met (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 99.2 | -0.7 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vin within 148 to 152 degrees, share of 1000 draws (`model_multi_9060_yield_b_stretch`) | % | at least 99.9 | tt | 98.50 | -1.40 | unmet (stretch) | model |
+| | | | slow_hot | 93.50 | -6.40 | unmet (stretch) | |
+| | | | slow_cold | 97.60 | -2.30 | unmet (stretch) | |
+| | | | fast_cold | 98.50 | -1.40 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_a against vin within 88 to 92 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_9060_held_yield_a_stretch`) | % | at least 99.9 | tt | 89.40 | -10.50 | unmet (stretch) | model |
+| | | | slow_hot | 1.00 | -98.90 | unmet (stretch) | |
+| | | | slow_cold | 98.30 | -1.60 | unmet (stretch) | |
+| | | | fast_cold | 0.00 | -99.90 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vout_a within 58 to 62 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_9060_held_yield_ba_stretch`) | % | at least 99.9 | tt | 84.5 | -15.4 | unmet (stretch) | model |
+| | | | slow_hot | 23.0 | -76.9 | unmet (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 0.0 | -99.9 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vin within 148 to 152 degrees with both codes held from -40 to 125 C, share of 1000 draws (`model_multi_9060_held_yield_b_stretch`) | % | at least 99.9 | tt | 5.40 | -94.50 | unmet (stretch) | model |
+| | | | slow_hot | 0.00 | -99.90 | unmet (stretch) | |
+| | | | slow_cold | 15.80 | -84.10 | unmet (stretch) | |
+| | | | fast_cold | 0.00 | -99.90 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_a against vin at the codes of the search without mismatch (recorded) (`model_multi_9060_phase_a`) | deg | none | tt | 90.67 |  | recorded | model |
+| | | | slow_hot | 90.69 |  | recorded | |
+| | | | slow_cold | 90.59 |  | recorded | |
+| | | | fast_cold | 90.08 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_a against vin of the worst of 1000 draws (recorded) (`model_multi_9060_worst_a`) | deg | none | tt | 91.58 |  | recorded | model |
+| | | | slow_hot | 91.82 |  | recorded | |
+| | | | slow_cold | 91.51 |  | recorded | |
+| | | | fast_cold | 88.30 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_a against vin of the worst draw with both codes held from -40 to 125 C (recorded) (`model_multi_9060_held_worst_a`) | deg | none | tt | 87.07 |  | recorded | model |
+| | | | slow_hot | 94.73 |  | recorded | |
+| | | | slow_cold | 87.83 |  | recorded | |
+| | | | fast_cold | 95.06 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vout_a at the codes of the search without mismatch (recorded) (`model_multi_9060_phase_ba`) | deg | none | tt | 60.46 |  | recorded | model |
+| | | | slow_hot | 60.35 |  | recorded | |
+| | | | slow_cold | 60.67 |  | recorded | |
+| | | | fast_cold | 61.19 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vout_a of the worst of 1000 draws (recorded) (`model_multi_9060_worst_ba`) | deg | none | tt | 61.67 |  | recorded | model |
+| | | | slow_hot | 61.77 |  | recorded | |
+| | | | slow_cold | 61.89 |  | recorded | |
+| | | | fast_cold | 62.40 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vout_a of the worst draw with both codes held from -40 to 125 C (recorded) (`model_multi_9060_held_worst_ba`) | deg | none | tt | 56.81 |  | recorded | model |
+| | | | slow_hot | 64.14 |  | recorded | |
+| | | | slow_cold | 58.01 |  | recorded | |
+| | | | fast_cold | 66.20 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vin at the codes of the search without mismatch (recorded) (`model_multi_9060_phase_b`) | deg | none | tt | 151.1 |  | recorded | model |
+| | | | slow_hot | 151.0 |  | recorded | |
+| | | | slow_cold | 151.3 |  | recorded | |
+| | | | fast_cold | 151.3 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vin of the worst of 1000 draws (recorded) (`model_multi_9060_worst_b`) | deg | none | tt | 152.9 |  | recorded | model |
+| | | | slow_hot | 153.3 |  | recorded | |
+| | | | slow_cold | 152.5 |  | recorded | |
+| | | | fast_cold | 152.8 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vin of the worst draw with both codes held from -40 to 125 C (recorded) (`model_multi_9060_held_worst_b`) | deg | none | tt | 144.9 |  | recorded | model |
+| | | | slow_hot | 158.5 |  | recorded | |
+| | | | slow_cold | 146.2 |  | recorded | |
+| | | | fast_cold | 160.9 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: a's code of the search without mismatch (recorded) (`model_multi_9060_code_a`) |  | none | tt | 22 |  | recorded | model |
+| | | | slow_hot | 47 |  | recorded | |
+| | | | slow_cold | 40 |  | recorded | |
+| | | | fast_cold | 14 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: b's code of the search without mismatch (recorded) (`model_multi_9060_code_b`) |  | none | tt | 19 |  | recorded | model |
+| | | | slow_hot | 41 |  | recorded | |
+| | | | slow_cold | 37 |  | recorded | |
+| | | | fast_cold | 13 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: lag of phase_buffer into b's input at b's code (recorded) (`model_multi_9060_lag`) | deg | none | tt | 2.042 |  | recorded | model |
+| | | | slow_hot | 2.265 |  | recorded | |
+| | | | slow_cold | 2.274 |  | recorded | |
+| | | | fast_cold | 1.931 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: gain of phase_buffer into b's input at b's code (recorded) (`model_multi_9060_buffer_gain`) | dB | none | tt | -0.01295 |  | recorded | model |
+| | | | slow_hot | -0.01218 |  | recorded | |
+| | | | slow_cold | -0.01365 |  | recorded | |
+| | | | fast_cold | -0.01168 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: C of apf_a at a's code (recorded) (`model_multi_9060_c_a`) | pF | none | tt | 3.912 |  | recorded | model |
+| | | | slow_hot | 4.343 |  | recorded | |
+| | | | slow_cold | 4.346 |  | recorded | |
+| | | | fast_cold | 3.498 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: C of apf_b at b's code (recorded) (`model_multi_9060_c_b`) | pF | none | tt | 6.426 |  | recorded | model |
+| | | | slow_hot | 7.163 |  | recorded | |
+| | | | slow_cold | 7.167 |  | recorded | |
+| | | | fast_cold | 5.724 |  | recorded | |
+| Model less transistors, cascade with both sections at 90 degrees: vout_a against vin at 2.000 MHz and 150 mV at the codes of the model's search (`model_multi_9090_agreement_a`) | deg | -2 to 2 | tt | -0.1262 | +1.8738 | met | model |
+| Model less transistors, cascade with both sections at 90 degrees: vout_b against vout_a at 2.000 MHz and 150 mV at the codes of the model's search (`model_multi_9090_agreement_ba`) | deg | -2 to 2 | tt | 0.03803 | +1.96197 | met | model |
+| Model, cascade with a at 90 and b at 90 degrees: vout_a against vin within 85 to 95 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_9090_tracked_yield_a`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vout_a within 85 to 95 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_9090_tracked_yield_ba`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vin within 175 to 185 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_9090_tracked_yield_b`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 99.5 | -0.4 | unmet | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_a against vin within 88 to 92 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_9090_tracked_yield_a_stretch`) | % | at least 99.9 | tt | 98.10 | -1.80 | unmet (stretch) | model |
+| | | | slow_hot | 99.70 | -0.20 | unmet (stretch) | |
+| | | | slow_cold | 99.80 | -0.10 | unmet (stretch) | |
+| | | | fast_cold | 96.80 | -3.10 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vout_a within 88 to 92 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_9090_tracked_yield_ba_stretch`) | % | at least 99.9 | tt | 68.60 | -31.30 | unmet (stretch) | model |
+| | | | slow_hot | 96.70 | -3.20 | unmet (stretch) | |
+| | | | slow_cold | 97.20 | -2.70 | unmet (stretch) | |
+| | | | fast_cold | 14.60 | -85.30 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vin within 178 to 182 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_9090_tracked_yield_b_stretch`) | % | at least 99.9 | tt | 7.60 | -92.30 | unmet (stretch) | model |
+| | | | slow_hot | 29.20 | -70.70 | unmet (stretch) | |
+| | | | slow_cold | 28.40 | -71.50 | unmet (stretch) | |
+| | | | fast_cold | 0.40 | -99.50 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_a against vin of the worst draw with track high on both sections from -40 to 125 C, at the resting or probed codes (recorded) (`model_multi_9090_tracked_worst_a`) | deg | none | tt | 92.31 |  | recorded | model |
+| | | | slow_hot | 92.21 |  | recorded | |
+| | | | slow_cold | 92.20 |  | recorded | |
+| | | | fast_cold | 92.80 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vout_a of the worst draw with track high on both sections from -40 to 125 C, at the resting or probed codes (recorded) (`model_multi_9090_tracked_worst_ba`) | deg | none | tt | 92.99 |  | recorded | model |
+| | | | slow_hot | 92.66 |  | recorded | |
+| | | | slow_cold | 92.54 |  | recorded | |
+| | | | fast_cold | 93.98 |  | recorded | |
+| Model, cascade with a at 90 and b at 90 degrees: vout_b against vin of the worst draw with track high on both sections from -40 to 125 C, at the resting or probed codes (recorded) (`model_multi_9090_tracked_worst_b`) | deg | none | tt | 184.4 |  | recorded | model |
+| | | | slow_hot | 184.0 |  | recorded | |
+| | | | slow_cold | 183.9 |  | recorded | |
+| | | | fast_cold | 185.8 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_a against vin within 55 to 65 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_6060_tracked_yield_a`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vout_a within 55 to 65 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_6060_tracked_yield_ba`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vin within 115 to 125 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_6060_tracked_yield_b`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_a against vin within 58 to 62 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_6060_tracked_yield_a_stretch`) | % | at least 99.9 | tt | 99.4 | -0.5 | unmet (stretch) | model |
+| | | | slow_hot | 99.7 | -0.2 | unmet (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 95.4 | -4.5 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vout_a within 58 to 62 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_6060_tracked_yield_ba_stretch`) | % | at least 99.9 | tt | 99.1 | -0.8 | unmet (stretch) | model |
+| | | | slow_hot | 99.9 | +0.0 | met (stretch) | |
+| | | | slow_cold | 100.0 | +0.1 | met (stretch) | |
+| | | | fast_cold | 95.2 | -4.7 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vin within 118 to 122 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_6060_tracked_yield_b_stretch`) | % | at least 99.9 | tt | 51.00 | -48.90 | unmet (stretch) | model |
+| | | | slow_hot | 72.00 | -27.90 | unmet (stretch) | |
+| | | | slow_cold | 83.50 | -16.40 | unmet (stretch) | |
+| | | | fast_cold | 7.90 | -92.00 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_a against vin of the worst draw with track high on both sections from -40 to 125 C, at the resting or probed codes (recorded) (`model_multi_6060_tracked_worst_a`) | deg | none | tt | 62.39 |  | recorded | model |
+| | | | slow_hot | 62.10 |  | recorded | |
+| | | | slow_cold | 61.96 |  | recorded | |
+| | | | fast_cold | 62.53 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vout_a of the worst draw with track high on both sections from -40 to 125 C, at the resting or probed codes (recorded) (`model_multi_6060_tracked_worst_ba`) | deg | none | tt | 62.31 |  | recorded | model |
+| | | | slow_hot | 62.04 |  | recorded | |
+| | | | slow_cold | 61.91 |  | recorded | |
+| | | | fast_cold | 62.46 |  | recorded | |
+| Model, cascade with a at 60 and b at 60 degrees: vout_b against vin of the worst draw with track high on both sections from -40 to 125 C, at the resting or probed codes (recorded) (`model_multi_6060_tracked_worst_b`) | deg | none | tt | 123.7 |  | recorded | model |
+| | | | slow_hot | 123.4 |  | recorded | |
+| | | | slow_cold | 123.0 |  | recorded | |
+| | | | fast_cold | 124.4 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_a against vin within 55 to 65 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_6090_tracked_yield_a`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vout_a within 85 to 95 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_6090_tracked_yield_ba`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vin within 145 to 155 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_6090_tracked_yield_b`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_a against vin within 58 to 62 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_6090_tracked_yield_a_stretch`) | % | at least 99.9 | tt | 99.40 | -0.50 | unmet (stretch) | model |
+| | | | slow_hot | 99.90 | +0.00 | met (stretch) | |
+| | | | slow_cold | 99.90 | +0.00 | met (stretch) | |
+| | | | fast_cold | 96.90 | -3.00 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vout_a within 88 to 92 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_6090_tracked_yield_ba_stretch`) | % | at least 99.9 | tt | 97.40 | -2.50 | unmet (stretch) | model |
+| | | | slow_hot | 99.10 | -0.80 | unmet (stretch) | |
+| | | | slow_cold | 99.20 | -0.70 | unmet (stretch) | |
+| | | | fast_cold | 96.30 | -3.60 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vin within 148 to 152 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_6090_tracked_yield_b_stretch`) | % | at least 99.9 | tt | 41.00 | -58.90 | unmet (stretch) | model |
+| | | | slow_hot | 62.70 | -37.20 | unmet (stretch) | |
+| | | | slow_cold | 70.20 | -29.70 | unmet (stretch) | |
+| | | | fast_cold | 12.60 | -87.30 | unmet (stretch) | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_a against vin of the worst draw with track high on both sections from -40 to 125 C, at the resting or probed codes (recorded) (`model_multi_6090_tracked_worst_a`) | deg | none | tt | 62.52 |  | recorded | model |
+| | | | slow_hot | 62.18 |  | recorded | |
+| | | | slow_cold | 62.00 |  | recorded | |
+| | | | fast_cold | 62.53 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vout_a of the worst draw with track high on both sections from -40 to 125 C, at the resting or probed codes (recorded) (`model_multi_6090_tracked_worst_ba`) | deg | none | tt | 92.46 |  | recorded | model |
+| | | | slow_hot | 92.31 |  | recorded | |
+| | | | slow_cold | 92.24 |  | recorded | |
+| | | | fast_cold | 92.62 |  | recorded | |
+| Model, cascade with a at 60 and b at 90 degrees: vout_b against vin of the worst draw with track high on both sections from -40 to 125 C, at the resting or probed codes (recorded) (`model_multi_6090_tracked_worst_b`) | deg | none | tt | 154.3 |  | recorded | model |
+| | | | slow_hot | 153.9 |  | recorded | |
+| | | | slow_cold | 153.7 |  | recorded | |
+| | | | fast_cold | 154.3 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_a against vin within 85 to 95 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_9060_tracked_yield_a`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vout_a within 55 to 65 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_9060_tracked_yield_ba`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 100.0 | +0.1 | met | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vin within 145 to 155 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_9060_tracked_yield_b`) | % | at least 99.9 | tt | 100.0 | +0.1 | met | model |
+| | | | slow_hot | 100.0 | +0.1 | met | |
+| | | | slow_cold | 100.0 | +0.1 | met | |
+| | | | fast_cold | 99.8 | -0.1 | unmet | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_a against vin within 88 to 92 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_9060_tracked_yield_a_stretch`) | % | at least 99.9 | tt | 97.80 | -2.10 | unmet (stretch) | model |
+| | | | slow_hot | 99.30 | -0.60 | unmet (stretch) | |
+| | | | slow_cold | 99.60 | -0.30 | unmet (stretch) | |
+| | | | fast_cold | 95.80 | -4.10 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vout_a within 58 to 62 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_9060_tracked_yield_ba_stretch`) | % | at least 99.9 | tt | 92.40 | -7.50 | unmet (stretch) | model |
+| | | | slow_hot | 99.40 | -0.50 | unmet (stretch) | |
+| | | | slow_cold | 99.70 | -0.20 | unmet (stretch) | |
+| | | | fast_cold | 34.30 | -65.60 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vin within 148 to 152 degrees with track high on both sections from -40 to 125 C, at the resting and probed codes of each, share of 1000 draws (`model_multi_9060_tracked_yield_b_stretch`) | % | at least 99.9 | tt | 22.00 | -77.90 | unmet (stretch) | model |
+| | | | slow_hot | 50.80 | -49.10 | unmet (stretch) | |
+| | | | slow_cold | 57.60 | -42.30 | unmet (stretch) | |
+| | | | fast_cold | 2.50 | -97.40 | unmet (stretch) | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_a against vin of the worst draw with track high on both sections from -40 to 125 C, at the resting or probed codes (recorded) (`model_multi_9060_tracked_worst_a`) | deg | none | tt | 92.28 |  | recorded | model |
+| | | | slow_hot | 92.24 |  | recorded | |
+| | | | slow_cold | 92.26 |  | recorded | |
+| | | | fast_cold | 92.76 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vout_a of the worst draw with track high on both sections from -40 to 125 C, at the resting or probed codes (recorded) (`model_multi_9060_tracked_worst_ba`) | deg | none | tt | 62.64 |  | recorded | model |
+| | | | slow_hot | 62.44 |  | recorded | |
+| | | | slow_cold | 62.22 |  | recorded | |
+| | | | fast_cold | 63.29 |  | recorded | |
+| Model, cascade with a at 90 and b at 60 degrees: vout_b against vin of the worst draw with track high on both sections from -40 to 125 C, at the resting or probed codes (recorded) (`model_multi_9060_tracked_worst_b`) | deg | none | tt | 154.2 |  | recorded | model |
+| | | | slow_hot | 153.8 |  | recorded | |
+| | | | slow_cold | 153.6 |  | recorded | |
+| | | | fast_cold | 155.7 |  | recorded | |
+| Multiphase, a at 60 degrees: phase of vout_a against vin after calibration (`multi_phase_a`) | deg | 55 to 65 | tt | 59.90 | +4.90 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, b at 90 degrees: phase of vout_b against vout_a after calibration (`multi_phase_ba`) | deg | 85 to 95 | tt | 89.50 | +4.50 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, phase of vout_b against vin after calibration, 150 +/- 5 degrees (`multi_phase_b`) | deg | 145 to 155 | tt | 149.4 | +4.4 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, gain of vout_a against vin (`multi_gain_a`) | dB | -1 to 1 | tt | 0.003170 | +0.996830 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, gain of vout_b against vin (`multi_gain_b`) | dB | -1 to 1 | tt | 0.1266 | +0.8734 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, THD of vout_b at 150 mV (`multi_thd_b`) | % | at most 3 | tt | 0.8651 | +2.1349 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, calibration time of both sections from en (`multi_cal_time`) | us | at most 150 | tt | 124.0 | +26.0 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, supply current of both sections and the buffer at 1.8 V (`multi_supply_current`) | uA | at most 450 | tt | 401.1 | +48.9 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, calibration ends without cal_error (`multi_flag`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, ripple on vcm below 20 MHz after calibration, peak to peak (`multi_vcm_ripple`) | mV | at most 0.2 | tt | 0.1617 | +0.0383 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, b's code minus a's code, a at 60 and b at 90 degrees (recorded) (`multi_code_difference`) |  | none | tt | 2 |  | recorded | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, a's strobes whose latched decision contradicts filt - ref by more than 10 mV (`multi_strobe_decisions_a`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, b's strobes whose latched decision contradicts filt - ref by more than 10 mV (`multi_strobe_decisions_b`) |  | at most 0 | tt | 0 | +0 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, both at 90 degrees: phase of vout_a against vin after calibration (`multi90_phase_a`) | deg | 85 to 95 | slow_hot, A and B at 90 degrees | 90.48 | +4.52 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, both at 90 degrees: phase of vout_b against vout_a after calibration (`multi90_phase_ba`) | deg | 85 to 95 | slow_hot, A and B at 90 degrees | 90.26 | +4.74 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, both at 90 degrees: phase of vout_b against vin after calibration, 180 +/- 5 degrees (`multi90_phase_b`) | deg | 175 to 185 | slow_hot, A and B at 90 degrees | 180.7 | +4.3 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, both at 90 degrees: gain of vout_a against vin (`multi90_gain_a`) | dB | -1 to 1 | slow_hot, A and B at 90 degrees | -0.05571 | +0.94429 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, both at 90 degrees: gain of vout_b against vin (`multi90_gain_b`) | dB | -1 to 1 | slow_hot, A and B at 90 degrees | -0.05692 | +0.94308 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, both at 90 degrees: THD of vout_b at 150 mV (`multi90_thd_b`) | % | at most 3 | slow_hot, A and B at 90 degrees | 0.1554 | +2.8446 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, both at 90 degrees: calibration time of both sections from en (`multi90_cal_time`) | us | at most 150 | slow_hot, A and B at 90 degrees | 124.0 | +26.0 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, both at 90 degrees: calibration ends without cal_error (`multi90_flag`) |  | at most 0 | slow_hot, A and B at 90 degrees | 0 | +0 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, both at 90 degrees: ripple on vcm below 20 MHz after calibration, peak to peak (`multi90_vcm_ripple`) | mV | at most 0.2 | slow_hot, A and B at 90 degrees | 0.1268 | +0.0732 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, both at 90 degrees: b's code minus a's code, within two codes (`multi90_code_difference`) |  | -2 to 2 | slow_hot, A and B at 90 degrees | 0 | +2 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, both at 90 degrees: a's strobes whose latched decision contradicts filt - ref by more than 10 mV (`multi90_strobe_decisions_a`) |  | at most 0 | slow_hot, A and B at 90 degrees | 0 | +0 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, both at 90 degrees: b's strobes whose latched decision contradicts filt - ref by more than 10 mV (`multi90_strobe_decisions_b`) |  | at most 0 | slow_hot, A and B at 90 degrees | 0 | +0 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, calibration with no input ends with cal_error on section a (`multi_no_input_a`) |  | at least 1 | tt | 1 | +0 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, calibration with no input ends with cal_error on section b (`multi_no_input_b`) |  | at least 1 | tt | 1 | +0 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, calibration with no input ends with the pair's cal_error (`multi_no_input_flag`) |  | at least 1 | tt | 1 | +0 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| Multiphase, PSRR of vout_b at 1 MHz, both at 90 degrees at the codes of an ac search (`multi_psrr`) | dB | at least 26 | tt | 46.24 | +20.24 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 67.94 | +41.94 | met | |
+| | | | slow_cold | 45.50 | +19.50 | met | |
+| | | | fast_cold | 44.13 | +18.13 | met | |
+| Multiphase, THD of vout_b at 150 mV, both at 90 degrees at the codes of an ac search (`multi_held_thd_b`) | % | at most 3 | tt | 0.783 | +2.217 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 0.170 | +2.830 | met | |
+| | | | slow_cold | 0.743 | +2.257 | met | |
+| | | | fast_cold | 2.256 | +0.744 | met | |
+| Multiphase, THD of vout_a at 150 mV, both at 90 degrees at the codes of an ac search (recorded) (`multi_held_thd_a`) | % | none | tt | 0.681 |  | recorded | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 0.237 |  | recorded | |
+| | | | slow_cold | 0.641 |  | recorded | |
+| | | | fast_cold | 1.866 |  | recorded | |
+
+### phase_buffer
+
+`phase_buffer` is a two-stage unity-gain amplifier with Miller compensation. Its bias is a PMOS copy of A's DAC diode. Its lag at 2.000 MHz into B's allpass input is calibrated out by B's loop, but its spread over the corners costs B codes, so the lag is held within 0.5 degree of its value at tt. Its gain error is not calibrated and adds to B's gain. The buffer testbench drives it alone, from a copy of A's reference into B's allpass input at both targets.
+
+Of its 14 rows, 11 are met and 3 are recorded without a limit.
+
+| Row | Unit | Limit | Where | Value | Margin | Status | Source |
+|---|---|---|---|---|---|---|---|
+| Buffer lag at 2.000 MHz and 150 mV into b's apf input, with its output impedance, 90 degrees (`buffer_lag90`) | deg | at most 3 | tt | 1.970 | +1.030 | met | transistors, apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 2.192 | +0.808 | met | |
+| | | | slow_cold | 2.196 | +0.804 | met | |
+| | | | fast_cold | 1.829 | +1.171 | met | |
+| Buffer lag at 90 degrees within 0.5 degree of its value at tt (1.970 degrees, schematic buffer, extracted apf_a and apf_b) (`buffer_lag90_spread`) | deg | 1.47 to 2.47 | tt | 1.970 | +0.500 | met | transistors, apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 2.192 | +0.278 | met | |
+| | | | slow_cold | 2.196 | +0.274 | met | |
+| | | | fast_cold | 1.829 | +0.359 | met | |
+| Buffer lag at 2.000 MHz and 150 mV into b's apf input, with its output impedance, 60 degrees (`buffer_lag60`) | deg | at most 3 | tt | 2.022 | +0.978 | met | transistors, apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 2.266 | +0.734 | met | |
+| | | | slow_cold | 2.254 | +0.746 | met | |
+| | | | fast_cold | 1.858 | +1.142 | met | |
+| Buffer lag at 60 degrees within 0.5 degree of its value at tt (2.022 degrees, schematic buffer, extracted apf_a and apf_b) (`buffer_lag60_spread`) | deg | 1.522 to 2.522 | tt | 2.022 | +0.500 | met | transistors, apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 2.266 | +0.256 | met | |
+| | | | slow_cold | 2.254 | +0.268 | met | |
+| | | | fast_cold | 1.858 | +0.336 | met | |
+| Buffer output impedance at 2.000 MHz (`buffer_zout`) | Ohm | at most 150 | tt | 71.08 | +78.92 | met | transistors, apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 73.82 | +76.18 | met | |
+| | | | slow_cold | 68.42 | +81.58 | met | |
+| | | | fast_cold | 74.61 | +75.39 | met | |
+| Buffer gain at 2.000 MHz into b's apf input, 90 degrees (`buffer_gain90`) | dB | -0.2 to 0.2 | tt | -0.002738 | +0.197262 | met | transistors, apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 0.001415 | +0.198585 | met | |
+| | | | slow_cold | -0.002232 | +0.197768 | met | |
+| | | | fast_cold | -0.004793 | +0.195207 | met | |
+| Buffer gain at 2.000 MHz into b's apf input, 60 degrees (`buffer_gain60`) | dB | -0.2 to 0.2 | tt | -0.01412 | +0.18588 | met | transistors, apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | -0.01197 | +0.18803 | met | |
+| | | | slow_cold | -0.01477 | +0.18523 | met | |
+| | | | fast_cold | -0.01444 | +0.18556 | met | |
+| THD that the buffer adds at 2.000 MHz and 150 mV beyond the harmonics of a's z, the worse target (`buffer_thd`) | % | at most 0.3 | tt | 0.04156 | +0.25844 | met | transistors, apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 0.04593 | +0.25407 | met | |
+| | | | slow_cold | 0.05657 | +0.24343 | met | |
+| | | | fast_cold | 0.04759 | +0.25241 | met | |
+| Phase margin of the buffer's own loop into b's apf input, the worse target (`buffer_pm`) | deg | at least 60 | tt | 74.29 | +14.29 | met | transistors, apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 79.24 | +19.24 | met | |
+| | | | slow_cold | 81.15 | +21.15 | met | |
+| | | | fast_cold | 66.17 | +6.17 | met | |
+| Buffer input offset, out less in at 1.0 V, sigma over mismatch samples (`buffer_offset`) | mV | at most 5 | tt, sigma of 8 samples | 1.114 | +3.886 | met | transistors, apf_b extracted (C), other blocks schematic |
+| Buffer supply current at 1.8 V with the signal (`buffer_current`) | uA | at most 60 | tt | 45.27 | +14.73 | met | transistors, apf_b extracted (C), other blocks schematic |
+| Buffer supply current with the signal (recorded) (`buffer_current_corners`) | uA | none | tt | 45.27 |  | recorded | transistors, apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 57.70 |  | recorded | |
+| | | | slow_cold | 39.91 |  | recorded | |
+| | | | fast_cold | 36.47 |  | recorded | |
+| Buffer output at in = 1.0 V (recorded) (`buffer_out_dc`) | V | none | tt | 0.9937 |  | recorded | transistors, apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 0.9934 |  | recorded | |
+| | | | slow_cold | 0.9940 |  | recorded | |
+| | | | fast_cold | 0.9937 |  | recorded | |
+| Buffer input capacitance at 2.000 MHz, part of the 100 fF that the cascade adds at a's z (recorded) (`buffer_input_capacitance`) | fF | none | tt | 27.39 |  | recorded | transistors, apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 26.66 |  | recorded | |
+| | | | slow_cold | 28.39 |  | recorded | |
+| | | | fast_cold | 28.02 |  | recorded | |
+
+### Cascade in the model
+
+The model runs both sections at each pair of targets over 1000 draws of each at every corner, with B driven from A's output through the buffer's gain and lag and B's detector reading `vout_a` against `vout_b`. Each output is judged against its own target, `vout_b` against `vin` against the sum of both. The held-code lines hold both codes while the die moves over -40 to 125 C, with `iref` and the buffer following it, and the tracked lines let each section rest on, and probe above, the code that its own detector reads at each temperature. Each of them is a row of the configuration (`model_multi_<AB>_...`), judged at every corner. With the codes held, `vout_b` against `vin` leaves its limits at slow_hot and fast_cold, because the drifts of the two sections add, so a multiphase reference whose die can move far after start-up runs with `track` high. The figures come from the model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534) (model only).
+
+A and B at 90 degrees (figures `multi_9090_...`):
+
+| Figure | Unit | tt | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| code of A and of B, no mismatch |  | 22, 22 | 47, 48 | 40, 41 | 14, 15 | model |
+| phase of vout_a against vin, no mismatch | deg | 90.68 | 90.69 | 90.59 | 90.08 | model |
+| phase of vout_b against vout_a, no mismatch | deg | 90.80 | 90.85 | 90.94 | 91.41 | model |
+| phase of vout_b against vin, no mismatch | deg | 181.47 | 181.54 | 181.52 | 181.50 | model |
+| draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b | % | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | model |
+| the same within +/- 2 degrees | % | 100.0, 99.8, 94.1 | 100.0, 100.0, 85.5 | 100.0, 99.8, 91.4 | 100.0, 97.5, 97.0 | model |
+| worst draw: vout_a, vout_b against vout_a, vout_b | deg | 91.52, 92.06, 183.01 | 91.99, 91.94, 183.15 | 91.64, 92.13, 182.95 | 88.08, 92.59, 182.63 | model |
+| codes of A's draws |  | 19 to 23 | 42 to 52 | 36 to 43 | 12 to 15 | model |
+| codes of B's draws |  | 20 to 24 | 43 to 52 | 38 to 45 | 13 to 17 | model |
+| draws that end on code 0 or 63 in either section | % | 0.0 | 0.0 | 0.0 | 0.0 | model |
+| held code over -40 to 125 C, draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b | % | 100.0, 100.0, 100.0 | 100.0, 100.0, 1.3 | 100.0, 100.0, 100.0 | 100.0, 24.8, 0.0 | model |
+| the same within +/- 2 degrees | % | 89.4, 97.6, 17.0 | 1.1, 0.2, 0.0 | 97.3, 99.8, 0.0 | 0.0, 0.0, 0.0 | model |
+| held code, worst draw: vout_a, vout_b against vout_a, vout_b | deg | 86.71, 87.59, 175.45 | 94.95, 94.96, 188.90 | 87.73, 92.13, 176.18 | 94.96, 96.31, 190.69 | model |
+| track high on both sections over -40 to 125 C, draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b | % | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 99.5 | model |
+| the same within +/- 2 degrees | % | 98.1, 68.6, 7.6 | 99.7, 96.7, 29.2 | 99.8, 97.2, 28.4 | 96.8, 14.6, 0.4 | model |
+| track high, worst draw: vout_a, vout_b against vout_a, vout_b | deg | 92.31, 92.99, 184.37 | 92.21, 92.66, 184.01 | 92.20, 92.54, 183.86 | 92.80, 93.98, 185.81 | model |
+| buffer lag and gain at B's code | deg, dB | 1.976, -0.001 | 2.190, 0.001 | 2.200, -0.001 | 1.862, 0.000 | model |
+| C of A and of B at their codes | pF | 3.912, 3.800 | 4.343, 4.218 | 4.346, 4.221 | 3.498, 3.398 | model |
+| load that B's input squarer and the buffer put on A's z | fF | 59.3 | 57.9 | 68.2 | 60.8 | model |
+
+A and B at 60 degrees (figures `multi_6060_...`):
+
+| Figure | Unit | tt | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| code of A and of B, no mismatch |  | 18, 18 | 40, 41 | 35, 36 | 12, 12 | model |
+| phase of vout_a against vin, no mismatch | deg | 59.87 | 60.30 | 60.12 | 60.30 | model |
+| phase of vout_b against vout_a, no mismatch | deg | 59.93 | 60.36 | 60.41 | 60.49 | model |
+| phase of vout_b against vin, no mismatch | deg | 119.80 | 120.66 | 120.53 | 120.79 | model |
+| draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b | % | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | model |
+| the same within +/- 2 degrees | % | 100.0, 100.0, 99.5 | 100.0, 100.0, 97.7 | 100.0, 100.0, 99.6 | 100.0, 100.0, 99.9 | model |
+| worst draw: vout_a, vout_b against vout_a, vout_b | deg | 61.69, 61.47, 122.25 | 61.79, 61.79, 122.64 | 61.35, 61.46, 122.33 | 58.41, 61.42, 122.13 | model |
+| codes of A's draws |  | 16 to 21 | 36 to 46 | 32 to 39 | 10 to 13 | model |
+| codes of B's draws |  | 17 to 20 | 37 to 47 | 32 to 40 | 10 to 14 | model |
+| draws that end on code 0 or 63 in either section | % | 0.0 | 0.0 | 0.0 | 0.0 | model |
+| held code over -40 to 125 C, draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b | % | 100.0, 100.0, 99.8 | 100.0, 100.0, 64.7 | 100.0, 100.0, 100.0 | 99.6, 99.4, 0.0 | model |
+| the same within +/- 2 degrees | % | 79.1, 77.8, 2.6 | 28.3, 19.2, 0.0 | 100.0, 100.0, 30.9 | 0.0, 0.0, 0.0 | model |
+| held code, worst draw: vout_a, vout_b against vout_a, vout_b | deg | 56.75, 57.01, 114.90 | 64.12, 64.26, 127.12 | 58.07, 58.08, 116.69 | 65.19, 65.29, 129.95 | model |
+| track high on both sections over -40 to 125 C, draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b | % | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | model |
+| the same within +/- 2 degrees | % | 99.4, 99.1, 51.0 | 99.7, 99.9, 72.0 | 100.0, 100.0, 83.5 | 95.4, 95.2, 7.9 | model |
+| track high, worst draw: vout_a, vout_b against vout_a, vout_b | deg | 62.39, 62.31, 123.68 | 62.10, 62.04, 123.40 | 61.96, 61.91, 122.98 | 62.53, 62.46, 124.36 | model |
+| buffer lag and gain at B's code | deg, dB | 2.039, -0.013 | 2.265, -0.012 | 2.272, -0.014 | 1.927, -0.012 | model |
+| C of A and of B at their codes | pF | 6.664, 6.427 | 7.428, 7.163 | 7.433, 7.168 | 5.936, 5.725 | model |
+| load that B's input squarer and the buffer put on A's z | fF | 59.4 | 58.0 | 68.4 | 61.0 | model |
+
+A at 60 and B at 90 degrees (figures `multi_6090_...`):
+
+| Figure | Unit | tt | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| code of A and of B, no mismatch |  | 18, 21 | 40, 48 | 35, 39 | 12, 13 | model |
+| phase of vout_a against vin, no mismatch | deg | 59.87 | 60.30 | 60.12 | 60.30 | model |
+| phase of vout_b against vout_a, no mismatch | deg | 90.27 | 90.86 | 90.24 | 89.53 | model |
+| phase of vout_b against vin, no mismatch | deg | 150.14 | 151.16 | 150.37 | 149.83 | model |
+| draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b | % | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | model |
+| the same within +/- 2 degrees | % | 100.0, 100.0, 99.7 | 100.0, 99.8, 94.6 | 100.0, 100.0, 98.8 | 100.0, 100.0, 99.3 | model |
+| worst draw: vout_a, vout_b against vout_a, vout_b | deg | 61.50, 91.58, 152.62 | 61.73, 92.04, 153.25 | 61.54, 91.82, 152.57 | 58.67, 88.00, 147.60 | model |
+| codes of A's draws |  | 16 to 20 | 36 to 46 | 32 to 39 | 10 to 13 | model |
+| codes of B's draws |  | 19 to 23 | 42 to 53 | 37 to 43 | 12 to 14 | model |
+| draws that end on code 0 or 63 in either section | % | 0.0 | 0.0 | 0.0 | 0.0 | model |
+| held code over -40 to 125 C, draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b | % | 100.0, 100.0, 99.7 | 100.0, 99.6, 18.2 | 100.0, 100.0, 100.0 | 99.8, 99.9, 0.0 | model |
+| the same within +/- 2 degrees | % | 78.9, 89.9, 7.5 | 30.0, 0.5, 0.0 | 100.0, 94.1, 4.4 | 0.0, 0.0, 0.0 | model |
+| held code, worst draw: vout_a, vout_b against vout_a, vout_b | deg | 56.52, 86.78, 144.42 | 64.03, 95.18, 158.55 | 58.05, 87.54, 145.99 | 65.12, 95.03, 159.39 | model |
+| track high on both sections over -40 to 125 C, draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b | % | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | model |
+| the same within +/- 2 degrees | % | 99.4, 97.4, 41.0 | 99.9, 99.1, 62.7 | 99.9, 99.2, 70.2 | 96.9, 96.3, 12.6 | model |
+| track high, worst draw: vout_a, vout_b against vout_a, vout_b | deg | 62.52, 92.46, 154.28 | 62.18, 92.31, 153.88 | 62.00, 92.24, 153.67 | 62.53, 92.62, 154.28 | model |
+| buffer lag and gain at B's code | deg, dB | 1.974, -0.001 | 2.190, 0.001 | 2.198, -0.001 | 1.857, -0.000 | model |
+| C of A and of B at their codes | pF | 6.664, 3.801 | 7.428, 4.218 | 7.433, 4.222 | 5.936, 3.399 | model |
+| load that B's input squarer and the buffer put on A's z | fF | 59.3 | 57.9 | 68.2 | 60.8 | model |
+
+A at 90 and B at 60 degrees (figures `multi_9060_...`):
+
+| Figure | Unit | tt | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| code of A and of B, no mismatch |  | 22, 19 | 47, 41 | 40, 37 | 14, 13 | model |
+| phase of vout_a against vin, no mismatch | deg | 90.67 | 90.69 | 90.59 | 90.08 | model |
+| phase of vout_b against vout_a, no mismatch | deg | 60.46 | 60.35 | 60.67 | 61.19 | model |
+| phase of vout_b against vin, no mismatch | deg | 151.14 | 151.04 | 151.26 | 151.27 | model |
+| draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b | % | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | model |
+| the same within +/- 2 degrees | % | 100.0, 100.0, 98.5 | 100.0, 100.0, 93.5 | 100.0, 100.0, 97.6 | 100.0, 99.2, 98.5 | model |
+| worst draw: vout_a, vout_b against vout_a, vout_b | deg | 91.58, 61.67, 152.85 | 91.82, 61.77, 153.33 | 91.51, 61.89, 152.48 | 88.30, 62.40, 152.84 | model |
+| codes of A's draws |  | 20 to 23 | 43 to 51 | 37 to 43 | 12 to 15 | model |
+| codes of B's draws |  | 17 to 21 | 37 to 47 | 33 to 41 | 11 to 14 | model |
+| draws that end on code 0 or 63 in either section | % | 0.0 | 0.0 | 0.0 | 0.0 | model |
+| held code over -40 to 125 C, draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b | % | 100.0, 100.0, 99.8 | 100.0, 100.0, 19.8 | 100.0, 100.0, 100.0 | 99.8, 34.8, 0.0 | model |
+| the same within +/- 2 degrees | % | 89.4, 84.5, 5.4 | 1.0, 23.0, 0.0 | 98.3, 100.0, 15.8 | 0.0, 0.0, 0.0 | model |
+| held code, worst draw: vout_a, vout_b against vout_a, vout_b | deg | 87.07, 56.81, 144.91 | 94.73, 64.14, 158.54 | 87.83, 58.01, 146.18 | 95.06, 66.20, 160.86 | model |
+| track high on both sections over -40 to 125 C, draws within their target +/- 5 degrees: vout_a, vout_b against vout_a, vout_b | % | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 100.0 | 100.0, 100.0, 99.8 | model |
+| the same within +/- 2 degrees | % | 97.8, 92.4, 22.0 | 99.3, 99.4, 50.8 | 99.6, 99.7, 57.6 | 95.8, 34.3, 2.5 | model |
+| track high, worst draw: vout_a, vout_b against vout_a, vout_b | deg | 92.28, 62.64, 154.23 | 92.24, 62.44, 153.85 | 92.26, 62.22, 153.58 | 92.76, 63.29, 155.67 | model |
+| buffer lag and gain at B's code | deg, dB | 2.042, -0.013 | 2.265, -0.012 | 2.274, -0.014 | 1.931, -0.012 | model |
+| C of A and of B at their codes | pF | 3.912, 6.426 | 4.343, 7.163 | 4.346, 7.167 | 3.498, 5.724 | model |
+| load that B's input squarer and the buffer put on A's z | fF | 59.4 | 58.0 | 68.4 | 61.0 | model |
+
+### Curves of the multiphase reference
+
+![Calibration of the multiphase reference at tt](multiphase_cal_tt.png)
+
+Figure 16. Calibration of the multiphase reference at tt with A at 60 and B at 90 degrees (transistors, apf_a and apf_b extracted (C), other blocks schematic): the phase of each four-cycle window of vout_a against vin, of vout_b against vout_a and of vout_b against vin, each target dashed, and the codes of A and of B. Cal_multi bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+
+![Outputs of the multiphase reference after calibration at tt](multiphase_waves_tt.png)
+
+Figure 17. vin, vout_a and vout_b over three cycles from 3 us after `done`, at tt with A at 60 and B at 90 degrees (transistors, apf_a and apf_b extracted (C), other blocks schematic). Cal_multi bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
 
 ## Not characterised
 
 - The x+ output `iout` has no row of the specification. Its transconductance, linearity and compliance are not measured, and the benches only terminate it into 10 kOhm; the headroom of its pair is an own row.
-- A second cascaded section, for a tunable multiphase reference, is not part of this IP.
+- The calibration of the multiphase reference is simulated on transistors at tt with A at 60 and B at 90 degrees and at slow_hot with both at 90 degrees, with `track` low and without mismatch samples. The other corners and pairs of targets rest on the model, and `make multiphase-corners` runs them on transistors outside the sign-off run.
+- Noise, tracking, the late input and the supply step are not simulated on the multiphase reference, and its PSRR is given for `vout_b` with A at 60 and B at 90 degrees only.
 - The noise row is the input-referred noise of the allpass from `.noise`. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked detector (squarers, XOR, StrongARM) and its effect on the landing code are an estimate from `.noise` only.
 - Phase noise and jitter of `vout` are not characterised.
 - ESD, latch-up and pad behaviour are not characterised. The block has no pads of its own.
-- Only `apf` is drawn. cal_dac, cal_enable, the squarers, phase_xor, phase_filter and the StrongARM are simulated from their schematics with estimated wire loads. The search logic is placed and routed on its own by the flow, and the two are not joined in one layout.
+- Only `apf` and the sections' `apf_a` and `apf_b` are drawn. cal_dac, cal_enable, the squarers, phase_xor, phase_filter, the StrongARM and phase_buffer are simulated from their schematics with estimated wire loads. The search logic is placed and routed on its own by the flow, and the two are not joined in one layout.
 - Mismatch is simulated on transistors with 8 fixed-seed samples at tt only. The spread at the other corners rests on the model's draws.
 - With `track` high, PSRR and noise are not measured, and gain, THD and supply current are measured at tt only (cal_track). The model takes the detector's trip point, offsets and ripple at the corner's temperature when it finds the tracked code at the other temperatures.
 - At 60 degrees the transistor benches are cal60 at the four corners, psrr and the held-code phase of tuning with `target` high, detector60 and switch. Mismatch samples, noise, PSRR with the signal present, headroom, the phase margin of the `z`-node loop (both loop benches hold `sel` low), the late input, the supply step and tracking are simulated at 90 degrees only, and the spread at 60 degrees rests on the model's draws.
@@ -553,6 +1529,37 @@ The rows below are judged at fewer corners than the others, for the reason given
 | `flow_setup_slack` | tt | the flow runs its own slow and fast corners |
 | `flow_hold_slack` | tt | the flow runs its own slow and fast corners |
 | `model_phase_typical` | tt | the main function in the model at the typical corner alone, as the transistors' phase_typical row |
+| `model_multi_9090_agreement_a` | tt | as model_agreement, the transistors at the typical corner alone |
+| `model_multi_9090_agreement_ba` | tt | as model_agreement, the transistors at the typical corner alone |
+| `multi_phase_a` | tt | the mixed pair on transistors at tt; slow_hot runs both at 90 in the multi90 rows, and the model judges every corner |
+| `multi_phase_ba` | tt | as multi_phase_a |
+| `multi_phase_b` | tt | as multi_phase_a |
+| `multi_gain_a` | tt | as multi_phase_a |
+| `multi_gain_b` | tt | as multi_phase_a |
+| `multi_thd_b` | tt | as multi_phase_a |
+| `multi_cal_time` | tt | as multi_phase_a |
+| `multi_supply_current` | tt | supply current is stated at 1.8 V and the typical corner |
+| `multi_flag` | tt | as multi_phase_a |
+| `multi_vcm_ripple` | tt | as multi_phase_a |
+| `multi_code_difference` | tt | as multi_phase_a |
+| `multi_strobe_decisions_a` | tt | as multi_phase_a |
+| `multi_strobe_decisions_b` | tt | as multi_phase_a |
+| `multi90_phase_a` | slow_hot | both sections at 90 degrees on transistors where the codes are tightest; tt runs the mixed pair, and the model judges every corner |
+| `multi90_phase_ba` | slow_hot | as multi90_phase_a |
+| `multi90_phase_b` | slow_hot | as multi90_phase_a |
+| `multi90_gain_a` | slow_hot | as multi90_phase_a |
+| `multi90_gain_b` | slow_hot | as multi90_phase_a |
+| `multi90_thd_b` | slow_hot | as multi90_phase_a |
+| `multi90_cal_time` | slow_hot | as multi90_phase_a |
+| `multi90_flag` | slow_hot | as multi90_phase_a |
+| `multi90_vcm_ripple` | slow_hot | as multi90_phase_a |
+| `multi90_code_difference` | slow_hot | as multi90_phase_a |
+| `multi90_strobe_decisions_a` | slow_hot | as multi90_phase_a |
+| `multi90_strobe_decisions_b` | slow_hot | as multi90_phase_a |
+| `multi_no_input_a` | tt | a search without input waits out its timeout at every corner alike; one corner shows the flags |
+| `multi_no_input_b` | tt | as multi_no_input_a |
+| `multi_no_input_flag` | tt | as multi_no_input_a |
+| `buffer_current` | tt | the buffer's current budget is stated at 1.8 V and the typical corner |
 | `supply_current60` | tt | the specification states supply current at 1.8 V and the typical corner |
 | `no_input_flagged` | tt | a search without input waits out its timeout at every corner alike; one corner shows the flag |
 | `track_phase` | tt | tracking repeats the search's own decisions, which the cal bench shows at every corner; the model gives the tracked phase over temperature at every corner |
@@ -563,6 +1570,7 @@ The rows below are judged at fewer corners than the others, for the reason given
 | `track_supply` | tt | the specification gives the supply current at typical |
 | `strobe_decisions_supply_step` | tt | the bench runs at tt alone |
 | `strobe_decisions_track` | tt | the bench runs at tt alone |
+| `logic_bench_multi` | tt | the logic is simulated as logic at one corner |
 | `flow_area` | tt | the flow runs its own slow and fast corners |
 | `flow_cells` | tt | the flow runs its own slow and fast corners |
 | `held_code_hot` | tt | calibrated at 27 C and warmed to the top of the range |
