@@ -485,8 +485,10 @@ of the earlier rows are from the schematic of the first release where they were 
      - One ``iref`` pin for each section (``iref_a``, ``iref_b``), each with its own PTAT source on
        the benches. The buffer's bias is a PMOS copy of ``iref_a``'s node (nine units of the DAC
        diode, gates only), so it draws no DC from the pin. Both at 90 degrees at slow_hot, A and B
-       land on codes 47 and 47 at 90.35 and 90.53 degrees (``cal_multi`` at slow_hot, targets
-       9090, run of 09:00 on the schematic buffer and the extracted ``apf_a`` and ``apf_b``).
+       land on codes 46 and 46, at 90.48 degrees and 90.26 degrees against A's output
+       (``cal_multi`` at slow_hot, targets 9090, CI run of commit 8012534, ``apf_a`` and ``apf_b``
+       extracted), and at every other corner and target pair without ``cal_error``
+       (``make multiphase-corners``).
      - ``multi90_phase_a``, ``multi90_phase_ba``, ``multi90_flag`` (``cal_multi`` at slow_hot),
        ``make multiphase-corners``
    * - 25
@@ -494,11 +496,13 @@ of the earlier rows are from the schematic of the first release where they were 
        the lag, and at slow_hot a lag near 3 degrees leaves no codes.
      - high
      - B's input squarer senses A's output ahead of the buffer (the section's port ``vsense``). The
-       buffer lags 1.97 degrees at tt into B's input at 90 degrees and 1.83 to 2.20 over the
-       corners, 2.02 and 1.87 to 2.28 at 60 (``buffer``), with 70 Ohm of output impedance. B's
-       units are 4.1 % and 5.6 % smaller in area than ``apf``'s, near tan(T/2)/tan((T + L)/2) for
-       that lag, so that B lands on A's code at slow_hot and one code from it at tt with both
-       sections at the same target.
+       buffer, driven from ``apf_a``, lags 1.97 degrees at tt into B's input at 90 degrees and 1.83
+       to 2.20 over the corners, 2.02 and 1.86 to 2.27 at 60, with 68 to 75 Ohm of output
+       impedance (``buffer``, CI run of commit 8012534). B's units are 4.1 % and 5.6 % smaller in
+       area than ``apf``'s, near tan(T/2)/tan((T + L)/2) for that lag, so that with both sections at
+       the same target B lands on A's code at slow_hot in CI, within one code of it at every corner
+       on transistors (``make multiphase-corners``) and within one code in the model's nominal
+       search at every corner.
      - ``buffer_lag90``, ``buffer_lag60`` and their spread rows (``buffer``), ``multi90_code_difference``
        (``cal_multi`` at slow_hot), the model's code difference at every corner and target pair,
        ``make multiphase-corners``
@@ -547,7 +551,11 @@ of the earlier rows are from the schematic of the first release where they were 
        minutes on 8 cores for the clean-clone CI run of commit bf822e1, but 205.7 and 30.3 for
        commit 20740b0 with the same benches, the machine running 10 to 35 % slower, and 162.1 and
        24.2 for commit 72c1a23; the budget is met in two clean-clone runs of three and not held
-       with margin.
+       with margin. The multiphase reference adds two cal runs of two sections (12.3 minutes at tt
+       in CI), and ``cal_dac`` as one kit device a group of units took about 30 % off every cal run;
+       the clean-clone CI run of commit 8012534 printed 157.3 CPU-minutes and 23.8 minutes on 8
+       cores, with the cal runs of the pair at the other corners and target pairs in a ``make``
+       target (doc/crossings.rst).
      - the README's table of run times and the CPU-minutes of the clean-clone CI run
    * - 29
      - Amplitude after calibration. A code held after calibrating at 150 mV moves about 6.7
