@@ -6,7 +6,7 @@ import os
 import pathlib
 import sys
 
-from measure import MeasureError, harmonics, mean, read_wrdata, transfer
+from measure import harmonics, mean, read_wrdata, report, transfer
 
 FUNDAMENTAL = 2e6
 START = 0.9e-6
@@ -40,26 +40,18 @@ def figures(wave):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    results = {}
-    try:
-        for target, name in TARGETS.items():
-            results[target] = figures(read_wrdata(folder / name))
-    except MeasureError as error:
-        print(f"buffer_post: {error}", file=sys.stderr)
-        return 1
-    except KeyError as error:
-        print(f"buffer_post: the waveform has no vector {error}", file=sys.stderr)
-        return 1
 
-    for target, (lag, gain, thd, current) in results.items():
-        print(f"lag{target}_deg = {lag:.6g}")
-        print(f"gain{target}_db = {gain:.6g}")
-        print(f"thd{target}_pct = {thd:.6g}")
-        print(f"idd{target}_ua = {current:.6g}")
-    print(f"thd_pct = {max(result[2] for result in results.values()):.6g}")
-    print(f"idd_ua = {results['90'][3]:.6g}")
-    return 0
+    def compute():
+        results = {target: figures(read_wrdata(folder / name)) for target, name in TARGETS.items()}
+        printed = {}
+        for target, (lag, gain, thd, current) in results.items():
+            printed.update({f"lag{target}_deg": lag, f"gain{target}_db": gain, f"thd{target}_pct": thd,
+                            f"idd{target}_ua": current})
+        printed["thd_pct"] = max(result[2] for result in results.values())
+        printed["idd_ua"] = results["90"][3]
+        return printed
 
+    return report("buffer_post", compute)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -7,7 +7,7 @@ import sys
 
 from cal_post import (AFTER_CYCLES, AFTER_SETTLE, CODE_BITS, FREQUENCY, RIPPLE_BANDWIDTH, SEARCH_START,
                       wrong_decisions)
-from measure import MeasureError, band_limited_peak_to_peak, crossing, mean, read_wrdata, transfer
+from measure import band_limited_peak_to_peak, crossing, mean, read_wrdata, report, transfer
 
 SECTIONS = ("a", "b")
 
@@ -78,17 +78,8 @@ def main():
     except (KeyError, ValueError):
         print("cal_multi_post: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 2
-    try:
-        result = figures(read_wrdata(folder / arguments.wave), vdd, with_input=not arguments.no_input)
-    except MeasureError as error:
-        print(f"cal_multi_post: {error}", file=sys.stderr)
-        return 1
-    except KeyError as error:
-        print(f"cal_multi_post: the waveform has no vector {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return report("cal_multi_post",
+                  lambda: figures(read_wrdata(folder / arguments.wave), vdd, with_input=not arguments.no_input))
 
 
 if __name__ == "__main__":

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure import MeasureError, band_limited_peak_to_peak, crossing, mean, read_wrdata, transfer
+from measure import MeasureError, band_limited_peak_to_peak, crossing, mean, read_wrdata, report, transfer
 
 FREQUENCY = 2e6
 BEFORE_START = 4e-6     # after en; the first decision comes 32 us after en at the earliest
@@ -162,23 +162,14 @@ def main():
     except (KeyError, ValueError):
         print("cal_post: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 2
-    try:
+    def compute():
         wave = read_wrdata(folder / arguments.wave)
         if arguments.track_step is not None:
-            result = tracking_figures(wave, vdd, arguments.track_step * 1e-6)
-        else:
-            result = figures(wave, vdd, with_input=not arguments.no_input, input_start=arguments.input_start * 1e-6,
-                             target_deg=arguments.target)
-    except MeasureError as error:
-        print(f"cal_post: {error}", file=sys.stderr)
-        return 1
-    except KeyError as error:
-        print(f"cal_post: the waveform has no vector {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+            return tracking_figures(wave, vdd, arguments.track_step * 1e-6)
+        return figures(wave, vdd, with_input=not arguments.no_input, input_start=arguments.input_start * 1e-6,
+                       target_deg=arguments.target)
 
+    return report("cal_post", compute)
 
 if __name__ == "__main__":
     sys.exit(main())

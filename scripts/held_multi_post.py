@@ -4,7 +4,7 @@ import os
 import pathlib
 import sys
 
-from measure import MeasureError, read_wrdata, transfer
+from measure import read_wrdata, report, transfer
 
 FREQUENCY = 2e6
 START = 2e-6    # after the operating point, where the allpass and the buffer have settled
@@ -23,17 +23,7 @@ def figures(wave):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        result = figures(read_wrdata(folder / "held_multi_wave.txt"))
-    except MeasureError as error:
-        print(f"held_multi_post: {error}", file=sys.stderr)
-        return 1
-    except KeyError as error:
-        print(f"held_multi_post: the waveform has no vector {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("held_multi_post", lambda: figures(read_wrdata(folder / "held_multi_wave.txt")))
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ MeasureError and never gives a number.
 """
 
 import math
+import sys
 
 import numpy as np
 
@@ -191,3 +192,22 @@ def band_limited_peak_to_peak(time, value, fundamental, start, cycles, bandwidth
     spectrum[frequency > bandwidth] = 0
     kept = np.fft.irfft(spectrum, points)
     return float(kept.max() - kept.min())
+
+
+def report(script, compute):
+    """Print the figures that compute() returns as NAME = VALUE lines, or the reason it failed.
+
+    A measurement that cannot be made, or a waveform without a vector that it needs, prints the
+    reason and returns 1, so that the bench's run fails; otherwise it returns 0.
+    """
+    try:
+        result = compute()
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    except KeyError as error:
+        print(f"{script}: the waveform has no vector {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0

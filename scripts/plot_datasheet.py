@@ -63,14 +63,18 @@ def new_figure():
     return plt.subplots(figsize=FIGURE_SIZE, dpi=DPI)
 
 
-def finish(figure, axis, output):
-    axis.grid(True, linewidth=0.3)
+def save(figure, output):
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
     plt.close(figure)
     size = pathlib.Path(output).stat().st_size
     if size >= SIZE_LIMIT:
         raise PlotError(f"{output}: {size} bytes, over the {SIZE_LIMIT} byte limit of a datasheet figure")
+
+
+def finish(figure, axis, output):
+    axis.grid(True, linewidth=0.3)
+    save(figure, output)
 
 
 def phase_limits(target):

@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 from cal_post import AFTER_SETTLE, CODE_BITS, FREQUENCY  # noqa: E402
 from measure import MeasureError, crossing, read_wrdata, transfer  # noqa: E402
-from plot_datasheet import DPI, FIGURE_SIZE as WAVE_SIZE, SIZE_LIMIT, PlotError  # noqa: E402
+from plot_datasheet import DPI, FIGURE_SIZE as WAVE_SIZE, PlotError, save  # noqa: E402
 
 FIGURE_SIZE = (6.4, 4.2)
 WINDOW_CYCLES = 4
@@ -84,15 +84,6 @@ def done_time(wave, vdd):
         return crossing(wave["time"], wave["v(done)"], vdd / 2, after=enable)
     except MeasureError as error:
         raise PlotError(f"done cannot be found after en: {error}") from None
-
-
-def save(figure, output):
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
-    plt.close(figure)
-    size = pathlib.Path(output).stat().st_size
-    if size >= SIZE_LIMIT:
-        raise PlotError(f"{output}: {size} bytes, over the {SIZE_LIMIT} byte limit of a datasheet figure")
 
 
 def calibration(path, output, targets, vdd, title):

@@ -5,7 +5,7 @@ import os
 import pathlib
 import sys
 
-from measure import SMALLEST, MeasureError, read_wrdata, tone_amplitude
+from measure import MeasureError, SMALLEST, read_wrdata, report, tone_amplitude
 
 RIPPLE = 1e6
 SIGNAL = 2e6
@@ -26,18 +26,11 @@ def rejection(wave):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
+    def compute():
         output, psrr = rejection(read_wrdata(folder / "psrr_tran_wave.txt"))
-    except MeasureError as error:
-        print(f"psrr_post: {error}", file=sys.stderr)
-        return 1
-    except KeyError as error:
-        print(f"psrr_post: the waveform has no vector {error}", file=sys.stderr)
-        return 1
-    print(f"ripple_out_uv = {output * 1e6:.6g}")
-    print(f"psrr_tran_db = {psrr:.6g}")
-    return 0
+        return {"ripple_out_uv": output * 1e6, "psrr_tran_db": psrr}
 
+    return report("psrr_post", compute)
 
 if __name__ == "__main__":
     sys.exit(main())
