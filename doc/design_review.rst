@@ -553,8 +553,8 @@ of the earlier rows are from the schematic of the first release where they were 
        24.2 for commit 72c1a23; the budget is met in two clean-clone runs of three and not held
        with margin. The multiphase reference adds two cal runs of two sections (12.3 minutes at tt
        in CI), and ``cal_dac`` as one kit device a group of units took about 30 % off every cal run;
-       the clean-clone CI run of commit 8012534 printed 157.3 CPU-minutes and 23.8 minutes on 8
-       cores, with the cal runs of the pair at the other corners and target pairs in a ``make``
+       the clean-clone CI runs of commits 8012534 and 1c7b867 printed 157.3 and 156.2 CPU-minutes
+       and 23.8 and 23.4 minutes on 8 cores, with the cal runs of the pair at the other corners and target pairs in a ``make``
        target (doc/crossings.rst).
      - the README's table of run times and the CPU-minutes of the clean-clone CI run
    * - 29

@@ -46,7 +46,7 @@ The main figures of the multiphase reference from the same run, on transistors w
 | model, the same with both codes held over -40 to 125 C | at least 99.9 % | `vout_b`: 0 to 100, open (`signoff/pending`) |
 | model, the same with `track` high on both sections | at least 99.9 % | 100, but 99.5 and 99.8 for `vout_b` at fast_cold (open) |
 
-The whole of CI on a clean clone of commit 8012534 took 157.3 CPU-minutes and 23.8 minutes on 8 cores, with the multiphase reference in it, against the budget of 200 CPU-minutes and 30 minutes (Building and testing; Testbench run times gives each bench's run time and its time-out).
+The whole of CI on a clean clone of commit 8012534 took 157.3 CPU-minutes and 23.8 minutes on 8 cores, with the multiphase reference in it, and 156.2 and 23.4 for commit 1c7b867 with the same results tables, against the budget of 200 CPU-minutes and 30 minutes (Building and testing; Testbench run times gives each bench's run time and its time-out).
 
 ## Block diagram
 
@@ -552,7 +552,7 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make results` | prints the README's tables of results and of the phase budget from the last `signoff run` in build/signoff |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items, runs `make` and `make test`, and prints its own CPU-minutes (user and sys of itself and of every process that it waited for, from the shell's `times`) and wall time on the way out. On a fresh clone of commit 8012534 with ../shared beside it and an empty HOME, on 8 cores, `.ci/run` printed `ci: 157.3 CPU-minutes, 23.8 minutes of wall time` and ended with SIGNOFF PASS for `apf` (with `apf_a` and `apf_b`) and SIGNOFF OPEN for `bhira_phase`, whose open rows are the filter residue and the held-code and tracked yields of the multiphase reference that `signoff/pending` lists; the results above and the datasheet come from that run. Its sign-off rows took 18.9 minutes and the five planted faults of `bhira_phase` 2.8 minutes. The multiphase reference added 24.0 minutes of cal runs, 2.8 of its no-input run and 3.5 of its held-code and buffer benches, and the DAC's groups of units (design notes) took about a third off every cal run, so the whole stayed under the 162.1 CPU-minutes of the last clean-clone run of release 4 (commit 72c1a23). Release 4 also saw 205.7 CPU-minutes for the same benches in a run where every bench took 10 to 35 % longer, so the margin of this run to the budget of 200 CPU-minutes, 43 minutes or 27 %, is about the spread seen then. A machine of 2 cores would need about 157 / 2 = 79 minutes for the same work if its cores ran as fast, inside CI's 120 minutes; that was estimated, not run.
+The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items, runs `make` and `make test`, and prints its own CPU-minutes (user and sys of itself and of every process that it waited for, from the shell's `times`) and wall time on the way out. On a fresh clone of commit 8012534 with ../shared beside it and an empty HOME, on 8 cores, `.ci/run` printed `ci: 157.3 CPU-minutes, 23.8 minutes of wall time` and ended with SIGNOFF PASS for `apf` (with `apf_a` and `apf_b`) and SIGNOFF OPEN for `bhira_phase`, whose open rows are the filter residue and the held-code and tracked yields of the multiphase reference that `signoff/pending` lists; the results above and the datasheet come from that run. Its sign-off rows took 18.9 minutes and the five planted faults of `bhira_phase` 2.8 minutes. The multiphase reference added 24.0 minutes of cal runs, 2.8 of its no-input run and 3.5 of its held-code and buffer benches, and the DAC's groups of units (design notes) took about a third off every cal run, so the whole stayed under the 162.1 CPU-minutes of the last clean-clone run of release 4 (commit 72c1a23). Release 4 also saw 205.7 CPU-minutes for the same benches in a run where every bench took 10 to 35 % longer, so the margin of this run to the budget of 200 CPU-minutes, 43 minutes or 27 %, is about the spread seen then. The same on commit 1c7b867, which changed only the scripts that read a finished run and the print helper of the post scripts, printed `ci: 156.2 CPU-minutes, 23.4 minutes of wall time`, again green and with every figure of the results tables the same to the last digit. A machine of 2 cores would need about 157 / 2 = 79 minutes for the same work if its cores ran as fast, inside CI's 120 minutes; that was estimated, not run.
 
 ## Documents
 
