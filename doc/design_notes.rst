@@ -456,6 +456,15 @@ The model's buffer latched low from a cold operating point
    showed. Fix: the decks never reset after setting the temperature, and change the code by
    altering the code sources.
 
+The PSRR of ``vout_b`` at slow_hot sat in a notch
+   The held-code bench read 67.9 dB of PSRR at 1 MHz for ``vout_b`` at slow_hot, against 39.6 dB for
+   ``vout_a`` and 44 to 46 dB for ``vout_b`` at the other corners (CI run of commit 8012534). An AC
+   sweep of the same deck at the same codes gives 51.7 dB at 0.6 MHz and 50.1 dB at 1.4 MHz: the
+   ripple that A puts on ``vout_a``, carried through the buffer and B, nearly cancels B's own there.
+   The notch is a figure of the one frequency, not a margin. Fix: the bench's PSRR of ``vout_a`` is a
+   row of its own (``multi_psrr_a``) at every corner, and the documents quote it as the figure to
+   design with.
+
 The buffer bench overstated the margin with an ideal source
    The first buffer bench drove the buffer's input from an ideal source, against the rule that
    every bench feeds a block through a real source impedance. A 20 kOhm resistor, the impedance of

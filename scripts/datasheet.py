@@ -1267,7 +1267,7 @@ MULTIPHASE_DIAGRAM = r"""
   done = done_a and done_b, cal_error = cal_error_a or cal_error_b
 """
 
-MULTIPHASE_ROWS = """The calibration rows are simulated on transistors with both searches co-simulated, A at 60 and B at 90 degrees at tt, and both at 90 degrees at slow_hot, where the codes are tightest (rows `multi90_...`). The no-input rows are judged at tt, and the PSRR of `vout_b` with A at 60 and B at 90 degrees at every corner where the configuration runs it. The phase of `vout_b` against `vin` is judged against the sum of both targets +/- 5 degrees."""
+MULTIPHASE_ROWS = """The calibration rows are simulated on transistors with both searches co-simulated, A at 60 and B at 90 degrees at tt, and both at 90 degrees at slow_hot, where the codes are tightest (rows `multi90_...`). The no-input rows are judged at tt. PSRR of `vout_a` and of `vout_b` at 1 MHz and THD of both outputs at 150 mV are judged at every corner with both sections at 90 degrees, at the codes that an AC search of the held-code bench finds. The phase of `vout_b` against `vin` is judged against the sum of both targets +/- 5 degrees. The ripple that reaches `vout_b` is A's, carried through the buffer and B, plus B's own, and at slow_hot the two nearly cancel near 1 MHz: `vout_b` reads 67.9 dB there in the CI run of commit 8012534, but 51.7 dB at 0.6 MHz and 50.1 dB at 1.4 MHz in an AC sweep of the same deck, while `vout_a` reads 39.6 dB, so the PSRR of `vout_a` is the figure to design with."""
 
 BUFFER = """`phase_buffer` is a two-stage unity-gain amplifier with Miller compensation. Its bias is a PMOS copy of A's DAC diode. Its lag at 2.000 MHz into B's allpass input is calibrated out by B's loop, but its spread over the corners costs B codes, so the lag is held within 0.5 degree of its value at tt. Its gain error is not calibrated and adds to B's gain. The buffer testbench drives it alone, from a copy of A's reference into B's allpass input at both targets."""
 
@@ -1281,7 +1281,7 @@ NOT_CHARACTERISED = [
     "corners and pairs of targets rest on the model, and `make multiphase-corners` runs them on transistors "
     "outside the sign-off run.",
     "Noise, tracking, the late input and the supply step are not simulated on the multiphase reference, and its "
-    "PSRR is given for `vout_b` with A at 60 and B at 90 degrees only.",
+    "PSRR is given at 1 MHz with both sections at 90 degrees at the codes of an AC search only.",
     "The noise row is the input-referred noise of the allpass from `.noise`. ngspice has no periodic noise "
     "analysis and its devices are silent in transient, so the noise of the clocked detector (squarers, XOR, "
     "StrongARM) and its effect on the landing code are an estimate from `.noise` only.",

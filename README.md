@@ -39,7 +39,7 @@ The main figures of the multiphase reference from the same run, on transistors w
 | THD of `vout_b` at 150 mV | at most 3 % | 0.87 at tt, 0.16 at slow_hot; 0.17 to 2.26 at held codes, both at 90, every corner |
 | calibration time from `en`, both sections | at most 150 us | 124.0 |
 | supply current at tt, both sections and the buffer | at most 450 uA | 401.1 |
-| PSRR of `vout_b` at 1 MHz, both at 90 at held codes | at least 26 dB | 44.1 to 67.9 |
+| PSRR at 1 MHz, both at 90 at held codes | at least 26 dB | `vout_a` 39.6 to 44.1; `vout_b` 44.1 to 67.9, the 67.9 at slow_hot in a notch where A's ripple carried through B cancels B's own (51.7 dB at 0.6 MHz, 50.1 at 1.4 MHz) |
 | buffer lag into B's input, 90 and 60 degrees | at most 3 deg, within 0.5 of tt | 1.83 to 2.20, 1.86 to 2.27 |
 | buffer output impedance at 2 MHz, phase margin, supply current at tt | about 150 Ohm, at least 60 deg, at most 60 uA | 68.4 to 74.6 Ohm, 66.2 to 81.2 deg, 45.3 uA |
 | model, calibrated draws of each output within its target +/- 5 degrees | at least 99.9 % | 100 at every corner and pair |
@@ -84,7 +84,7 @@ The XOR of the two squared signals has a duty cycle of phase/180 degrees. The fi
 | cal_enable | `circuit/cal_enable.spice` | `en` and (not `done` or `track`), which runs the detector |
 | bhira_phase | `circuit/bhira_phase.spice` | analog top |
 | bhira_sar | `rtl/bhira_sar.sv` | search logic, co-simulated in ngspice through `rtl/bhira_sar_cosim.v`; holds the target of each calibration and drives it to the analog cells as `target_held` |
-| apf_a, apf_b | `circuit/apf_a.spice`, `circuit/apf_b.spice` (written by `scripts/gen_apf_cells.py`), drawn by `layout/apf.tcl` | `apf` with the capacitor units of section A (21.00 and 21.01 um) and of section B (20.60 and 20.45 um) |
+| apf_a, apf_b | `circuit/apf_a.spice`, `circuit/apf_b.spice` (written by `scripts/gen_apf_cells.py`), drawn by `layout/apf.tcl` | `apf` with the capacitor units of section A (20.92 and 20.93 um) and of section B (20.60 and 20.45 um) |
 | phase_buffer | `circuit/phase_buffer.spice` | unity-gain two-stage buffer from A's output to B's allpass input, biased from a PMOS copy of A's reference node |
 | bhira_phase_a, bhira_phase_b | `circuit/bhira_phase_a.spice`, `circuit/bhira_phase_b.spice` (written by `scripts/gen_apf_cells.py`) | `bhira_phase` with `apf_a` or `apf_b` |
 | bhira_multiphase | `circuit/bhira_multiphase.spice` | analog top of the multiphase reference: the two sections and the buffer |
@@ -156,11 +156,11 @@ The detector compares the XNOR of the squared signals at 60 degrees (`sense` hig
 
 `bhira_multiphase` cascades two whole sections from one input: section A (`bhira_phase_a`, with `apf_a`) on `vin`, and section B (`bhira_phase_b`, with `apf_b`) on A's output through the unity-gain buffer `phase_buffer`. Each section has its own DAC, detector and search, and its own `iref` pin, so each calibrates its own phase, and both calibrate at once from the same `clk` and `en`. B's input squarer senses A's output ahead of the buffer (the section's port `vsense`, which a single section ties to `vin`), so the buffer's lag L is inside B's loop, B's allpass makes its target plus L, and the phase of `vout_b` against `vout_a` is B's target. With A and B at 90 degrees the outputs are at 0, 90 and 180 degrees, with A at 60 and B at 90 at 0, 60 and 150, and with both at 60 at 0, 60 and 120 (three receive coils at 120 degrees take the 60-degree output inverted as their third phase). The two searches sit in `bhira_multi_sar`, which makes `done` of both and `cal_error` of either, and which is co-simulated in ngspice through one input and one output vector (`rtl/bhira_multi_sar_cosim.v`).
 
-A's output is the high-impedance node `z` (about 20 kOhm), and B's allpass input is a floating 3.6 pF capacitor whose far plate swings in quadrature, so the buffer is a two-stage amplifier in unity feedback with a low output impedance at 2 MHz. Its input pair is nfet_01v8_lvt in weak inversion, biased from a PMOS copy of A's reference node (nine units of the DAC diode, gates on `iref_a`, so no DC is drawn from the pin), so its gm follows the PTAT current and the loop's crossover, near 60 MHz, holds over temperature. The output stage is a PMOS driver and an NMOS sink whose gate is coupled to the first stage through 0.52 pF, so both give gm at 2 MHz, with Miller compensation of 0.30 pF and a 10 kOhm nulling resistor. A zero-volt source in the feedback path is where the buffer bench breaks the loop to read its margin.
+A's output is the high-impedance node `z` (about 20 kOhm), and B's allpass input is a floating capacitor of about 3.8 pF (the model of the same run) whose far plate swings in quadrature, so the buffer is a two-stage amplifier in unity feedback with a low output impedance at 2 MHz. Its input pair is nfet_01v8_lvt in weak inversion, biased from a PMOS copy of A's reference node (nine units of the DAC diode, gates on `iref_a`, so no DC is drawn from the pin), so its gm follows the PTAT current and the loop's crossover holds over temperature (57.6 to 70.7 MHz at 90 degrees over the corners, buffer bench, CI run of commit 8012534). The output stage is a PMOS driver and an NMOS sink whose gate is coupled to the first stage through 0.52 pF, so both give gm at 2 MHz, with Miller compensation of 0.30 pF and a 10 kOhm nulling resistor. A zero-volt source in the feedback path is where the buffer bench breaks the loop to read its margin.
 
-B's capacitor units are smaller than A's (20.60 um for the fixed units and 20.45 um for the switched ones, against 21.04 and 21.05 um in `apf`), near tan(T/2)/tan((T + L)/2) for a lag of about 2 degrees with the edge capacitance that does not scale with area, so that B lands near A's code. A's units are 21.00 and 21.01 um, 0.4 % smaller in area than `apf`'s, which pays for the 27 fF of the buffer's input at A's `z` (buffer bench); B's input squarer adds about 29 fF more. `apf_a` and `apf_b` are written from `apf` by `scripts/gen_apf_cells.py`, which also writes the two sections from `bhira_phase`, and `layout/apf.tcl` draws all three cells, reading the unit sizes from each schematic.
+B's capacitor units are smaller than A's (20.60 um for the fixed units and 20.45 um for the switched ones, against 21.04 and 21.05 um in `apf`), near tan(T/2)/tan((T + L)/2) for the buffer's lag of about 2 degrees (1.97 at tt, buffer bench of the same run) with the edge capacitance that does not scale with area, so that B lands near A's code. A's units are 20.92 and 20.93 um, 1.1 % smaller in area than `apf`'s, which pays for what B's input squarer and the buffer's input add at A's `z`: 58 to 68 fF over the corners in the model, of which the buffer's input is 26.7 to 28.4 fF (buffer bench), both from the CI run of commit 8012534. `apf_a` and `apf_b` are written from `apf` by `scripts/gen_apf_cells.py`, which also writes the two sections from `bhira_phase`, and `layout/apf.tcl` draws all three cells, reading the unit sizes from each schematic.
 
-Each section drifts at a held code as one section does, and in `vout_b` against `vin` the two drifts add. With both codes held while the die moves over -40 to 125 C after calibration, the model keeps every section within its own target +/- 5 degrees in all but a few draws, but `vout_b` against `vin` leaves the sum of the targets +/- 5 degrees at slow_hot and fast_cold in most draws (model rows `model_multi_<AB>_held_yield_b`, which stand in `signoff/pending` with their figures). Where the die can move far after start-up, the multiphase reference runs with `track` high, so that each section follows its own phase, or is calibrated again by taking `en` low and high. With `track` high on both sections the model keeps every draw within the limits at every corner and target pair but a few at fast_cold, where each section rests and probes about one LSB (1.15 degrees) above its trip point and `vout_b` against `vin` stays within 180 +/- 5 degrees in 99.5 % of the draws with both at 90 (rows `model_multi_<AB>_tracked_yield_b`, also in `signoff/pending`).
+Each section drifts at a held code as one section does, and in `vout_b` against `vin` the two drifts add. With both codes held while the die moves over -40 to 125 C after calibration, the model keeps every section within its own target +/- 5 degrees in all but a few draws, but `vout_b` against `vin` leaves the sum of the targets +/- 5 degrees at slow_hot and fast_cold in most draws (model rows `model_multi_<AB>_held_yield_b`, which stand in `signoff/pending` with their figures). Where the die can move far after start-up, the multiphase reference runs with `track` high, so that each section follows its own phase, or is calibrated again by taking `en` low and high. With `track` high on both sections the model keeps every draw within the limits at every corner and target pair but a few at fast_cold, where each section rests and probes about one LSB (1.15 degrees in the model of the same run) above its trip point and `vout_b` against `vin` stays within 180 +/- 5 degrees in 99.5 % of the draws with both at 90 (rows `model_multi_<AB>_tracked_yield_b`, also in `signoff/pending`).
 
 ### Reference current and drift
 
