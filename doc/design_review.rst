@@ -627,7 +627,9 @@ of the earlier rows are from the schematic of the first release where they were 
      - medium
      - A held-code bench of the pair at every corner, both at 90 degrees at the codes of its own AC
        search, with THD of both outputs and PSRR of ``vout_b``: ``vout_b`` reads 2.25 % at fast_cold
-       and 2.50 % at the crossing ff, 1.62 V, -40 C with res and cap low, against 3 %.
+       and 2.50 % at the crossing ff, 1.62 V, -40 C with res and cap low, against 3 % (``held_multi``
+       in the CI run of commit 8012534, and its crossing run in doc/crossings.rst). The figures of
+       the case are the reviewer's own deck of the whole reference at fixed codes.
      - ``multi_held_thd_b``, ``multi_psrr`` (``held_multi``), and the crossing runs (doc/crossings.rst)
    * - R48
      - No tolerance on ``iref``. At slow_hot each 1 % of I_B is about 2.4 codes, so an ``iref`` pin
@@ -644,7 +646,8 @@ of the earlier rows are from the schematic of the first release where they were 
        the model's draws of A at slow_hot reached code 54 against 53.
      - low
      - The units of ``apf_a`` are 1.1 % smaller in area than ``apf``'s (20.92 um), which pays for both:
-       A's draws at slow_hot with both at 90 degrees then reach code 52, and B's 52 (model).
+       A's draws at slow_hot with both at 90 degrees then reach code 52, and B's 52 (model, CI run
+       of commit 8012534).
      - ``model_multi_9090_code_a_high`` and the other code rows of the cascade (``model``),
        ``buffer_input_capacitance`` (``buffer``)
    * - R50
@@ -652,7 +655,9 @@ of the earlier rows are from the schematic of the first release where they were 
        switching at the same instants, and one section has a row of 0.2 mV for it.
      - low
      - ``scripts/cal_multi_post.py`` prints the ripple below 20 MHz after calibration, with a row at
-       tt and at slow_hot: 0.16 mV at tt (``cal_multi``, first runs on the buffer as built).
+       tt and at slow_hot: 0.162 mV at tt and 0.127 mV at slow_hot (``cal_multi``, CI run of commit
+       8012534). Outside CI it reads 0.207 and 0.201 mV at fast_cold with a 60-degree section B,
+       which stands in ``signoff/pending`` (``make multiphase-corners``).
      - ``multi_vcm_ripple``, ``multi90_vcm_ripple`` (``cal_multi``)
    * - R51
      - Pins against the plan. The plan lists ``target_a``, ``target_b``, ``done`` and ``cal_error`` on
@@ -671,6 +676,6 @@ of the earlier rows are from the schematic of the first release where they were 
        ``z`` loaded as in the reference. A 20 kOhm resistor, A's ``z`` near DC, was tried first and
        cut the margin to 55.4 degrees at fast_cold, because at the loop's crossover A's ``z`` is near
        the 1 kOhm of ``vin``'s source through C (design notes). With ``apf_a`` the lag at tt is 1.97
-       degrees and the margin 74.3 degrees at tt and 66.2 at fast_cold, and the THD row counts only
-       what the buffer adds beyond A's own harmonics.
+       degrees and the margin 74.3 degrees at tt and 66.2 at fast_cold (``buffer``, CI run of commit
+       8012534), and the THD row counts only what the buffer adds beyond A's own harmonics.
      - ``buffer``

@@ -162,6 +162,7 @@ def main():
     except (KeyError, ValueError):
         print("cal_post: SIGNOFF_VDD is not set to a number", file=sys.stderr)
         return 2
+
     def compute():
         wave = read_wrdata(folder / arguments.wave)
         if arguments.track_step is not None:

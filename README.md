@@ -160,7 +160,7 @@ A's output is the high-impedance node `z` (about 20 kOhm), and B's allpass input
 
 B's capacitor units are smaller than A's (20.60 um for the fixed units and 20.45 um for the switched ones, against 21.04 and 21.05 um in `apf`), near tan(T/2)/tan((T + L)/2) for the buffer's lag of about 2 degrees (1.97 at tt, buffer bench of the same run) with the edge capacitance that does not scale with area, so that B lands near A's code. A's units are 20.92 and 20.93 um, 1.1 % smaller in area than `apf`'s, which pays for what B's input squarer and the buffer's input add at A's `z`: 58 to 68 fF over the corners in the model, of which the buffer's input is 26.7 to 28.4 fF (buffer bench), both from the CI run of commit 8012534. `apf_a` and `apf_b` are written from `apf` by `scripts/gen_apf_cells.py`, which also writes the two sections from `bhira_phase`, and `layout/apf.tcl` draws all three cells, reading the unit sizes from each schematic.
 
-Each section drifts at a held code as one section does, and in `vout_b` against `vin` the two drifts add. With both codes held while the die moves over -40 to 125 C after calibration, the model keeps every section within its own target +/- 5 degrees in all but a few draws, but `vout_b` against `vin` leaves the sum of the targets +/- 5 degrees at slow_hot and fast_cold in most draws (model rows `model_multi_<AB>_held_yield_b`, which stand in `signoff/pending` with their figures). Where the die can move far after start-up, the multiphase reference runs with `track` high, so that each section follows its own phase, or is calibrated again by taking `en` low and high. With `track` high on both sections the model keeps every draw within the limits at every corner and target pair but a few at fast_cold, where each section rests and probes about one LSB (1.15 degrees in the model of the same run) above its trip point and `vout_b` against `vin` stays within 180 +/- 5 degrees in 99.5 % of the draws with both at 90 (rows `model_multi_<AB>_tracked_yield_b`, also in `signoff/pending`).
+Each section drifts at a held code as one section does, and in `vout_b` against `vin` the two drifts add. With both codes held while the die moves over -40 to 125 C after calibration, the model (CI run of commit 8012534) keeps every section within its own target +/- 5 degrees in all but a few draws, but `vout_b` against `vin` leaves the sum of the targets +/- 5 degrees at slow_hot and fast_cold in most draws (model rows `model_multi_<AB>_held_yield_b`, which stand in `signoff/pending` with their figures). Where the die can move far after start-up, the multiphase reference runs with `track` high, so that each section follows its own phase, or is calibrated again by taking `en` low and high. With `track` high on both sections the model keeps every draw within the limits at every corner and target pair but a few at fast_cold, where each section rests and probes about one LSB (1.15 degrees in the model of the same run) above its trip point and `vout_b` against `vin` stays within 180 +/- 5 degrees in 99.5 % of the draws with both at 90 (rows `model_multi_<AB>_tracked_yield_b`, also in `signoff/pending`).
 
 ### Reference current and drift
 
