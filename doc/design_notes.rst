@@ -429,8 +429,8 @@ A's capacitor paid for half of the cascade's load
 The drifts of two held sections add in ``vout_b``
    With both codes held from calibration while the die moves over -40 to 125 C, each section
    drifts as one section does (at slow_hot up to about +5 degrees when cooled), and the drifts add
-   in ``vout_b`` against ``vin``: at slow_hot only 1.3 % of the model's draws stay within 180 +/- 5
-   degrees with both at 90, 64.7 % with both at 60, and 18.2 % and 19.8 % with mixed targets,
+   in ``vout_b`` against ``vin``: at slow_hot only 1.3 % of the model's draws (CI run of commit
+   8012534) stay within 180 +/- 5 degrees with both at 90, 64.7 % with both at 60, and 18.2 % and 19.8 % with mixed targets,
    while each section alone stays within its own target +/- 5 degrees in every draw but a few. The
    PTAT reference cannot hold both at once, as for one section at the crossing ff, 1.62 V, 125 C.
    ``track`` high on both sections is the remedy, and the held-code rows of ``vout_b`` stand in
@@ -472,7 +472,8 @@ The buffer bench overstated the margin with an ideal source
    sits on the input at the loop's crossover, where A's ``z`` is in fact near the 1 kOhm of ``vin``'s
    source through C. Fix: the bench drives the buffer from ``apf_a`` itself, on its own DAC at B's
    code, with ``vin`` through 1 kOhm and ``z`` loaded as in the reference. The margin is then 74.3
-   degrees at tt and 66.2 at fast_cold, as with the ideal source, and the lag 1.97 degrees at tt.
+   degrees at tt and 66.2 at fast_cold, as with the ideal source, and the lag 1.97 degrees at tt
+   (buffer bench, the same in the CI run of commit 8012534).
    The THD row now counts only what the buffer adds beyond the harmonics of A's ``z`` (each passed
    with the fundamental's gain and delay), 0.04 % at tt and 0.05 % at fast_cold, since A's own
    distortion reaches 1.9 % there.
