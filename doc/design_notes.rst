@@ -420,8 +420,8 @@ The buffer bench reread its deck at every search step
 
 A's capacitor paid for half of the cascade's load
    ``apf_a`` was first drawn with units 0.4 % smaller in area than ``apf``'s, for the 27 fF of the
-   buffer's input at A's ``z``. B's input squarer adds about 32 fF more (58 to 60 fF in all in the
-   model), and the model's draws of A at slow_hot with both sections at 90 degrees reached code 54
+   buffer's input at A's ``z``. B's input squarer adds about 32 fF more (58 to 68 fF in all over the
+   corners in the model), and the model's draws of A at slow_hot with both sections at 90 degrees reached code 54
    against 53. Fix: units of 20.92 um, 1.1 % smaller in area, after which A's draws reach code 52
    there and B's 52 (model at slow_hot, ``signoff sim signoff/bhira_phase.toml model --corner
    slow_hot``).

@@ -17,8 +17,8 @@ SECTION = ROOT / "circuit" / "bhira_phase.spice"
 # unit side in um of the four fixed units and of the three switched units, and why
 CELLS = {
     "apf_a": (20.92, 20.93,
-              "section a: the units 1.1 % smaller in area than apf's, which pays for the 27 ff of the buffer's "
-              "input and the 29 ff of b's input squarer at z, so c x sqrt(1 + c*/c) at slow_hot keeps apf's value"),
+              "section a: the units 1.1 % smaller in area than apf's, which pays for the buffer's input (about "
+              "27 ff) and b's input squarer (about 32 ff) at z, so c x sqrt(1 + c*/c) at slow_hot keeps apf's value"),
     "apf_b": (20.60, 20.45,
               "section b: the units 4.1 % and 5.6 % smaller in area than apf's fixed and switched units, near "
               "tan(t/2) / tan((t + l)/2) at each target for the buffer's lag l of about 2 degrees, with the edge "

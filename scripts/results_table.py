@@ -171,7 +171,7 @@ PLAN_MULTI = [
     ("phase margin of the buffer's loop, the worse target", "at least 60 deg (own)", "buffer_pm", 1),
     ("buffer input offset, sigma of 8 samples", "at most 5 mV (own)", ("statistic", "buffer_offset"), 2),
     ("buffer supply current with the signal", "at most 60 uA at 1.8 V, tt (own)", "buffer_current_corners", 1),
-    ("buffer output with its input at 1.0 V", "recorded, V (own)", "buffer_out_dc", 4),
+    ("buffer output with its input at A's `z`, near 1.0 V", "recorded, V (own)", "buffer_out_dc", 4),
     ("buffer input capacitance at 2.000 MHz", "recorded, fF (own)", "buffer_input_capacitance", 1),
 ]
 
