@@ -444,6 +444,17 @@ B's code differs from A's by several codes when the targets differ
    ``model_multi_6060_code_step``, and ``multi90_code_difference`` on transistors), and the mixed
    pairs' difference is recorded.
 
+The model's B lands a code high at fast_cold
+   With both sections at 90 degrees at fast_cold, the model's nominal search puts A on code 14 at
+   90.08 degrees and B on code 15 at 91.41 degrees against A (CI run of commit 8012534), while the
+   cal run of ``make multiphase-corners`` at fast_cold lands on codes 13 and 14, at 88.98 and 90.21
+   degrees. One LSB is 1.15 degrees there. The model's edge phase for B, which squares A's distorted
+   output on one side and B's on the other, decides against the same trip point as one section's,
+   and the harmonic bias of that pair is the likely cause; it was not traced further. The model's
+   held-code yield of B against A at fast_cold (24.8 %) starts from that higher landing, so part of
+   that miss may be the model's own. Agreement of the cascade with the transistors is a row at tt
+   only (``model_multi_9090_agreement_ba``, 0.04 degree).
+
 The model's buffer latched low from a cold operating point
    The model's deck of the buffer into B's input found an operating point with the buffer's output
    at 0.047 V at code 0 and 60 degrees at tt. Fix: a ``.nodeset`` of B's input and ``z`` at 1.0 V,
