@@ -46,7 +46,7 @@ The main figures of the multiphase reference from the same run, on transistors w
 | model, the same with both codes held over -40 to 125 C | at least 99.9 % | `vout_b`: 0 to 100, open (`signoff/pending`) |
 | model, the same with `track` high on both sections | at least 99.9 % | 100, but 99.5 and 99.8 for `vout_b` at fast_cold (open) |
 
-The whole of CI on a clean clone of commit 8012534 took 157.3 CPU-minutes and 23.8 minutes on 8 cores, with the multiphase reference in it, and 156.2 and 23.4 for commit 1c7b867 with the same results tables, against the budget of 200 CPU-minutes and 30 minutes (Building and testing; Testbench run times gives each bench's run time and its time-out).
+The whole of CI on a clean clone of commit 8012534 took 157.3 CPU-minutes and 23.8 minutes on 8 cores, with the multiphase reference in it, 156.2 and 23.4 for commit 1c7b867 and 154.6 and 23.2 for commit e86db49 with the same figures, against the budget of 200 CPU-minutes and 30 minutes (Building and testing; Testbench run times gives each bench's run time and its time-out).
 
 ## Block diagram
 
@@ -270,7 +270,7 @@ The model's trip point comes from its own transient of squarers, XOR or XNOR and
 
 ## Results
 
-Every figure below comes from `signoff run signoff/bhira_phase.toml` in the CI run on a clean clone of commit 8012534 (18.9 minutes of its sign-off rows on 8 cores), in which every bench simulates `apf`, `apf_a` and `apf_b` from their extracted layouts (capacitance only) and the other cells, `phase_buffer` among them, from their schematics, and the model takes its parameters from block simulations on the same netlists. The tables are the output of `scripts/results_table.py` on that run. The corners are those of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt, and the model 1000 fixed-seed draws at each corner and target, and of each section at each pair of targets of the multiphase reference. Rows marked (own) are the project's own; the rest are the specification's, and every 60-degree row and every row of the multiphase reference is the project's own. The held-code rows of the multiphase reference marked open stand in `signoff/pending`. The datasheet gives every row with its margin.
+Every figure below comes from `signoff run signoff/bhira_phase.toml` in the CI run on a clean clone of commit e86db49 (18.5 minutes of its sign-off rows on 8 cores), whose figures are the same to the last digit as those of commit 8012534 that the rest of this page quotes, in which every bench simulates `apf`, `apf_a` and `apf_b` from their extracted layouts (capacitance only) and the other cells, `phase_buffer` among them, from their schematics, and the model takes its parameters from block simulations on the same netlists. The tables are the output of `scripts/results_table.py` on that run. The corners are those of the locked limits: tt (1.8 V, 27 C), slow_hot (ss, 1.62 V, 125 C, res and cap high), slow_cold (ss, 1.62 V, -40 C, res and cap high) and fast_cold (ff, 1.98 V, -40 C, res and cap low). The bench that makes each figure is named in the last column. Mismatch rows use eight fixed-seed samples at tt, and the model 1000 fixed-seed draws at each corner and target, and of each section at each pair of targets of the multiphase reference. Rows marked (own) are the project's own; the rest are the specification's, and every 60-degree row and every row of the multiphase reference is the project's own. The held-code rows of the multiphase reference marked open stand in `signoff/pending`. The datasheet gives every row with its margin.
 
 At 90 degrees (`target` low):
 
@@ -383,7 +383,7 @@ Multiphase reference (A at 60 and B at 90 degrees at tt, both at 90 at slow_hot)
 | strobes of A and of B latched against `filt - ref` by more than 10 mV | 0 (own) | 0, 0 | 0, 0 |  |  | cal_multi |
 | no input: `cal_error` of A, of B and of the pair | 1 (own) | 1, 1, 1 |  |  |  | cal_multi_noinput |
 | vcm ripple below 20 MHz after calibration, peak to peak | at most 0.2 mV (own) | 0.162 | 0.127 |  |  | cal_multi |
-| PSRR of `vout_b` at 1 MHz, both at 90 degrees at the codes of an AC search, no signal | at least 26 dB (own) | 46.2 | 67.9 | 45.5 | 44.1 | held_multi |
+| PSRR of `vout_b` and of `vout_a` at 1 MHz, both at 90 degrees at the codes of an AC search, no signal | at least 26 dB (own) | 46.2, 43.7 | 67.9, 39.6 | 45.5, 42.9 | 44.1, 44.1 | held_multi |
 | THD of `vout_b` and of `vout_a` at 150 mV, both at 90 degrees at those codes | at most 3 % for `vout_b` (own) | 0.78, 0.68 | 0.17, 0.24 | 0.74, 0.64 | 2.26, 1.87 | held_multi |
 | buffer lag into B's input at 90 and at 60 degrees | at most 3 deg, within 0.5 of tt (own) | 1.97, 2.02 | 2.19, 2.27 | 2.20, 2.25 | 1.83, 1.86 | buffer |
 | buffer output impedance at 2.000 MHz | at most 150 Ohm (own) | 71.1 | 73.8 | 68.4 | 74.6 | buffer |
@@ -392,7 +392,7 @@ Multiphase reference (A at 60 and B at 90 degrees at tt, both at 90 at slow_hot)
 | phase margin of the buffer's loop, the worse target | at least 60 deg (own) | 74.3 | 79.2 | 81.2 | 66.2 | buffer |
 | buffer input offset, sigma of 8 samples | at most 5 mV (own) | 1.11 |  |  |  | buffer |
 | buffer supply current with the signal | at most 60 uA at 1.8 V, tt (own) | 45.3 | 57.7 | 39.9 | 36.5 | buffer |
-| buffer output with its input at 1.0 V | recorded, V (own) | 0.9937 | 0.9934 | 0.9940 | 0.9937 | buffer |
+| buffer output with its input at A's `z`, near 1.0 V | recorded, V (own) | 0.9937 | 0.9934 | 0.9940 | 0.9937 | buffer |
 | buffer input capacitance at 2.000 MHz | recorded, fF (own) | 27.4 | 26.7 | 28.4 | 28.0 | buffer |
 
 Multiphase reference in the model, 1000 draws of each section at each pair of targets:
@@ -552,7 +552,7 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make results` | prints the README's tables of results and of the phase budget from the last `signoff run` in build/signoff |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items, runs `make` and `make test`, and prints its own CPU-minutes (user and sys of itself and of every process that it waited for, from the shell's `times`) and wall time on the way out. On a fresh clone of commit 8012534 with ../shared beside it and an empty HOME, on 8 cores, `.ci/run` printed `ci: 157.3 CPU-minutes, 23.8 minutes of wall time` and ended with SIGNOFF PASS for `apf` (with `apf_a` and `apf_b`) and SIGNOFF OPEN for `bhira_phase`, whose open rows are the filter residue and the held-code and tracked yields of the multiphase reference that `signoff/pending` lists; the results above and the datasheet come from that run. Its sign-off rows took 18.9 minutes and the five planted faults of `bhira_phase` 2.8 minutes. The multiphase reference added 24.0 minutes of cal runs, 2.8 of its no-input run and 3.5 of its held-code and buffer benches, and the DAC's groups of units (design notes) took about a third off every cal run, so the whole stayed under the 162.1 CPU-minutes of the last clean-clone run of release 4 (commit 72c1a23). Release 4 also saw 205.7 CPU-minutes for the same benches in a run where every bench took 10 to 35 % longer, so the margin of this run to the budget of 200 CPU-minutes, 43 minutes or 27 %, is about the spread seen then. The same on commit 1c7b867, which changed only the scripts that read a finished run and the print helper of the post scripts, printed `ci: 156.2 CPU-minutes, 23.4 minutes of wall time`, again green and with every figure of the results tables the same to the last digit. A machine of 2 cores would need about 157 / 2 = 79 minutes for the same work if its cores ran as fast, inside CI's 120 minutes; that was estimated, not run.
+The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items, runs `make` and `make test`, and prints its own CPU-minutes (user and sys of itself and of every process that it waited for, from the shell's `times`) and wall time on the way out. On a fresh clone of commit 8012534 with ../shared beside it and an empty HOME, on 8 cores, `.ci/run` printed `ci: 157.3 CPU-minutes, 23.8 minutes of wall time` and ended with SIGNOFF PASS for `apf` (with `apf_a` and `apf_b`) and SIGNOFF OPEN for `bhira_phase`, whose open rows are the filter residue and the held-code and tracked yields of the multiphase reference that `signoff/pending` lists; the results above and the datasheet come from that run. Its sign-off rows took 18.9 minutes and the five planted faults of `bhira_phase` 2.8 minutes. The multiphase reference added 24.0 minutes of cal runs, 2.8 of its no-input run and 3.5 of its held-code and buffer benches, and the DAC's groups of units (design notes) took about a third off every cal run, so the whole stayed under the 162.1 CPU-minutes of the last clean-clone run of release 4 (commit 72c1a23). Release 4 also saw 205.7 CPU-minutes for the same benches in a run where every bench took 10 to 35 % longer, so the margin of this run to the budget of 200 CPU-minutes, 43 minutes or 27 %, is about the spread seen then. The same on commit 1c7b867, which changed only the scripts that read a finished run and the print helper of the post scripts, printed `ci: 156.2 CPU-minutes, 23.4 minutes of wall time`, again green and with every figure of the results tables the same to the last digit. Commit e86db49, which adds the row of `vout_a`'s PSRR from the same bench and rewords rows, printed `ci: 154.6 CPU-minutes, 23.2 minutes of wall time`, green, with the same figures. A machine of 2 cores would need about 157 / 2 = 79 minutes for the same work if its cores ran as fast, inside CI's 120 minutes; that was estimated, not run.
 
 ## Documents
 

@@ -109,7 +109,7 @@ The rows are judged at the corners below, which span the supply and temperature 
 
 ## Characteristics
 
-The figures come from `signoff run signoff/bhira_phase.toml` of 2026-12-26 10:47 UTC (commit 8012534), ending SIGNOFF OPEN, and from `signoff run signoff/apf.toml` of 2026-12-26 10:28 UTC (commit 8012534), ending SIGNOFF PASS. Every row gives its limit, its value at each corner where it is judged, and its margin to the limit, which is positive where the limit is met. Mismatch rows give the least and greatest of their samples and the least margin. Rows without a limit are recorded. The source says whether a figure comes from the model, from transistors or from the extracted layout.
+The figures come from `signoff run signoff/bhira_phase.toml` of 2026-12-26 11:52 UTC (commit e86db49), ending SIGNOFF OPEN, and from `signoff run signoff/apf.toml` of 2026-12-26 11:33 UTC (commit e86db49), ending SIGNOFF PASS. Every row gives its limit, its value at each corner where it is judged, and its margin to the limit, which is positive where the limit is met. Mismatch rows give the least and greatest of their samples and the least margin. Rows without a limit are recorded. The source says whether a figure comes from the model, from transistors or from the extracted layout.
 
 ### Whole circuit
 
@@ -480,63 +480,63 @@ At a held code the phase moves with the input amplitude, because gm falls at lar
 
 ![Phase against frequency, 90 degrees](datasheet_tracking.png)
 
-Figure 1. Phase against frequency at the code calibrated to 90 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 1. Phase against frequency at the code calibrated to 90 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Phase against frequency, 60 degrees](datasheet_tracking60.png)
 
-Figure 2. Phase against frequency at the code calibrated to 60 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 2. Phase against frequency at the code calibrated to 60 degrees at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Calibration at tt](cal_tt.png)
 
-Figure 3. Calibration to 90 degrees at tt (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 3. Calibration to 90 degrees at tt (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Calibration to 60 degrees at tt](cal60_tt.png)
 
-Figure 4. Calibration to 60 degrees at tt with `target` high (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal60 bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 4. Calibration to 60 degrees at tt with `target` high (transistors, apf extracted (C), other blocks schematic): the phase of each four-cycle window of vout against vin, and the code. Cal60 bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Phase against code, 90 degrees](datasheet_phase_code.png)
 
-Figure 5. Phase against code with `target` low at each corner, model (lines) and transistors (dots at codes 2, 32, 61 and the landing code, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal benches of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 5. Phase against code with `target` low at each corner, model (lines) and transistors (dots at codes 2, 32, 61 and the landing code, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal benches of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Phase against code, 60 degrees](datasheet_phase_code60.png)
 
-Figure 6. Phase against code with `target` high at each corner, model (lines) and transistors (dots at codes 2, 32 and 61 from the tuning bench at target high and at the landing code of the cal60 bench, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal60 benches of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 6. Phase against code with `target` high at each corner, model (lines) and transistors (dots at codes 2, 32 and 61 from the tuning bench at target high and at the landing code of the cal60 bench, transistors, apf extracted (C), other blocks schematic). Model, tuning and cal60 benches of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Held-code phase against temperature, 90 degrees](datasheet_held.png)
 
-Figure 7. Phase with the code calibrated to 90 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 7. Phase with the code calibrated to 90 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Held-code phase against temperature, 60 degrees](datasheet_held60.png)
 
-Figure 8. Phase with the code calibrated to 60 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 8. Phase with the code calibrated to 60 degrees at the corner temperature held while the die moves over -40 to 125 C, model (lines) and transistors (dots at the far end of the range, transistors, apf extracted (C), other blocks schematic). Model and tuning benches of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Tracked phase against temperature, 90 degrees](datasheet_tracked.png)
 
-Figure 9. Phase with `track` high at 90 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 9. Phase with `track` high at 90 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Tracked phase against temperature, 60 degrees](datasheet_tracked60.png)
 
-Figure 10. Phase with `track` high at 60 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 10. Phase with `track` high at 60 degrees while the die moves over -40 to 125 C, model only: for each corner the lowest phase at the code that tracking rests on (solid) and the highest at the code above it while that code is probed (dashed), over the 1000 draws. Model bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Phase against input amplitude, 90 degrees](datasheet_amplitude.png)
 
-Figure 11. Phase against input amplitude at the code calibrated to 90 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 11. Phase against input amplitude at the code calibrated to 90 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Phase against input amplitude, 60 degrees](datasheet_amplitude60.png)
 
-Figure 12. Phase against input amplitude at the code calibrated to 60 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 12. Phase against input amplitude at the code calibrated to 60 degrees at 150 mV and held, at tt, model (line) and transistors (dots, transistors, apf extracted (C), other blocks schematic). Model bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Calibrated phase over mismatch draws, 90 degrees](datasheet_draws.png)
 
-Figure 13. Histogram of the phase calibrated to 90 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 13. Histogram of the phase calibrated to 90 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Calibrated phase over mismatch draws, 60 degrees](datasheet_draws60.png)
 
-Figure 14. Histogram of the phase calibrated to 60 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 14. Histogram of the phase calibrated to 60 degrees over the model's mismatch draws at each corner (model only). Model bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Layout of apf](apf_layout.png)
 
-Figure 15. The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. The apf sign-off run of 2026-12-26 10:28 UTC (commit 8012534) checks this layout with DRC, LVS and extraction and simulates its rows on the extracted netlist (extracted layout).
+Figure 15. The apf cell as drawn by layout/apf.tcl, plotted from its GDS by scripts/plot_layout.py. The apf sign-off run of 2026-12-26 11:33 UTC (commit e86db49) checks this layout with DRC, LVS and extraction and simulates its rows on the extracted netlist (extracted layout).
 
 ## Multiphase reference
 
@@ -611,9 +611,9 @@ The search logic `bhira_multi_sar` (rtl/bhira_multi_sar.sv) holds one bhira_sar 
 
 ### Characteristics of the multiphase reference
 
-The calibration rows are simulated on transistors with both searches co-simulated, A at 60 and B at 90 degrees at tt, and both at 90 degrees at slow_hot, where the codes are tightest (rows `multi90_...`). The no-input rows are judged at tt, and the PSRR of `vout_b` with A at 60 and B at 90 degrees at every corner where the configuration runs it. The phase of `vout_b` against `vin` is judged against the sum of both targets +/- 5 degrees.
+The calibration rows are simulated on transistors with both searches co-simulated, A at 60 and B at 90 degrees at tt, and both at 90 degrees at slow_hot, where the codes are tightest (rows `multi90_...`). The no-input rows are judged at tt. PSRR of `vout_a` and of `vout_b` at 1 MHz and THD of both outputs at 150 mV are judged at every corner with both sections at 90 degrees, at the codes that an AC search of the held-code bench finds. The phase of `vout_b` against `vin` is judged against the sum of both targets +/- 5 degrees. The ripple that reaches `vout_b` is A's, carried through the buffer and B, plus B's own, and at slow_hot the two nearly cancel near 1 MHz: `vout_b` reads 67.9 dB there in the CI run of commit 8012534, but 51.7 dB at 0.6 MHz and 50.1 dB at 1.4 MHz in an AC sweep of the same deck, while `vout_a` reads 39.6 dB, so the PSRR of `vout_a` is the figure to design with.
 
-Of its 201 rows, 81 are met, 44 are unmet and 76 are recorded without a limit. The unmet rows are `model_multi_9090_held_yield_ba`, `model_multi_9090_held_yield_b`, `model_multi_9090_yield_ba_stretch`, `model_multi_9090_yield_b_stretch`, `model_multi_9090_held_yield_a_stretch`, `model_multi_9090_held_yield_ba_stretch`, `model_multi_9090_held_yield_b_stretch`, `model_multi_6060_held_yield_a`, `model_multi_6060_held_yield_ba`, `model_multi_6060_held_yield_b`, `model_multi_6060_yield_b_stretch`, `model_multi_6060_held_yield_a_stretch`, `model_multi_6060_held_yield_ba_stretch`, `model_multi_6060_held_yield_b_stretch`, `model_multi_6090_held_yield_a`, `model_multi_6090_held_yield_ba`, `model_multi_6090_held_yield_b`, `model_multi_6090_yield_ba_stretch`, `model_multi_6090_yield_b_stretch`, `model_multi_6090_held_yield_a_stretch`, `model_multi_6090_held_yield_ba_stretch`, `model_multi_6090_held_yield_b_stretch`, `model_multi_9060_held_yield_a`, `model_multi_9060_held_yield_ba`, `model_multi_9060_held_yield_b`, `model_multi_9060_yield_ba_stretch`, `model_multi_9060_yield_b_stretch`, `model_multi_9060_held_yield_a_stretch`, `model_multi_9060_held_yield_ba_stretch`, `model_multi_9060_held_yield_b_stretch`, `model_multi_9090_tracked_yield_b`, `model_multi_9090_tracked_yield_a_stretch`, `model_multi_9090_tracked_yield_ba_stretch`, `model_multi_9090_tracked_yield_b_stretch`, `model_multi_6060_tracked_yield_a_stretch`, `model_multi_6060_tracked_yield_ba_stretch`, `model_multi_6060_tracked_yield_b_stretch`, `model_multi_6090_tracked_yield_a_stretch`, `model_multi_6090_tracked_yield_ba_stretch`, `model_multi_6090_tracked_yield_b_stretch`, `model_multi_9060_tracked_yield_b`, `model_multi_9060_tracked_yield_a_stretch`, `model_multi_9060_tracked_yield_ba_stretch`, `model_multi_9060_tracked_yield_b_stretch`.
+Of its 202 rows, 82 are met, 44 are unmet and 76 are recorded without a limit. The unmet rows are `model_multi_9090_held_yield_ba`, `model_multi_9090_held_yield_b`, `model_multi_9090_yield_ba_stretch`, `model_multi_9090_yield_b_stretch`, `model_multi_9090_held_yield_a_stretch`, `model_multi_9090_held_yield_ba_stretch`, `model_multi_9090_held_yield_b_stretch`, `model_multi_6060_held_yield_a`, `model_multi_6060_held_yield_ba`, `model_multi_6060_held_yield_b`, `model_multi_6060_yield_b_stretch`, `model_multi_6060_held_yield_a_stretch`, `model_multi_6060_held_yield_ba_stretch`, `model_multi_6060_held_yield_b_stretch`, `model_multi_6090_held_yield_a`, `model_multi_6090_held_yield_ba`, `model_multi_6090_held_yield_b`, `model_multi_6090_yield_ba_stretch`, `model_multi_6090_yield_b_stretch`, `model_multi_6090_held_yield_a_stretch`, `model_multi_6090_held_yield_ba_stretch`, `model_multi_6090_held_yield_b_stretch`, `model_multi_9060_held_yield_a`, `model_multi_9060_held_yield_ba`, `model_multi_9060_held_yield_b`, `model_multi_9060_yield_ba_stretch`, `model_multi_9060_yield_b_stretch`, `model_multi_9060_held_yield_a_stretch`, `model_multi_9060_held_yield_ba_stretch`, `model_multi_9060_held_yield_b_stretch`, `model_multi_9090_tracked_yield_b`, `model_multi_9090_tracked_yield_a_stretch`, `model_multi_9090_tracked_yield_ba_stretch`, `model_multi_9090_tracked_yield_b_stretch`, `model_multi_6060_tracked_yield_a_stretch`, `model_multi_6060_tracked_yield_ba_stretch`, `model_multi_6060_tracked_yield_b_stretch`, `model_multi_6090_tracked_yield_a_stretch`, `model_multi_6090_tracked_yield_ba_stretch`, `model_multi_6090_tracked_yield_b_stretch`, `model_multi_9060_tracked_yield_b`, `model_multi_9060_tracked_yield_a_stretch`, `model_multi_9060_tracked_yield_ba_stretch`, `model_multi_9060_tracked_yield_b_stretch`.
 
 | Row | Unit | Limit | Where | Value | Margin | Status | Source |
 |---|---|---|---|---|---|---|---|
@@ -1323,6 +1323,10 @@ Of its 201 rows, 81 are met, 44 are unmet and 76 are recorded without a limit. T
 | | | | slow_hot | 67.94 | +41.94 | met | |
 | | | | slow_cold | 45.50 | +19.50 | met | |
 | | | | fast_cold | 44.13 | +18.13 | met | |
+| Multiphase, PSRR of vout_a at 1 MHz, both at 90 degrees at the codes of an ac search (`multi_psrr_a`) | dB | at least 26 | tt | 43.65 | +17.65 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
+| | | | slow_hot | 39.61 | +13.61 | met | |
+| | | | slow_cold | 42.90 | +16.90 | met | |
+| | | | fast_cold | 44.07 | +18.07 | met | |
 | Multiphase, THD of vout_b at 150 mV, both at 90 degrees at the codes of an ac search (`multi_held_thd_b`) | % | at most 3 | tt | 0.783 | +2.217 | met | transistors, apf_a and apf_b extracted (C), other blocks schematic |
 | | | | slow_hot | 0.170 | +2.830 | met | |
 | | | | slow_cold | 0.743 | +2.257 | met | |
@@ -1376,13 +1380,13 @@ Of its 14 rows, 11 are met and 3 are recorded without a limit.
 | | | | slow_hot | 79.24 | +19.24 | met | |
 | | | | slow_cold | 81.15 | +21.15 | met | |
 | | | | fast_cold | 66.17 | +6.17 | met | |
-| Buffer input offset, out less in at 1.0 V, sigma over mismatch samples (`buffer_offset`) | mV | at most 5 | tt, sigma of 8 samples | 1.114 | +3.886 | met | transistors, apf_b extracted (C), other blocks schematic |
+| Buffer input offset, out less in with in at a's z near 1.0 V, sigma over mismatch samples (`buffer_offset`) | mV | at most 5 | tt, sigma of 8 samples | 1.114 | +3.886 | met | transistors, apf_b extracted (C), other blocks schematic |
 | Buffer supply current at 1.8 V with the signal (`buffer_current`) | uA | at most 60 | tt | 45.27 | +14.73 | met | transistors, apf_b extracted (C), other blocks schematic |
 | Buffer supply current with the signal (recorded) (`buffer_current_corners`) | uA | none | tt | 45.27 |  | recorded | transistors, apf_b extracted (C), other blocks schematic |
 | | | | slow_hot | 57.70 |  | recorded | |
 | | | | slow_cold | 39.91 |  | recorded | |
 | | | | fast_cold | 36.47 |  | recorded | |
-| Buffer output at in = 1.0 V (recorded) (`buffer_out_dc`) | V | none | tt | 0.9937 |  | recorded | transistors, apf_b extracted (C), other blocks schematic |
+| Buffer output with its input at a's z, near 1.0 V (recorded) (`buffer_out_dc`) | V | none | tt | 0.9937 |  | recorded | transistors, apf_b extracted (C), other blocks schematic |
 | | | | slow_hot | 0.9934 |  | recorded | |
 | | | | slow_cold | 0.9940 |  | recorded | |
 | | | | fast_cold | 0.9937 |  | recorded | |
@@ -1393,7 +1397,7 @@ Of its 14 rows, 11 are met and 3 are recorded without a limit.
 
 ### Cascade in the model
 
-The model runs both sections at each pair of targets over 1000 draws of each at every corner, with B driven from A's output through the buffer's gain and lag and B's detector reading `vout_a` against `vout_b`. Each output is judged against its own target, `vout_b` against `vin` against the sum of both. The held-code lines hold both codes while the die moves over -40 to 125 C, with `iref` and the buffer following it, and the tracked lines let each section rest on, and probe above, the code that its own detector reads at each temperature. Each of them is a row of the configuration (`model_multi_<AB>_...`), judged at every corner. With the codes held, `vout_b` against `vin` leaves its limits at slow_hot and fast_cold, because the drifts of the two sections add, so a multiphase reference whose die can move far after start-up runs with `track` high. The figures come from the model bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534) (model only).
+The model runs both sections at each pair of targets over 1000 draws of each at every corner, with B driven from A's output through the buffer's gain and lag and B's detector reading `vout_a` against `vout_b`. Each output is judged against its own target, `vout_b` against `vin` against the sum of both. The held-code lines hold both codes while the die moves over -40 to 125 C, with `iref` and the buffer following it, and the tracked lines let each section rest on, and probe above, the code that its own detector reads at each temperature. Each of them is a row of the configuration (`model_multi_<AB>_...`), judged at every corner. With the codes held, `vout_b` against `vin` leaves its limits at slow_hot and fast_cold, because the drifts of the two sections add, so a multiphase reference whose die can move far after start-up runs with `track` high. The figures come from the model bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49) (model only).
 
 A and B at 90 degrees (figures `multi_9090_...`):
 
@@ -1495,17 +1499,17 @@ A at 90 and B at 60 degrees (figures `multi_9060_...`):
 
 ![Calibration of the multiphase reference at tt](multiphase_cal_tt.png)
 
-Figure 16. Calibration of the multiphase reference at tt with A at 60 and B at 90 degrees (transistors, apf_a and apf_b extracted (C), other blocks schematic): the phase of each four-cycle window of vout_a against vin, of vout_b against vout_a and of vout_b against vin, each target dashed, and the codes of A and of B. Cal_multi bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 16. Calibration of the multiphase reference at tt with A at 60 and B at 90 degrees (transistors, apf_a and apf_b extracted (C), other blocks schematic): the phase of each four-cycle window of vout_a against vin, of vout_b against vout_a and of vout_b against vin, each target dashed, and the codes of A and of B. Cal_multi bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ![Outputs of the multiphase reference after calibration at tt](multiphase_waves_tt.png)
 
-Figure 17. vin, vout_a and vout_b over three cycles from 3 us after `done`, at tt with A at 60 and B at 90 degrees (transistors, apf_a and apf_b extracted (C), other blocks schematic). Cal_multi bench of the bhira_phase sign-off run of 2026-12-26 10:47 UTC (commit 8012534).
+Figure 17. vin, vout_a and vout_b over three cycles from 3 us after `done`, at tt with A at 60 and B at 90 degrees (transistors, apf_a and apf_b extracted (C), other blocks schematic). Cal_multi bench of the bhira_phase sign-off run of 2026-12-26 11:52 UTC (commit e86db49).
 
 ## Not characterised
 
 - The x+ output `iout` has no row of the specification. Its transconductance, linearity and compliance are not measured, and the benches only terminate it into 10 kOhm; the headroom of its pair is an own row.
 - The calibration of the multiphase reference is simulated on transistors at tt with A at 60 and B at 90 degrees and at slow_hot with both at 90 degrees, with `track` low and without mismatch samples. The other corners and pairs of targets rest on the model, and `make multiphase-corners` runs them on transistors outside the sign-off run.
-- Noise, tracking, the late input and the supply step are not simulated on the multiphase reference, and its PSRR is given for `vout_b` with A at 60 and B at 90 degrees only.
+- Noise, tracking, the late input and the supply step are not simulated on the multiphase reference, and its PSRR is given at 1 MHz with both sections at 90 degrees at the codes of an AC search only.
 - The noise row is the input-referred noise of the allpass from `.noise`. ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the clocked detector (squarers, XOR, StrongARM) and its effect on the landing code are an estimate from `.noise` only.
 - Phase noise and jitter of `vout` are not characterised.
 - ESD, latch-up and pad behaviour are not characterised. The block has no pads of its own.
