@@ -552,7 +552,7 @@ The project needs ngspice 45 with d_cosim, Verilator 5, Icarus Verilog, Magic, n
 | `make results` | prints the README's tables of results and of the phase budget from the last `signoff run` in build/signoff |
 | `make test` | runs the Python tests, then `signoff run` on every configuration in `signoff/` |
 
-The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items, runs `make` and `make test`, and prints its own CPU-minutes (user and sys of itself and of every process that it waited for, from the shell's `times`) and wall time on the way out. On a fresh clone of commit 8012534 with ../shared beside it and an empty HOME, on 8 cores, `.ci/run` printed `ci: 157.3 CPU-minutes, 23.8 minutes of wall time` and ended with SIGNOFF PASS for `apf` (with `apf_a` and `apf_b`) and SIGNOFF OPEN for `bhira_phase`, whose open rows are the filter residue and the held-code and tracked yields of the multiphase reference that `signoff/pending` lists; the results above and the datasheet come from that run. Its sign-off rows took 18.9 minutes and the five planted faults of `bhira_phase` 2.8 minutes. The multiphase reference added 24.0 minutes of cal runs, 2.8 of its no-input run and 3.5 of its held-code and buffer benches, and the DAC's groups of units (design notes) took about a third off every cal run, so the whole stayed under the 162.1 CPU-minutes of the last clean-clone run of release 4 (commit 72c1a23). Release 4 also saw 205.7 CPU-minutes for the same benches in a run where every bench took 10 to 35 % longer, so the margin of this run to the budget of 200 CPU-minutes, 43 minutes or 27 %, is about the spread seen then. The same on commit 1c7b867, which changed only the scripts that read a finished run and the print helper of the post scripts, printed `ci: 156.2 CPU-minutes, 23.4 minutes of wall time`, again green and with every figure of the results tables the same to the last digit. Commit e86db49, which adds the row of `vout_a`'s PSRR from the same bench and rewords rows, printed `ci: 154.6 CPU-minutes, 23.2 minutes of wall time`, green, with the same figures. A machine of 2 cores would need about 157 / 2 = 79 minutes for the same work if its cores ran as fast, inside CI's 120 minutes; that was estimated, not run.
+The test command is `make test`. CI runs `.ci/run`, which installs Magic, netgen and KLayout from Debian where they are missing, checks every tool, installs the Python packages, prints the open items, runs `make` and `make test`, and prints its own CPU-minutes (user and sys of itself and of every process that it waited for, from the shell's `times`) and wall time on the way out. On a fresh clone of commit 8012534 with ../shared beside it and an empty HOME, on 8 cores, `.ci/run` printed `ci: 157.3 CPU-minutes, 23.8 minutes of wall time` and ended with SIGNOFF PASS for `apf` (with `apf_a` and `apf_b`) and SIGNOFF OPEN for `bhira_phase`, whose open rows are the filter residue and the held-code and tracked yields of the multiphase reference that `signoff/pending` lists; the results above and the datasheet come from that run. Its sign-off rows took 18.9 minutes and the five planted faults of `bhira_phase` 2.8 minutes. The multiphase reference added 24.0 minutes of cal runs, 2.8 of its no-input run and 3.5 of its held-code and buffer benches, and the DAC's groups of units (design notes) took about a third off every cal run, so the whole stayed under the 162.1 CPU-minutes of the last clean-clone run of release 4 (commit 72c1a23). Release 4 also saw 205.7 CPU-minutes for the same benches in a run where every bench took 10 to 35 % longer, so the margin of this run to the budget of 200 CPU-minutes, 43 minutes or 27 %, is about the spread seen then. The same on commit 1c7b867, which changed only the scripts that read a finished run and the print helper of the post scripts, printed `ci: 156.2 CPU-minutes, 23.4 minutes of wall time`, again green and with every figure of the results tables the same to the last digit. Commit e86db49, which adds the row of `vout_a`'s PSRR from the same bench and rewords rows, printed `ci: 154.6 CPU-minutes, 23.2 minutes of wall time`, green, with the same figures. The last clean-clone run, of commit 60bcf76, which changed only this page and the datasheet, printed `ci: 168.4 CPU-minutes, 25.6 minutes of wall time`, green, with the same figures; the spread of 154.6 to 168.4 CPU-minutes over the same benches is the machine's. A machine of 2 cores would need about 157 / 2 = 79 minutes for the same work if its cores ran as fast, inside CI's 120 minutes; that was estimated, not run.
 
 ## Documents
 
